@@ -1,0 +1,123 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ocftl_inv_1: EE-FTL stage, Y = !A in evaluate, Y = 0 in reset (CLK = 1)} 40 -700 0 0 0.4 0.4 {}
+C {devices/ipin.sym} 60 -600 0 0 {name=p1 lab=A}
+C {devices/ipin.sym} 60 -570 0 0 {name=p2 lab=CLK}
+C {devices/ipin.sym} 60 -540 0 0 {name=p3 lab=CLKB}
+C {devices/iopin.sym} 60 -510 0 0 {name=p4 lab=VGND}
+C {devices/iopin.sym} 60 -480 0 0 {name=p5 lab=VNB}
+C {devices/iopin.sym} 60 -450 0 0 {name=p6 lab=VPB}
+C {devices/iopin.sym} 60 -420 0 0 {name=p7 lab=VPWR}
+C {devices/opin.sym} 60 -390 0 0 {name=p8 lab=Y}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=T1
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 -500 0 0 {name=l_T1_0 lab=CLK}
+C {devices/lab_pin.sym} 320 -530 0 1 {name=l_T1_1 lab=VPWR}
+C {devices/lab_pin.sym} 320 -470 0 1 {name=l_T1_2 lab=P}
+C {devices/lab_pin.sym} 320 -500 0 1 {name=l_T1_3 lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -380 0 0 {name=T3
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 -380 0 0 {name=l_T3_0 lab=X}
+C {devices/lab_pin.sym} 320 -410 0 1 {name=l_T3_1 lab=P}
+C {devices/lab_pin.sym} 320 -350 0 1 {name=l_T3_2 lab=Y}
+C {devices/lab_pin.sym} 320 -380 0 1 {name=l_T3_3 lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=T2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 -500 0 0 {name=l_T2_0 lab=Y}
+C {devices/lab_pin.sym} 620 -530 0 1 {name=l_T2_1 lab=CLKB}
+C {devices/lab_pin.sym} 620 -470 0 1 {name=l_T2_2 lab=X}
+C {devices/lab_pin.sym} 620 -500 0 1 {name=l_T2_3 lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -380 0 0 {name=T4
+L=0.15
+W=0.36
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=special_nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 -380 0 0 {name=l_T4_0 lab=CLK}
+C {devices/lab_pin.sym} 620 -410 0 1 {name=l_T4_1 lab=X}
+C {devices/lab_pin.sym} 620 -350 0 1 {name=l_T4_2 lab=VGND}
+C {devices/lab_pin.sym} 620 -380 0 1 {name=l_T4_3 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -240 0 0 {name=T6
+L=0.15
+W=0.36
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=special_nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 -240 0 0 {name=l_T6_0 lab=CLK}
+C {devices/lab_pin.sym} 320 -270 0 1 {name=l_T6_1 lab=Y}
+C {devices/lab_pin.sym} 320 -210 0 1 {name=l_T6_2 lab=VGND}
+C {devices/lab_pin.sym} 320 -240 0 1 {name=l_T6_3 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -240 0 0 {name=T5
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 -240 0 0 {name=l_T5_0 lab=A}
+C {devices/lab_pin.sym} 620 -270 0 1 {name=l_T5_1 lab=Y}
+C {devices/lab_pin.sym} 620 -210 0 1 {name=l_T5_2 lab=VGND}
+C {devices/lab_pin.sym} 620 -240 0 1 {name=l_T5_3 lab=VNB}
