@@ -1,0 +1,62 @@
+# ---------------------------------------------------------------------------
+# ocftl_clkinv_2.tcl  layout of the CLKB driver inverter
+# ---------------------------------------------------------------------------
+source layout/template.tcl
+
+template_begin ocftl_clkinv_2 4
+
+# ===========================================================================
+# Devices
+# ===========================================================================
+set source_left  0.49
+set drain        0.92
+set source_right 1.35
+set gates        {0.705 1.135}
+
+# ndiff, two fingers of 0.65 um
+rect ndiff 0.365 0.235 1.475 0.885
+foreach x $gates {
+    rect poly [expr {$x - 0.075}] 0.105 [expr {$x + 0.075}] 2.615
+    rect scnfet [expr {$x - 0.075}] 0.235 [expr {$x + 0.075}] 0.885
+}
+foreach x [list $source_left $drain $source_right] {
+    foreach y {0.385 0.725} { cut ndiffc $x $y }
+}
+
+# pdiff, two fingers of 1.0 um
+rect pdiff 0.365 1.485 1.475 2.485
+foreach x $gates {
+    rect scpfet [expr {$x - 0.075}] 1.485 [expr {$x + 0.075}] 2.485
+}
+foreach x [list $source_left $drain $source_right] {
+    foreach y {1.655 1.995 2.335} { cut pdiffc $x $y }
+}
+
+# ===========================================================================
+# Wiring
+# ===========================================================================
+# gate strap and input contact
+rect poly 0.30 1.025 1.21 1.295
+poly_contact 0.30 1.16 x
+
+# sources to the rails
+foreach x [list $source_left $source_right] {
+    rect locali [expr {$x - 0.085}] 0 [expr {$x + 0.085}] 0.89
+    rect locali [expr {$x - 0.085}] 1.49 [expr {$x + 0.085}] 2.72
+}
+
+# output column
+rect locali [expr {$drain - 0.165}] 0.30 [expr {$drain + 0.165}] 2.42
+
+# input pad
+rect locali 0.135 1.075 0.465 1.245
+
+# ===========================================================================
+# Pins
+# ===========================================================================
+pin A locali 0.135 1.075 0.465 1.245 input signal
+supply_pins
+pin Y locali [expr {$drain - 0.085}] 1.23 [expr {$drain + 0.085}] 1.40 output signal
+
+template_end
+quit -noprompt
