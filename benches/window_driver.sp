@@ -1,8 +1,21 @@
-* window driver test
+* ---------------------------------------------------------------------------
+* window_driver.sp  CLKB window driver shared by the benches
+* ---------------------------------------------------------------------------
+
+* CLK enters every stage's or2 so that CLKD rises one or2 delay after CLK,
+* whatever the length of the previous low phase. CLK uses pin B, the input
+* next to the output in the or2 pull-up stack, because it is the faster one.
 .subckt ocftl_window_driver CLK CLKB VGND VPWR
-X1 CLK VGND VGND VPWR VPWR D1 sky130_fd_sc_hd__dlygate4sd3_1
-X2 CLK D1 VGND VGND VPWR VPWR S1 sky130_fd_sc_hd__or2_1
-X3 S1 VGND VGND VPWR VPWR D2 sky130_fd_sc_hd__dlygate4sd3_1
-X4 CLK D2 VGND VGND VPWR VPWR S2 sky130_fd_sc_hd__or2_1
-X5 S2 VGND VGND VPWR VPWR CLKB ocftl_clkinv_2
-.ends
+
+* stage 1
+Xdelay1  CLK      VGND VGND VPWR VPWR delayed1 sky130_fd_sc_hd__dlygate4sd2_1
+Xor1     delayed1 CLK  VGND VGND VPWR VPWR stage1 sky130_fd_sc_hd__or2_1
+
+* stage 2, or2_4 to shorten the overlap at reset
+Xdelay2  stage1   VGND VGND VPWR VPWR delayed2 sky130_fd_sc_hd__dlygate4sd3_1
+Xor2     delayed2 CLK  VGND VGND VPWR VPWR stage2 sky130_fd_sc_hd__or2_4
+
+* CLKB = !(CLK | CLKD)
+Xclkinv  stage2   VGND VGND VPWR VPWR CLKB     ocftl_clkinv_2
+
+.ends ocftl_window_driver

@@ -13,21 +13,17 @@ set drain        0.92
 set source_right 1.35
 set gates        {0.705 1.135}
 
-# ndiff, two fingers of 0.65 um
+# nfets, two fingers of 0.65 um
 rect ndiff 0.365 0.235 1.475 0.885
 foreach x $gates {
     rect poly [expr {$x - 0.075}] 0.105 [expr {$x + 0.075}] 2.615
-    rect scnfet [expr {$x - 0.075}] 0.235 [expr {$x + 0.075}] 0.885
 }
 foreach x [list $source_left $drain $source_right] {
     foreach y {0.385 0.725} { cut ndiffc $x $y }
 }
 
-# pdiff, two fingers of 1.0 um
+# pfets, two fingers of 1.0 um
 rect pdiff 0.365 1.485 1.475 2.485
-foreach x $gates {
-    rect scpfet [expr {$x - 0.075}] 1.485 [expr {$x + 0.075}] 2.485
-}
 foreach x [list $source_left $drain $source_right] {
     foreach y {1.655 1.995 2.335} { cut pdiffc $x $y }
 }

@@ -13,11 +13,8 @@ rect ndiff 1.9   0.235 2.615 0.885
 
 # T4 reset of X, T6 reset of Y, T5 pull-down
 rect poly   0.41 0.105 0.56 0.82
-rect scnfet 0.41 0.235 0.56 0.595
 rect poly   1.36 0.105 1.51 2.455
-rect scnfet 1.36 0.235 1.51 0.595
 rect poly   2.20 0.105 2.35 1.2
-rect scnfet 2.20 0.235 2.35 0.885
 
 # CLK strap from T4 to the T6 and T1 column
 rect poly 0.41 0.67 1.51 0.82
@@ -30,14 +27,11 @@ cut ndiffc 2.49 0.385
 # ===========================================================================
 rect pdiff  0.145 1.485 0.825 1.905
 rect poly   0.41  1.355 0.56  2.14
-rect scpfet 0.41  1.485 0.56  1.905
 cut pdiffc 0.27 1.695
 cut pdiffc 0.70 1.695
 
 rect pdiff  1.095 1.485 2.135 2.325
-rect scpfet 1.36  1.485 1.51  2.325
 rect poly   1.72  1.0   1.87  2.455
-rect scpfet 1.72  1.485 1.87  2.325
 foreach y {1.655 1.995} {
     cut pdiffc 1.22 $y
     cut pdiffc 2.01 $y

@@ -1,0 +1,55 @@
+# OCFTL adder cells for SKY130
+
+OCFTL is a standard-cell library of energy-efficient feedthrough logic (EE-FTL) stages and adders for the SKY130 process. Every cell is drawn on the sky130_fd_sc_hd template (unithd site, 2.72 um rows, VPWR and VGND on met1 rails, pins on li1), so it abuts the kit's cells in the same rows and uses the kit's tap cell sky130_fd_sc_hd__tapvpwrvgnd_1. The figure of merit is area per adder bit, and delay and energy are measured against the kit's own cells.
+
+## 1 Cells
+
+The cells of this release are listed below. Release 1 adds ocftl_carryb_1, ocftl_sumb_1 and ocftl_fa_1, and the open items are kept in signoff/pending.
+
+| Cell | Function in evaluate | Width | Status |
+|---|---|---|---|
+| ocftl_inv_1 | Y = !A, one EE-FTL stage (Y = 0 in reset) | 6 sites (2.76 um) | drawn, DRC, LVS and abutment clean |
+| ocftl_clkinv_2 | Y = !A, static CLKB driver | 4 sites (1.84 um) | drawn, DRC, LVS and abutment clean |
+
+An EE-FTL stage needs CLK and CLKB. CLKB rises a window W after CLK falls and falls one gate after CLK rises. The window driver that makes CLKB from CLK is described in doc/window_driver.md, and every bench uses it.
+
+## 2 Using the library in an ORFS design
+
+The library is added to a sky130hd design of OpenROAD-flow-scripts with the usual variables in the design's config.mk, after `make library` has built the views:
+
+```make
+export ADDITIONAL_LEFS = $(OCFTL)/lef/ocftl_inv_1.lef $(OCFTL)/lef/ocftl_clkinv_2.lef
+export ADDITIONAL_GDS  = $(OCFTL)/build/gds/ocftl_inv_1.gds $(OCFTL)/build/gds/ocftl_clkinv_2.gds
+```
+
+The Liberty files (ADDITIONAL_LIBS) and Verilog models come with the characteriser and are not in this release. Every cell of the window driver, the EE-FTL cells and their nets must be set_dont_touch before global placement, because the resizer removes delay cells whose function is a buffer.
+
+## 3 Building and testing
+
+The main job builds every view of every cell (schematic netlists, layouts, LEF and extracted netlists):
+
+```sh
+make library
+```
+
+The test command runs the project's tests and then the sign-off:
+
+```sh
+make check
+```
+
+The build needs the tools of the chip machine on PATH (Magic, Netgen, xschem, ngspice, KLayout), the sky130A process kit under $PDK_ROOT, and a Python with the packages in requirements.txt (.ci/run makes a virtual environment with them). It also needs the sign-off command `signoff`, which is a tool of the machine and not part of this repository. Only a last line of SIGNOFF PASS from `signoff run signoff/ocftl.toml` is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason.
+
+## 4 Repository
+
+The repository is laid out by stage of the flow, as in the table below.
+
+| Path | Content |
+|---|---|
+| cells/NAME/ | xschem schematic and symbol, cells/netlist.sh |
+| layout/ | rule table and its generator, Magic template, layout/cells/NAME.tcl |
+| benches/ | ngspice decks of the sign-off benches |
+| lef/ | committed LEF, written by Magic |
+| signoff/ | locked limits, configuration, pending list |
+| doc/ | design review table, window driver |
+| tests/ | pytest tests, tests/cases, tests/fixtures, tests/faults |
