@@ -76,6 +76,14 @@ proc template_begin {name sites} {
     property MASKHINTS_PSDM "0 [internal [rule psdm_bottom]] [internal $width] [internal [rule psdm_top]]"
     property MASKHINTS_NPC  "0 [internal [rule npc_bottom]] [internal $width] [internal [rule npc_top]]"
 
+    # Every kit cell, fill and tap included, carries hvtp up to the VPWR edge.
+    # A band of the least hvtp width (hvtp.1) along that edge keeps their hvtp
+    # from meeting ours or each other's only at a corner across a shared rail.
+    # Our pfets are not hvt, so their gates end 0.18 um below it (hvtp.4).
+    set band 0.38
+    set top  [rule hvtp_top]
+    property MASKHINTS_HVTP "0 [internal [expr {$top - $band}]] [internal $width] [internal $top]"
+
     # Magic paints only the generic fets; areaid.standardc in the GDS makes
     # them standard-cell devices wherever the GDS is read back
     property MASKHINTS_STDCELL "0 0 [internal $width] [internal $height]"

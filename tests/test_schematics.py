@@ -27,8 +27,8 @@ EXPECTED = {
         "ports": ["A", "CLK", "CLKB", "VGND", "VNB", "VPB", "VPWR", "Y"],
         "internal": {"P", "X"},
         "devices": {
-            "T1": (PFET, 0.84, "P", "CLK", "VPWR", "VPB"),
-            "T3": (PFET, 0.84, "Y", "X", "P", "VPB"),
+            "T1": (PFET, 0.65, "P", "CLK", "VPWR", "VPB"),
+            "T3": (PFET, 0.65, "Y", "X", "P", "VPB"),
             "T2": (PFET, 0.42, "X", "Y", "CLKB", "VPB"),
             "T4": (SNFET, 0.36, "X", "CLK", "VGND", "VNB"),
             "T6": (SNFET, 0.36, "Y", "CLK", "VGND", "VNB"),
@@ -39,8 +39,8 @@ EXPECTED = {
         "ports": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
         "internal": set(),
         "devices": {
-            "P1": (PFET, 1.0, "Y", "A", "VPWR", "VPB"),
-            "P2": (PFET, 1.0, "Y", "A", "VPWR", "VPB"),
+            "P1": (PFET, 0.65, "Y", "A", "VPWR", "VPB"),
+            "P2": (PFET, 0.65, "Y", "A", "VPWR", "VPB"),
             "N1": (NFET, 0.65, "Y", "A", "VGND", "VNB"),
             "N2": (NFET, 0.65, "Y", "A", "VGND", "VNB"),
         },

@@ -13,7 +13,7 @@ C {devices/iopin.sym} 60 -480 0 0 {name=p5 lab=VPWR}
 C {devices/opin.sym} 60 -450 0 0 {name=p6 lab=Y}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=P1
 L=0.15
-W=1.0
+W=0.65
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 320 -470 0 1 {name=l_P1_2 lab=Y}
 C {devices/lab_pin.sym} 320 -500 0 1 {name=l_P1_3 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -500 0 0 {name=P2
 L=0.15
-W=1.0
+W=0.65
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -15,7 +15,7 @@ C {devices/iopin.sym} 60 -420 0 0 {name=p7 lab=VPWR}
 C {devices/opin.sym} 60 -390 0 0 {name=p8 lab=Y}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=T1
 L=0.15
-W=0.84
+W=0.65
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 320 -470 0 1 {name=l_T1_2 lab=P}
 C {devices/lab_pin.sym} 320 -500 0 1 {name=l_T1_3 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -380 0 0 {name=T3
 L=0.15
-W=0.84
+W=0.65
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -16,16 +16,16 @@ set gates        {0.705 1.135}
 # nfets, two fingers of 0.65 um
 rect ndiff 0.365 0.235 1.475 0.885
 foreach x $gates {
-    rect poly [expr {$x - 0.075}] 0.105 [expr {$x + 0.075}] 2.615
+    rect poly [expr {$x - 0.075}] 0.105 [expr {$x + 0.075}] 2.265
 }
 foreach x [list $source_left $drain $source_right] {
     foreach y {0.385 0.725} { cut ndiffc $x $y }
 }
 
-# pfets, two fingers of 1.0 um
-rect pdiff 0.365 1.485 1.475 2.485
+# pfets, two fingers of 0.65 um, gates below the hvtp band
+rect pdiff 0.365 1.485 1.475 2.135
 foreach x [list $source_left $drain $source_right] {
-    foreach y {1.655 1.995 2.335} { cut pdiffc $x $y }
+    foreach y {1.63 1.97} { cut pdiffc $x $y }
 }
 
 # ===========================================================================
@@ -38,11 +38,11 @@ poly_contact 0.30 1.16 x
 # sources to the rails
 foreach x [list $source_left $source_right] {
     rect locali [expr {$x - 0.085}] 0 [expr {$x + 0.085}] 0.89
-    rect locali [expr {$x - 0.085}] 1.49 [expr {$x + 0.085}] 2.72
+    rect locali [expr {$x - 0.085}] 1.465 [expr {$x + 0.085}] 2.72
 }
 
 # output column
-rect locali [expr {$drain - 0.165}] 0.30 [expr {$drain + 0.165}] 2.42
+rect locali [expr {$drain - 0.165}] 0.30 [expr {$drain + 0.165}] 2.055
 
 # input pad
 rect locali 0.135 1.075 0.465 1.245

@@ -13,7 +13,7 @@ rect ndiff 1.9   0.235 2.615 0.885
 
 # T4 reset of X, T6 reset of Y, T5 pull-down
 rect poly   0.41 0.105 0.56 0.82
-rect poly   1.36 0.105 1.51 2.455
+rect poly   1.36 0.105 1.51 2.265
 rect poly   2.20 0.105 2.35 1.2
 
 # CLK strap from T4 to the T6 and T1 column
@@ -23,16 +23,16 @@ foreach x {0.27 0.70 1.65} { cut ndiffc $x 0.42 }
 cut ndiffc 2.49 0.385
 
 # ===========================================================================
-# Pfets: X T2 CLKB, then VPWR T1 P T3 Y
+# Pfets: X T2 CLKB, then VPWR T1 P T3 Y, gates below the hvtp band
 # ===========================================================================
 rect pdiff  0.145 1.485 0.825 1.905
 rect poly   0.41  1.355 0.56  2.14
 cut pdiffc 0.27 1.695
 cut pdiffc 0.70 1.695
 
-rect pdiff  1.095 1.485 2.135 2.325
-rect poly   1.72  1.0   1.87  2.455
-foreach y {1.655 1.995} {
+rect pdiff  1.095 1.485 2.135 2.135
+rect poly   1.72  1.0   1.87  2.265
+foreach y {1.63 1.97} {
     cut pdiffc 1.22 $y
     cut pdiffc 2.01 $y
 }
@@ -62,11 +62,11 @@ rect locali 0.615 1.53  0.785 1.87
 # VGND and VPWR
 rect locali 0.615 0     0.785 0.585
 rect locali 2.405 0     2.575 0.55
-rect locali 1.135 1.49  1.305 2.72
+rect locali 1.135 1.465 1.305 2.72
 
 # Y: diffusion contacts and T2 gate
 rect locali 1.565 0.255 1.735 0.61
-rect locali 1.925 1.49  2.095 2.31
+rect locali 1.925 1.465 2.095 2.31
 rect locali 0.32  2.14  0.65  2.31
 
 # ===========================================================================
@@ -85,7 +85,7 @@ pin A    locali 2.44  1.08  2.61  1.25  input  signal
 pin CLK  locali 0.60  0.765 1.125 0.955 input  signal
 pin CLKB locali 0.615 1.53  0.785 1.87  input  signal
 supply_pins
-pin Y    locali 1.925 1.49  2.095 1.87  output signal
+pin Y    locali 1.925 1.465 2.095 1.87  output signal
 
 template_end
 quit -noprompt

@@ -1,0 +1,94 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst  review findings and the runs that cover them
+   ---------------------------------------------------------------------------
+
+Design review findings
+======================
+
+1 Findings of the first review
+------------------------------
+
+The plan of the library was reviewed once before any design work (OCFTL adder cells: design review of the architecture). The table below gives each finding with its failing case, its severity and its fix, and names the test or run that covers it in this repository. A finding whose part is not built yet names the open item of signoff/pending that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The 16-bit alternating adder ripples through "input falls, output rises" edges inside the window, which a Liberty with only the rising-input D-Q arc does not time.
+     - high
+     - An A-fall to Y-rise arc with when "!CLK & !CLKB" on every EE-FTL data pin.
+     - Open: ocftl:liberty and ocftl-project:block:rca16_ocftl (STA delay of rca16_ocftl within 20% of the rca16 bench, and negative slack with a 1 ns window at tt).
+   * - 2
+     - A delay line ahead of an inverter keeps CLKB high for the whole window at the start of reset, so CLKB fights T4 through T2 (74 uA per stage at tt).
+     - high
+     - CLKB = !(CLK | CLKD), so CLKB falls one gate after CLK rises. Row clock_overlap (window.overlap_ps at most 150 ps).
+     - The window bench (overlap_ps) and the chain20 bench on the real driver, at tt and ss, in signoff run.
+   * - 3
+     - ORFS's remove_buffers deletes the window delay cells during global placement.
+     - high
+     - set_dont_touch on the window driver, the adder cells and the carry nets before global placement.
+     - Open: ocftl-project:block:rca16_ocftl and ocftl:routed (each window cell in 6_final.v, and STA's CLK-fall to CLKB-rise delay at least the least passing window).
+   * - 4
+     - OpenSTA pairs the window setup check with the next cycle's CLKB rise, so any window passes.
+     - high
+     - A zero-cycle multicycle path on the pins checked against CLKB in every block SDC.
+     - Open: ocftl-project:block:rca16_ocftl (a copy with a window below the least passing one reports negative slack).
+   * - 5
+     - The ratioed low of ocftl_sumb_1 (199 mV at tt, 236 mV at ss 100 C) lies outside the 10% band of signoff's logic check.
+     - medium
+     - Every EE-FTL output declares signoff's levels key with its stated VOL and swing.
+     - Open: ocftl:logic and ocftl-project:cells:ocftl_sumb_1 (signoff run --only logic on ocftl_sumb_1 at ss).
+   * - 6
+     - A cut T2 gate is caught by late_current_inv_1 only if the cut gate ends up high.
+     - medium
+     - The planted fault ties T2's gate to VPWR in schematic and layout. The grounded variant is a listed miss.
+     - The [[fault]] t2_gate_cut (must fail spec:late_current_inv_1) at tt and ss, and the listed miss t2_gate_ground.
+   * - 7
+     - A sum stage pre-evaluates high before K_N turns its branch on, so a VOL taken over the whole window fails on every such vector.
+     - medium
+     - VOL is the highest output from the moment the last input has settled (past 90%) until CLKB rises.
+     - tests/test_waves.py (maximum over an interval that excludes an earlier glitch) and the levels bench at tt and ss. The recorded sum-stage waveform comes with ocftl_sumb_1.
+   * - 8
+     - ocftl_fa_1 cannot meet the kit's fa_1 area with one row of nfets (at least 9.46 um, 21 sites).
+     - high
+     - Goals from the one-row bound plus a site, with the kit areas as stretch rows.
+     - Open: ocftl-project:cells:ocftl_fa_1 (signoff's ocftl_fa_1.area_um2, and a bound computed from the schematic).
+   * - 9
+     - The alternating adder draws about 3.51 pJ per add at a 2 ns window, against at most 1.22 pJ for the kit fa_1 adder.
+     - medium
+     - The rca16 bench prints energy_fj (stretch row at 1220 fJ), and the window-tap study comes before release 2.
+     - Open: ocftl:spec:rca16_function and ocftl-project:study:window_taps.
+   * - 10
+     - The plan's CI steps add to 58 of 60 minutes.
+     - medium
+     - .ci/run prints the time of each step, and a step over its budget is made smaller first.
+     - .ci/run prints each step's time. It was not yet timed under taskset -c 0,1.
+
+2 Cases of the second review
+----------------------------
+
+The second review of the plan gave two cases, which were read against the design as built. The table below gives each with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - 1
+     - A CLK high phase shorter than the window leaves the previous low phase in CLKD, so CLKB rises at the start of evaluate and freezes every output low.
+     - CLK is ORed into every stage of the window delay, so CLKD rises one gate after CLK. The remaining minimum high time is about one stage delay.
+     - The window bench (short_window_pct, a project row) and chain20, which runs with CLK high for the minimum high time only.
+   * - 2
+     - ocftl_fa_1 with A = 0, B = 1, C = 0 keeps SUM at 1 when A rises after CLKB, because K_N falls inside the cell where STA has no pin to check it.
+     - A, B and CIN of ocftl_fa_1 get setup constraints to CLKB on both edges, and its input rule asks for inputs settled within the window.
+     - Open: ocftl-project:fa_1_late_rise, with the cell.

@@ -1,0 +1,7 @@
+# ---------------------------------------------------------------------------
+# conftest.py  import path of the project's Python package
+# ---------------------------------------------------------------------------
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
