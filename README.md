@@ -8,7 +8,7 @@ The cells of this release are listed below. Release 1 adds ocftl_carryb_1, ocftl
 
 | Cell | Function in evaluate | Width | Status |
 |---|---|---|---|
-| ocftl_inv_1 | Y = !A, one EE-FTL stage (Y = 0 in reset) | 6 sites (2.76 um) | drawn, DRC, LVS and abutment clean |
+| ocftl_inv_1 | Y = !A, one EE-FTL stage (Y = 0 in reset) | 5 sites (2.30 um) | drawn, DRC, LVS and abutment clean |
 | ocftl_clkinv_2 | Y = !A, static CLKB driver | 4 sites (1.84 um) | drawn, DRC, LVS and abutment clean |
 
 An EE-FTL stage needs CLK and CLKB. CLKB rises a window W after CLK falls and falls one gate after CLK rises. The window driver that makes CLKB from CLK is described in doc/window_driver.md, and every bench uses it.
