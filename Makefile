@@ -23,7 +23,8 @@ library: schematics layouts lef extract
 schematics: $(SCHEMATICS)
 layouts: $(LAYOUTS)
 
-build/xschem/%.spice: cells/%/%.sch cells/%/%.sym cells/netlist.sh
+.SECONDEXPANSION:
+build/xschem/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym cells/netlist.sh
 	cells/netlist.sh $*
 
 build/gds/%.gds: layout/cells/%.tcl layout/template.tcl layout/rules.tcl layout/rules.tsv
