@@ -8,12 +8,12 @@
 .subckt ocftl_window_driver CLK CLKB VGND VPWR
 
 * stage 1
-Xdelay1  CLK      VGND VGND VPWR VPWR delayed1 sky130_fd_sc_hd__dlygate4sd2_1
+Xdelay1  CLK      VGND VGND VPWR VPWR delayed1 sky130_fd_sc_hd__dlymetal6s6s_1
 Xor1     delayed1 CLK  VGND VGND VPWR VPWR stage1 sky130_fd_sc_hd__or2_1
 
-* stage 2, or2_4 to shorten the overlap at reset
-Xdelay2  stage1   VGND VGND VPWR VPWR delayed2 sky130_fd_sc_hd__dlygate4sd3_1
-Xor2     delayed2 CLK  VGND VGND VPWR VPWR stage2 sky130_fd_sc_hd__or2_4
+* stage 2
+Xdelay2  stage1   VGND VGND VPWR VPWR delayed2 sky130_fd_sc_hd__dlymetal6s4s_1
+Xor2     delayed2 CLK  VGND VGND VPWR VPWR stage2 sky130_fd_sc_hd__or2_1
 
 * CLKB = !(CLK | CLKD)
 Xclkinv  stage2   VGND VGND VPWR VPWR CLKB     ocftl_clkinv_2
