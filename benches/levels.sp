@@ -1,22 +1,79 @@
-* cell fetch
-VDD VPWR 0 {vdd}
-V0 VGND 0 0
-X1 a VGND VGND VPWR VPWR b1 sky130_fd_sc_hd__dlygate4sd1_1
-X2 a VGND VGND VPWR VPWR b2 sky130_fd_sc_hd__dlygate4sd2_1
-X3 a VGND VGND VPWR VPWR b3 sky130_fd_sc_hd__dlygate4sd3_1
-X4 a VGND VGND VPWR VPWR b4 sky130_fd_sc_hd__clkdlybuf4s50_1
-X5 a VGND VGND VPWR VPWR b5 sky130_fd_sc_hd__dlymetal6s6s_1
-X6 a a VGND VGND VPWR VPWR c1 sky130_fd_sc_hd__or2_1
-X7 a a VGND VGND VPWR VPWR c2 sky130_fd_sc_hd__or2_2
-X8 a a VGND VGND VPWR VPWR c3 sky130_fd_sc_hd__or2_4
-X11 a VGND VGND VPWR VPWR c6 ocftl_clkinv_2
-X12 a a a VGND VGND VPWR VPWR c7 ocftl_inv_1
-X13 a VGND VGND VPWR VPWR b6 sky130_fd_sc_hd__clkdlybuf4s25_1
-X14 a VGND VGND VPWR VPWR b7 sky130_fd_sc_hd__dlymetal6s4s_1
-X15 a VGND VGND VPWR VPWR b8 sky130_fd_sc_hd__dlymetal6s2s_1
-X16 a VGND VGND VPWR VPWR b9 sky130_fd_sc_hd__clkdlybuf4s15_1
-X17 a VGND VGND VPWR VPWR b10 sky130_fd_sc_hd__clkdlybuf4s18_1
-VA a 0 0
-.tran 5p 1n
-.meas tran z FIND v(a) AT=0.5n
+OCFTL levels bench
+* ---------------------------------------------------------------------------
+* levels.sp  contended low, evaluated high and CLKB high level
+* ---------------------------------------------------------------------------
+
+.include benches/window_driver.sp
+
+* ===========================================================================
+* Supplies and clock
+* ===========================================================================
+VPWR   VPWR   0  {vdd}
+VDUT   VDUT   0  {vdd}
+VLOAD  VLOAD  0  {vdd}
+VGND   VGND   0  0
+
+VCLK   CLK    0  PULSE({vdd} 0 1n 50p 50p 2.95n 6n)
+
+* A of the contended stage, settled long before CLK falls
+VA     A_LOW  0  {vdd}
+
+* ===========================================================================
+* Window driver and its CLKB load
+* ===========================================================================
+Xdriver  CLK CLKB VGND VPWR ocftl_window_driver
+
+.subckt clkb_load CLK CLKB VGND VPWR
+X1   VPWR CLK CLKB VGND VGND VPWR VPWR Y1  ocftl_inv_1
+X2   VGND CLK CLKB VGND VGND VPWR VPWR Y2  ocftl_inv_1
+X3   VPWR CLK CLKB VGND VGND VPWR VPWR Y3  ocftl_inv_1
+X4   VGND CLK CLKB VGND VGND VPWR VPWR Y4  ocftl_inv_1
+X5   VPWR CLK CLKB VGND VGND VPWR VPWR Y5  ocftl_inv_1
+X6   VGND CLK CLKB VGND VGND VPWR VPWR Y6  ocftl_inv_1
+X7   VPWR CLK CLKB VGND VGND VPWR VPWR Y7  ocftl_inv_1
+X8   VGND CLK CLKB VGND VGND VPWR VPWR Y8  ocftl_inv_1
+X9   VPWR CLK CLKB VGND VGND VPWR VPWR Y9  ocftl_inv_1
+X10  VGND CLK CLKB VGND VGND VPWR VPWR Y10 ocftl_inv_1
+X11  VPWR CLK CLKB VGND VGND VPWR VPWR Y11 ocftl_inv_1
+X12  VGND CLK CLKB VGND VGND VPWR VPWR Y12 ocftl_inv_1
+X13  VPWR CLK CLKB VGND VGND VPWR VPWR Y13 ocftl_inv_1
+X14  VGND CLK CLKB VGND VGND VPWR VPWR Y14 ocftl_inv_1
+X15  VPWR CLK CLKB VGND VGND VPWR VPWR Y15 ocftl_inv_1
+X16  VGND CLK CLKB VGND VGND VPWR VPWR Y16 ocftl_inv_1
+X17  VPWR CLK CLKB VGND VGND VPWR VPWR Y17 ocftl_inv_1
+X18  VGND CLK CLKB VGND VGND VPWR VPWR Y18 ocftl_inv_1
+X19  VPWR CLK CLKB VGND VGND VPWR VPWR Y19 ocftl_inv_1
+X20  VGND CLK CLKB VGND VGND VPWR VPWR Y20 ocftl_inv_1
+.ends clkb_load
+
+* The CLKB net of chain20, every other stage in contention
+Xload  CLK CLKB VGND VLOAD clkb_load
+
+* ===========================================================================
+* Stages under test, each loaded by one stage
+* ===========================================================================
+Xlow      A_LOW   CLK CLKB VGND VGND VDUT  VDUT  Y_LOW   ocftl_inv_1
+Xlowout   Y_LOW   CLK CLKB VGND VGND VLOAD VLOAD Z_LOW   ocftl_inv_1
+Xhigh     VGND    CLK CLKB VGND VGND VDUT  VDUT  Y_HIGH  ocftl_inv_1
+Xhighout  Y_HIGH  CLK CLKB VGND VGND VLOAD VLOAD Z_HIGH  ocftl_inv_1
+
+* ===========================================================================
+* Transient
+* ===========================================================================
+.tran 2p 4.4n
+
+* ===========================================================================
+* Waveforms for the post-processing
+* ===========================================================================
+* quit ends the batch run here. Without it ngspice -b runs the transient a
+* second time after the control block.
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata levels.dat v(CLK) v(CLKB) v(A_LOW) v(Y_LOW) v(Y_HIGH)
+quit
+.endc
+
 .end

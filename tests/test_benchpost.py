@@ -61,8 +61,8 @@ def ideal(value):
 
 
 def test_chain20_all_right():
-    assert benchpost.chain20(chain_table([ideal(0), ideal(1)]), VDD) == \
-        {"even_errors": 0, "stage_errors": 0}
+    figures = benchpost.chain20(chain_table([ideal(0), ideal(1)]), VDD)
+    assert figures == {"even_errors": 0, "stage_errors": 0, "level_margin_mv": pytest.approx(360)}
 
 
 @pytest.mark.parametrize("phase, stage, level, even, total", [
@@ -76,7 +76,7 @@ def test_chain20_band(phase, stage, level, even, total):
     phases = [ideal(0), ideal(1)]
     phases[phase][stage] = level
     figures = benchpost.chain20(chain_table(phases), VDD)
-    assert figures == {"even_errors": even, "stage_errors": total}
+    assert (figures["even_errors"], figures["stage_errors"]) == (even, total)
 
 
 def test_chain20_counts_both_inputs():
@@ -84,7 +84,8 @@ def test_chain20_counts_both_inputs():
     first[2] = VDD
     second[2] = 0.0
     figures = benchpost.chain20(chain_table([first, second]), VDD)
-    assert figures == {"even_errors": 2, "stage_errors": 2}
+    assert (figures["even_errors"], figures["stage_errors"]) == (2, 2)
+    assert figures["level_margin_mv"] == pytest.approx(-1440)
 
 
 def test_chain20_needs_both_inputs():
@@ -140,11 +141,11 @@ def test_levels_swing():
 
 
 def test_levels_swing_of_a_slow_clkb():
-    slow = [(0, 0), (2.0, 0), (2.5, VDD), (3.05, VDD), (3.1, 0), (7, 0)]
+    slow = [(0, 0), (2.0, 0), (2.2, 1.2), (3.2, VDD), (3.3, 0), (7, 0)]
     data = levels_table([(0, 0), (7, 0)])
     data["v(clkb)"] = wave(slow)[1]
     figures = benchpost.levels(data, VDD)
-    assert figures["swing_pct_clkinv_2"] == pytest.approx(90, abs=0.5)
+    assert figures["swing_pct_clkinv_2"] == pytest.approx((1.2 + 0.6 * 0.45) / VDD * 100, abs=0.3)
 
 
 def test_levels_needs_clkb():
@@ -163,11 +164,19 @@ def test_contention_reads_half_a_nanosecond_after_clkb():
     late = [(0, -50e-6), (2.6, -50e-6), (2.65, -0.3e-6), (7, -0.3e-6)]
     figures = benchpost.contention(table(**{"v(clk)": CLK, "v(clkb)": CLKB, "i(vdut)": late}), VDD)
     assert figures["late_ua_inv_1"] == pytest.approx(50, abs=0.1)
+    returning = [(0, -50e-6), (2.4, -50e-6), (2.45, 0.2e-6), (7, 0.2e-6)]
+    figures = benchpost.contention(table(**{"v(clk)": CLK, "v(clkb)": CLKB, "i(vdut)": returning}), VDD)
+    assert figures["late_ua_inv_1"] == pytest.approx(0.2, abs=0.01)
 
 
-def window_table(clkb=CLKB):
-    return table(**{"v(clk)": CLK, "v(clkb)": clkb,
-                    "v(ycq)": [(0, 0), (1.025, 0), (1.825, VDD), (7, VDD)]})
+LONG_CLK = [(0, VDD), (1.0, VDD), (1.05, 0), (4.0, 0), (4.05, VDD), (7, VDD)]
+LONG_CLKB = [(0, 0), (2.0, 0), (2.05, VDD), (4.05, VDD), (4.1, 0), (7, 0)]
+
+
+def window_table(long_clkb=LONG_CLKB, short_clkb=CLKB):
+    return table(**{"v(clk)": LONG_CLK, "v(clkb)": long_clkb,
+                    "v(ycq)": [(0, 0), (1.025, 0), (1.825, VDD), (7, VDD)],
+                    "v(clk_short)": CLK, "v(clkb_short)": short_clkb})
 
 
 def test_window_figures():
@@ -180,11 +189,19 @@ def test_window_figures():
 
 
 def test_window_short_phase_and_overlap():
-    slow = [(0, 0), (2.0, 0), (2.05, VDD), (3.05, VDD), (3.3, VDD), (3.35, 0), (4.5, 0), (4.55, VDD),
-            (6.05, VDD), (6.1, 0), (7, 0)]
-    figures = benchpost.window(window_table(slow), VDD)
-    assert figures["short_window_pct"] == pytest.approx(50, abs=0.5)
+    slow_fall = [(0, 0), (2.0, 0), (2.05, VDD), (4.05, VDD), (4.3, VDD), (4.35, 0), (7, 0)]
+    late_rise = [(0, 0), (2.0, 0), (2.05, VDD), (3.05, VDD), (3.1, 0), (4.5, 0), (4.55, VDD),
+                 (6.05, VDD), (6.1, 0), (7, 0)]
+    figures = benchpost.window(window_table(slow_fall, late_rise), VDD)
     assert figures["overlap_ps"] == pytest.approx(300, abs=2)
+    assert figures["short_window_pct"] == pytest.approx(50, abs=0.5)
+
+
+def test_window_needs_the_short_clock():
+    data = window_table()
+    del data["v(clkb_short)"]
+    with pytest.raises(MeasureError):
+        benchpost.window(data, VDD)
 
 
 # ===========================================================================

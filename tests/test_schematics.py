@@ -41,8 +41,10 @@ EXPECTED = {
         "devices": {
             "P1": (PFET, 0.65, "Y", "A", "VPWR", "VPB"),
             "P2": (PFET, 0.65, "Y", "A", "VPWR", "VPB"),
+            "P3": (PFET, 0.65, "Y", "A", "VPWR", "VPB"),
             "N1": (NFET, 0.65, "Y", "A", "VGND", "VNB"),
             "N2": (NFET, 0.65, "Y", "A", "VGND", "VNB"),
+            "N3": (NFET, 0.65, "Y", "A", "VGND", "VNB"),
         },
     },
 }

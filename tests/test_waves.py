@@ -114,6 +114,15 @@ def test_wrong_level_refuses_other_levels():
         waves.wrong_level(0.0, 2, 1.8)
 
 
+def test_band_margin():
+    assert waves.band_margin(1.5, 1, 1.8) == pytest.approx(0.06)
+    assert waves.band_margin(1.4, 1, 1.8) == pytest.approx(-0.04)
+    assert waves.band_margin(0.3, 0, 1.8) == pytest.approx(0.06)
+    assert waves.band_margin(0.4, 0, 1.8) == pytest.approx(-0.04)
+    with pytest.raises(MeasureError):
+        waves.band_margin(0.4, 3, 1.8)
+
+
 def test_margin_pct():
     assert waves.margin_pct(1.25e-9, 1e-9) == pytest.approx(25.0)
     assert waves.margin_pct(0.9e-9, 1e-9) == pytest.approx(-10.0)

@@ -83,3 +83,39 @@ C {devices/lab_pin.sym} 480 -360 0 0 {name=l_N2_0 lab=A}
 C {devices/lab_pin.sym} 520 -390 0 1 {name=l_N2_1 lab=Y}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l_N2_2 lab=VGND}
 C {devices/lab_pin.sym} 520 -360 0 1 {name=l_N2_3 lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=P3
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 -500 0 0 {name=l_P3_0 lab=A}
+C {devices/lab_pin.sym} 720 -530 0 1 {name=l_P3_1 lab=VPWR}
+C {devices/lab_pin.sym} 720 -470 0 1 {name=l_P3_2 lab=Y}
+C {devices/lab_pin.sym} 720 -500 0 1 {name=l_P3_3 lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -360 0 0 {name=N3
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 -360 0 0 {name=l_N3_0 lab=A}
+C {devices/lab_pin.sym} 720 -390 0 1 {name=l_N3_1 lab=Y}
+C {devices/lab_pin.sym} 720 -330 0 1 {name=l_N3_2 lab=VGND}
+C {devices/lab_pin.sym} 720 -360 0 1 {name=l_N3_3 lab=VNB}

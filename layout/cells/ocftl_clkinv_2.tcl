@@ -6,53 +6,58 @@ source layout/template.tcl
 template_begin ocftl_clkinv_2 4
 
 # ===========================================================================
-# Devices
+# Devices: three fingers each, drains at the second and fourth contacts
 # ===========================================================================
-set source_left  0.49
-set drain        0.92
-set source_right 1.35
-set gates        {0.705 1.135}
+set sources {0.26 1.12}
+set drains  {0.69 1.55}
+set gates   {0.475 0.905 1.335}
 
-# nfets, two fingers of 0.65 um
-rect ndiff 0.365 0.235 1.475 0.885
+# nfets of 0.65 um
+rect ndiff 0.135 0.235 1.675 0.885
+foreach x [concat $sources $drains] {
+    foreach y {0.40 0.74} { cut ndiffc $x $y }
+}
+
+# pfets of 0.65 um, gates below the hvtp band
+rect pdiff 0.135 1.485 1.675 2.135
+foreach x [concat $sources $drains] {
+    foreach y {1.63 1.97} { cut pdiffc $x $y }
+}
+
 foreach x $gates {
     rect poly [expr {$x - 0.075}] 0.105 [expr {$x + 0.075}] 2.265
-}
-foreach x [list $source_left $drain $source_right] {
-    foreach y {0.385 0.725} { cut ndiffc $x $y }
-}
-
-# pfets, two fingers of 0.65 um, gates below the hvtp band
-rect pdiff 0.365 1.485 1.475 2.135
-foreach x [list $source_left $drain $source_right] {
-    foreach y {1.63 1.97} { cut pdiffc $x $y }
 }
 
 # ===========================================================================
 # Wiring
 # ===========================================================================
-# gate strap and input contact
-rect poly 0.30 1.025 1.21 1.295
-poly_contact 0.30 1.16 x
+# gate strap and input contact between the drain columns
+rect poly 0.40 1.025 1.41 1.295
+cut polycont 1.12 1.16
 
 # sources to the rails
-foreach x [list $source_left $source_right] {
-    rect locali [expr {$x - 0.085}] 0 [expr {$x + 0.085}] 0.89
+foreach x $sources {
+    rect locali [expr {$x - 0.085}] 0    [expr {$x + 0.085}] 0.905
     rect locali [expr {$x - 0.085}] 1.465 [expr {$x + 0.085}] 2.72
 }
 
-# output column
-rect locali [expr {$drain - 0.165}] 0.30 [expr {$drain + 0.165}] 2.055
+# drain columns, joined on met1 over the pfets
+foreach x $drains {
+    rect locali [expr {$x - 0.085}] 0.315 [expr {$x + 0.085}] 2.135
+    rect locali [expr {$x - 0.165}] 0.315 [expr {$x + 0.165}] 0.485
+    cut viali $x 1.80
+}
+rect metal1 0.515 1.685 1.725 1.915
 
 # input pad
-rect locali 0.135 1.075 0.465 1.245
+rect locali 0.955 1.075 1.285 1.245
 
 # ===========================================================================
 # Pins
 # ===========================================================================
-pin A locali 0.135 1.075 0.465 1.245 input signal
+pin A locali 0.955 1.075 1.285 1.245 input signal
 supply_pins
-pin Y locali [expr {$drain - 0.085}] 1.23 [expr {$drain + 0.085}] 1.40 output signal
+pin Y locali 0.605 0.315 0.775 0.925 output signal
 
 template_end
 quit -noprompt

@@ -13,8 +13,7 @@ from ocftl.waves import MeasureError, column, crossing    # noqa: E402
 
 SETTLED = 0.1          # a waveform within this share of the supply of a rail has settled
 STAGES = 20
-LATE = 0.5e-9          # contention current is read this long after CLKB rises
-HOLD = 0.2e-9          # a high level is judged from this long after CLKB rises
+HOLD = 0.5e-9          # the hold phase is judged from this long after CLKB rises
 
 
 # ===========================================================================
@@ -69,6 +68,7 @@ def chain20(table, vdd):
     require_phases(phases, 2, "chain20")
 
     wrong = {stage: 0 for stage in range(1, STAGES + 1)}
+    margin = float("inf")
     inputs = set()
     for _, rise in phases:
         at = reset_starts(time, clk, vdd, rise)
@@ -84,12 +84,14 @@ def chain20(table, vdd):
             expected = value ^ (stage % 2)
             output = waves.value_at(time, column(table, f"v(n{stage})"), at)
             wrong[stage] += waves.wrong_level(output, expected, vdd)
+            margin = min(margin, waves.band_margin(output, expected, vdd))
     if inputs != {0, 1}:
         raise MeasureError(f"chain20: inputs {sorted(inputs)} seen, need 0 and 1")
 
     return {
         "even_errors": sum(count for stage, count in wrong.items() if stage % 2 == 0),
         "stage_errors": sum(wrong.values()),
+        "level_margin_mv": margin * 1e3,
     }
 
 
@@ -124,31 +126,34 @@ def contention(table, vdd):
     require_phases(phases, 1, "contention")
     fall, _ = phases[0]
     window_end = crossing(time, column(table, "v(clkb)"), vdd / 2, "rise", after=fall)
-    current = waves.value_at(time, column(table, "i(vdut)"), window_end + LATE)
-    return {"late_ua_inv_1": -current * 1e6}
+    current = waves.value_at(time, column(table, "i(vdut)"), window_end + HOLD)
+    # the magnitude, since a stage still settling may return charge to its supply
+    return {"late_ua_inv_1": abs(current) * 1e6}
 
 
 def window(table, vdd):
-    time, clk = column(table, "time"), column(table, "v(clk)")
-    clkb = column(table, "v(clkb)")
+    time, clk, clkb = column(table, "time"), column(table, "v(clk)"), column(table, "v(clkb)")
     phases = evaluate_phases(time, clk, vdd)
-    require_phases(phases, 2, "window")
+    require_phases(phases, 1, "window")
+    fall, rise = phases[0]
 
-    def window_of(fall):
-        return crossing(time, clkb, vdd / 2, "rise", after=fall) - fall
+    length = crossing(time, clkb, vdd / 2, "rise", after=fall) - fall
+    clock_to_output = crossing(time, column(table, "v(ycq)"), vdd / 2, "rise", after=fall) - fall
+    reset_end = crossing(time, clk, vdd / 2, "fall", after=rise) if len(phases) > 1 else time[-1]
+    overlap = waves.both_above(time, clk, clkb, vdd / 2, rise, reset_end)
 
-    long_fall, long_rise = phases[0]
-    short_fall, _ = phases[1]
-    length = window_of(long_fall)
-    clock_to_output = crossing(time, column(table, "v(ycq)"), vdd / 2, "rise", after=long_fall) - long_fall
-    overlap = waves.both_above(time, clk, clkb, vdd / 2, long_rise, short_fall)
+    # the same driver on a clock whose later resets are the shortest allowed
+    short_clk, short_clkb = column(table, "v(clk_short)"), column(table, "v(clkb_short)")
+    first = crossing(time, short_clk, vdd / 2, "fall")
+    second = crossing(time, short_clk, vdd / 2, "fall", after=crossing(time, short_clk, vdd / 2, "rise", after=first))
+    windows = [crossing(time, short_clkb, vdd / 2, "rise", after=moment) - moment for moment in (first, second)]
 
     return {
         "window_ps": length * 1e12,
         "cq_ps": clock_to_output * 1e12,
         "margin_pct": waves.margin_pct(length, clock_to_output),
         "overlap_ps": overlap * 1e12,
-        "short_window_pct": window_of(short_fall) / length * 100,
+        "short_window_pct": windows[1] / windows[0] * 100,
     }
 
 

@@ -142,6 +142,15 @@ def wrong_level(value, expected, vdd, band=0.2):
     return not value < band * vdd
 
 
+def band_margin(value, expected, vdd, band=0.2):
+    """How far value lies inside the band of its expected rail (negative: outside)."""
+    if expected not in (0, 1):
+        raise MeasureError(f"expected level must be 0 or 1, not {expected}")
+    if expected:
+        return value - (1 - band) * vdd
+    return band * vdd - value
+
+
 def margin_pct(window, clock_to_output):
     if clock_to_output <= 0 or window <= 0:
         raise MeasureError(f"window {window:g} and clock-to-output {clock_to_output:g} must be positive")
