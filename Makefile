@@ -55,7 +55,7 @@ corners blocks datasheets:
 # ===========================================================================
 # Checks
 # ===========================================================================
-test: schematics layouts
+test: library
 	$(PYTHON) -m pytest -q tests
 
 pending:
