@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* window_driver.sp  CLKB window driver shared by the benches
+* window_driver.sp  CLKB window driver and load shared by the benches
 * ---------------------------------------------------------------------------
 
 * CLK enters every stage, so that CLKD rises one gate after CLK whatever the
@@ -22,3 +22,27 @@ Xinv2    either2     VGND VGND VPWR VPWR stage2    sky130_fd_sc_hd__inv_4
 Xclkinv  stage2    VGND VGND VPWR VPWR CLKB      ocftl_clkinv_2
 
 .ends ocftl_window_driver
+
+* The CLKB net of chain20 as a load, every other stage in contention
+.subckt clkb_load CLK CLKB VGND VPWR
+X1   VPWR CLK CLKB VGND VGND VPWR VPWR Y1  ocftl_inv_1
+X2   VGND CLK CLKB VGND VGND VPWR VPWR Y2  ocftl_inv_1
+X3   VPWR CLK CLKB VGND VGND VPWR VPWR Y3  ocftl_inv_1
+X4   VGND CLK CLKB VGND VGND VPWR VPWR Y4  ocftl_inv_1
+X5   VPWR CLK CLKB VGND VGND VPWR VPWR Y5  ocftl_inv_1
+X6   VGND CLK CLKB VGND VGND VPWR VPWR Y6  ocftl_inv_1
+X7   VPWR CLK CLKB VGND VGND VPWR VPWR Y7  ocftl_inv_1
+X8   VGND CLK CLKB VGND VGND VPWR VPWR Y8  ocftl_inv_1
+X9   VPWR CLK CLKB VGND VGND VPWR VPWR Y9  ocftl_inv_1
+X10  VGND CLK CLKB VGND VGND VPWR VPWR Y10 ocftl_inv_1
+X11  VPWR CLK CLKB VGND VGND VPWR VPWR Y11 ocftl_inv_1
+X12  VGND CLK CLKB VGND VGND VPWR VPWR Y12 ocftl_inv_1
+X13  VPWR CLK CLKB VGND VGND VPWR VPWR Y13 ocftl_inv_1
+X14  VGND CLK CLKB VGND VGND VPWR VPWR Y14 ocftl_inv_1
+X15  VPWR CLK CLKB VGND VGND VPWR VPWR Y15 ocftl_inv_1
+X16  VGND CLK CLKB VGND VGND VPWR VPWR Y16 ocftl_inv_1
+X17  VPWR CLK CLKB VGND VGND VPWR VPWR Y17 ocftl_inv_1
+X18  VGND CLK CLKB VGND VGND VPWR VPWR Y18 ocftl_inv_1
+X19  VPWR CLK CLKB VGND VGND VPWR VPWR Y19 ocftl_inv_1
+X20  VGND CLK CLKB VGND VGND VPWR VPWR Y20 ocftl_inv_1
+.ends clkb_load

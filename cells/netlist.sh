@@ -1,24 +1,7 @@
 #!/usr/bin/env bash
-# Usage: cells/netlist.sh NAME
-#
-# Netlists cells/NAME/NAME.sch with xschem and the kit's xschemrc into
-# build/xschem/NAME.spice. Run from the repository root (paths are relative
-# to the working directory). The top level is written as ".subckt NAME ..."
-# with the ports in the pin order of cells/NAME/NAME.sym.
-#
-# Exits non-zero, and leaves no build/xschem/NAME.spice, when xschem exits
-# non-zero (it does on some load errors, e.g. a symbol/schematic pin
-# mismatch), when its log reports an error, warning, skipped instance or
-# missing symbol (xschem exits 0 after silently dropping such instances),
-# or when it writes no .subckt NAME / .ends.
-#
-# Traps handled here:
-#  - xschem keeps only the LAST --tcl option, so all settings go in one --tcl.
-#  - Without top_is_subckt the top level is written as "**.subckt" (a comment).
-#  - Runs started in the same second clash in /tmp: xschem seeds rand() with
-#    time(NULL) and names its undo and xschem_web_ folders in XSCHEM_TMP_DIR
-#    from it. Hence undo_type memory and a private XSCHEM_TMP_DIR per run.
-#  - Where HOME has no .xschem folder some runs exit 1 with no netlist.
+# ---------------------------------------------------------------------------
+# netlist.sh  xschem netlist of one cell
+# ---------------------------------------------------------------------------
 set -euo pipefail
 
 if [ $# -ne 1 ] || [ -z "$1" ]; then
@@ -27,6 +10,7 @@ if [ $# -ne 1 ] || [ -z "$1" ]; then
 fi
 name=$1
 
+# Inputs and outputs
 : "${PDK_ROOT:?PDK_ROOT must be set}"
 rcfile="$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc"
 sch="cells/$name/$name.sch"
@@ -38,13 +22,20 @@ out="$outdir/$name.spice"
 [ -f "$sch" ] || { echo "netlist.sh: no schematic $sch (run from the repository root)" >&2; exit 1; }
 [ -f "$sym" ] || { echo "netlist.sh: no symbol $sym (it sets the port order)" >&2; exit 1; }
 
+# Some xschem runs exit 1 with no netlist where HOME has no .xschem folder.
 mkdir -p "$HOME/.xschem" "$outdir"
 rm -f "$out"
 
+# Private work folder
 tmp=$(mktemp -d "$outdir/.$name.XXXXXX")
 trap 'rm -rf "$tmp"' EXIT
 tmp=$(cd "$tmp" && pwd)
 
+# Every setting goes in one --tcl option, as xschem keeps only the last one.
+# Without top_is_subckt the top level is written as a comment (**.subckt).
+# Undo is kept in memory and XSCHEM_TMP_DIR is private to the run, because
+# xschem names its /tmp folders from a time-seeded rand() and runs started in
+# the same second clash.
 status=0
 xschem -n -s -q -x \
     --rcfile "$rcfile" \
@@ -59,13 +50,16 @@ fail() {
     exit 1
 }
 
+# Checks
 [ "$status" -eq 0 ] || fail "xschem exited with status $status"
-# xschem exits 0 even when it drops an instance it could not read (a line
-# with an unbalanced brace, a symbol not found): its log is the only sign.
+
+# xschem exits 0 after dropping an instance it cannot read (an unbalanced
+# brace, a symbol not found), so the log is scanned for it.
 if grep -Eiq 'error|warning|not found|skipping|failed|missing' \
         "$tmp/xschem.log" "$tmp/xschem.out"; then
     fail "xschem reported load or netlist problems"
 fi
+
 [ -s "$tmp/$name.spice" ] || fail "xschem wrote no netlist"
 grep -Eq "^\.subckt $name( |$)" "$tmp/$name.spice" || fail "netlist has no '.subckt $name'"
 grep -Eq '^\.ends' "$tmp/$name.spice" || fail "netlist has no '.ends'"

@@ -1,27 +1,7 @@
 #!/usr/bin/env python3
-"""Generate layout/rules.tsv, the OCFTL layout rule table, from the kit inverter.
-
-The well, implant, marker and rail values of the OCFTL template are measured on
-the kit's sky130_fd_sc_hd__inv_1:
-
-  * GDS  $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
-         (cell sky130_fd_sc_hd__inv_1), read with klayout.db;
-  * MAG  $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__inv_1.mag
-         for the pwell, which the GDS does not carry.  MAG coordinates are in
-         0.01 um * N / D for `magscale N D` (0.005 um for the kit's `magscale 1 2`).
-
-Every value is checked against the sanity bounds in LIMITS and RELATIONS below
-before anything is written; a value outside them, a missing or unreadable file,
-a missing cell or a missing layer ends the run with exit status 1 and a message
-on stderr.  The table is written only when every check passes.
-
-    python3 layout/gen_rules.py [--gds PATH] [--mag PATH] [--out PATH]
-
-All values are in um, measured from the cell's lower-left corner (the cell
-boundary must start at the origin), and rounded to 0.005 um in the table.  The
-limits are checked on the unrounded values.
-"""
-
+# ---------------------------------------------------------------------------
+# gen_rules.py  layout rule table measured on the kit inverter
+# ---------------------------------------------------------------------------
 import argparse
 import math
 import os
@@ -30,98 +10,103 @@ import sys
 
 CELL = "sky130_fd_sc_hd__inv_1"
 SITES_IN_CELL = 3          # inv_1 is three unithd sites wide
-GRID = 0.005               # table values are rounded to this (um)
-EPS = 1e-6                 # float tolerance for limit checks (um)
-MAG_BASE_UNIT = 0.01       # um per Magic internal unit at magscale 1 1 (sky130)
+GRID = 0.005               # table grid (um)
+EPS = 1e-6                 # tolerance of the limit checks (um)
+MAG_BASE_UNIT = 0.01       # um per Magic unit at magscale 1 1
 
 GDS_REL = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 MAG_REL = "sky130A/libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__inv_1.mag"
 OUT_DEFAULT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "rules.tsv")
 
-# GDS layers (name -> (layer, datatype)).
+# GDS layer and datatype
 LAYERS = {
-    "prBoundary": (236, 0),
+    "prBoundary":       (236, 0),
     "areaid.standardc": (81, 4),
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "li1": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "hvtp": (78, 44),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "npc": (95, 20),
+    "nwell":            (64, 20),
+    "diff":             (65, 20),
+    "li1":              (67, 20),
+    "mcon":             (67, 44),
+    "met1":             (68, 20),
+    "hvtp":             (78, 44),
+    "nsdm":             (93, 44),
+    "psdm":             (94, 20),
+    "npc":              (95, 20),
 }
 
-# ---------------------------------------------------------------------------
-# Sanity bounds.  name: (low, high, why), both ends inclusive, in um.  The cell
-# height is fixed at 2.72, so "within the cell height +-0.3" means -0.3..3.02.
-# ---------------------------------------------------------------------------
+
+# ===========================================================================
+# Limits
+# ===========================================================================
+# Both ends are inclusive and in um. They are checked on the unrounded values.
 LIMITS = {
-    "cell_height":      (2.72, 2.72, "unithd row height"),
-    "site_width":       (0.46, 0.46, "unithd site width"),
-    "nwell_bottom":     (1.0, 1.6, "nwell edge in the middle of the cell"),
-    "nwell_top":        (2.72, 3.02, "nwell covers the VPWR edge, at most 0.3 past it"),
-    "nwell_side":       (0.0, 0.5, "nwell extension past the left/right edge"),
-    "pwell_bottom":     (-0.3, 0.3, "pwell reaches the VGND edge (within 0.3)"),
-    "pwell_top":        (0.5, 1.3, "pwell edge in the lower half"),
-    "nsdm_bottom":      (-0.3, 0.0, "nsdm covers the VGND edge, at most 0.3 past it"),
-    "nsdm_top":         (0.5, 1.3, "nsdm edge in the lower half"),
-    "psdm_bottom":      (1.0, 1.6, "psdm edge in the middle of the cell"),
-    "psdm_top":         (2.72, 3.02, "psdm covers the VPWR edge, at most 0.3 past it"),
-    "hvtp_bottom":      (1.0, 1.6, "hvtp edge in the middle of the cell"),
-    "hvtp_top":         (2.72, 3.02, "hvtp covers the VPWR edge, at most 0.3 past it"),
-    "npc_bottom":       (0.5, 1.3, "npc band between the diffusion rows"),
-    "npc_top":          (1.0, 1.6, "npc band between the diffusion rows"),
-    "areaid_bottom":    (0.0, 0.0, "areaid.standardc covers the whole cell"),
-    "areaid_top":       (2.72, 2.72, "areaid.standardc covers the whole cell"),
-    "met1_rail_half":   (0.2, 0.3, "met1 rails 0.40..0.60 wide"),
-    "li_rail_half":     (0.085, 0.2, "li1 rail band 0.17 (li1 min width)..0.40 high"),
-    "mcon_rail_offset": (0.085, 0.375, "first rail mcon centre inside the first site"),
-    "mcon_rail_pitch":  (0.46, 0.46, "one rail mcon per site"),
-    "ndiff_bottom":     (0.1, 0.6, "lowest diffusion edge clear of the VGND edge"),
-    "pdiff_top":        (2.12, 2.62, "highest diffusion edge clear of the VPWR edge"),
-    "nsdm_side":        (0.0, 0.3, "nsdm reaches the side edges, at most 0.3 past"),
-    "psdm_side":        (0.0, 0.3, "psdm reaches the side edges, at most 0.3 past"),
-    "hvtp_side":        (0.0, 0.3, "hvtp reaches the side edges, at most 0.3 past"),
+    "cell_height":      (2.72,   2.72,  "unithd row height"),
+    "site_width":       (0.46,   0.46,  "unithd site width"),
+    "nwell_bottom":     (1.0,    1.6,   "nwell edge in the middle of the cell"),
+    "nwell_top":        (2.72,   3.02,  "nwell covers the VPWR edge, at most 0.3 past it"),
+    "nwell_side":       (0.0,    0.5,   "nwell extension past the left/right edge"),
+    "pwell_bottom":     (-0.3,   0.3,   "pwell reaches the VGND edge (within 0.3)"),
+    "pwell_top":        (0.5,    1.3,   "pwell edge in the lower half"),
+    "nsdm_bottom":      (-0.3,   0.0,   "nsdm covers the VGND edge, at most 0.3 past it"),
+    "nsdm_top":         (0.5,    1.3,   "nsdm edge in the lower half"),
+    "psdm_bottom":      (1.0,    1.6,   "psdm edge in the middle of the cell"),
+    "psdm_top":         (2.72,   3.02,  "psdm covers the VPWR edge, at most 0.3 past it"),
+    "hvtp_bottom":      (1.0,    1.6,   "hvtp edge in the middle of the cell"),
+    "hvtp_top":         (2.72,   3.02,  "hvtp covers the VPWR edge, at most 0.3 past it"),
+    "npc_bottom":       (0.5,    1.3,   "npc band between the diffusion rows"),
+    "npc_top":          (1.0,    1.6,   "npc band between the diffusion rows"),
+    "areaid_bottom":    (0.0,    0.0,   "areaid.standardc covers the whole cell"),
+    "areaid_top":       (2.72,   2.72,  "areaid.standardc covers the whole cell"),
+    "met1_rail_half":   (0.2,    0.3,   "met1 rails 0.40..0.60 wide"),
+    "li_rail_half":     (0.085,  0.2,   "li1 rail band 0.17 (li1 min width)..0.40 high"),
+    "mcon_rail_offset": (0.085,  0.375, "first rail mcon centre inside the first site"),
+    "mcon_rail_pitch":  (0.46,   0.46,  "one rail mcon per site"),
+    "ndiff_bottom":     (0.1,    0.6,   "lowest diffusion edge clear of the VGND edge"),
+    "pdiff_top":        (2.12,   2.62,  "highest diffusion edge clear of the VPWR edge"),
+    "nsdm_side":        (0.0,    0.3,   "nsdm reaches the side edges, at most 0.3 past"),
+    "psdm_side":        (0.0,    0.3,   "psdm reaches the side edges, at most 0.3 past"),
+    "hvtp_side":        (0.0,    0.3,   "hvtp reaches the side edges, at most 0.3 past"),
 }
 
-# (lower, upper, why): value[lower] <= value[upper] must hold.
+# lower value, upper value, reason
 RELATIONS = [
     ("pwell_top", "nwell_bottom", "pwell and nwell must not overlap"),
-    ("nsdm_top", "psdm_bottom", "nsdm top must be below (or at) psdm bottom"),
+    ("nsdm_top",  "psdm_bottom",  "nsdm top must be below (or at) psdm bottom"),
 ]
 
-# Table rows in order: name -> (layer column, source column).
+
+# ===========================================================================
+# Table
+# ===========================================================================
+# name, layer column, source column
 ROWS = [
-    ("cell_height", "236/0", "prBoundary bbox height (areaid 81/4 if no prBoundary)"),
-    ("site_width", "236/0", "prBoundary bbox width / 3 (inv_1 is 3 unithd sites)"),
-    ("nwell_bottom", "64/20", "nwell bbox bottom"),
-    ("nwell_top", "64/20", "nwell bbox top"),
-    ("nwell_side", "64/20", "nwell extension past the left and right cell edges"),
-    ("pwell_bottom", "pwell", "mag << pwell >> rects, union bottom"),
-    ("pwell_top", "pwell", "mag << pwell >> rects, union top"),
-    ("nsdm_bottom", "93/44", "nsdm bbox bottom"),
-    ("nsdm_top", "93/44", "nsdm bbox top"),
-    ("psdm_bottom", "94/20", "psdm bbox bottom"),
-    ("psdm_top", "94/20", "psdm bbox top"),
-    ("hvtp_bottom", "78/44", "hvtp bbox bottom"),
-    ("hvtp_top", "78/44", "hvtp bbox top"),
-    ("npc_bottom", "95/20", "npc bbox bottom"),
-    ("npc_top", "95/20", "npc bbox top"),
-    ("areaid_bottom", "81/4", "areaid.standardc bbox bottom"),
-    ("areaid_top", "81/4", "areaid.standardc bbox top"),
-    ("met1_rail_half", "68/20", "half height of the full-width met1 band on y=0 and y=height"),
-    ("li_rail_half", "67/20", "half height of the full-width li1 band on y=0 and y=height"),
+    ("cell_height",      "236/0", "prBoundary bbox height (areaid 81/4 if no prBoundary)"),
+    ("site_width",       "236/0", "prBoundary bbox width / 3 (inv_1 is 3 unithd sites)"),
+    ("nwell_bottom",     "64/20", "nwell bbox bottom"),
+    ("nwell_top",        "64/20", "nwell bbox top"),
+    ("nwell_side",       "64/20", "nwell extension past the left and right cell edges"),
+    ("pwell_bottom",     "pwell", "mag << pwell >> rects, union bottom"),
+    ("pwell_top",        "pwell", "mag << pwell >> rects, union top"),
+    ("nsdm_bottom",      "93/44", "nsdm bbox bottom"),
+    ("nsdm_top",         "93/44", "nsdm bbox top"),
+    ("psdm_bottom",      "94/20", "psdm bbox bottom"),
+    ("psdm_top",         "94/20", "psdm bbox top"),
+    ("hvtp_bottom",      "78/44", "hvtp bbox bottom"),
+    ("hvtp_top",         "78/44", "hvtp bbox top"),
+    ("npc_bottom",       "95/20", "npc bbox bottom"),
+    ("npc_top",          "95/20", "npc bbox top"),
+    ("areaid_bottom",    "81/4",  "areaid.standardc bbox bottom"),
+    ("areaid_top",       "81/4",  "areaid.standardc bbox top"),
+    ("met1_rail_half",   "68/20", "half height of the full-width met1 band on y=0 and y=height"),
+    ("li_rail_half",     "67/20", "half height of the full-width li1 band on y=0 and y=height"),
     ("mcon_rail_offset", "67/44", "x of the first mcon centre on the rail lines"),
-    ("mcon_rail_pitch", "67/44", "x pitch of the mcons on the rail lines"),
-    ("ndiff_bottom", "65/20", "lowest diff edge"),
-    ("pdiff_top", "65/20", "highest diff edge"),
-    ("nsdm_side", "93/44", "nsdm extension past the left and right cell edges"),
-    ("psdm_side", "94/20", "psdm extension past the left and right cell edges"),
-    ("hvtp_side", "78/44", "hvtp extension past the left and right cell edges"),
+    ("mcon_rail_pitch",  "67/44", "x pitch of the mcons on the rail lines"),
+    ("ndiff_bottom",     "65/20", "lowest diff edge"),
+    ("pdiff_top",        "65/20", "highest diff edge"),
+    ("nsdm_side",        "93/44", "nsdm extension past the left and right cell edges"),
+    ("psdm_side",        "94/20", "psdm extension past the left and right cell edges"),
+    ("hvtp_side",        "78/44", "hvtp extension past the left and right cell edges"),
 ]
-NAMES = [r[0] for r in ROWS]
+NAMES = [row[0] for row in ROWS]
 assert set(NAMES) == set(LIMITS), "ROWS and LIMITS must name the same values"
 
 HEADER = [
@@ -133,12 +118,12 @@ HEADER = [
 
 
 class RuleError(Exception):
-    """A clear, user-facing reason why the table cannot be generated."""
+    """Reason, for the user, why the table cannot be generated."""
 
 
-# ---------------------------------------------------------------------------
+# ===========================================================================
 # Input files
-# ---------------------------------------------------------------------------
+# ===========================================================================
 def default_paths():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -158,80 +143,84 @@ def check_file(path, what):
 
 
 def read_gds(path):
-    """Return (layout, cell) for CELL in the GDS file at path."""
+    """(layout, cell) of CELL in the GDS file."""
     import klayout.db as db
 
     check_file(path, "GDS")
-    with open(path, "rb") as f:
-        head = f.read(4)
-    # A GDSII stream starts with a HEADER record: length 6, record type 0x0002.
+    with open(path, "rb") as stream:
+        head = stream.read(4)
+    # GDSII HEADER record (length 6, type 2)
     if head != b"\x00\x06\x00\x02":
         raise RuleError("not a GDSII file (bad HEADER record): %s" % path)
     layout = db.Layout()
     try:
         layout.read(path)
-    except RuntimeError as e:
-        raise RuleError("cannot read GDS file %s: %s" % (path, str(e).split(" in Layout.read")[0]))
+    except RuntimeError as exc:
+        reason = str(exc).split(" in Layout.read")[0]
+        raise RuleError("cannot read GDS file %s: %s" % (path, reason))
     if not layout.has_cell(CELL):
         raise RuleError("cell %s not found in GDS file %s" % (CELL, path))
     return layout, layout.cell(CELL)
 
 
 def read_mag_pwell(path):
-    """Return the pwell rects of the MAG file as (x1, y1, x2, y2) in um, and
-    the FIXED_BBOX in um (or None)."""
+    """Pwell rects (x1, y1, x2, y2) and FIXED_BBOX (or None) of the MAG file, in um."""
+    # The kit GDS carries no pwell, so it is taken from the Magic view.
     check_file(path, "MAG")
     try:
-        with open(path, "r", encoding="ascii") as f:
-            lines = f.read().splitlines()
+        with open(path, "r", encoding="ascii") as stream:
+            lines = stream.read().splitlines()
     except UnicodeDecodeError:
         raise RuleError("cannot read MAG file %s: not ASCII text" % path)
-    except OSError as e:
-        raise RuleError("cannot read MAG file %s: %s" % (path, e))
+    except OSError as exc:
+        raise RuleError("cannot read MAG file %s: %s" % (path, exc))
     if not lines or lines[0].strip() != "magic":
         raise RuleError("not a Magic layout (first line is not 'magic'): %s" % path)
+
     num, den = 1, 1
     layer = None
     rects = []
     bbox = None
-    for n, line in enumerate(lines[1:], start=2):
-        s = line.strip()
-        m = re.match(r"^magscale\s+(\S+)\s+(\S+)$", s)
-        if m:
+    for number, line in enumerate(lines[1:], start=2):
+        text = line.strip()
+        match = re.match(r"^magscale\s+(\S+)\s+(\S+)$", text)
+        if match:
             try:
-                num, den = int(m.group(1)), int(m.group(2))
+                num, den = int(match.group(1)), int(match.group(2))
             except ValueError:
                 num = den = 0
             if num <= 0 or den <= 0:
-                raise RuleError("%s:%d: bad magscale line: %r" % (path, n, s))
+                raise RuleError("%s:%d: bad magscale line: %r" % (path, number, text))
             continue
-        m = re.match(r"^<<\s*(\S+)\s*>>$", s)
-        if m:
-            layer = m.group(1)
+        match = re.match(r"^<<\s*(\S+)\s*>>$", text)
+        if match:
+            layer = match.group(1)
             continue
-        if layer == "pwell" and s.startswith("rect"):
-            parts = s.split()
+        if layer == "pwell" and text.startswith("rect"):
+            parts = text.split()
             try:
                 if len(parts) != 5:
                     raise ValueError
                 x1, y1, x2, y2 = (int(p) for p in parts[1:])
             except ValueError:
-                raise RuleError("%s:%d: bad pwell rect line: %r" % (path, n, s))
+                raise RuleError("%s:%d: bad pwell rect line: %r" % (path, number, text))
             if x2 <= x1 or y2 <= y1:
-                raise RuleError("%s:%d: empty pwell rect: %r" % (path, n, s))
+                raise RuleError("%s:%d: empty pwell rect: %r" % (path, number, text))
             rects.append((x1, y1, x2, y2))
-        if s.startswith("string FIXED_BBOX"):
-            parts = s.split()
+        if text.startswith("string FIXED_BBOX"):
+            parts = text.split()
             try:
                 if len(parts) != 6:
                     raise ValueError
                 bbox = tuple(int(p) for p in parts[2:])
             except ValueError:
-                raise RuleError("%s:%d: bad FIXED_BBOX line: %r" % (path, n, s))
+                raise RuleError("%s:%d: bad FIXED_BBOX line: %r" % (path, number, text))
     if lines[-1].strip() != "<< end >>":
         raise RuleError("MAG file is truncated (no '<< end >>' line): %s" % path)
     if not rects:
         raise RuleError("layer pwell not found in MAG file %s" % path)
+
+    # Magic units are 0.01 um * N / D for magscale N D.
     unit = MAG_BASE_UNIT * num / den
     rects = [tuple(v * unit for v in r) for r in rects]
     if bbox is not None:
@@ -239,38 +228,39 @@ def read_mag_pwell(path):
     return rects, bbox
 
 
-# ---------------------------------------------------------------------------
+# ===========================================================================
 # Measurements
-# ---------------------------------------------------------------------------
+# ===========================================================================
 def layer_region(layout, cell, name, required=True):
     import klayout.db as db
 
-    ld = LAYERS[name]
-    li = layout.find_layer(ld[0], ld[1])
+    layer, datatype = LAYERS[name]
+    index = layout.find_layer(layer, datatype)
     region = db.Region()
-    if li is not None:
-        region = db.Region(cell.begin_shapes_rec(li))
+    if index is not None:
+        region = db.Region(cell.begin_shapes_rec(index))
     if region.is_empty() and required:
-        raise RuleError("layer %s %d/%d has no shapes in cell %s" % (name, ld[0], ld[1], CELL))
+        raise RuleError("layer %s %d/%d has no shapes in cell %s" % (name, layer, datatype, CELL))
     return region.merged()
 
 
 def rail_band(region, y0, width, name, span):
-    """Half height of the band of `region` that covers the full cell width
-    [0, width] around the line y = y0 (all in dbu).  The band must be centred
-    on the line.  Shapes merged into the band (e.g. li1 straps touching the
-    rail) do not widen it, because they do not cover the full width."""
+    """Half height (dbu) of the full-width band of region centred on the line y = y0.
+
+    Straps merged into the rail (li1 in the kit inverter) do not cover the full
+    width, so they do not widen the band.
+    """
     import klayout.db as db
 
     strip = db.Region(db.Box(0, y0 - span, width, y0 + span))
     holes = (strip - region).merged()
     lo, hi = y0 - span, y0 + span
-    for poly in holes.each():
-        b = poly.bbox()
-        if b.top <= y0:
-            lo = max(lo, b.top)
-        elif b.bottom >= y0:
-            hi = min(hi, b.bottom)
+    for polygon in holes.each():
+        box = polygon.bbox()
+        if box.top <= y0:
+            lo = max(lo, box.top)
+        elif box.bottom >= y0:
+            hi = min(hi, box.bottom)
         else:
             raise RuleError("%s does not cover the full cell width on the rail line y=%d dbu"
                             % (name, y0))
@@ -300,92 +290,97 @@ def rail_mcons(mcon, y0, name):
 
 
 def measure(gds_path, mag_path):
-    """Measure the rule values on the kit inverter. Returns {name: value_um}."""
+    """Rule values of the kit inverter, {name: um}."""
     layout, cell = read_gds(gds_path)
     dbu = layout.dbu
     pwell_rects, mag_bbox = read_mag_pwell(mag_path)
 
-    bnd = layer_region(layout, cell, "prBoundary", required=False)
+    # Cell frame
+    boundary = layer_region(layout, cell, "prBoundary", required=False)
     area = layer_region(layout, cell, "areaid.standardc")
-    cbox = (bnd if not bnd.is_empty() else area).bbox()
-    if cbox.left != 0 or cbox.bottom != 0:
+    frame = (boundary if not boundary.is_empty() else area).bbox()
+    if frame.left != 0 or frame.bottom != 0:
         raise RuleError("cell boundary of %s starts at (%g, %g), not at the origin"
-                        % (CELL, cbox.left * dbu, cbox.bottom * dbu))
-    W, H = cbox.width(), cbox.height()
+                        % (CELL, frame.left * dbu, frame.bottom * dbu))
+    width, height = frame.width(), frame.height()
     if mag_bbox is not None:
-        want = (0.0, 0.0, W * dbu, H * dbu)
+        want = (0.0, 0.0, width * dbu, height * dbu)
         if any(abs(a - b) > EPS for a, b in zip(mag_bbox, want)):
             raise RuleError("MAG FIXED_BBOX %s does not match the GDS cell boundary %s"
                             % (tuple(round(v, 4) for v in mag_bbox), want))
 
-    v = {}
-    v["cell_height"] = H * dbu
-    v["site_width"] = W * dbu / SITES_IN_CELL
+    values = {}
+    values["cell_height"] = height * dbu
+    values["site_width"] = width * dbu / SITES_IN_CELL
 
-    for lname, key in (("nwell", "nwell"), ("nsdm", "nsdm"), ("psdm", "psdm"), ("hvtp", "hvtp")):
-        b = layer_region(layout, cell, lname).bbox()
-        v[key + "_bottom"] = b.bottom * dbu
-        v[key + "_top"] = b.top * dbu
-        v[key + "_side"] = side_extension(b, W, lname) * dbu
+    # Wells and implants
+    for layer in ("nwell", "nsdm", "psdm", "hvtp"):
+        box = layer_region(layout, cell, layer).bbox()
+        values[layer + "_bottom"] = box.bottom * dbu
+        values[layer + "_top"] = box.top * dbu
+        values[layer + "_side"] = side_extension(box, width, layer) * dbu
 
-    v["pwell_bottom"] = min(r[1] for r in pwell_rects)
-    v["pwell_top"] = max(r[3] for r in pwell_rects)
+    values["pwell_bottom"] = min(r[1] for r in pwell_rects)
+    values["pwell_top"] = max(r[3] for r in pwell_rects)
 
-    for lname, key in (("npc", "npc"), ("areaid.standardc", "areaid")):
-        b = layer_region(layout, cell, lname).bbox()
-        v[key + "_bottom"] = b.bottom * dbu
-        v[key + "_top"] = b.top * dbu
+    for layer, key in (("npc", "npc"), ("areaid.standardc", "areaid")):
+        box = layer_region(layout, cell, layer).bbox()
+        values[key + "_bottom"] = box.bottom * dbu
+        values[key + "_top"] = box.top * dbu
 
-    span = H // 2
-    for lname, key in (("met1", "met1_rail_half"), ("li1", "li_rail_half")):
-        reg = layer_region(layout, cell, lname)
-        lo = rail_band(reg, 0, W, lname, span)
-        hi = rail_band(reg, H, W, lname, span)
-        if lo != hi:
+    # Rails
+    span = height // 2
+    for layer, key in (("met1", "met1_rail_half"), ("li1", "li_rail_half")):
+        region = layer_region(layout, cell, layer)
+        bottom = rail_band(region, 0, width, layer, span)
+        top = rail_band(region, height, width, layer, span)
+        if bottom != top:
             raise RuleError("%s rails differ: half height %g um at the bottom, %g um at the top"
-                            % (lname, lo * dbu, hi * dbu))
-        v[key] = lo * dbu
+                            % (layer, bottom * dbu, top * dbu))
+        values[key] = bottom * dbu
 
     mcon = layer_region(layout, cell, "mcon")
-    bot, top = rail_mcons(mcon, 0, "VGND"), rail_mcons(mcon, H, "VPWR")
-    if bot != top:
+    bottom, top = rail_mcons(mcon, 0, "VGND"), rail_mcons(mcon, height, "VPWR")
+    if bottom != top:
         raise RuleError("mcon x positions differ between the VGND and VPWR rails")
-    steps = {b - a for a, b in zip(bot, bot[1:])}
+    steps = {b - a for a, b in zip(bottom, bottom[1:])}
     if len(steps) != 1:
         raise RuleError("rail mcons are not on a uniform pitch: x = %s um"
-                        % [x * dbu for x in bot])
-    v["mcon_rail_offset"] = bot[0] * dbu
-    v["mcon_rail_pitch"] = steps.pop() * dbu
+                        % [x * dbu for x in bottom])
+    values["mcon_rail_offset"] = bottom[0] * dbu
+    values["mcon_rail_pitch"] = steps.pop() * dbu
 
+    # Diffusion
     diff = layer_region(layout, cell, "diff").bbox()
-    v["ndiff_bottom"] = diff.bottom * dbu
-    v["pdiff_top"] = diff.top * dbu
-    return v
+    values["ndiff_bottom"] = diff.bottom * dbu
+    values["pdiff_top"] = diff.top * dbu
+    return values
 
 
-# ---------------------------------------------------------------------------
+# ===========================================================================
 # Checks and output
-# ---------------------------------------------------------------------------
+# ===========================================================================
 def check(values):
-    """Return a list of messages, one per value outside its limit."""
-    errs = []
+    """One message per value outside its limit or relation."""
+    errors = []
     for name in NAMES:
         lo, hi, why = LIMITS[name]
         x = values[name]
         if not (lo - EPS <= x <= hi + EPS):
-            errs.append("%s = %.4f um is outside its limit [%g, %g] (%s)" % (name, x, lo, hi, why))
+            errors.append("%s = %.4f um is outside its limit [%g, %g] (%s)"
+                          % (name, x, lo, hi, why))
     for a, b, why in RELATIONS:
         if values[a] > values[b] + EPS:
-            errs.append("%s = %.4f um is above %s = %.4f um (%s)"
-                        % (a, values[a], b, values[b], why))
-    return errs
+            errors.append("%s = %.4f um is above %s = %.4f um (%s)"
+                          % (a, values[a], b, values[b], why))
+    return errors
 
 
 def snap(x):
-    """Round x (um) to the 0.005 um grid and format it with three decimals."""
+    """x (um) on the 0.005 um grid, with three decimals."""
     n = math.floor(x / GRID + 0.5 + 1e-9)
-    s = "%.3f" % (n * GRID)
-    return "0.000" if s == "-0.000" else s
+    text = "%.3f" % (n * GRID)
+    return "0.000" if text == "-0.000" else text
 
 
 def render(values):
@@ -397,26 +392,31 @@ def render(values):
 
 
 def main(argv=None):
-    gds_def, mag_def = default_paths()
-    ap = argparse.ArgumentParser(description="Generate the OCFTL layout rule table from the "
-                                 "kit inverter %s." % CELL)
-    ap.add_argument("--gds", default=gds_def, help="kit GDS (default $PDK_ROOT/%s)" % GDS_REL)
-    ap.add_argument("--mag", default=mag_def, help="kit MAG (default $PDK_ROOT/%s)" % MAG_REL)
-    ap.add_argument("--out", default=OUT_DEFAULT, help="output table (default layout/rules.tsv)")
-    args = ap.parse_args(argv)
+    gds_default, mag_default = default_paths()
+    parser = argparse.ArgumentParser(description="Generate the OCFTL layout rule table from the "
+                                     "kit inverter %s." % CELL)
+    parser.add_argument("--gds", default=gds_default,
+                        help="kit GDS (default $PDK_ROOT/%s)" % GDS_REL)
+    parser.add_argument("--mag", default=mag_default,
+                        help="kit MAG (default $PDK_ROOT/%s)" % MAG_REL)
+    parser.add_argument("--out", default=OUT_DEFAULT,
+                        help="output table (default layout/rules.tsv)")
+    args = parser.parse_args(argv)
+
+    # Nothing is written unless every value passes.
     try:
         values = measure(args.gds, args.mag)
-        errs = check(values)
-        if errs:
-            raise RuleError("value(s) outside their limits:\n  " + "\n  ".join(errs))
+        errors = check(values)
+        if errors:
+            raise RuleError("value(s) outside their limits:\n  " + "\n  ".join(errors))
         text = render(values)
         try:
-            with open(args.out, "w") as f:
-                f.write(text)
-        except OSError as e:
-            raise RuleError("cannot write %s: %s" % (args.out, e))
-    except RuleError as e:
-        print("gen_rules: error: %s" % e, file=sys.stderr)
+            with open(args.out, "w") as stream:
+                stream.write(text)
+        except OSError as exc:
+            raise RuleError("cannot write %s: %s" % (args.out, exc))
+    except RuleError as exc:
+        print("gen_rules: error: %s" % exc, file=sys.stderr)
         return 1
     print("gen_rules: wrote %s (%d values)" % (args.out, len(ROWS)))
     return 0

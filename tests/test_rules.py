@@ -1,11 +1,6 @@
-"""Tests for layout/gen_rules.py, the committed layout/rules.tsv and layout/rules.tcl.
-
-The generator is run on the real kit inverter and on small GDS/MAG files that
-the tests write into tmp_path with klayout.db (`build` below draws a cell whose
-measured values are exactly the ones it is given, so every limit can be pushed
-just past and just inside its bound).
-"""
-
+# ---------------------------------------------------------------------------
+# test_rules.py  layout rule table generator and reader
+# ---------------------------------------------------------------------------
 import importlib.util
 import os
 import random
@@ -26,7 +21,7 @@ _spec = importlib.util.spec_from_file_location("gen_rules", GEN)
 gen = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(gen)
 
-# The values of the kit's sky130_fd_sc_hd__inv_1, in table order.
+# sky130_fd_sc_hd__inv_1 in table order
 KIT = {
     "cell_height": 2.72, "site_width": 0.46,
     "nwell_bottom": 1.305, "nwell_top": 2.91, "nwell_side": 0.19,
@@ -41,9 +36,12 @@ KIT = {
     "ndiff_bottom": 0.235, "pdiff_top": 2.485,
     "nsdm_side": 0.0, "psdm_side": 0.0, "hvtp_side": 0.0,
 }
-STEP = 0.005  # "just past" / table grid
+STEP = 0.005  # table grid, and the step just past a limit
 
 
+# ===========================================================================
+# Helpers
+# ===========================================================================
 def pdk_files():
     root = os.environ.get("PDK_ROOT")
     assert root, "PDK_ROOT must be set to run the kit tests"
@@ -79,76 +77,82 @@ def run(gds, mag, out):
     return rc, err.getvalue()
 
 
-# ---------------------------------------------------------------------------
-# A small cell drawn from a dict of rule values
-# ---------------------------------------------------------------------------
+# ===========================================================================
+# Drawn cells
+# ===========================================================================
 def um(x):
     return int(round(x * 1000))
 
 
 def build(tmp_path, values, omit=(), extra=(), cell=gen.CELL, magscale=(1, 2),
           mag_text=None, tag="c"):
-    """Write tmp_path/<tag>.gds and tmp_path/<tag>.mag whose measured values are
-    `values`.  omit: GDS layer names (gen.LAYERS keys) or "pwell" to leave out.
-    extra: (layer name, (x1, y1, x2, y2) um) shapes added to the GDS."""
-    v = values
-    H, W = v["cell_height"], 3 * v["site_width"]
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(cell)
+    """Write tmp_path/<tag>.gds and .mag whose measured values are `values`.
+
+    omit names GDS layers (gen.LAYERS keys) or "pwell" to leave out, and extra
+    adds (layer name, (x1, y1, x2, y2) um) shapes to the GDS.
+    """
+    height, width = values["cell_height"], 3 * values["site_width"]
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
 
     def box(name, x1, y1, x2, y2):
         if name in omit:
             return
-        li = ly.layer(*gen.LAYERS[name])
-        top.shapes(li).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
+        index = layout.layer(*gen.LAYERS[name])
+        top.shapes(index).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
 
-    box("prBoundary", 0, 0, W, H)
-    box("areaid.standardc", 0, v["areaid_bottom"], W, v["areaid_top"])
-    for lname in ("nwell", "nsdm", "psdm", "hvtp"):
-        s = v[lname + "_side"]
-        box(lname, -s, v[lname + "_bottom"], W + s, v[lname + "_top"])
-    box("npc", 0, v["npc_bottom"], W, v["npc_top"])
-    for y in (0, H):
-        h = v["met1_rail_half"]
-        box("met1", 0, y - h, W, y + h)
-        h = v["li_rail_half"]
-        box("li1", 0, y - h, W, y + h)
+    # GDS
+    box("prBoundary", 0, 0, width, height)
+    box("areaid.standardc", 0, values["areaid_bottom"], width, values["areaid_top"])
+    for layer in ("nwell", "nsdm", "psdm", "hvtp"):
+        side = values[layer + "_side"]
+        box(layer, -side, values[layer + "_bottom"], width + side, values[layer + "_top"])
+    box("npc", 0, values["npc_bottom"], width, values["npc_top"])
+    for y in (0, height):
+        half = values["met1_rail_half"]
+        box("met1", 0, y - half, width, y + half)
+        half = values["li_rail_half"]
+        box("li1", 0, y - half, width, y + half)
         for k in range(3):
-            x = v["mcon_rail_offset"] + k * v["mcon_rail_pitch"]
+            x = values["mcon_rail_offset"] + k * values["mcon_rail_pitch"]
             box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    # li1 straps merged into the rail bands, as in the kit inverter.
-    lh = v["li_rail_half"]
-    box("li1", 0.32, lh - 0.04, 0.55, 0.905)
-    box("li1", 0.34, 1.495, 0.55, H - lh + 0.04)
-    box("diff", 0.34, v["ndiff_bottom"], 1.01, 0.885)
-    box("diff", 0.34, 1.485, 1.01, v["pdiff_top"])
+
+    # li1 straps and diffusion
+    li_half = values["li_rail_half"]
+    box("li1", 0.32, li_half - 0.04, 0.55, 0.905)
+    box("li1", 0.34, 1.495, 0.55, height - li_half + 0.04)
+    box("diff", 0.34, values["ndiff_bottom"], 1.01, 0.885)
+    box("diff", 0.34, 1.485, 1.01, values["pdiff_top"])
     for name, (x1, y1, x2, y2) in extra:
         box(name, x1, y1, x2, y2)
     gds = tmp_path / (tag + ".gds")
-    ly.write(str(gds))
+    layout.write(str(gds))
 
+    # MAG
     unit = 0.01 * magscale[0] / magscale[1]
 
-    def mu(x):
+    def mag_units(x):
         n = round(x / unit)
         assert abs(n * unit - x) < 1e-9, "value %g not on the MAG grid" % x
         return n
 
-    b, t = mu(v["pwell_bottom"]), mu(v["pwell_top"])
-    lab = mu(0.17)
+    pwell_bottom = mag_units(values["pwell_bottom"])
+    pwell_top = mag_units(values["pwell_top"])
+    label = mag_units(0.17)
     lines = ["magic", "tech sky130A"]
     if magscale != (1, 1):
         lines.append("magscale %d %d" % magscale)
     lines.append("timestamp 0")
     if "pwell" not in omit:
-        # A label-sized piece at the bottom and the body above it; the table
-        # takes their union.
+        # pwell in two pieces, a label-sized one under the body
         lines += ["<< pwell >>",
-                  "rect %d %d %d %d" % (mu(0.14), b, mu(0.32), b + lab),
-                  "rect %d %d %d %d" % (mu(0.21), b + lab, mu(1.14), t)]
+                  "rect %d %d %d %d" % (mag_units(0.14), pwell_bottom,
+                                        mag_units(0.32), pwell_bottom + label),
+                  "rect %d %d %d %d" % (mag_units(0.21), pwell_bottom + label,
+                                        mag_units(1.14), pwell_top)]
     lines += ["<< properties >>",
-              "string FIXED_BBOX 0 0 %d %d" % (mu(W), mu(H)),
+              "string FIXED_BBOX 0 0 %d %d" % (mag_units(width), mag_units(height)),
               "<< end >>"]
     mag = tmp_path / (tag + ".mag")
     mag.write_text(mag_text if mag_text is not None else "\n".join(lines) + "\n")
@@ -160,9 +164,7 @@ def fmt(x):
 
 
 def with_relations(values, name):
-    """After values[name] was changed, move the partner of any relation that
-    `name` is in so that the relation still holds (the partner stays inside
-    its own limit); return the values."""
+    """Move the relation partners of a changed values[name] so the relations still hold."""
     for a, b, _ in gen.RELATIONS:
         if name == a and values[a] > values[b]:
             values[b] = values[a]
@@ -175,9 +177,9 @@ def with_relations(values, name):
     return values
 
 
-# ---------------------------------------------------------------------------
-# The real kit
-# ---------------------------------------------------------------------------
+# ===========================================================================
+# Kit inverter
+# ===========================================================================
 @pytest.fixture(scope="module")
 def kit_run(tmp_path_factory):
     gds, mag = pdk_files()
@@ -247,9 +249,9 @@ def test_cli_fails_on_bad_value(tmp_path):
     assert not out.exists()
 
 
-# ---------------------------------------------------------------------------
-# Small cells: round trip, files, cells, layers
-# ---------------------------------------------------------------------------
+# ===========================================================================
+# Drawn cells and bad input
+# ===========================================================================
 def test_round_trip_kit_values(tmp_path):
     gds, mag = build(tmp_path, KIT)
     rc, err = run(gds, mag, tmp_path / "r.tsv")
@@ -348,9 +350,9 @@ def test_mag_bbox_must_match_gds(tmp_path):
     assert "FIXED_BBOX" in err
 
 
-# ---------------------------------------------------------------------------
-# Every limit: just past refused, just inside accepted
-# ---------------------------------------------------------------------------
+# ===========================================================================
+# Limits
+# ===========================================================================
 def limit_cases():
     cases = []
     for name, (lo, hi, _) in gen.LIMITS.items():
@@ -401,9 +403,9 @@ def test_limits_table_is_complete():
         assert why
 
 
-# ---------------------------------------------------------------------------
-# layout/rules.tcl
-# ---------------------------------------------------------------------------
+# ===========================================================================
+# Tcl reader
+# ===========================================================================
 def tclsh(tmp_path, script):
     exe = shutil.which("tclsh")
     assert exe, "tclsh not found"

@@ -1,9 +1,6 @@
-"""Schematic netlists of ocftl_inv_1 and ocftl_clkinv_2 (architecture 1.1, 1.4, 3).
-
-Runs cells/netlist.sh (xschem with the kit's xschemrc) on a copy of the cell
-folders in a temporary directory, with HOME set to an empty folder as in CI,
-then parses the .subckt and checks ports, devices, models, sizes and terminals.
-"""
+# ---------------------------------------------------------------------------
+# test_schematics.py  xschem netlists of the inverter cells
+# ---------------------------------------------------------------------------
 import concurrent.futures
 import os
 import re
@@ -21,7 +18,7 @@ PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
 SNFET = "sky130_fd_pr__special_nfet_01v8"
 
-# name: (model, W, drain, gate, source, body); L = 0.15 everywhere
+# model, W, drain, gate, source, body (L is 0.15)
 EXPECTED = {
     "ocftl_inv_1": {
         "ports": ["A", "CLK", "CLKB", "VGND", "VNB", "VPB", "VPWR", "Y"],
@@ -51,16 +48,20 @@ EXPECTED = {
 CELLS = sorted(EXPECTED)
 
 
+# ===========================================================================
+# Parser
+# ===========================================================================
 class NetlistError(ValueError):
     pass
 
 
 def parse_subckt(text, name):
-    """Return (ports, {device: dict}) of .subckt NAME in a SPICE netlist.
+    """(ports, {device: fields}) of .subckt NAME in a SPICE netlist.
 
-    Device lines are X lines with four terminals (d g s b), a model and
-    key=value parameters; anything else inside the subckt raises NetlistError.
+    Every card inside the subckt must be an X device with four terminals
+    (d g s b), a model and key=value parameters.
     """
+    # Join continuation lines
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+"):
@@ -69,47 +70,50 @@ def parse_subckt(text, name):
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
+
     ports = None
     devices = {}
     inside = False
     for line in lines:
-        s = line.strip()
-        if not s or s.startswith("*"):
+        card = line.strip()
+        if not card or card.startswith("*"):
             continue
-        low = s.lower()
-        if low.startswith(".subckt"):
-            tok = s.split()
-            if len(tok) >= 2 and tok[1] == name:
+        lower = card.lower()
+        if lower.startswith(".subckt"):
+            tokens = card.split()
+            if len(tokens) >= 2 and tokens[1] == name:
                 if ports is not None:
                     raise NetlistError(f"two .subckt {name}")
-                ports = tok[2:]
+                ports = tokens[2:]
                 inside = True
             continue
-        if low.startswith(".ends"):
+        if lower.startswith(".ends"):
             inside = False
             continue
         if not inside:
             continue
-        if not s[0] in "xX":
-            raise NetlistError(f"unexpected card in subckt: {s!r}")
+
+        # Device card
+        if not card[0] in "xX":
+            raise NetlistError(f"unexpected card in subckt: {card!r}")
         try:
-            tok = shlex.split(s)
+            tokens = shlex.split(card)
         except ValueError as exc:
-            raise NetlistError(f"cannot tokenise {s!r}: {exc}") from exc
-        if len(tok) < 6 or any("=" in t for t in tok[:6]):
-            raise NetlistError(f"device card without 4 terminals and a model: {s!r}")
+            raise NetlistError(f"cannot tokenise {card!r}: {exc}") from exc
+        if len(tokens) < 6 or any("=" in t for t in tokens[:6]):
+            raise NetlistError(f"device card without 4 terminals and a model: {card!r}")
         params = {}
-        for t in tok[6:]:
-            if "=" not in t:
-                raise NetlistError(f"bad parameter {t!r} in {s!r}")
-            k, v = t.split("=", 1)
-            params[k.lower()] = v
-        inst = tok[0][1:]  # strip the X spice prefix
-        if inst in devices:
-            raise NetlistError(f"duplicate device {inst}")
-        devices[inst] = {
-            "d": tok[1], "g": tok[2], "s": tok[3], "b": tok[4],
-            "model": tok[5], "params": params,
+        for token in tokens[6:]:
+            if "=" not in token:
+                raise NetlistError(f"bad parameter {token!r} in {card!r}")
+            key, value = token.split("=", 1)
+            params[key.lower()] = value
+        instance = tokens[0][1:]
+        if instance in devices:
+            raise NetlistError(f"duplicate device {instance}")
+        devices[instance] = {
+            "d": tokens[1], "g": tokens[2], "s": tokens[3], "b": tokens[4],
+            "model": tokens[5], "params": params,
         }
     if ports is None:
         raise NetlistError(f"no .subckt {name}")
@@ -118,6 +122,9 @@ def parse_subckt(text, name):
     return ports, devices
 
 
+# ===========================================================================
+# Netlist runs
+# ===========================================================================
 def run_netlist(workdir, name, home):
     env = dict(os.environ, HOME=str(home))
     return subprocess.run(
@@ -139,12 +146,13 @@ def netlists(tmp_path_factory):
     assert shutil.which("xschem"), "xschem not on PATH"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT not set"
     work = tmp_path_factory.mktemp("xschem_work")
-    home = tmp_path_factory.mktemp("empty_home")  # CI runs with an empty HOME
+    home = tmp_path_factory.mktemp("empty_home")  # as in CI
     out = {}
     for name in CELLS:
         copy_cell(work, name)
-        r = run_netlist(work, name, home)
-        assert r.returncode == 0, f"netlist.sh {name} failed:\n{r.stdout}\n{r.stderr}"
+        result = run_netlist(work, name, home)
+        assert result.returncode == 0, \
+            f"netlist.sh {name} failed:\n{result.stdout}\n{result.stderr}"
         path = work / "build" / "xschem" / f"{name}.spice"
         assert path.is_file(), f"no {path}"
         out[name] = path.read_text()
@@ -152,6 +160,9 @@ def netlists(tmp_path_factory):
     return out
 
 
+# ===========================================================================
+# Cells
+# ===========================================================================
 @pytest.mark.parametrize("name", CELLS)
 def test_subckt_ports(netlists, name):
     ports, _ = parse_subckt(netlists[name], name)
@@ -160,74 +171,78 @@ def test_subckt_ports(netlists, name):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_devices(netlists, name):
-    _, devs = parse_subckt(netlists[name], name)
-    exp = EXPECTED[name]["devices"]
-    assert set(devs) == set(exp)
-    for inst, (model, w, d, g, s, b) in exp.items():
-        dev = devs[inst]
-        got = (dev["model"], dev["d"], dev["g"], dev["s"], dev["b"])
-        assert got == (model, d, g, s, b), f"{name}.{inst}"
-        p = dev["params"]
-        assert float(p["w"]) == pytest.approx(w), f"{name}.{inst} W"
-        assert float(p["l"]) == pytest.approx(0.15), f"{name}.{inst} L"
-        assert int(p.get("nf", "1")) == 1, f"{name}.{inst} nf"
-        assert int(p.get("m", "1")) == 1, f"{name}.{inst} m"
+    _, devices = parse_subckt(netlists[name], name)
+    expected = EXPECTED[name]["devices"]
+    assert set(devices) == set(expected)
+    for instance, (model, w, d, g, s, b) in expected.items():
+        device = devices[instance]
+        got = (device["model"], device["d"], device["g"], device["s"], device["b"])
+        assert got == (model, d, g, s, b), f"{name}.{instance}"
+        params = device["params"]
+        assert float(params["w"]) == pytest.approx(w), f"{name}.{instance} W"
+        assert float(params["l"]) == pytest.approx(0.15), f"{name}.{instance} L"
+        assert int(params.get("nf", "1")) == 1, f"{name}.{instance} nf"
+        assert int(params.get("m", "1")) == 1, f"{name}.{instance} m"
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_nets(netlists, name):
-    ports, devs = parse_subckt(netlists[name], name)
-    nets = {dev[t] for dev in devs.values() for t in "dgsb"}
+    ports, devices = parse_subckt(netlists[name], name)
+    nets = {device[t] for device in devices.values() for t in "dgsb"}
     assert nets == set(ports) | EXPECTED[name]["internal"]
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_device_rules(netlists, name):
     """Bodies on VPB/VNB; nfets below 0.42 um use the special_nfet model."""
-    _, devs = parse_subckt(netlists[name], name)
-    for inst, dev in devs.items():
-        w = float(dev["params"]["w"])
-        if dev["model"] == PFET:
-            assert dev["b"] == "VPB", inst
+    _, devices = parse_subckt(netlists[name], name)
+    for instance, device in devices.items():
+        w = float(device["params"]["w"])
+        if device["model"] == PFET:
+            assert device["b"] == "VPB", instance
         else:
-            assert dev["model"] in (NFET, SNFET), inst
-            assert dev["b"] == "VNB", inst
+            assert device["model"] in (NFET, SNFET), instance
+            assert device["b"] == "VNB", instance
             want = SNFET if w < 0.42 else NFET
-            assert dev["model"] == want, f"{inst} W={w}"
+            assert device["model"] == want, f"{instance} W={w}"
 
 
 def test_t2_is_pfet(netlists):
-    _, devs = parse_subckt(netlists["ocftl_inv_1"], "ocftl_inv_1")
-    t2 = devs["T2"]
+    _, devices = parse_subckt(netlists["ocftl_inv_1"], "ocftl_inv_1")
+    t2 = devices["T2"]
     assert t2["model"] == PFET
     assert (t2["g"], t2["d"], t2["s"], t2["b"]) == ("Y", "X", "CLKB", "VPB")
 
 
+# ===========================================================================
+# Concurrent runs and broken input
+# ===========================================================================
 def test_parallel_runs(tmp_path):
-    """Make runs cells in parallel: concurrent runs must all succeed."""
+    """Concurrent runs, as under make -j, must all succeed."""
     home = tmp_path / "home"
     home.mkdir()
     for name in CELLS:
         copy_cell(tmp_path, name)
     jobs = CELLS * 4
     with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
-        results = list(pool.map(lambda n: run_netlist(tmp_path, n, home), jobs))
-    for name, r in zip(jobs, results):
-        assert r.returncode == 0, f"{name}:\n{r.stderr}"
+        results = list(pool.map(lambda name: run_netlist(tmp_path, name, home), jobs))
+    for name, result in zip(jobs, results):
+        assert result.returncode == 0, f"{name}:\n{result.stderr}"
     for name in CELLS:
         text = (tmp_path / "build" / "xschem" / f"{name}.spice").read_text()
         assert parse_subckt(text, name)[0] == EXPECTED[name]["ports"]
 
 
 def _garble_brace(text):
-    # an instance line with an unterminated '{' swallows the lines after it
+    # unterminated brace, which swallows the lines after it
     return text.replace("C {sky130_fd_pr/pfet_01v8.sym}", "C {sky130_fd_pr/pfet_01v8.sym", 1)
 
 
 def _garble_line(text):
     lines = text.splitlines(keepends=True)
-    i = next(k for k, l in enumerate(lines) if l.startswith("C {devices/iopin.sym}"))
-    lines.insert(i, "C {sky130_fd_pr/nfet_01v8.sym 100 -100 @@ garbled\n")
+    index = next(number for number, line in enumerate(lines)
+                 if line.startswith("C {devices/iopin.sym}"))
+    lines.insert(index, "C {sky130_fd_pr/nfet_01v8.sym 100 -100 @@ garbled\n")
     return "".join(lines)
 
 
@@ -237,10 +252,11 @@ def _missing_symbol(text):
 
 @pytest.mark.parametrize("garble", [_garble_brace, _garble_line, _missing_symbol])
 def test_garbled_schematic_fails(tmp_path, garble):
-    """xschem 3.4.7 still writes a netlist from a broken .sch, either exiting
-    10 (garbled line: symbol/schematic pin mismatch) or exiting 0 with the
-    unreadable instance silently dropped (unbalanced brace, missing symbol),
-    which only its log shows. netlist.sh must fail and leave no netlist."""
+    """netlist.sh must fail and leave no netlist for a broken schematic.
+
+    xschem 3.4.7 still writes one, exiting 10 on a garbled line (pin mismatch)
+    or 0 with the unreadable instance dropped (unbalanced brace, missing symbol).
+    """
     name = "ocftl_inv_1"
     home = tmp_path / "home"
     home.mkdir()
@@ -252,12 +268,12 @@ def test_garbled_schematic_fails(tmp_path, garble):
     sch.write_text(bad)
     out = tmp_path / "build" / "xschem" / f"{name}.spice"
     out.parent.mkdir(parents=True)
-    out.write_text("stale\n")  # a stale netlist must not survive a failed run
-    r = run_netlist(tmp_path, name, home)
-    assert r.returncode != 0, r.stdout + r.stderr
+    out.write_text("stale\n")
+    result = run_netlist(tmp_path, name, home)
+    assert result.returncode != 0, result.stdout + result.stderr
     assert not out.exists()
     assert re.search(r"xschem (exited with status \d+|reported load or netlist problems)",
-                     r.stderr), r.stderr
+                     result.stderr), result.stderr
 
 
 def test_parser_rejects_garbage():

@@ -4,16 +4,20 @@ OCFTL is a standard-cell library of energy-efficient feedthrough logic (EE-FTL) 
 
 ## 1 Cells
 
-The cells of this release are listed below. Release 1 adds ocftl_carryb_1, ocftl_sumb_1 and ocftl_fa_1, and the open items are kept in signoff/pending.
+The cells of this release are listed below. Release 1 adds ocftl_carryb_1, ocftl_sumb_1 and ocftl_fa_1, and every open item is kept in signoff/pending.
 
-| Cell | Function in evaluate | Width | Status |
-|---|---|---|---|
-| ocftl_inv_1 | Y = !A, one EE-FTL stage (Y = 0 in reset) | 5 sites (2.30 um) | drawn, DRC, LVS and abutment clean |
-| ocftl_clkinv_2 | Y = !A, static CLKB driver | 4 sites (1.84 um) | drawn, DRC, LVS and abutment clean |
+| Cell | Function in evaluate | Devices | Width | Area |
+|---|---|---|---|---|
+| ocftl_inv_1 | Y = !A, one EE-FTL stage (Y = 0 in reset) | T1 to T6 of the EE-FTL stage | 5 sites (2.30 um) | 6.256 um2 |
+| ocftl_clkinv_2 | Y = !A, static CLKB driver | three pfets and three nfets of 0.65 um | 4 sites (1.84 um) | 5.005 um2 |
 
-An EE-FTL stage needs CLK and CLKB. CLKB rises a window W after CLK falls and falls one gate after CLK rises. The window driver that makes CLKB from CLK is described in doc/window_driver.md, and every bench uses it.
+An EE-FTL stage needs CLK and CLKB. CLKB rises a window W after CLK falls and falls a few gates after CLK rises. The window driver that makes CLKB from CLK (kit delay and OR cells ahead of ocftl_clkinv_2) is described in doc/window_driver.md, and every bench uses it. CLK must stay high for at least 0.35 ns in every reset, and every input of an EE-FTL stage must be settled by the end of the window or move only upwards after it.
 
-## 2 Using the library in an ORFS design
+## 2 Template
+
+The cells keep the kit's well and implant edges, which layout/gen_rules.py measures on sky130_fd_sc_hd__inv_1 and writes to layout/rules.tsv. The Magic template (layout/template.tcl) draws the rails, wells, implants, the areaid.standardc marker and an NPC band from that table. Every kit cell carries hvtp up to the VPWR edge, so the template also draws an hvtp band of 0.38 um along that edge. Without it the kit cells' hvtp could meet only at a corner where a kit cell and an OCFTL cell change sides across a shared rail. The OCFTL pfets are plain sky130_fd_pr__pfet_01v8, so their gates must end 0.18 um below the band (hvtp.4, a rule that neither DRC deck checks), which limits a pfet to 0.675 um.
+
+## 3 Using the library in an ORFS design
 
 The library is added to a sky130hd design of OpenROAD-flow-scripts with the usual variables in the design's config.mk, after `make library` has built the views:
 
@@ -24,7 +28,7 @@ export ADDITIONAL_GDS  = $(OCFTL)/build/gds/ocftl_inv_1.gds $(OCFTL)/build/gds/o
 
 The Liberty files (ADDITIONAL_LIBS) and Verilog models come with the characteriser and are not in this release. Every cell of the window driver, the EE-FTL cells and their nets must be set_dont_touch before global placement, because the resizer removes delay cells whose function is a buffer.
 
-## 3 Building and testing
+## 4 Building and testing
 
 The main job builds every view of every cell (schematic netlists, layouts, LEF and extracted netlists):
 
@@ -38,18 +42,19 @@ The test command runs the project's tests and then the sign-off:
 make check
 ```
 
-The build needs the tools of the chip machine on PATH (Magic, Netgen, xschem, ngspice, KLayout), the sky130A process kit under $PDK_ROOT, and a Python with the packages in requirements.txt (.ci/run makes a virtual environment with them). It also needs the sign-off command `signoff`, which is a tool of the machine and not part of this repository. Only a last line of SIGNOFF PASS from `signoff run signoff/ocftl.toml` is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason.
+The build needs the tools of the chip machine on PATH (Magic, Netgen, xschem, ngspice, KLayout), the sky130A process kit under $PDK_ROOT, and a Python with the packages in requirements.txt (.ci/run makes a virtual environment with them). It also needs the sign-off command `signoff`, a tool of the machine that is not part of this repository. Only a last line of SIGNOFF PASS from `signoff run signoff/ocftl.toml` is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and no release is cut while that list holds a row.
 
-## 4 Repository
+## 5 Repository
 
 The repository is laid out by stage of the flow, as in the table below.
 
 | Path | Content |
 |---|---|
-| cells/NAME/ | xschem schematic and symbol, cells/netlist.sh |
+| cells/NAME/ | xschem schematic and symbol, and cells/netlist.sh |
 | layout/ | rule table and its generator, Magic template, layout/cells/NAME.tcl |
-| benches/ | ngspice decks of the sign-off benches |
+| benches/ | ngspice decks of the sign-off benches and the window driver |
+| python/ocftl/ | bench post-processing |
 | lef/ | committed LEF, written by Magic |
 | signoff/ | locked limits, configuration, pending list |
-| doc/ | design review table, window driver |
-| tests/ | pytest tests, tests/cases, tests/fixtures, tests/faults |
+| doc/ | window driver and benches, design review table |
+| tests/ | pytest tests, and the planted faults in tests/faults |

@@ -16,7 +16,7 @@ The window driver makes CLKB from CLK for a net of EE-FTL stages. It computes CL
 
 CLK enters every stage because a plain delay line keeps the previous low phase of CLK in CLKD. With a reset shorter than W such a line raises CLKB at the start of evaluate and freezes every output low (second review of the plan, case 1). With CLK in every stage, CLKD rises a few gates after CLK whatever came before.
 
-The driver is the subcircuit ocftl_window_driver in benches/window_driver.sp, which every bench includes. Its ports are listed below.
+The driver is the subcircuit ocftl_window_driver in benches/window_driver.sp, which every bench includes. The same file holds clkb_load, the CLKB net of chain20 (20 stages, every other one in contention), which the levels and window benches hang on the driver. The ports of the driver are listed below.
 
 | Port | Direction | Function |
 |---|---|---|
