@@ -49,7 +49,7 @@ The plan of the library was reviewed once before any design work (Design review 
      - A cut T2 gate is caught by late_current_inv_1 only if the cut gate ends up high.
      - medium
      - The planted fault ties T2's gate to VPWR in schematic and layout. The grounded variant is a listed miss.
-     - The [[fault]] t2_gate_cut (fails spec:late_current_inv_1 in signoff run), and the [[fault]] t2_gate_ground, a listed miss in signoff/pending.
+     - The [[fault]] t2_gate_cut, which fails spec:late_current_inv_1 in signoff run (49.9 uA at tt, 34.0 uA at ss), and the [[fault]] t2_gate_ground, a listed miss in signoff/pending (0.00057 uA at tt, 0.0054 uA at ss).
    * - 7
      - A sum stage pre-evaluates high before K_N turns its branch on, so a VOL taken over the whole window fails on every such vector.
      - medium
@@ -69,7 +69,7 @@ The plan of the library was reviewed once before any design work (Design review 
      - The plan's CI steps add to 58 of 60 minutes.
      - medium
      - .ci/run prints the time of each step, and a step over its budget is made smaller first.
-     - .ci/run prints each step's time. A whole .ci/run on a clean clone took 2 min 19 s on the 8 cores of this machine.
+     - .ci/run prints each step's time. A whole .ci/run on a clean clone took 2 min 19 s on the 8 cores of this machine and 3 min 56 s under taskset -c 0,1.
 
 2 Cases of the second review
 ----------------------------

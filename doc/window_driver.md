@@ -72,7 +72,7 @@ Every bench includes the driver and puts the cells under test on their own suppl
 
 A stage left between the rails counts as an error in chain20. An input counts as settled once it is within 10% of vdd of its final rail. The high levels are judged from the same moment as the late current, 0.5 ns after CLKB crosses vdd/2, because with 20 stages on CLKB the last part of the CLKB edge is slow at ss. The 30 mismatch samples of chain20 at tt had no wrong stage, with level_margin_mv between 352.1 and 352.4 mV.
 
-The contention bench has no CLKB load beyond the stage under test and its load, because with the 20-stage net the stage was still returning charge to its supply 0.5 ns after CLKB. The figure is the magnitude of the current. With T2's gate tied to VPWR (the planted fault t2_gate_cut) the row fails. With the gate tied to VGND (t2_gate_ground) T2 is always on, X follows CLKB and the current still stops, so that variant is a listed miss.
+The contention bench has no CLKB load beyond the stage under test and its load, because with the 20-stage net the stage was still returning charge to its supply 0.5 ns after CLKB. The figure is the magnitude of the current. With T2's gate tied to VPWR (the planted fault t2_gate_cut) the fault run of signoff run read 49.9 uA at tt and 34.0 uA at ss, so the row fails. With the gate tied to VGND (t2_gate_ground) T2 is always on, X follows CLKB and the current still stops (0.00057 uA at tt, 0.0054 uA at ss), so that variant is a listed miss.
 
 ## 5 Checks of the measurements
 
