@@ -11,14 +11,14 @@ SCHEMATICS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS    := $(CELLS:%=build/gds/%.gds)
 EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: library schematics layouts extract lef corners blocks datasheets \
+.PHONY: library schematics layouts extract lef rules corners blocks datasheets \
         test signoff check pending clean
 .DELETE_ON_ERROR:
 
 # ===========================================================================
 # Views
 # ===========================================================================
-library: schematics layouts lef extract
+library: schematics layouts extract
 
 schematics: $(SCHEMATICS)
 layouts: $(LAYOUTS)
@@ -33,10 +33,11 @@ build/gds/%.gds: layout/cells/%.tcl layout/template.tcl layout/rules.tcl layout/
 	    { tail -20 build/log/$*.magic.log; exit 1; }
 	@test -s $@ && test -s build/lef/$*.lef
 
-layout/rules.tsv: layout/gen_rules.py
-	$(PYTHON) layout/gen_rules.py --out $@
+# Committed views are refreshed only on request, so that the tests and
+# signoff's rebuilt check compare them with a fresh build.
+rules:
+	$(PYTHON) layout/gen_rules.py --out layout/rules.tsv
 
-# the committed LEF is the built one; signoff's rebuilt check compares them
 lef: $(LAYOUTS)
 	cp $(CELLS:%=build/lef/%.lef) lef/
 

@@ -24,16 +24,6 @@ proc cut {layer x y} {
     rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-# mcon with its li1 and met1 landing
-proc via_li {x y {horizontal 1}} {
-    cut viali $x $y
-    if {$horizontal} {
-        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-    } else {
-        rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-    }
-}
-
 # poly contact with its pad; the wide side of the pad runs along the axis given
 proc poly_contact {x y {axis x}} {
     cut polycont $x $y

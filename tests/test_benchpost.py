@@ -169,7 +169,7 @@ def test_contention_reads_half_a_nanosecond_after_clkb():
     assert figures["late_ua_inv_1"] == pytest.approx(0.2, abs=0.01)
 
 
-LONG_CLK = [(0, VDD), (1.0, VDD), (1.05, 0), (4.0, 0), (4.05, VDD), (7, VDD)]
+LONG_CLK = [(0, VDD), (1.0, VDD), (1.05, 0), (4.0, 0), (4.05, VDD), (6.5, VDD), (6.55, 0), (7, 0)]
 LONG_CLKB = [(0, 0), (2.0, 0), (2.05, VDD), (4.05, VDD), (4.1, 0), (7, 0)]
 
 
@@ -195,6 +195,13 @@ def test_window_short_phase_and_overlap():
     figures = benchpost.window(window_table(slow_fall, late_rise), VDD)
     assert figures["overlap_ps"] == pytest.approx(300, abs=2)
     assert figures["short_window_pct"] == pytest.approx(50, abs=0.5)
+
+
+def test_window_needs_the_end_of_reset():
+    data = window_table()
+    data["v(clk)"] = wave([(0, VDD), (1.0, VDD), (1.05, 0), (4.0, 0), (4.05, VDD), (7, VDD)])[1]
+    with pytest.raises(MeasureError):
+        benchpost.window(data, VDD)
 
 
 def test_window_needs_the_short_clock():

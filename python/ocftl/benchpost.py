@@ -139,7 +139,8 @@ def window(table, vdd):
 
     length = crossing(time, clkb, vdd / 2, "rise", after=fall) - fall
     clock_to_output = crossing(time, column(table, "v(ycq)"), vdd / 2, "rise", after=fall) - fall
-    reset_end = crossing(time, clk, vdd / 2, "fall", after=rise) if len(phases) > 1 else time[-1]
+    # CLK falls again at the end of the run, leaving that evaluate incomplete
+    reset_end = crossing(time, clk, vdd / 2, "fall", after=rise)
     overlap = waves.both_above(time, clk, clkb, vdd / 2, rise, reset_end)
 
     # the same driver on a clock whose later resets are the shortest allowed
