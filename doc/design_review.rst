@@ -92,3 +92,25 @@ The second review of the plan gave two cases, which were read against the design
      - ocftl_fa_1 with A = 0, B = 1, C = 0 keeps SUM at 1 when A rises after CLKB, because K_N falls inside the cell where STA has no pin to check it.
      - A, B and CIN of ocftl_fa_1 get setup constraints to CLKB on both edges, and its input rule asks for inputs settled within the window.
      - Open: ocftl-project:fa_1_late_rise, with the cell.
+
+3 Faults found after the first cells
+------------------------------------
+
+A review of the landing of ocftl_inv_1 and ocftl_clkinv_2 found two faults, which were repaired before the characteriser. The table below gives each fault with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - No.
+     - Fault
+     - Fix
+     - Covered by
+   * - 1
+     - On a new clone with an empty HOME, `make check` stopped at a missing pytest, because only .ci/run made the virtual environment.
+     - .venv is a Makefile target built from requirements.txt, on which the tests, the hvtp.4 check, the rule generator and signoff run (through its bench post-processing) depend. .ci/run installs only system packages and then runs the README's `make library` and `make check`.
+     - Every .ci/run, which starts from a clean clone with no .venv.
+   * - 2
+     - hvtp.4 (0.18 um from hvtp to a plain pfet gate) holds the template's band apart from the T1 and T3 gates, but neither signoff's DRC deck nor Magic's rules check it.
+     - The project's one-rule check (layout/hvtp4.drc, python/ocftl/hvtp4.py) runs in `make check` on every cell alone and beside sky130_fd_sc_hd__inv_1 on four sides in both flips. The rule keeps a 'tool:' row in signoff/pending.
+     - `make hvtp4` and tests/test_hvtp4.py (a band 0.175 um from the gates fails and one 0.18 um away passes, a kit cell beside a gate 0.175 um from the shared edge fails, the same counts as the kit's sky130A.lydrc with its FEOL section on).

@@ -15,7 +15,7 @@ An EE-FTL stage needs CLK and CLKB. CLKB rises a window W after CLK falls and fa
 
 ## 2 Template
 
-The cells keep the kit's well and implant edges, which layout/gen_rules.py measures on sky130_fd_sc_hd__inv_1 and writes to layout/rules.tsv. The Magic template (layout/template.tcl) draws the rails, wells, implants, the areaid.standardc marker and an NPC band from that table. Every kit cell carries hvtp up to the VPWR edge, so the template also draws an hvtp band of 0.38 um along that edge. Without it the kit cells' hvtp could meet only at a corner where a kit cell and an OCFTL cell change sides across a shared rail. The OCFTL pfets are plain sky130_fd_pr__pfet_01v8, so their gates must end 0.18 um below the band (hvtp.4, a rule that neither DRC deck checks), which limits a pfet to 0.675 um.
+The cells keep the kit's well and implant edges, which layout/gen_rules.py measures on sky130_fd_sc_hd__inv_1 and writes to layout/rules.tsv. The Magic template (layout/template.tcl) draws the rails, wells, implants, the areaid.standardc marker and an NPC band from that table. Every kit cell carries hvtp up to the VPWR edge, so the template also draws an hvtp band of 0.38 um along that edge. Without it the kit cells' hvtp could meet only at a corner where a kit cell and an OCFTL cell change sides across a shared rail. The OCFTL pfets are plain sky130_fd_pr__pfet_01v8, so their gates must end 0.18 um below the band (hvtp.4), which limits a pfet to 0.675 um. signoff's DRC deck has no hvtp.4 and Magic's rules do not see the band, so `make check` runs the project's own one-rule check (layout/hvtp4.drc, driven by python/ocftl/hvtp4.py). It checks every cell alone and beside sky130_fd_sc_hd__inv_1 on each of its four sides, with both cells in either flip, and fails on any marker. The rule also stays open in signoff/pending.
 
 ## 3 Using the library in an ORFS design
 
@@ -42,7 +42,7 @@ The test command runs the project's tests and then the sign-off:
 make check
 ```
 
-The build needs the tools of the chip machine on PATH (Magic, Netgen, xschem, ngspice, KLayout), the sky130A process kit under $PDK_ROOT, and a Python with the packages in requirements.txt (.ci/run makes a virtual environment with them). It also needs the sign-off command `signoff`, a tool of the machine that is not part of this repository. Only a last line of SIGNOFF PASS from `signoff run signoff/ocftl.toml` is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and no release is cut while that list holds a row.
+The build needs the tools of the chip machine on PATH (Magic, Netgen, xschem, ngspice, KLayout, python3), the sky130A process kit under $PDK_ROOT, and the sign-off command `signoff`, a tool of the machine that is not part of this repository. The first target that runs the project's Python (`make check` on a new clone) makes a virtual environment in .venv at the root of the repository with `python3 -m venv` and installs the pinned packages of requirements.txt into it from PyPI. It is made again whenever requirements.txt changes, and `make venv` makes it alone. Nothing is installed outside the repository. pip keeps its download cache in $HOME/.cache/pip, and the netlister creates $HOME/.xschem, without which some xschem runs write no netlist. Only a last line of SIGNOFF PASS from `signoff run signoff/ocftl.toml` is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and no release is cut while that list holds a row.
 
 ## 5 Repository
 
@@ -51,9 +51,9 @@ The repository is laid out by stage of the flow, as in the table below.
 | Path | Content |
 |---|---|
 | cells/NAME/ | xschem schematic and symbol, and cells/netlist.sh |
-| layout/ | rule table and its generator, Magic template, layout/cells/NAME.tcl |
+| layout/ | rule table and its generator, Magic template, layout/cells/NAME.tcl, hvtp.4 deck |
 | benches/ | ngspice decks of the sign-off benches and the window driver |
-| python/ocftl/ | bench post-processing |
+| python/ocftl/ | bench post-processing, hvtp.4 check |
 | lef/ | committed LEF, written by Magic |
 | signoff/ | locked limits, configuration, pending list |
 | doc/ | window driver and benches, design review table |
