@@ -60,7 +60,7 @@ def with_band(source, target, gap):
 
 
 def edge_gate_cell(path, name, gap, side):
-    """Three-site cell with one plain pfet gate `gap` from its left or right edge, and no hvtp."""
+    """Three-site cell with one plain pfet gate `gap` from its left, right or top edge, and no hvtp."""
     width = 1.38
     layout = db.Layout()
     layout.dbu = 0.001
@@ -73,13 +73,14 @@ def edge_gate_cell(path, name, gap, side):
     draw((64, 20), db.DBox(-0.19, 1.305, width + 0.19, 2.91))
     draw((94, 20), db.DBox(0, 1.355, width, 2.91))
     if side == "right":
-        gate = (width - gap - 0.15, width - gap)
-        diff = (0.6, width - 0.05)
+        draw((65, 20), db.DBox(0.6, 1.5, width - 0.05, 2.1))
+        draw((66, 20), db.DBox(width - gap - 0.15, 1.4, width - gap, 2.2))
+    elif side == "left":
+        draw((65, 20), db.DBox(0.05, 1.5, width - 0.6, 2.1))
+        draw((66, 20), db.DBox(gap, 1.4, gap + 0.15, 2.2))
     else:
-        gate = (gap, gap + 0.15)
-        diff = (0.05, width - 0.6)
-    draw((65, 20), db.DBox(diff[0], 1.5, diff[1], 2.1))
-    draw((66, 20), db.DBox(gate[0], 1.4, gate[1], 2.2))
+        draw((65, 20), db.DBox(0.3, 1.9, 1.1, 2.72 - gap))
+        draw((66, 20), db.DBox(0.6, 1.8, 0.75, 2.7))
     layout.write(str(path))
     return path
 
@@ -174,14 +175,20 @@ def edges(tmp_path_factory):
     jobs = []
     for name, gap, side in [("edge_right_under", JUST_UNDER, "right"),
                             ("edge_right_limit", LIMIT, "right"),
-                            ("edge_left_under", JUST_UNDER, "left")]:
+                            ("edge_left_under", JUST_UNDER, "left"),
+                            ("edge_top_under", JUST_UNDER, "top"),
+                            ("edge_top_limit", LIMIT, "top")]:
         path = edge_gate_cell(work / f"{name}.gds", name, gap, side)
         jobs += hvtp4.abutments(path, KIT_GDS, work / name)
     return hvtp4.run_drc(jobs, work / "run")
 
 
+def labels_of(counts, name):
+    return [label for label in counts if label == name or label.startswith(name + " ")]
+
+
 def failing(counts, name):
-    return sorted(label for label, count in counts.items() if count and label.startswith(name + " "))
+    return sorted(label for label in labels_of(counts, name) if counts[label])
 
 
 def test_kit_cell_beside_a_gate_just_under_the_limit_fails(edges):
@@ -193,10 +200,25 @@ def test_kit_cell_beside_a_gate_just_under_the_limit_fails(edges):
         "edge_left_under r0, inv_1 left my", "edge_left_under r0, inv_1 left r0"]
 
 
-def test_kit_cell_beside_a_gate_at_the_limit_passes(edges):
-    labels = [label for label in edges if label.startswith("edge_right_limit")]
+def test_kit_row_above_a_gate_just_under_the_limit_fails(edges):
+    assert failing(edges, "edge_top_under") == [
+        "edge_top_under my, inv_1 above my", "edge_top_under my, inv_1 above r0",
+        "edge_top_under r0, inv_1 above my", "edge_top_under r0, inv_1 above r0"]
+
+
+@pytest.mark.parametrize("name", ["edge_right_limit", "edge_top_limit"])
+def test_kit_cell_beside_a_gate_at_the_limit_passes(edges, name):
+    labels = labels_of(edges, name)
     assert len(labels) == 1 + len(hvtp4.SIDES) * len(hvtp4.FLIPS) ** 2
-    assert failing(edges, "edge_right_limit") == []
+    assert failing(edges, name) == []
+
+
+@pytest.mark.parametrize("turn", sorted(hvtp4.TURNS))
+def test_placed_frame_lands_on_the_point(turn):
+    frame = db.DBox(1.0, 2.0, 3.5, 4.72)
+    placed = hvtp4.place(turn, frame, 10.0, 20.0).trans(frame)
+    assert (placed.left, placed.bottom) == pytest.approx((10.0, 20.0))
+    assert (placed.width(), placed.height()) == pytest.approx((2.5, 2.72))
 
 
 # ===========================================================================

@@ -56,27 +56,33 @@ def cell_box(cell, layout):
     return box
 
 
-def flip_trans(flip, width, x, y, mirror_rows=False):
-    """Placement at (x, y) of a frame of the given width, flipped as named."""
-    if not mirror_rows:
-        if flip == "r0":
-            return db.DTrans(db.DTrans.R0, x, y)
-        return db.DTrans(db.DTrans.M90, x + width, y)
-    if flip == "r0":
-        return db.DTrans(db.DTrans.M0, x, y)
-    return db.DTrans(db.DTrans.R180, x + width, y)
+# turn of a placed cell, and the corner of its frame that lands on the
+# placement point (from the frame's own lower-left corner)
+TURNS = {
+    "r0":   (db.DTrans.R0,   lambda box: (-box.left,  -box.bottom)),
+    "my":   (db.DTrans.M90,  lambda box: (box.right,  -box.bottom)),
+    "mx":   (db.DTrans.M0,   lambda box: (-box.left,  box.top)),
+    "r180": (db.DTrans.R180, lambda box: (box.right,  box.top)),
+}
+
+
+def place(turn, frame, x, y):
+    """Transformation that puts the turned frame's lower-left corner at (x, y)."""
+    rotation, corner = TURNS[turn]
+    dx, dy = corner(frame)
+    return db.DTrans(rotation, x + dx, y + dy)
 
 
 def kit_trans(side, flip, frame, kit_frame):
-    """Kit cell beside the frame, sharing a side or, across a rail, a flipped row."""
-    height = frame.height()
+    """Kit cell beside the frame in the same row, or across a rail in a flipped row."""
     if side == "left":
-        return flip_trans(flip, kit_frame.width(), frame.left - kit_frame.width(), frame.bottom)
+        return place(flip, kit_frame, frame.left - kit_frame.width(), frame.bottom)
     if side == "right":
-        return flip_trans(flip, kit_frame.width(), frame.right, frame.bottom)
+        return place(flip, kit_frame, frame.right, frame.bottom)
+    turn = "mx" if flip == "r0" else "r180"
     if side == "above":
-        return flip_trans(flip, kit_frame.width(), frame.left, frame.bottom + 2 * height, True)
-    return flip_trans(flip, kit_frame.width(), frame.left, frame.bottom, True)
+        return place(turn, kit_frame, frame.left, frame.top)
+    return place(turn, kit_frame, frame.left, frame.bottom - kit_frame.height())
 
 
 def abutments(cell_path, kit_path, out_dir, kit_cell=KIT_CELL):
@@ -114,7 +120,7 @@ def abutments(cell_path, kit_path, out_dir, kit_cell=KIT_CELL):
                 other.copy_tree(kit)
                 pair = placed.create_cell(f"{name}__{short}_{own_flip}_{side}_{flip}")
                 pair.insert(db.DCellInstArray(own.cell_index(),
-                                              flip_trans(own_flip, frame.width(), frame.left, frame.bottom)))
+                                              place(own_flip, frame, frame.left, frame.bottom)))
                 pair.insert(db.DCellInstArray(other.cell_index(), kit_trans(side, flip, frame, kit_frame)))
                 path = out_dir / f"{pair.name}.gds"
                 placed.write(str(path))
