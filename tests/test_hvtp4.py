@@ -85,16 +85,24 @@ def edge_gate_cell(path, name, gap, side):
     return path
 
 
-def kit_deck_count(work, layout_path):
-    """hvtp.4 markers of the kit's sky130A.lydrc with its FEOL section switched on."""
+SWITCHES = {"FEOL    = false": "FEOL    = true",
+            "BEOL    = true": "BEOL    = false",
+            "OFFGRID = true": "OFFGRID = false"}
+
+
+def kit_deck(work):
+    """Copy of the kit's sky130A.lydrc with its FEOL section on and the rest off."""
+    text = KIT_DECK.read_text()
+    for old, new in SWITCHES.items():
+        assert text.count(old) == 1, f"kit deck has {text.count(old)} lines '{old}'"
+        text = text.replace(old, new)
     deck = work / "sky130A_feol.lydrc"
-    if not deck.exists():
-        text = KIT_DECK.read_text()
-        switched = text.replace("FEOL    = false", "FEOL    = true") \
-                       .replace("BEOL    = true", "BEOL    = false") \
-                       .replace("OFFGRID = true", "OFFGRID = false")
-        assert switched.count("= true") - text.count("= true") == -1, "kit deck switches not found"
-        deck.write_text(switched)
+    deck.write_text(text)
+    return deck
+
+
+def kit_deck_count(deck, work, layout_path):
+    """hvtp.4 markers of the switched kit deck on one layout."""
     report = work / f"kit_{pathlib.Path(layout_path).stem}.lyrdb"
     result = subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={layout_path}",
                              "-rd", f"report={report}"], capture_output=True, text=True, cwd=work)
@@ -121,9 +129,11 @@ def bands(tmp_path_factory):
     review = with_band(built("ocftl_inv_1"), work / "ocftl_inv_1_review.gds", REVIEW_BAND)
     jobs.append(("ocftl_inv_1 review", review))
 
+    # the deck is written before the runs start, which share it
+    deck = kit_deck(work)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        kit_clean = pool.submit(kit_deck_count, work, built("ocftl_inv_1"))
-        kit_review = pool.submit(kit_deck_count, work, review)
+        kit_clean = pool.submit(kit_deck_count, deck, work, built("ocftl_inv_1"))
+        kit_review = pool.submit(kit_deck_count, deck, work, review)
         counts = hvtp4.run_drc(jobs, work / "run")
         counts["kit clean"] = kit_clean.result()
         counts["kit review"] = kit_review.result()
@@ -254,6 +264,10 @@ def test_missing_kit_layout_or_cell_fails(tmp_path):
         hvtp4.abutments(cell, tmp_path / "nokit.gds", tmp_path)
     with pytest.raises(CheckError, match="has no cell"):
         hvtp4.abutments(cell, KIT_GDS, tmp_path, kit_cell="nokit__inv_1")
+    garbage = tmp_path / "nokit_garbage.gds"
+    garbage.write_bytes(b"not a stream file\n")
+    with pytest.raises(CheckError, match="cannot read"):
+        hvtp4.abutments(cell, garbage, tmp_path)
 
 
 def test_layout_without_frame_fails(tmp_path):

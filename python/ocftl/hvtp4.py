@@ -3,6 +3,7 @@
 # hvtp4.py  hvtp.4 check of cells, kit abutments and blocks
 # ---------------------------------------------------------------------------
 import argparse
+import functools
 import os
 import pathlib
 import shutil
@@ -45,6 +46,22 @@ def read_top(path):
     if len(tops) != 1:
         raise CheckError(f"{path} has {len(tops)} top cells, not one")
     return layout, tops[0]
+
+
+@functools.lru_cache(maxsize=2)
+def read_kit(path, name):
+    """Kit layout and its named cell, read once for every cell checked."""
+    if not pathlib.Path(path).is_file():
+        raise CheckError(f"no kit layout at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise CheckError(f"cannot read {path}: {error}") from error
+    cell = layout.cell(name)
+    if cell is None:
+        raise CheckError(f"{path} has no cell {name}")
+    return layout, cell
 
 
 def cell_box(cell, layout):
@@ -92,14 +109,7 @@ def abutments(cell_path, kit_path, out_dir, kit_cell=KIT_CELL):
     """
     layout, top = read_top(cell_path)
     frame = cell_box(top, layout)
-    kit_layout = db.Layout()
-    kit_path = pathlib.Path(kit_path)
-    if not kit_path.is_file():
-        raise CheckError(f"no kit layout at {kit_path}")
-    kit_layout.read(str(kit_path))
-    kit = kit_layout.cell(kit_cell)
-    if kit is None:
-        raise CheckError(f"{kit_path} has no cell {kit_cell}")
+    kit_layout, kit = read_kit(str(pathlib.Path(kit_path).resolve()), kit_cell)
     kit_frame = cell_box(kit, kit_layout)
 
     out_dir = pathlib.Path(out_dir)
