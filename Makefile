@@ -7,13 +7,22 @@ PYTHON  := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG  := signoff/ocftl.toml
+CHAR    := PYTHONPATH=python $(PYTHON) -m
+
+# Corners of the sign-off Liberty, and those that only make corners writes
+CORNERS       := tt_025C_1v80 ss_100C_1v60
+EXTRA_CORNERS := ff_n40C_1v95 sf_025C_1v80 fs_025C_1v80
 
 SCHEMATICS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS    := $(CELLS:%=build/gds/%.gds)
 EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
+RESULTS    := $(CORNERS:%=build/char/%/results.json)
+LIBERTY    := $(CORNERS:%=build/lib/ocftl__%.lib)
+MODELS     := $(CELLS:%=build/verilog/%.v)
+CHAR_CODE  := $(addprefix python/ocftl/,char.py cells.py measure.py session.py templates/corner.sp.j2)
 
-.PHONY: library venv schematics layouts extract lef rules corners blocks datasheets \
-        test hvtp4 signoff check pending clean
+.PHONY: library venv schematics layouts extract characterise lef lib rules corners blocks \
+        datasheets test hvtp4 signoff check pending clean
 .DELETE_ON_ERROR:
 
 # ===========================================================================
@@ -32,7 +41,7 @@ $(VENV)/installed: requirements.txt
 # ===========================================================================
 # Views
 # ===========================================================================
-library: schematics layouts extract
+library: schematics layouts extract characterise
 
 schematics: $(SCHEMATICS)
 layouts: $(LAYOUTS)
@@ -55,15 +64,44 @@ rules: venv
 lef: $(LAYOUTS)
 	cp $(CELLS:%=build/lef/%.lef) lef/
 
+lib: characterise
+	cp $(LIBERTY) lib/
+	cp $(MODELS) verilog/
+
 extract: $(EXTRACTED)
 
 build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice
 	signoff extract $(CONFIG) $*
 
 # ===========================================================================
+# Characterisation
+# ===========================================================================
+# Every corner runs in its own ngspice session, all corners in parallel.
+characterise: $(LIBERTY) $(MODELS)
+
+$(RESULTS) &: $(EXTRACTED) $(CHAR_CODE) $(VENV)/installed
+	$(CHAR) ocftl.char $(CORNERS:%=--corner %) --out build/char
+
+build/lib/ocftl__%.lib: build/char/%/results.json python/ocftl/liberty_file.py
+	$(CHAR) ocftl.liberty_file $< --out $@
+
+$(MODELS) &: $(LIBERTY) python/ocftl/verilog.py
+	$(CHAR) ocftl.verilog $(LIBERTY) --out build/verilog
+
+# ff, sf and fs go to build/corners, never to lib/; CI does not run them.
+corners: $(EXTRACTED) venv
+	$(CHAR) ocftl.char $(EXTRA_CORNERS:%=--corner %) --out build/corners
+	for corner in $(EXTRA_CORNERS); do \
+	    $(CHAR) ocftl.liberty_file build/corners/$$corner/results.json --out build/corners/ocftl__$$corner.lib || exit 1; \
+	done
+
+datasheets: venv
+	$(CHAR) ocftl.datasheet --out doc/datasheets
+
+# ===========================================================================
 # Later views
 # ===========================================================================
-corners blocks datasheets:
+blocks:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

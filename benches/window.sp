@@ -31,9 +31,12 @@ Xload_short  CLK_SHORT  CLKB_SHORT  VGND VLOAD clkb_load
 * ===========================================================================
 * C-Q rise at max_capacitance
 * ===========================================================================
-* CLKB is tied low so that the hold phase never cuts the rise short.
+* CLKB is tied low so that the hold phase never cuts the rise short. The
+* load is ocftl_inv_1's max_capacitance in the Liberty of the corner, picked
+* by the supply: 33.5 fF at tt_025C_1v80, 38.5 fF at ss_100C_1v60.
+.param cmax = {vdd > 1.7 ? 33.5e-15 : 38.5e-15}
 Xcq    VGND CLK VGND VGND VGND VDUT VDUT Ycq ocftl_inv_1
-Ccq    Ycq  0   10f
+Ccq    Ycq  0   {cmax}
 
 * ===========================================================================
 * Transient

@@ -24,7 +24,7 @@ The plan of the library was reviewed once before any design work (Design review 
      - The 16-bit alternating adder ripples through "input falls, output rises" edges inside the window, which a Liberty with only the rising-input D-Q arc does not time.
      - high
      - An A-fall to Y-rise arc with when "!CLK & !CLKB" on every EE-FTL data pin.
-     - Open: ocftl:liberty and ocftl-project:block:rca16_ocftl (STA delay of rca16_ocftl within 20% of the rca16 bench, and negative slack with a 1 ns window at tt).
+     - The A-fall arc of ocftl_inv_1 in the Liberty at tt and ss, compared with ngspice by signoff's arcs check, and tests/test_sta.py (a three-stage chain in OpenSTA times C-Q, D-Q and the A-fall arc on one path). The block part is open: ocftl-project:block:rca16_ocftl (STA delay of rca16_ocftl within 20% of the rca16 bench, and negative slack with a 1 ns window at tt).
    * - 2
      - A delay line ahead of an inverter keeps CLKB high for the whole window at the start of reset, so CLKB fights T4 through T2 (74 uA per stage at tt).
      - high
@@ -39,12 +39,12 @@ The plan of the library was reviewed once before any design work (Design review 
      - OpenSTA pairs the window setup check with the next cycle's CLKB rise, so any window passes.
      - high
      - A zero-cycle multicycle path on the pins checked against CLKB in every block SDC.
-     - Open: ocftl-project:block:rca16_ocftl (a copy with a window below the least passing one reports negative slack).
+     - The setup_rising constraint of A against CLKB is in the Liberty of ocftl_inv_1, and tests/test_char_crosscheck.py checks one entry by a second simulation (signoff lists it as not simulated under the configured legal and precharge). The SDC part is open: ocftl-project:block:rca16_ocftl (a copy with a window below the least passing one reports negative slack).
    * - 5
      - The ratioed low of ocftl_sumb_1 (199 mV at tt, 236 mV at ss 100 C) lies outside the 10% band of signoff's logic check.
      - medium
      - Every EE-FTL output declares signoff's levels key with its stated VOL and swing.
-     - Open: ocftl:logic and ocftl-project:cells:ocftl_sumb_1 (signoff run --only logic on ocftl_sumb_1 at ss).
+     - ocftl_inv_1 declares levels = {Y = [0.3, "0.8 * vdd"]} in signoff/ocftl.toml, and signoff's logic check passes on it at tt and ss. The case itself is open with the cell: ocftl-project:cells:ocftl_sumb_1 (signoff run --only logic on ocftl_sumb_1 at ss).
    * - 6
      - A cut T2 gate is caught by late_current_inv_1 only if the cut gate ends up high.
      - medium
@@ -87,7 +87,7 @@ The second review of the plan gave two cases, which were read against the design
    * - 1
      - A CLK high phase shorter than the window leaves the previous low phase in CLKD, so CLKB rises at the start of evaluate and freezes every output low.
      - CLK is ORed into every stage of the window delay, so CLKD rises one gate after CLK. The remaining minimum high time is about one stage delay.
-     - The project row window_after_short_reset (window.short_window_pct at least 95%) and chain20, whose second reset lasts the minimum high time of 0.35 ns. The min_pulse_width_high of the Liberty comes with the characteriser (ocftl:liberty).
+     - The project row window_after_short_reset (window.short_window_pct at least 95%) and chain20, whose second reset lasts the minimum high time of 0.35 ns. The limit belongs to the window driver, since a stage alone resets in well under 0.35 ns, so it is stated in the datasheets and the README rather than as min_pulse_width_high in the Liberty, where signoff's arcs check would look for the stage to fail 30% short of it.
    * - 2
      - ocftl_fa_1 with A = 0, B = 1, C = 0 keeps SUM at 1 when A rises after CLKB, because K_N falls inside the cell where STA has no pin to check it.
      - A, B and CIN of ocftl_fa_1 get setup constraints to CLKB on both edges, and its input rule asks for inputs settled within the window.

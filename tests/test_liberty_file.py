@@ -1,0 +1,200 @@
+# ---------------------------------------------------------------------------
+# test_liberty_file.py  Liberty writer and Verilog writer on made-up results
+# ---------------------------------------------------------------------------
+import copy
+import subprocess
+
+import pytest
+
+from ocftl import cells, liberty_file, tables, verilog
+from ocftl.liberty_file import LibertyError
+
+SLEWS = list(cells.SLEWS_NS)
+
+
+def point(delay, energy=0.001):
+    return {"delay": delay, "slew": 2 * delay, "energy": energy}
+
+
+def grid(edges, base, loads):
+    return [[{edge: point(base * (1 + row) + 10 * load) for edge in edges} for load in loads]
+            for row, _ in enumerate(SLEWS)]
+
+
+def pin_points(quiet=True):
+    return [{"rise": {"capacitance": 0.001, "energy": 0.0001 if quiet else None},
+             "fall": {"capacitance": 0.0012, "energy": -0.0001 if quiet else None}} for _ in SLEWS]
+
+
+def made_up(scale=1.0, corner="tt_025C_1v80"):
+    """Results of one corner in the characteriser's form, with simple numbers."""
+    stage_loads = list(cells.loads(0.03))
+    inverter_loads = list(cells.loads(0.3))
+    spec = cells.CORNERS[corner]
+    stage = {
+        "area": 6.256, "max_capacitance": 0.03, "slews": SLEWS, "loads": stage_loads,
+        "limits": {"window_ns": 0.971, "window_measured": True, "load_by_window_pf": 0.031, "load_by_transition_pf": 0.05},
+        "arcs": {"CLK": grid(("rise", "fall"), 0.1 * scale, stage_loads),
+                 "A:fall_output": grid(("fall",), 0.05 * scale, stage_loads),
+                 "A:rise_output": grid(("rise",), 0.08 * scale, stage_loads)},
+        "setup": {"A": [[0.5 * scale, 0.45 * scale, 0.4 * scale], [0.45, 0.4, 0.3], [-0.1, -0.12, -0.3]]},
+        "inputs": {"A": {"CLK&!CLKB": pin_points()}, "CLK": {"A": pin_points()},
+                   "CLKB": {"!A&!CLK": pin_points(), "A&!CLK": [{"rise": {"capacitance": 0.0022, "energy": 0.004},
+                                                                  "fall": {"capacitance": 0.0016, "energy": 0.0}}
+                                                                 for _ in SLEWS]}},
+        "leakage": {"A&CLK&!CLKB": 0.12, "!A&CLK&!CLKB": 0.12, "A&!CLK&CLKB": 0.21, "!A&!CLK&CLKB": 0.009},
+        "contention_nw": {"A&!CLK&!CLKB": 72000.0},
+    }
+    inverter = {
+        "area": 5.0048, "max_capacitance": 0.3, "slews": SLEWS, "loads": inverter_loads,
+        "limits": {"load_by_transition_pf": 0.31},
+        "arcs": {"A": grid(("rise", "fall"), 0.02 * scale, inverter_loads)},
+        "inputs": {"A": {"!A": pin_points(quiet=False)}},
+        "leakage": {"A": 0.6, "!A": 0.01},
+    }
+    return {"corner": {"name": corner, "process": spec.process, "vdd": spec.vdd, "temp": spec.temp,
+                       "window_ns": spec.window_ns},
+            "cells": {"ocftl_inv_1": stage, "ocftl_clkinv_2": inverter}, "trials": 1, "seconds": 1.0}
+
+
+def written(tmp_path, result, name="tt.lib"):
+    path = tmp_path / name
+    path.write_text(liberty_file.write(result))
+    return path
+
+
+# ===========================================================================
+# Liberty
+# ===========================================================================
+def test_written_liberty_reads_back(tmp_path):
+    library = tables.read(written(tmp_path, made_up()))
+    stage = tables.find_cell(library, "ocftl_inv_1")
+    assert float(stage["area"]) == pytest.approx(6.256)
+    output = tables.pins(stage)["Y"]
+    assert tables.text(output["function"]) == "(!CLK&!A)"
+    assert float(output["max_capacitance"]) == pytest.approx(0.03)
+    rise = tables.table(stage, ("Y", "CLK", "", "cell_rise"))
+    assert rise.values.shape == (7, 7)
+    assert rise.values[0][0] == pytest.approx(0.1 + 10 * 0.0005)
+    assert rise.values[6][0] == pytest.approx(0.7 + 10 * 0.0005)
+
+
+def test_arcs_carry_their_conditions(tmp_path):
+    stage = tables.find_cell(tables.read(written(tmp_path, made_up())), "ocftl_inv_1")
+    found = set(tables.tables(stage))
+    assert ("Y", "A", "!CLK", "cell_fall") in found
+    assert ("Y", "A", "!CLK&!CLKB", "cell_rise") in found
+    assert ("Y", "A", "!CLK", "cell_rise") not in found
+    assert ("A", "CLKB", "!CLK", "fall_constraint") in found
+
+
+def test_setup_rows_are_the_clkb_slews(tmp_path):
+    stage = tables.find_cell(tables.read(written(tmp_path, made_up())), "ocftl_inv_1")
+    setup = tables.table(stage, ("A", "CLKB", "!CLK", "fall_constraint"))
+    assert setup.values[0][0] == pytest.approx(0.5)
+    assert setup.values[2][0] == pytest.approx(-0.1)
+
+
+def test_capacitance_is_the_larger_edge_in_both_orders(tmp_path):
+    result = made_up()
+    clkb = result["cells"]["ocftl_inv_1"]["inputs"]["CLKB"]
+    for order in (("!A&!CLK", "A&!CLK"), ("A&!CLK", "!A&!CLK")):
+        result["cells"]["ocftl_inv_1"]["inputs"]["CLKB"] = {key: clkb[key] for key in order}
+        stage = tables.find_cell(tables.read(written(tmp_path, result)), "ocftl_inv_1")
+        pin = tables.pins(stage)["CLKB"]
+        assert float(pin["capacitance"]) == pytest.approx(0.0022)
+        assert float(pin["fall_capacitance"]) == pytest.approx(0.0016)
+
+
+def test_cell_leakage_is_the_mean_of_the_states(tmp_path):
+    stage = tables.find_cell(tables.read(written(tmp_path, made_up())), "ocftl_inv_1")
+    assert float(stage["cell_leakage_power"]) == pytest.approx((0.12 + 0.12 + 0.21 + 0.009) / 4)
+
+
+def test_a_corner_without_a_window_says_so(tmp_path):
+    result = made_up(corner="ff_n40C_1v95")
+    result["cells"]["ocftl_inv_1"]["limits"]["window_measured"] = False
+    assert "No window bench runs at this corner" in liberty_file.write(result)
+
+
+@pytest.mark.parametrize("damage", ["no_cell", "no_table", "no_leakage", "no_pin", "no_corner"])
+def test_incomplete_results_fail(damage):
+    result = made_up()
+    stage = result["cells"]["ocftl_inv_1"]
+    if damage == "no_cell":
+        del result["cells"]["ocftl_clkinv_2"]
+    elif damage == "no_table":
+        for line in stage["arcs"]["CLK"]:
+            for entry in line:
+                del entry["fall"]
+    elif damage == "no_leakage":
+        stage["leakage"] = {}
+    elif damage == "no_pin":
+        del stage["inputs"]["CLKB"]
+    else:
+        del result["corner"]
+    with pytest.raises((LibertyError, KeyError)):
+        liberty_file.write(result)
+
+
+def test_opensta_reads_a_written_liberty(tmp_path):
+    path = written(tmp_path, made_up())
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nexit\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    assert run.returncode == 0
+    assert "warning" not in (run.stdout + run.stderr).lower()
+
+
+# ===========================================================================
+# Verilog
+# ===========================================================================
+def models(tmp_path, typical, slow):
+    libraries = [tables.read(written(tmp_path, typical, "tt.lib")), tables.read(written(tmp_path, slow, "ss.lib"))]
+    return {name: verilog.model(spec, [tables.find_cell(library, name) for library in libraries])
+            for name, spec in cells.CELLS.items()}
+
+
+def test_models_state_reset_and_evaluate(tmp_path):
+    text = models(tmp_path, made_up(), made_up(1.2, "ss_100C_1v60"))["ocftl_inv_1"]
+    assert "assign Y = CLK ? 1'b0 : ~A;" in text
+    assert "(CLK => Y) = (" in text and "(A => Y) = (" in text
+    assert "$setup(negedge A, posedge CLKB, 0.4000);" in text
+
+
+def test_specify_delays_are_table_entries(tmp_path):
+    result = made_up()
+    text = models(tmp_path, result, made_up(1.2, "ss_100C_1v60"))["ocftl_inv_1"]
+    row, column = verilog.ENTRY
+    load = result["cells"]["ocftl_inv_1"]["loads"][column]
+    rise = 0.1 * (1 + row) + 10 * load
+    fall_dq = 0.05 * (1 + row) + 10 * load
+    rise_a = 0.08 * (1 + row) + 10 * load
+    assert f"(CLK => Y) = ({rise:.4f}, {rise:.4f});" in text
+    assert f"(A => Y) = ({rise_a:.4f}, {fall_dq:.4f});" in text
+
+
+def test_a_delay_just_outside_another_corners_range_fails(tmp_path):
+    # the typical C-Q entry is 0.4387 ns; the slow table starts at 0.1 * scale + 0.005
+    models(tmp_path, made_up(), made_up(4.30, "ss_100C_1v60"))
+    with pytest.raises(verilog.VerilogError, match="outside"):
+        models(tmp_path, made_up(), made_up(4.35, "ss_100C_1v60"))
+
+
+def test_a_wrong_function_fails(tmp_path):
+    text = liberty_file.write(made_up()).replace('function : "(!CLK&!A)"', 'function : "(!A)"')
+    path = tmp_path / "tt.lib"
+    path.write_text(text)
+    cell = tables.find_cell(tables.read(path), "ocftl_inv_1")
+    with pytest.raises(verilog.VerilogError):
+        verilog.model(cells.cell("ocftl_inv_1"), [cell])
+
+
+def test_a_garbled_liberty_fails(tmp_path):
+    path = tmp_path / "tt.lib"
+    text = liberty_file.write(made_up())
+    path.write_text(text[: len(text) // 3])
+    with pytest.raises(tables.TableError):
+        tables.read(path)
+    with pytest.raises(tables.TableError):
+        tables.read(tmp_path / "none.lib")

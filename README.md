@@ -23,14 +23,15 @@ The library is added to a sky130hd design of OpenROAD-flow-scripts with the usua
 
 ```make
 export ADDITIONAL_LEFS = $(OCFTL)/lef/ocftl_inv_1.lef $(OCFTL)/lef/ocftl_clkinv_2.lef
+export ADDITIONAL_LIBS = $(OCFTL)/lib/ocftl__tt_025C_1v80.lib
 export ADDITIONAL_GDS  = $(OCFTL)/build/gds/ocftl_inv_1.gds $(OCFTL)/build/gds/ocftl_clkinv_2.gds
 ```
 
-The Liberty files (ADDITIONAL_LIBS) and Verilog models come with the characteriser and are not in this release. Every cell of the window driver, the EE-FTL cells and their nets must be set_dont_touch before global placement, because the resizer removes delay cells whose function is a buffer.
+The Liberty describes an EE-FTL stage as a clocked combinational cell whose output is 0 while CLK is high, with a C-Q arc from CLK, a reset arc, a D-Q arc and an A-fall arc from each data input, and a setup of each data input's fall against the rise of CLKB (doc/characterisation.md). CLK reaches the outputs through the C-Q arc, so OpenSTA counts them as part of the clock network and prints such paths in full only with `report_checks -format full_clock_expanded`. The Verilog models in verilog/ hold the same function and specify delays from the typical Liberty. Every cell of the window driver, the EE-FTL cells and their nets must be set_dont_touch before global placement, because the resizer removes delay cells whose function is a buffer.
 
 ## 4 Building and testing
 
-The main job builds every view of every cell (schematic netlists, layouts, LEF and extracted netlists):
+The main job builds every view of every cell (schematic netlists, layouts, LEF, extracted netlists, and Liberty and Verilog from the characteriser at tt_025C_1v80 and ss_100C_1v60, which run in parallel for about 3.5 minutes):
 
 ```sh
 make library
@@ -41,6 +42,8 @@ The test command runs the project's tests and then the sign-off:
 ```sh
 make check
 ```
+
+The committed views (lef/, lib/, verilog/) are refreshed from build/ only on request, by `make lef` and `make lib`, and signoff's rebuilt check compares them with each fresh build. `make corners` characterises ff_n40C_1v95, sf_025C_1v80 and fs_025C_1v80 into build/corners, and `make datasheets` writes doc/datasheets from the committed Liberty, the characterisation results and the bench figures of the last signoff run. CI runs neither.
 
 The build needs the tools of the chip machine on PATH (Magic, Netgen, xschem, ngspice, KLayout, python3), the sky130A process kit under $PDK_ROOT, and the sign-off command `signoff`, a tool of the machine that is not part of this repository. The first target that runs the project's Python (`make check` on a new clone) makes a virtual environment in .venv at the root of the repository with `python3 -m venv` and installs the pinned packages of requirements.txt into it from PyPI. It is made again whenever requirements.txt changes, and `make venv` makes it alone. Nothing is installed outside the repository. pip keeps its download cache in $HOME/.cache/pip, and the netlister creates $HOME/.xschem, without which some xschem runs write no netlist. Only a last line of SIGNOFF PASS from `signoff run signoff/ocftl.toml` is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and no release is cut while that list holds a row.
 
@@ -53,8 +56,9 @@ The repository is laid out by stage of the flow, as in the table below.
 | cells/NAME/ | xschem schematic and symbol, and cells/netlist.sh |
 | layout/ | rule table and its generator, Magic template, layout/cells/NAME.tcl, hvtp.4 deck |
 | benches/ | ngspice decks of the sign-off benches and the window driver |
-| python/ocftl/ | bench post-processing, hvtp.4 check |
+| python/ocftl/ | characteriser, Liberty, Verilog and datasheet writers, bench post-processing, hvtp.4 check |
 | lef/ | committed LEF, written by Magic |
+| lib/, verilog/ | committed Liberty and Verilog models, written by the characteriser |
 | signoff/ | locked limits, configuration, pending list |
-| doc/ | window driver and benches, design review table |
-| tests/ | pytest tests, and the planted faults in tests/faults |
+| doc/ | window driver and benches, characterisation, datasheets, design review table |
+| tests/ | pytest tests, their inputs in tests/cases, and the planted faults in tests/faults |

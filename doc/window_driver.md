@@ -45,16 +45,16 @@ The figures below come from `signoff run signoff/ocftl.toml` on the extracted ce
 | Figure | tt_025C_1v80 | ss_100C_1v60 | Limit |
 |---|---|---|---|
 | Window W | 971 ps | 1611 ps | |
-| C-Q rise of ocftl_inv_1 into 10 fF | 274 ps | 354 ps | |
-| Window margin over the C-Q rise | 254% | 355% | at least 25% |
+| C-Q rise of ocftl_inv_1 at max_capacitance (33.5 fF at tt, 38.5 fF at ss) | 742 ps | 1082 ps | |
+| Window margin over the C-Q rise | 30.9% | 48.8% | at least 25% |
 | CLK and CLKB both high at the start of reset | 70 ps | 106 ps | at most 150 ps |
 | Window after a 0.35 ns reset, against a long reset | 100.0% | 100.0% | at least 95% |
 
-The 10 fF load of the C-Q rise is the planned max_capacitance of an EE-FTL output. The 16-bit adder needs a window of about 2 ns at tt and 3 ns at ss (architecture, section 1.5), so it will need a longer driver of the same form.
+The load of the C-Q rise is max_capacitance of ocftl_inv_1 in the Liberty of the corner, which the characteriser sets from the window (doc/characterisation.md, section 4). The window figures of this table are from the signoff run of 2026-12-20 with that load, and `signoff sim signoff/ocftl.toml window` printed the same window and C-Q figures at each corner that day. The 16-bit adder needs a window of about 2 ns at tt and 3 ns at ss (architecture, section 1.5), so it will need a longer driver of the same form.
 
 ## 3 Minimum CLK high time
 
-The window keeps its full length only if CLKD has risen before CLK falls again. With a reset of 0.25 ns the window at ss shrinks to 14% of its length, because CLKB pulses high at the start of evaluate. With 0.30 ns it is back at full length. The minimum CLK high time of the library is therefore 0.35 ns, and the chain20 and window benches run their later resets at exactly this value. It is to be stated as min_pulse_width_high on CLK in the Liberty.
+The window keeps its full length only if CLKD has risen before CLK falls again. With a reset of 0.25 ns the window at ss shrinks to 14% of its length, because CLKB pulses high at the start of evaluate. With 0.30 ns it is back at full length. The minimum CLK high time of the library is therefore 0.35 ns, and the chain20 and window benches run their later resets at exactly this value. The limit is the driver's, not a stage's, so the Liberty does not carry it as min_pulse_width_high and the datasheets state it.
 
 ## 4 Benches
 

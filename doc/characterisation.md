@@ -1,0 +1,79 @@
+<!--
+---------------------------------------------------------------------------
+characterisation.md  timing model and characteriser of the OCFTL cells
+---------------------------------------------------------------------------
+-->
+
+# Characterisation
+
+## 1 Timing model
+
+An EE-FTL cell is described in Liberty as a clocked combinational cell. Its function is the evaluate function gated by CLK, so ocftl_inv_1 has function (!CLK&!A): the output is 0 in reset and the evaluate function while CLK is low (OCFTL adder cells: architecture, section 4). The Verilog model states the same thing as assign Y = CLK ? 1'b0 : ~A, with specify delays taken from the Liberty.
+
+Every EE-FTL output carries the arcs below. ocftl_clkinv_2 is a static inverter with one negative-unate arc from A.
+
+| Arc | Related pin | Edge | when | Measured from |
+|---|---|---|---|---|
+| C-Q | CLK | CLK falls, Y rises | none (Y can only rise with the pull-down off) | reset, CLKB low |
+| Reset | CLK | CLK rises, Y falls | none | the window with Y high |
+| D-Q | A | A rises, Y falls | !CLK | the slower of the window and the hold phase |
+| A-fall | A | A falls, Y rises | !CLK&!CLKB | the window, Y at its ratioed low |
+| Window setup | CLKB | setup_rising, fall_constraint on A | !CLK | the window, Y at its ratioed low |
+
+OpenSTA times the C-Q arc as an arc of its own, and in a cascade the A-fall arc carries every other ripple edge (design review, finding 1). A three-stage chain of ocftl_inv_1 timed in OpenSTA (tests/test_sta.py) shows C-Q, D-Q and A-fall on one path. CLK propagates through the cells as a clock, so such a path is printed in full only with report_checks -format full_clock_expanded.
+
+## 2 CLK and CLKB in signoff's model checks
+
+signoff's logic and arcs checks walk a cell through sequences of input vectors. For ocftl_inv_1 the configuration states
+
+    precharge = "CLK"
+    legal     = "!(CLK & CLKB)"
+
+and every later EE-FTL cell takes the same two keys. legal keeps CLK and CLKB from being high together, so the only way from reset into the hold phase is through the window, as with the window driver. precharge makes CLK the clock of a dynamic cell, so that while CLK is low a data input may only move the output towards its reset level. A falling input inside the hold phase, which freezes a wrong 0 in the real cell, is then never applied.
+
+The other two forms were tried on hand-written Liberty on 2026-12-20, with `signoff run --only logic,liberty,arcs`. Without legal, the logic check lets CLK fall while CLKB is already high, so the stage never sees a window and holds Y at 0 where the function says 1. precharge = "!CLKB" lets A fall in the hold phase, with the same result. A fixture that drives CLKB from CLK through the window driver would take CLKB out of signoff's hands, so neither the A-fall arc (when !CLK&!CLKB) nor the window setup could be simulated. With the chosen form signoff simulates the C-Q, reset and A-fall arcs, every capacitance, the leakage states and the output energies.
+
+The cost of the form is what signoff leaves out, which it lists as not simulated. The D-Q arc (A rising while CLK is low) and the window setup of A against CLKB never occur in its sequences, and neither does a CLKB edge with the output held. These three are compared with a second simulation by the project's tests (section 5). legal also hides the state in which CLK and CLKB overlap at the start of reset, which the window bench measures as overlap_ps (design review, finding 2).
+
+## 3 Characteriser
+
+The characteriser is the package python/ocftl, run by `make library`. Each corner has its own ngspice process, which python/ocftl/session.py drives through its command pipe. The deck is rendered from python/ocftl/templates/corner.sp.j2 and holds every cell on its own supply, so the models load once for each corner. tt_025C_1v80 and ss_100C_1v60 run in parallel, one thread and one folder (build/char/CORNER/run) each. The netlists are those of signoff extract (build/extracted), and the models are the kit's libs.tech/combined section of the corner.
+
+The measures are listed below. Every input edge is a straight ramp whose 20% to 80% part is the table's slew, which is also signoff's driver.
+
+| Figure | Definition |
+|---|---|
+| Delay | input 50% to output 50% |
+| Slew | output 20% to 80%, around the output's 50% crossing |
+| Internal energy | supply energy from the edge until the next edge, less the settled supply power before that edge and half the load's CV2 |
+| Pin capacitance | charge from the pin's source over the swing, the larger of every legal state in which the pin leaves the output where it is |
+| Leakage | power from every source at the DC operating point of a resting state (reset and hold) |
+| Contention | the same at the window state with the pull-down on, stated in the datasheet |
+| Window setup | least lead of A's 50% over CLKB's 50% for which Y still ends above 90% of vdd, by bisection (10 steps) at max_capacitance |
+
+CLKB falls only after CLK has risen, from the state that legal leaves out, so a CLKB fall with CLK low cannot happen in use. Its fall_power is therefore a table of zeros, the Liberty's way of stating such an edge. Measured, that fall restarts the contention of a stage whose pull-down is on, and the current then creeps up as X drifts, so it has no settled figure.
+
+Every state is reached by a path from reset, as signoff's own trials are. The edges of that path have a slew of 50 ps, because the CLK fall that opens the window leaves a charge on the inner node X that depends on its slew. At tt with 10 fF the A-fall delay is 216 ps after a 20 ps CLK edge and 225 ps after a 50 ps one, and signoff's trials use 50 ps. The hold states leave X and Y floating, and their DC operating point is the one signoff's leakage check also takes.
+
+The grids are 7 slews (10 ps to 1.5 ns, the kit's) by 7 loads, from 0.5 fF to max_capacitance in equal ratios. The window setup has a 3 by 3 grid of CLKB and A slews (10 ps, 122 ps, 1.5 ns).
+
+## 4 max_capacitance
+
+The window must exceed the C-Q rise of every stage on its CLKB net at that stage's largest load (architecture, section 1.3). max_capacitance of an EE-FTL output is therefore the largest load whose C-Q rise, at the benches' 30 ps CLK slew, is at most the window divided by 1.30. The specification asks for a margin of 25%, and the further 5 points cover the difference between the characteriser's runs and the window bench. A load whose C-Q rise slew at the 10 ps CLK slew exceeds 1.5 ns (the library's max_transition) is also excluded. The windows are those of the window bench (971 ps at tt, 1611 ps at ss, doc/window_driver.md, section 2). The corners of `make corners` have no window bench, so they take tt's window and say so in their Liberty header. The result is rounded down to 0.5 fF. ocftl_clkinv_2 is limited by max_transition alone.
+
+The window bench loads its C-Q stage with max_capacitance of the corner (33.5 fF at tt, 38.5 fF at ss), and a test keeps the two equal.
+
+## 5 Checks of the characteriser
+
+The figures that signoff compares with its own ngspice runs are the delays, slews, capacitances, leakage and output energies. The project's tests (tests/test_char_crosscheck.py) compare the rest, at one grid point each, with a second simulation written apart from the characteriser: ngspice decks in batch mode whose .meas lines do the measuring.
+
+| Figure | Second method |
+|---|---|
+| D-Q delay | .meas trig/targ in the window and in hold, the slower |
+| Window setup | Y high with A 10 ps ahead of the setup, and not high 30% short of it |
+| Input and output energies, CLK and the CLKB rise included | .meas integ of the supply current, less its settled value |
+| Leakage | mean supply power at the end of a 20 ns transient in the state |
+| Pin capacitance | the imaginary part of the pin's admittance in an AC analysis at 10 MHz |
+| Window margin | the C-Q rise of a deck with the window bench's CLK edge at max_capacitance, against the Liberty's |
+
+signoff judged the CLK energy of ocftl_inv_1 at ss 2.97 fJ against the Liberty's 0.34 fJ. With A high the contention current of the window flows until CLK rises, and the CLK energy is the few fJ left once that standing current is taken out, so it moves with how long a run lasts before the edge. The item is listed in signoff/pending with a 'tool:' reason, and the second simulation above stands in for it.

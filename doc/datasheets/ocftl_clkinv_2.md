@@ -1,0 +1,68 @@
+<!--
+---------------------------------------------------------------------------
+ocftl_clkinv_2.md  datasheet of ocftl_clkinv_2
+---------------------------------------------------------------------------
+Written by python/ocftl/datasheet.py (make datasheets); do not edit.
+-->
+
+# ocftl_clkinv_2
+
+## 1 Function
+
+ocftl_clkinv_2 is the static inverter that drives the CLKB net of a group of EE-FTL stages. It is fed with CLK | CLKD by the window driver, which needs CLK high for at least 0.35 ns in every reset (doc/window_driver.md, section 3). The cell is 1.84 um wide (4 sites of unithd) and 2.72 um high, 5.0048 um2.
+
+## 2 Pins
+
+The pins are listed below with their capacitance, the larger of the rise and fall charge over swing in the states where the pin leaves the output where it is.
+
+| Pin | Direction | Capacitance tt_025C_1v80 (fF) | Capacitance ss_100C_1v60 (fF) |
+|---|---|---|---|
+| A | input | 5.91 | 5.79 |
+| Y | output |  |  |
+
+## 3 Timing
+
+The arcs below are read from the Liberty at an input slew of 53 ps and a load of 13.44 fF (the third slew and fourth load of the tables). Delays are 50% to 50%, slews 20% to 80%, and energies are internal energies as defined in doc/characterisation.md.
+
+| Arc | Edge | Condition | Delay tt_025C_1v80 (ps) | Slew tt_025C_1v80 (ps) | Energy tt_025C_1v80 (fJ) | Delay ss_100C_1v60 (ps) | Slew ss_100C_1v60 (ps) | Energy ss_100C_1v60 (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| A to Y | Y rises | any | 72.2 | 67.5 | 36.9 | 84.8 | 80.7 | 27.4 |
+| A to Y | Y falls | any | 40.7 | 27.3 | -24.1 | 51.4 | 33.5 | -16.5 |
+
+## 4 Load limit
+
+max_capacitance keeps the output slew at the 10 ps input slew below 1.5 ns.
+
+| Corner | max_capacitance (fF) |
+|---|---|
+| tt_025C_1v80 | 361 |
+| ss_100C_1v60 | 271.5 |
+
+## 5 Leakage and contention
+
+Leakage is the power from every source at the DC operating point of each resting state.
+
+| State | tt_025C_1v80 (nW) | ss_100C_1v60 (nW) |
+|---|---|---|
+| !A | 0.0103 | 0.0247 |
+| A | 0.623 | 4.39 |
+
+## 6 Bench figures
+
+The figures below come from the benches of the signoff run of 2026-12-20 (build/signoff/ocftl/spec/values.csv), on the extracted cells.
+
+| Row | tt_025C_1v80 | ss_100C_1v60 | Unit |
+|---|---|---|---|
+| swing_clkinv_2 | 99.42 | 97.06 | % of vdd |
+| clock_overlap | 69.5 | 106.2 | ps |
+| window_margin | 30.92 | 48.83 | % |
+| window_after_short_reset | 100 | 99.98 | % of the window after a long reset |
+
+## 7 Runs
+
+The Liberty figures come from the characterisation runs below, each an ngspice session on the netlist of signoff extract.
+
+| Corner | Liberty | Transients | Time (s) | Date |
+|---|---|---|---|---|
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 500 | 206 | 2026-12-20 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 500 | 195 | 2026-12-20 |

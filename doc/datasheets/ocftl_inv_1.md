@@ -1,0 +1,99 @@
+<!--
+---------------------------------------------------------------------------
+ocftl_inv_1.md  datasheet of ocftl_inv_1
+---------------------------------------------------------------------------
+Written by python/ocftl/datasheet.py (make datasheets); do not edit.
+-->
+
+# ocftl_inv_1
+
+## 1 Function
+
+ocftl_inv_1 is one EE-FTL stage with a pull-down of one nfet. While CLK is low it gives Y = !A, and while CLK is high (reset) it holds Y at 0. CLKB must come from the library's window driver. The cell is 2.30 um wide (5 sites of unithd) and 2.72 um high, 6.256 um2.
+
+The output in each phase of the clock is listed below.
+
+| Phase | CLK | CLKB | Y |
+|---|---|---|---|
+| Reset | 1 | 0 | 0 |
+| Window | 0 | 0 | !A, a low at the ratioed level VOL |
+| Hold | 0 | 1 | !A; a low output is frozen, a high one can still fall |
+
+CLK and CLKB are never high together. Every data input must be settled by the end of the window or move only upwards after it. CLK must stay high for at least 0.35 ns in every reset, a limit of the window driver (doc/window_driver.md, section 3).
+
+## 2 Pins
+
+The pins are listed below with their capacitance, the larger of the rise and fall charge over swing in the states where the pin leaves the output where it is.
+
+| Pin | Direction | Capacitance tt_025C_1v80 (fF) | Capacitance ss_100C_1v60 (fF) |
+|---|---|---|---|
+| A | input | 1.04 | 1.01 |
+| CLK | input | 2.07 | 1.97 |
+| CLKB | input | 2.22 | 2.31 |
+| Y | output |  |  |
+
+## 3 Timing
+
+The arcs below are read from the Liberty at an input slew of 53 ps and a load of 4.09 fF (the third slew and fourth load of the tables). Delays are 50% to 50%, slews 20% to 80%, and energies are internal energies as defined in doc/characterisation.md.
+
+| Arc | Edge | Condition | Delay tt_025C_1v80 (ps) | Slew tt_025C_1v80 (ps) | Energy tt_025C_1v80 (fJ) | Delay ss_100C_1v60 (ps) | Slew ss_100C_1v60 (ps) | Energy ss_100C_1v60 (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| C-Q | CLK falls, Y rises | any | 165.5 | 192.8 | 14.5 | 223.8 | 265.6 | 12.2 |
+| Reset | CLK rises, Y falls | any | 57.8 | 47.9 | -4.67 | 105.6 | 97.9 | -3.92 |
+| D-Q | A rises, Y falls | !CLK | 45.8 | 36.0 | -2.89 | 63.6 | 55.2 | -2.27 |
+| A-fall | A falls, Y rises | !CLK&!CLKB | 111.7 | 185.5 | 14.4 | 151.2 | 255.0 | 11 |
+
+The window setup of each data input is listed below: the least time from the input's fall to the rise of CLKB, at max_capacitance, for CLKB and input slews of 10 ps, 122 ps and 1.5 ns.
+
+| Input | Corner | CLKB 10 ps (ps) | CLKB 122 ps (ps) | CLKB 1.5 ns (ps) |
+|---|---|---|---|---|
+| A (input slew 122 ps) | tt_025C_1v80 | 567 | 489 | -123 |
+| A (input slew 122 ps) | ss_100C_1v60 | 839 | 756 | -25 |
+
+## 4 Load limit
+
+max_capacitance of Y keeps the window 1.3 times the C-Q rise at the benches' 30 ps CLK slew, and the rise slew below 1.5 ns. The window is the window bench's (doc/window_driver.md, section 2).
+
+| Corner | Window (ps) | Load by window (fF) | Load by transition (fF) | max_capacitance (fF) | C-Q rise at max_capacitance (ps) | Margin (%) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 971 | 33.8 | 50.8 | 33.5 | 737 | 31.8 |
+| ss_100C_1v60 | 1611 | 44.6 | 38.6 | 38.5 | 1078 | 49.4 |
+
+## 5 Leakage and contention
+
+Leakage is the power from every source at the DC operating point of each resting state.
+
+| State | tt_025C_1v80 (nW) | ss_100C_1v60 (nW) |
+|---|---|---|
+| !A&!CLK&CLKB | 0.00945 | 0.0182 |
+| !A&CLK&!CLKB | 0.122 | 1.01 |
+| A&!CLK&CLKB | 0.211 | 1.47 |
+| A&CLK&!CLKB | 0.122 | 1.01 |
+
+In the window a stage whose pull-down is on draws a contention current until CLKB rises. Its power and its charge for each ns of window are listed below.
+
+| State | tt_025C_1v80 (uW) | tt_025C_1v80 (fC per ns) | ss_100C_1v60 (uW) | ss_100C_1v60 (fC per ns) |
+|---|---|---|---|---|
+| A&!CLK&!CLKB | 72.0 | 40.0 | 44.9 | 28.0 |
+
+## 6 Bench figures
+
+The figures below come from the benches of the signoff run of 2026-12-20 (build/signoff/ocftl/spec/values.csv), on the extracted cells.
+
+| Row | tt_025C_1v80 | ss_100C_1v60 | Unit |
+|---|---|---|---|
+| vol_inv_1 | 82.24 | 91.64 | mV |
+| swing_inv_1 | 100 | 100 | % of vdd |
+| late_current_inv_1 | 0.005335 | 0.00761 | uA |
+| window_margin | 30.92 | 48.83 | % |
+| chain20_even_stages | 0 | 0 | stages |
+| chain20_all_stages | 0 | 0 | stages |
+
+## 7 Runs
+
+The Liberty figures come from the characterisation runs below, each an ngspice session on the netlist of signoff extract.
+
+| Corner | Liberty | Transients | Time (s) | Date |
+|---|---|---|---|---|
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 500 | 206 | 2026-12-20 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 500 | 195 | 2026-12-20 |
