@@ -61,6 +61,7 @@ def read_transient(path, names=None):
 def _crossings(time, values, level, edge):
     if edge not in (RISE, FALL):
         raise MeasureError(f"edge must be rise or fall, not {edge}")
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
     sign = 1.0 if edge == RISE else -1.0
     below = sign * (values - level) < 0
     for index in np.nonzero(below[:-1] & ~below[1:])[0]:
@@ -68,8 +69,9 @@ def _crossings(time, values, level, edge):
         yield float(time[index] + (level - left) / (right - left) * (time[index + 1] - time[index]))
 
 
-def crossing(time, values, level, edge, after=-math.inf):
+def crossing(time, values, level, edge, after=None):
     """Time of the first crossing of level in the given sense after a time."""
+    after = -math.inf if after is None else after
     for at in _crossings(time, values, level, edge):
         if at >= after:
             return at
@@ -120,6 +122,7 @@ def charge(time, current, start, end):
 
 
 def value_at(time, values, at):
+    """The waveform at a time inside the run, interpolated."""
     if not time[0] <= at <= time[-1]:
         raise MeasureError(f"time {at:.4g} s outside the run")
     return float(np.interp(at, time, values))

@@ -3,9 +3,8 @@
 # ---------------------------------------------------------------------------
 import math
 
-
-class MeasureError(Exception):
-    pass
+# edge measures shared with the characteriser
+from ocftl.measure import MeasureError, crossing, value_at  # noqa: F401
 
 
 # ===========================================================================
@@ -53,36 +52,6 @@ def column(table, name):
 # ===========================================================================
 # Measures
 # ===========================================================================
-def value_at(time, values, at):
-    if not time[0] <= at <= time[-1]:
-        raise MeasureError(f"time {at:g} outside the run {time[0]:g}..{time[-1]:g}")
-    for index in range(1, len(time)):
-        if time[index] >= at:
-            span = time[index] - time[index - 1]
-            share = (at - time[index - 1]) / span
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    return values[-1]
-
-
-def crossing(time, values, level, edge, after=None):
-    """First time after `after` at which values pass `level` on the given edge."""
-    if edge not in ("rise", "fall"):
-        raise MeasureError(f"edge must be rise or fall, not {edge}")
-    start = time[0] if after is None else after
-    for index in range(1, len(time)):
-        if time[index] <= start:
-            continue
-        before, now = values[index - 1], values[index]
-        rising = before < level <= now
-        falling = before > level >= now
-        if (edge == "rise" and rising) or (edge == "fall" and falling):
-            share = (level - before) / (now - before)
-            found = time[index - 1] + share * (time[index] - time[index - 1])
-            if found >= start:
-                return found
-    raise MeasureError(f"no {edge} through {level:g} after {start:g}")
-
-
 def _window(time, values, start, end):
     if not start < end:
         raise MeasureError(f"empty interval {start:g}..{end:g}")
