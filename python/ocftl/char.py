@@ -240,20 +240,20 @@ class Corner:
 
     def eeftl_arcs(self, cell, slews, loads):
         spec = library.cell(cell)
-        tables = {}
+        found = {}
         for pin in spec.data:
             for side in spec.sensitising(pin):
                 low = spec.value(side | {pin: 0, "CLK": 0})
                 rises_with_low = low == 1
                 # C-Q and reset with the data pin at the level that lets Y rise
                 level = 0 if rises_with_low else 1
-                tables.setdefault("CLK", []).append(self.grid(
+                found.setdefault("CLK", []).append(self.grid(
                     slews, loads, lambda slew, load: self.clock_to_output(cell, side | {pin: level}, slew, load)))
-                tables.setdefault(f"{pin}:fall_output", []).append(self.grid(
+                found.setdefault(f"{pin}:fall_output", []).append(self.grid(
                     slews, loads, lambda slew, load: self.data_fall(cell, pin, side, level, slew, load)))
-                tables.setdefault(f"{pin}:rise_output", []).append(self.grid(
+                found.setdefault(f"{pin}:rise_output", []).append(self.grid(
                     slews, loads, lambda slew, load: self.data_rise(cell, pin, side, level, slew, load)))
-        return {key: slowest_tables(found) for key, found in tables.items()}
+        return {key: slowest_tables(grids) for key, grids in found.items()}
 
     def grid(self, slews, loads, run):
         return [[run(slew, load) for load in loads] for slew in slews]
@@ -318,7 +318,6 @@ class Corner:
             output = waves.volts(waves.fixture.output)
             return measure.settles(waves.time, output, self.vdd, 0.1 * self.vdd, waves.time[-1] - 0.2e-9)
 
-        # with a slow CLKB edge the data may fall after CLKB's 50% point
         # with a slow CLKB edge the data may fall after CLKB's 50% point
         return least_passing(passes, -ramp(clkb_slew), step - ramp(data_slew), SETUP_STEPS) * 1e9
 
