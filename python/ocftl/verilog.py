@@ -19,7 +19,8 @@ class VerilogError(Exception):
 
 
 # Table entry of every specify delay: slew 0.122 ns and the fourth load of
-# the grid, in the first Liberty file given (the typical corner).
+# the grid, in the first Liberty file given (the typical corner). The
+# window setup is the entry at CLKB and data slews of 0.122 ns.
 ENTRY = (3, 3)
 SETUP_ENTRY = (1, 1)
 
