@@ -69,7 +69,7 @@ The plan of the library was reviewed once before any design work (Design review 
      - The plan's CI steps add to 58 of 60 minutes.
      - medium
      - .ci/run prints the time of each step, and a step over its budget is made smaller first.
-     - .ci/run prints each step's time. A whole .ci/run on a clean clone took 2 min 19 s on the 8 cores of this machine and 3 min 56 s under taskset -c 0,1.
+     - .ci/run prints each step's time. At commit fe0fb4e, with the characteriser in `make library`, a whole .ci/run on a clean clone took 8 min 23 s on the 8 cores of this machine (library 272 s, of which tt characterisation 221 s and ss 208 s in parallel; check 231 s, of which pytest 114 s) and 10 min 45 s under taskset -c 0,1 (library 245 s, check 401 s). pytest stays under its 2 minute budget there, by 6 s.
 
 2 Cases of the second review
 ----------------------------
