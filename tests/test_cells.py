@@ -21,6 +21,12 @@ def test_sensitising_states_of_a_wider_function():
     assert spec.sensitising("A") == [{"B": 0, "C": 1}, {"B": 1, "C": 0}]
 
 
+def test_high_level_of_inverting_and_plain_inputs():
+    assert cells.cell("ocftl_inv_1").high_level("A", {}) == 0
+    plain = cells.Cell("buffer", "eeftl", ("A", "B"), "Y", "A&B")
+    assert plain.high_level("A", {"B": 1}) == 1
+
+
 def test_expressions_translate():
     assert cells.to_verilog("(!CLK&!A)") == "(~CLK & ~A)"
     assert cells.evaluate("A^B", {"A": 1, "B": 0})

@@ -90,6 +90,10 @@ class Cell:
         """The output for a dict of input levels, as the Liberty function says."""
         return int(evaluate(self.function, levels))
 
+    def high_level(self, pin, side):
+        """Level of a data pin that leaves the output high in evaluate, the others at side."""
+        return 0 if evaluate(self.evaluate, side | {pin: 0}) else 1
+
     def sensitising(self, pin):
         """Side states of the other data pins in which pin alone sets the output."""
         others = [name for name in self.data if name != pin]

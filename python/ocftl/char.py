@@ -243,10 +243,8 @@ class Corner:
         found = {}
         for pin in spec.data:
             for side in spec.sensitising(pin):
-                low = spec.value(side | {pin: 0, "CLK": 0})
-                rises_with_low = low == 1
                 # C-Q and reset with the data pin at the level that lets Y rise
-                level = 0 if rises_with_low else 1
+                level = spec.high_level(pin, side)
                 found.setdefault("CLK", []).append(self.grid(
                     slews, loads, lambda slew, load: self.clock_to_output(cell, side | {pin: level}, slew, load)))
                 found.setdefault(f"{pin}:fall_output", []).append(self.grid(
@@ -291,7 +289,7 @@ class Corner:
     def static_arcs(self, cell, slews, loads):
         spec = library.cell(cell)
         pin = spec.data[0]
-        rises_with_low = spec.value({pin: 0}) == 1
+        rises_with_low = spec.high_level(pin, {}) == 0
 
         def run(slew_ns, load_pf):
             result = {}
@@ -462,7 +460,7 @@ def characterise_cell(work, spec, corner):
     if spec.kind == "eeftl":
         pin = spec.data[0]
         side = spec.sensitising(pin)[0]
-        level = 0 if spec.value(side | {pin: 0, "CLK": 0}) == 1 else 1
+        level = spec.high_level(pin, side)
 
         def rise(slew, load):
             return work.clock_to_output(name, side | {pin: level}, slew, load)["rise"]
@@ -492,7 +490,7 @@ def characterise_cell(work, spec, corner):
         entry["setup"] = {}
         for pin in spec.data:
             side = spec.sensitising(pin)[0]
-            level = 0 if spec.value(side | {pin: 0, "CLK": 0}) == 1 else 1
+            level = spec.high_level(pin, side)
             entry["setup"][pin] = [[work.setup(name, pin, side, level, clkb_slew, data_slew, max_capacitance)
                                     for data_slew in library.SETUP_SLEWS_NS] for clkb_slew in library.SETUP_SLEWS_NS]
     else:

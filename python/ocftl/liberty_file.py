@@ -257,7 +257,7 @@ def output_arcs(spec, entry):
         groups.append(timing("CLK", "negative_unate", None, [("rise", clock), ("fall", clock)]))
         groups.append(power("CLK", None, [("rise", clock), ("fall", clock)]))
         for pin in spec.data:
-            sense = "negative_unate" if spec.value({pin: 0, "CLK": 0, **sides(spec, pin)}) == 1 else "positive_unate"
+            sense = "negative_unate" if spec.high_level(pin, sides(spec, pin)) == 0 else "positive_unate"
             falling, rising = arcs[f"{pin}:fall_output"], arcs[f"{pin}:rise_output"]
             groups.append(timing(pin, sense, "!CLK", [("fall", falling)]))
             groups.append(timing(pin, sense, "!CLK&!CLKB", [("rise", rising)]))

@@ -84,12 +84,5 @@ def table(cell, key):
     return found[key]
 
 
-def attribute(group, name):
-    value = group.get(name)
-    if value is None:
-        raise TableError(f"{text(group.args[0])} has no {name}")
-    return float(value) if not isinstance(value, str) else value
-
-
 def leakage(cell):
     return {text(group["when"]): float(group["value"]) for group in cell.get_groups("leakage_power")}
