@@ -1,15 +1,16 @@
 # ---------------------------------------------------------------------------
-# test_schematics.py  xschem netlists of the inverter cells
+# test_schematics.py  xschem netlists of the cells
 # ---------------------------------------------------------------------------
 import concurrent.futures
 import os
 import re
-import shlex
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from ocftl.netlist import NetlistError, parse_subckt
 
 REPO = Path(__file__).resolve().parents[1]
 NETLIST_SH = REPO / "cells" / "netlist.sh"
@@ -32,6 +33,72 @@ EXPECTED = {
             "T5": (NFET, 0.65, "Y", "A", "VGND", "VNB"),
         },
     },
+    "ocftl_carryb_1": {
+        "ports": ["A", "B", "C", "CLK", "CLKB", "VGND", "VNB", "VPB", "VPWR", "COUT_N"],
+        "internal": {"P", "X", "N1", "N2"},
+        "devices": {
+            "T1": (PFET, 0.65, "P", "CLK", "VPWR", "VPB"),
+            "T3": (PFET, 0.65, "COUT_N", "X", "P", "VPB"),
+            "T2": (PFET, 0.42, "X", "COUT_N", "CLKB", "VPB"),
+            "T4": (SNFET, 0.36, "X", "CLK", "VGND", "VNB"),
+            "T6": (SNFET, 0.36, "COUT_N", "CLK", "VGND", "VNB"),
+            "MA1": (NFET, 0.65, "COUT_N", "A", "N1", "VNB"),
+            "MB1": (NFET, 0.65, "N1", "B", "VGND", "VNB"),
+            "MC1": (NFET, 0.65, "COUT_N", "C", "N2", "VNB"),
+            "MA2": (NFET, 0.65, "N2", "A", "VGND", "VNB"),
+            "MB2": (NFET, 0.65, "N2", "B", "VGND", "VNB"),
+        },
+    },
+    "ocftl_sumb_1": {
+        "ports": ["A", "B", "C", "K_N", "CLK", "CLKB", "VGND", "VNB", "VPB", "VPWR", "SUM_N"],
+        "internal": {"P", "X", "M", "S1", "S2"},
+        "devices": {
+            "T1": (PFET, 0.65, "P", "CLK", "VPWR", "VPB"),
+            "T3": (PFET, 0.65, "SUM_N", "X", "P", "VPB"),
+            "T2": (PFET, 0.42, "X", "SUM_N", "CLKB", "VPB"),
+            "T4": (SNFET, 0.36, "X", "CLK", "VGND", "VNB"),
+            "T6": (SNFET, 0.36, "SUM_N", "CLK", "VGND", "VNB"),
+            "MK": (NFET, 0.65, "SUM_N", "K_N", "M", "VNB"),
+            "MA1": (NFET, 0.65, "M", "A", "VGND", "VNB"),
+            "MB1": (NFET, 0.65, "M", "B", "VGND", "VNB"),
+            "MC1": (NFET, 0.65, "M", "C", "VGND", "VNB"),
+            "MA2": (NFET, 0.65, "SUM_N", "A", "S1", "VNB"),
+            "MB2": (NFET, 0.65, "S1", "B", "S2", "VNB"),
+            "MC2": (NFET, 0.65, "S2", "C", "VGND", "VNB"),
+        },
+    },
+    "ocftl_fa_1": {
+        "ports": ["A", "B", "CIN", "CLK", "CLKB", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"],
+        "internal": {"PC", "XC", "N1", "N2", "PS", "XS", "M", "S1", "S2", "COUT_N", "SUM_N"},
+        "devices": {
+            "T1C": (PFET, 0.65, "PC", "CLK", "VPWR", "VPB"),
+            "T3C": (PFET, 0.65, "COUT_N", "XC", "PC", "VPB"),
+            "T2C": (PFET, 0.42, "XC", "COUT_N", "CLKB", "VPB"),
+            "T4C": (SNFET, 0.36, "XC", "CLK", "VGND", "VNB"),
+            "T6C": (SNFET, 0.36, "COUT_N", "CLK", "VGND", "VNB"),
+            "MA1": (NFET, 0.65, "COUT_N", "A", "N1", "VNB"),
+            "MB1": (NFET, 0.65, "N1", "B", "VGND", "VNB"),
+            "MC1": (NFET, 0.65, "COUT_N", "CIN", "N2", "VNB"),
+            "MA2": (NFET, 0.65, "N2", "A", "VGND", "VNB"),
+            "MB2": (NFET, 0.65, "N2", "B", "VGND", "VNB"),
+            "T1S": (PFET, 0.65, "PS", "CLK", "VPWR", "VPB"),
+            "T3S": (PFET, 0.65, "SUM_N", "XS", "PS", "VPB"),
+            "T2S": (PFET, 0.42, "XS", "SUM_N", "CLKB", "VPB"),
+            "T4S": (SNFET, 0.36, "XS", "CLK", "VGND", "VNB"),
+            "T6S": (SNFET, 0.36, "SUM_N", "CLK", "VGND", "VNB"),
+            "MK": (NFET, 0.65, "SUM_N", "COUT_N", "M", "VNB"),
+            "MA3": (NFET, 0.65, "M", "A", "VGND", "VNB"),
+            "MB3": (NFET, 0.65, "M", "B", "VGND", "VNB"),
+            "MC3": (NFET, 0.65, "M", "CIN", "VGND", "VNB"),
+            "MA4": (NFET, 0.65, "SUM_N", "A", "S1", "VNB"),
+            "MB4": (NFET, 0.65, "S1", "B", "S2", "VNB"),
+            "MC4": (NFET, 0.65, "S2", "CIN", "VGND", "VNB"),
+            "MPC": (PFET, 0.65, "COUT", "COUT_N", "VPWR", "VPB"),
+            "MNC": (NFET, 0.42, "COUT", "COUT_N", "VGND", "VNB"),
+            "MPS": (PFET, 0.65, "SUM", "SUM_N", "VPWR", "VPB"),
+            "MNS": (NFET, 0.42, "SUM", "SUM_N", "VGND", "VNB"),
+        },
+    },
     "ocftl_clkinv_2": {
         "ports": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
         "internal": set(),
@@ -46,80 +113,6 @@ EXPECTED = {
     },
 }
 CELLS = sorted(EXPECTED)
-
-
-# ===========================================================================
-# Parser
-# ===========================================================================
-class NetlistError(ValueError):
-    pass
-
-
-def parse_subckt(text, name):
-    """(ports, {device: fields}) of .subckt NAME in a SPICE netlist.
-
-    Every card inside the subckt must be an X device with four terminals
-    (d g s b), a model and key=value parameters.
-    """
-    # Join continuation lines
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+"):
-            if not lines:
-                raise NetlistError("continuation line before any card")
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-
-    ports = None
-    devices = {}
-    inside = False
-    for line in lines:
-        card = line.strip()
-        if not card or card.startswith("*"):
-            continue
-        lower = card.lower()
-        if lower.startswith(".subckt"):
-            tokens = card.split()
-            if len(tokens) >= 2 and tokens[1] == name:
-                if ports is not None:
-                    raise NetlistError(f"two .subckt {name}")
-                ports = tokens[2:]
-                inside = True
-            continue
-        if lower.startswith(".ends"):
-            inside = False
-            continue
-        if not inside:
-            continue
-
-        # Device card
-        if not card[0] in "xX":
-            raise NetlistError(f"unexpected card in subckt: {card!r}")
-        try:
-            tokens = shlex.split(card)
-        except ValueError as exc:
-            raise NetlistError(f"cannot tokenise {card!r}: {exc}") from exc
-        if len(tokens) < 6 or any("=" in t for t in tokens[:6]):
-            raise NetlistError(f"device card without 4 terminals and a model: {card!r}")
-        params = {}
-        for token in tokens[6:]:
-            if "=" not in token:
-                raise NetlistError(f"bad parameter {token!r} in {card!r}")
-            key, value = token.split("=", 1)
-            params[key.lower()] = value
-        instance = tokens[0][1:]
-        if instance in devices:
-            raise NetlistError(f"duplicate device {instance}")
-        devices[instance] = {
-            "d": tokens[1], "g": tokens[2], "s": tokens[3], "b": tokens[4],
-            "model": tokens[5], "params": params,
-        }
-    if ports is None:
-        raise NetlistError(f"no .subckt {name}")
-    if inside:
-        raise NetlistError(f".subckt {name} has no .ends")
-    return ports, devices
 
 
 # ===========================================================================
