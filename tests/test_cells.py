@@ -9,32 +9,78 @@ from ocftl.cells import CellError
 
 def test_eeftl_function_is_reset_gated():
     spec = cells.cell("ocftl_inv_1")
-    assert spec.function == "(!CLK&!A)"
-    assert spec.value({"A": 0, "CLK": 1, "CLKB": 0}) == 0
-    assert spec.value({"A": 0, "CLK": 0, "CLKB": 0}) == 1
-    assert spec.value({"A": 1, "CLK": 0, "CLKB": 1}) == 0
+    assert spec.function("Y") == "(!CLK&!A)"
+    assert spec.value("Y", {"A": 0, "CLK": 1, "CLKB": 0}) == 0
+    assert spec.value("Y", {"A": 0, "CLK": 0, "CLKB": 0}) == 1
+    assert spec.value("Y", {"A": 1, "CLK": 0, "CLKB": 1}) == 0
     assert spec.inputs == ("A", "CLK", "CLKB")
 
 
+def test_outputs_behind_an_inverter_reset_high():
+    spec = cells.cell("ocftl_fa_1")
+    assert spec.function("COUT") == "(CLK|(A&B|CIN&(A|B)))"
+    assert spec.value("SUM", {"A": 0, "B": 0, "CIN": 0, "CLK": 1, "CLKB": 0}) == 1
+    assert spec.value("SUM", {"A": 1, "B": 1, "CIN": 1, "CLK": 0, "CLKB": 0}) == 1
+    assert spec.value("SUM", {"A": 1, "B": 1, "CIN": 0, "CLK": 0, "CLKB": 0}) == 0
+    assert spec.stage_rises("COUT", "fall") and not spec.stage_rises("COUT", "rise")
+    assert cells.cell("ocftl_inv_1").stage_rises("Y", "rise")
+
+
 def test_sensitising_states_of_a_wider_function():
-    spec = cells.Cell("carry", "eeftl", ("A", "B", "C"), "Y", "!(A&B | C&(A|B))")
-    assert spec.sensitising("A") == [{"B": 0, "C": 1}, {"B": 1, "C": 0}]
+    spec = cells.cell("ocftl_carryb_1")
+    assert spec.sensitising("A", "COUT_N") == [{"B": 0, "C": 1}, {"B": 1, "C": 0}]
+    assert spec.sense("A", "COUT_N", {"B": 0, "C": 1}) == -1
+    assert spec.sense("A", "COUT_N", {"B": 1, "C": 1}) == 0
 
 
-def test_high_level_of_inverting_and_plain_inputs():
-    assert cells.cell("ocftl_inv_1").high_level("A", {}) == 0
-    plain = cells.Cell("buffer", "eeftl", ("A", "B"), "Y", "A&B")
-    assert plain.high_level("A", {"B": 1}) == 1
+def test_sum_senses_follow_the_other_inputs():
+    spec = cells.cell("ocftl_fa_1")
+    assert spec.sense("A", "SUM", {"B": 0, "CIN": 0}) == 1
+    assert spec.sense("A", "SUM", {"B": 1, "CIN": 0}) == -1
+    assert spec.sense("A", "COUT", {"B": 1, "CIN": 0}) == 1
+
+
+def test_stage_nodes_agree_with_the_outputs():
+    for name in ("ocftl_inv_1", "ocftl_carryb_1", "ocftl_sumb_1", "ocftl_fa_1"):
+        spec = cells.cell(name)
+        for bits in range(2 ** len(spec.data)):
+            data = {pin: (bits >> index) & 1 for index, pin in enumerate(spec.data)}
+            nodes = spec.nodes(data)
+            for out in spec.outputs:
+                level = int(cells.evaluate(out.evaluate, data))
+                assert nodes[out.stage] == (1 - level if out.reset else level), (name, data)
+
+
+def test_hold_phase_lets_a_stage_fall_but_not_rise():
+    inverter = cells.cell("ocftl_inv_1")
+    assert inverter.holds("Y", {"A": 0}, {"A": 1})
+    assert not inverter.holds("Y", {"A": 1}, {"A": 0})
+    adder = cells.cell("ocftl_fa_1")
+    # A rising with B = 1 pulls the carry stage low, which must raise SUM_N
+    assert adder.holds("COUT", {"A": 0, "B": 1, "CIN": 0}, {"A": 1, "B": 1, "CIN": 0})
+    assert not adder.holds("SUM", {"A": 0, "B": 1, "CIN": 0}, {"A": 1, "B": 1, "CIN": 0})
+    assert adder.holds("SUM", {"A": 0, "B": 0, "CIN": 0}, {"A": 1, "B": 0, "CIN": 0})
 
 
 def test_expressions_translate():
-    assert cells.to_verilog("(!CLK&!A)") == "(~CLK & ~A)"
+    assert cells.to_verilog("(!CLK&!A)") == "~CLK & ~A"
+    assert cells.to_verilog("!(A&B|C&(A|B))") == "~(A & B | C & (A | B))"
     assert cells.evaluate("A^B", {"A": 1, "B": 0})
     assert not cells.evaluate("A^B", {"A": 1, "B": 1})
     assert cells.names_in("!(A|CLK)&B") == ["A", "B", "CLK"]
 
 
-@pytest.mark.parametrize("text", ["A + B", "A&&B;", "A $ B"])
+def test_xor_chains_and_precedence():
+    # Liberty binds ^ tighter than &, and & tighter than |; Verilog binds & before ^
+    assert cells.evaluate("A^B^C", {"A": 1, "B": 1, "C": 1})
+    assert not cells.evaluate("A^B^C", {"A": 1, "B": 1, "C": 0})
+    assert not cells.evaluate("A^B&C", {"A": 1, "B": 0, "C": 0})
+    assert cells.evaluate("A|B&C", {"A": 1, "B": 0, "C": 0})
+    assert cells.to_verilog("A^B&C") == "(A ^ B) & C"
+    assert cells.to_verilog("!(A^B)") == "~(A ^ B)"
+
+
+@pytest.mark.parametrize("text", ["A + B", "A&&B;", "A $ B", "A&", "(A|B", "A B", "&A"])
 def test_garbled_expressions_fail(text):
     with pytest.raises(CellError):
         cells.evaluate(text, {"A": 1, "B": 1})

@@ -81,16 +81,19 @@ def test_slowest_state_in_both_orders():
         char.slowest_state([])
 
 
-def test_slowest_tables_point_by_point_in_both_orders():
-    def one(delay):
-        return [[{"rise": {"delay": delay, "slew": 1.0}}]]
-    first, second = one(0.2), one(0.3)
-    assert char.slowest_tables([first, second])[0][0]["rise"]["delay"] == 0.3
-    assert char.slowest_tables([second, first])[0][0]["rise"]["delay"] == 0.3
-    mixed_a = [[{"rise": {"delay": 0.2}}, {"rise": {"delay": 0.5}}]]
-    mixed_b = [[{"rise": {"delay": 0.4}}, {"rise": {"delay": 0.1}}]]
-    merged = char.slowest_tables([mixed_a, mixed_b])
-    assert [point["rise"]["delay"] for point in merged[0]] == [0.4, 0.5]
+def test_slower_phase_point_by_point_in_both_orders():
+    class Made:
+        def __init__(self, clkb, delay):
+            self.clkb, self.delay = clkb, delay
+
+        def run(self, work, cell, slew, load):
+            return {"fall": {"delay": self.delay, "slew": 1.0}}
+
+    window, hold = Made(0, 0.2), Made(1, 0.3)
+    for choices in ([window, hold], [hold, window]):
+        point = char.slower_phase(None, "ocftl_inv_1", choices, "fall", 0.1, 0.01)
+        assert point["fall"]["delay"] == 0.3 and point["fall"]["state"] == {"CLKB": 1}
+    assert "state" not in char.slower_phase(None, "ocftl_inv_1", [window], "fall", 0.1, 0.01)["fall"]
 
 
 # ===========================================================================
@@ -102,10 +105,33 @@ def test_states_of_the_eeftl_inverter():
     assert char.quiet_states(spec, "CLKB") == [{"A": 0, "CLK": 0}, {"A": 1, "CLK": 0}]
     assert char.quiet_states(spec, "A") == [{"CLK": 1, "CLKB": 0}]
     rests = char.resting_states(spec)
+    assert char.contention_states(spec) == [{"A": 1, "CLK": 0, "CLKB": 0}]
     assert {"A": 0, "CLK": 0, "CLKB": 1} in rests
     assert not any(state["CLK"] and state["CLKB"] for state in rests)
     assert char.condition({"A": 1, "CLK": 0}) == "A&!CLK"
     assert char.condition({}) == "1"
+
+
+def test_states_of_the_adder():
+    spec = cells.cell("ocftl_fa_1")
+    # both stages low only with every input high
+    assert char.quiet_states(spec, "CLK") == [{"A": 1, "B": 1, "CIN": 1}]
+    # every state but all inputs low has a stage low in the window
+    assert len(char.contention_states(spec)) == 7
+    assert [state["A"] for state in char.evaluated_states(spec, "COUT")] == [0, 0, 0, 1]
+    assert len(char.evaluated_states(spec, "SUM")) == 4
+
+
+def test_setup_plans_of_the_stages():
+    assert set(char.setup_plans(cells.cell("ocftl_inv_1"))) == {("A", 1)}
+    assert set(char.setup_plans(cells.cell("ocftl_sumb_1"))) == {(pin, 1) for pin in ("A", "B", "C", "K_N")}
+    assert set(char.setup_plans(cells.cell("ocftl_fa_1"))) == {(pin, level) for pin in ("A", "B", "CIN") for level in (0, 1)}
+
+
+def test_arc_plans_of_a_stage():
+    plans = char.data_arc_plans(cells.cell("ocftl_carryb_1"), "COUT_N", "A")
+    assert [(sense, when, edge, before, len(found)) for sense, when, edge, before, found in plans] == [
+        ("negative_unate", "!CLK", "fall", 0, 4), ("negative_unate", "!CLK&!CLKB", "rise", 1, 2)]
 
 
 # ===========================================================================

@@ -69,45 +69,107 @@ def loads(max_capacitance_pf, count=7):
 # Cells
 # ===========================================================================
 @dataclasses.dataclass(frozen=True)
+class Output:
+    pin: str
+    evaluate: str             # in evaluate (EE-FTL) or always (static), Liberty syntax, data pins only
+    reset: int = 0            # level while CLK is high; 1 behind an output inverter
+    node: str = None          # the EE-FTL stage output behind the inverter, if any
+
+    @property
+    def stage(self):
+        return self.node or self.pin
+
+
+@dataclasses.dataclass(frozen=True)
 class Cell:
     name: str
-    kind: str                 # eeftl: clocked stage on CLK and CLKB; static
+    kind: str                 # eeftl: clocked stages on CLK and CLKB; static
     data: tuple               # data inputs
-    output: str
-    evaluate: str             # output in evaluate (EE-FTL) or always (static), Liberty syntax
+    outputs: tuple            # Output, in port order
+    stages: tuple = ()        # (node, evaluate) of each EE-FTL stage in order; later ones may read earlier nodes
+
+    def __post_init__(self):
+        if self.kind == "eeftl" and not self.stages:
+            object.__setattr__(self, "stages", tuple((out.pin, out.evaluate) for out in self.outputs))
 
     @property
     def inputs(self):
         return self.data + (("CLK", "CLKB") if self.kind == "eeftl" else ())
 
     @property
-    def function(self):
-        if self.kind == "eeftl":
-            return f"(!CLK&({self.evaluate}))" if len(self.data) > 1 else f"(!CLK&{self.evaluate})"
-        return f"({self.evaluate})"
+    def pins(self):
+        return tuple(out.pin for out in self.outputs)
 
-    def value(self, levels):
-        """The output for a dict of input levels, as the Liberty function says."""
-        return int(evaluate(self.function, levels))
+    def output(self, pin):
+        for out in self.outputs:
+            if out.pin == pin:
+                return out
+        raise CellError(f"{self.name} has no output {pin}")
 
-    def high_level(self, pin, side):
-        """Level of a data pin that leaves the output high in evaluate, the others at side."""
-        return 0 if evaluate(self.evaluate, side | {pin: 0}) else 1
+    def function(self, pin):
+        out = self.output(pin)
+        if self.kind != "eeftl":
+            return f"({out.evaluate})"
+        body = f"({out.evaluate})" if len(self.data) > 1 else out.evaluate
+        return f"(CLK|{body})" if out.reset else f"(!CLK&{body})"
 
-    def sensitising(self, pin):
+    def value(self, pin, levels):
+        """An output for a dict of input levels, as the Liberty function says."""
+        return int(evaluate(self.function(pin), levels))
+
+    def sense(self, pin, out, side):
+        """+1 where the output follows the data pin under the side state, -1 where it inverts, 0 where it stays."""
+        low = evaluate(self.output(out).evaluate, side | {pin: 0})
+        high = evaluate(self.output(out).evaluate, side | {pin: 1})
+        return int(high) - int(low)
+
+    def sensitising(self, pin, out):
         """Side states of the other data pins in which pin alone sets the output."""
         others = [name for name in self.data if name != pin]
         states = []
         for bits in itertools.product((0, 1), repeat=len(others)):
             side = dict(zip(others, bits))
-            if evaluate(self.evaluate, side | {pin: 0}) != evaluate(self.evaluate, side | {pin: 1}):
+            if self.sense(pin, out, side):
                 states.append(side)
         return states
 
+    def stage_rises(self, out, edge):
+        """Whether an output edge ('rise' or 'fall') is its stage node rising."""
+        return (edge == "rise") != bool(self.output(out).reset)
+
+    # Stages ------------------------------------------------------------------
+    def nodes(self, data):
+        """Every stage node settled in the window for a data state."""
+        levels = dict(data)
+        for node, text in self.stages:
+            levels[node] = int(evaluate(text, levels))
+        return levels
+
+    def held(self, before, after):
+        """Stage nodes once the data moves from before to after in the hold
+        phase, where a stage node can fall but never rise."""
+        old = self.nodes(before)
+        levels = dict(after)
+        for node, text in self.stages:
+            levels[node] = old[node] & int(evaluate(text, levels))
+        return levels
+
+    def holds(self, out, before, after):
+        """Whether a data change in the hold phase still gives the output its evaluate value."""
+        node = self.held(before, after)[self.output(out).stage]
+        level = 1 - node if self.output(out).reset else node
+        return level == int(evaluate(self.output(out).evaluate, after))
+
 
 CELLS = {cell.name: cell for cell in (
-    Cell("ocftl_inv_1", "eeftl", ("A",), "Y", "!A"),
-    Cell("ocftl_clkinv_2", "static", ("A",), "Y", "!A"),
+    Cell("ocftl_inv_1", "eeftl", ("A",), (Output("Y", "!A"),)),
+    Cell("ocftl_carryb_1", "eeftl", ("A", "B", "C"), (Output("COUT_N", "!(A&B|C&(A|B))"),)),
+    Cell("ocftl_sumb_1", "eeftl", ("A", "B", "C", "K_N"), (Output("SUM_N", "!((A|B|C)&K_N|A&B&C)"),)),
+    Cell("ocftl_fa_1", "eeftl", ("A", "B", "CIN"),
+         (Output("COUT", "A&B|CIN&(A|B)", reset=1, node="COUT_N"),
+          Output("SUM", "A^B^CIN", reset=1, node="SUM_N")),
+         stages=(("COUT_N", "!(A&B|CIN&(A|B))"), ("SUM_N", "!((A|B|CIN)&COUT_N|A&B&CIN)"))),
+    Cell("ocftl_clkinv_2", "static", ("A",), (Output("Y", "!A"),)),
 )}
 
 
@@ -136,14 +198,71 @@ def tokens(text):
     return found
 
 
-def to_python(text):
-    words = {"!": " not ", "&": " and ", "|": " or ", "^": " != "}
-    return "".join(words.get(token, f" {token} ") for token in tokens(text))
+# Liberty's precedence: inversion, then XOR, then AND, then OR.
+BINDING = {"|": 1, "&": 2, "^": 3}
+
+
+def parse(text):
+    """Expression tree: a name, a level, ('!', tree) or (operator, left, right)."""
+    found = tokens(text)
+    position = 0
+
+    def peek():
+        return found[position] if position < len(found) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return found[position - 1]
+
+    def operand():
+        token = peek()
+        if token is None:
+            raise CellError(f"'{text}' ends early")
+        take()
+        if token == "!":
+            return ("!", operand())
+        if token == "(":
+            tree = binary(1)
+            if peek() != ")":
+                raise CellError(f"'{text}' has an unclosed bracket")
+            take()
+            return tree
+        if token in BINDING or token == ")":
+            raise CellError(f"'{text}' has {token} where an operand belongs")
+        return int(token) if token in "01" else token
+
+    def binary(least):
+        tree = operand()
+        while peek() in BINDING and BINDING[peek()] >= least:
+            operator = take()
+            tree = (operator, tree, binary(BINDING[operator] + 1))
+        return tree
+
+    tree = binary(1)
+    if peek() is not None:
+        raise CellError(f"cannot read '{text}' at '{peek()}'")
+    return tree
 
 
 def to_verilog(text):
-    words = {"!": "~", "&": " & ", "|": " | ", "^": " ^ "}
-    return "".join(words.get(token, token) for token in tokens(text)).strip()
+    """Verilog of an expression; Verilog binds & tighter than ^, so an XOR
+    that meets another operator is bracketed."""
+    def emit(tree, parent=None):
+        if isinstance(tree, int):
+            return f"1'b{tree}"
+        if isinstance(tree, str):
+            return tree
+        if tree[0] == "!":
+            if isinstance(tree[1], (str, int)) or tree[1][0] == "!":
+                return f"~{emit(tree[1])}"
+            return f"~({emit(tree[1])})"
+        operator, left, right = tree
+        body = f"{emit(left, operator)} {operator} {emit(right, operator)}"
+        if parent not in (None, operator) and (operator == "^" or parent == "^" or BINDING[operator] < BINDING[parent]):
+            return f"({body})"
+        return body
+    return emit(parse(text))
 
 
 def names_in(text):
@@ -154,7 +273,21 @@ def evaluate(text, levels):
     missing = [name for name in names_in(text) if name not in levels]
     if missing:
         raise CellError(f"'{text}' needs {', '.join(missing)}")
-    return bool(eval(to_python(text), {"__builtins__": {}}, {name: bool(level) for name, level in levels.items()}))
+
+    def value(tree):
+        if isinstance(tree, int):
+            return bool(tree)
+        if isinstance(tree, str):
+            return bool(levels[tree])
+        if tree[0] == "!":
+            return not value(tree[1])
+        operator, left, right = tree
+        if operator == "&":
+            return value(left) and value(right)
+        if operator == "|":
+            return value(left) or value(right)
+        return value(left) != value(right)
+    return value(parse(text))
 
 
 # ===========================================================================

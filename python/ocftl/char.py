@@ -43,11 +43,12 @@ class Fixture:
         self.spec = cell
         self.prefix = f"c{index}_"
         self.inputs = list(cell.inputs)
-        self.output = cell.output
+        self.outputs = list(cell.pins)
         self.supply, self.ground = f"v{self.prefix}pwr", f"v{self.prefix}gnd"
-        self.instance, self.load = f"x{self.prefix}dut", f"c{self.prefix}load"
-        unknown = [port for port in ports if port not in (*self.inputs, self.output, "VPWR", "VPB", "VGND", "VNB")]
-        if unknown or set(self.inputs + [self.output]) - set(ports):
+        self.instance = f"x{self.prefix}dut"
+        known = (*self.inputs, *self.outputs, "VPWR", "VPB", "VGND", "VNB")
+        unknown = [port for port in ports if port not in known]
+        if unknown or set(self.inputs + self.outputs) - set(ports):
             raise CharError(f"{cell.name}: netlist ports {ports} do not match the cell's pins")
         rails = {"VPWR": "pwr", "VPB": "pwr", "VGND": "gnd", "VNB": "gnd"}
         self.connections = [self.prefix + rails.get(port, port.lower()) for port in ports]
@@ -57,6 +58,9 @@ class Fixture:
 
     def source(self, pin):
         return f"v{self.prefix}{pin.lower()}"
+
+    def load(self, pin):
+        return f"c{self.prefix}load_{pin.lower()}"
 
 
 def models_file(kit="sky130A"):
@@ -100,13 +104,13 @@ def waveform(level, events, vdd):
 class Bench:
     """The corner's ngspice session and its fixtures."""
 
-    def __init__(self, corner, netlist_folder, folder, program="ngspice", kit="sky130A"):
+    def __init__(self, corner, netlist_folder, folder, program="ngspice", kit="sky130A", names=None):
         self.corner = corner
         self.vdd = corner.vdd
         self.folder = pathlib.Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.fixtures, netlists = {}, []
-        for index, name in enumerate(library.CELLS):
+        for index, name in enumerate(names or library.CELLS):
             netlist = pathlib.Path(netlist_folder) / f"{name}.spice"
             ports = library.ports(netlist, name)
             self.fixtures[name] = Fixture(index, library.cell(name), ports)
@@ -119,20 +123,24 @@ class Bench:
     def close(self):
         self.session.close()
 
-    def trial(self, cell, start, events, load_pf, stop):
-        """One transient: inputs from start levels through events (time, pin, level, slew)."""
+    def trial(self, cell, start, events, load_pf, stop, output=None):
+        """One transient: inputs from start levels through events (time, pin,
+        level, slew). The output named carries the load, the others the
+        lightest of the grid; with no output named every output carries it."""
         fixture = self.fixtures[cell]
         lines = []
         for pin in fixture.inputs:
             points = waveform(start[pin], [(at, level, slew) for at, name, level, slew in events if name == pin], self.vdd)
             lines.append(f"alter @{fixture.source(pin)}[pwl] = [ {' '.join(f'{value:.9g}' for value in points)} ]")
-        lines.append(f"alter {fixture.load} = {load_pf * 1e-12:.6g}")
+        for pin in fixture.outputs:
+            load = load_pf if output in (None, pin) else library.LIGHTEST_PF
+            lines.append(f"alter {fixture.load(pin)} = {load * 1e-12:.6g}")
         shortest = min([slew for *_, slew in events] or [0.05])
         most = min(max(ramp(shortest) / 5, 1e-12), 10e-12)
         lines.append(f"tran {most:.4g} {stop:.6g} 0 {most:.4g}")
         self.count += 1
         name = f"trial{self.count}.txt"
-        vectors = [f"v({fixture.node(pin)})" for pin in fixture.inputs] + [f"v({fixture.node(fixture.output)})"]
+        vectors = [f"v({fixture.node(pin)})" for pin in fixture.inputs + fixture.outputs]
         vectors += [f"i({fixture.supply})", f"i({fixture.ground})"] + [f"i({fixture.source(pin)})" for pin in fixture.inputs]
         lines.append(f"wrdata {name} {' '.join(vectors)}")
         lines.append("destroy all")
@@ -146,7 +154,6 @@ class Bench:
         table = measure.read_transient(path, ["time"] + vectors)
         path.unlink()
         return Waves(table, fixture, self.vdd)
-
 
     def operating_point(self, cell, levels):
         fixture = self.fixtures[cell]
@@ -195,11 +202,17 @@ LEAD = 0.1e-9
 # therefore all 50 ps, the slew of signoff's own sequences.
 PATH_SLEW_NS = 0.05
 
+# Side states are ranked by one run each at this slew and grid load, and
+# only the slowest gets the whole table.
+PROBE_SLEW_NS = library.SLEWS_NS[3]
+PROBE_LOAD = 3
+CQ_PROBE_PF = 0.005
 
-def edge_figures(waves, pin, pin_edge, output_edge, at, load_pf, end=None):
+
+def edge_figures(waves, pin, pin_edge, output, output_edge, at, load_pf, end=None):
     """Delay, slew and internal energy of an output edge caused at a time."""
     time, vdd = waves.time, waves.vdd
-    cause, effect = waves.volts(pin), waves.volts(waves.fixture.output)
+    cause, effect = waves.volts(pin), waves.volts(output)
     delay = measure.delay(time, cause, effect, vdd, pin_edge, output_edge, after=at - 1e-12)
     slew = measure.slew(time, effect, vdd, output_edge, after=at - 1e-12)
     energy = internal_energy(waves, at, load_pf, end=end)
@@ -216,6 +229,10 @@ def internal_energy(waves, at, load_pf, end=None):
     rest = float(power[inside].mean()) * (end - at)
     load = 0.5 * load_pf * 1e-12 * waves.vdd ** 2
     return drawn - rest - load
+
+
+def other(edge):
+    return FALL if edge == RISE else RISE
 
 
 class Corner:
@@ -238,58 +255,36 @@ class Corner:
             ready += step
         return start, events, ready
 
-    def eeftl_arcs(self, cell, slews, loads):
-        spec = library.cell(cell)
-        found = {}
-        for pin in spec.data:
-            for side in spec.sensitising(pin):
-                # C-Q and reset with the data pin at the level that lets Y rise
-                level = spec.high_level(pin, side)
-                found.setdefault("CLK", []).append(self.grid(
-                    slews, loads, lambda slew, load: self.clock_to_output(cell, side | {pin: level}, slew, load)))
-                found.setdefault(f"{pin}:fall_output", []).append(self.grid(
-                    slews, loads, lambda slew, load: self.data_fall(cell, pin, side, level, slew, load)))
-                found.setdefault(f"{pin}:rise_output", []).append(self.grid(
-                    slews, loads, lambda slew, load: self.data_rise(cell, pin, side, level, slew, load)))
-        return {key: slowest_tables(grids) for key, grids in found.items()}
-
     def grid(self, slews, loads, run):
         return [[run(slew, load) for load in loads] for slew in slews]
 
-    def clock_to_output(self, cell, data, slew_ns, load_pf):
-        """C-Q rise on CLK falling, then the reset fall on CLK rising."""
+    def clock_to_output(self, cell, output, data, slew_ns, load_pf):
+        """C-Q on CLK falling, then the reset edge on CLK rising."""
+        spec = library.cell(cell)
+        evaluated = FALL if spec.output(output).reset else RISE
         step = settle(load_pf) + ramp(slew_ns)
         rise_at = LEAD + step
         start = {**data, "CLK": 1, "CLKB": 0}
         events = [(LEAD, "CLK", 0, slew_ns), (rise_at, "CLK", 1, slew_ns)]
-        waves = self.bench.trial(cell, start, events, load_pf, rise_at + step)
-        return {"rise": edge_figures(waves, "CLK", FALL, RISE, LEAD, load_pf, end=rise_at - 1e-12),
-                "fall": edge_figures(waves, "CLK", RISE, FALL, rise_at, load_pf)}
+        waves = self.bench.trial(cell, start, events, load_pf, rise_at + step, output)
+        return {evaluated: edge_figures(waves, "CLK", FALL, output, evaluated, LEAD, load_pf, end=rise_at - 1e-12),
+                other(evaluated): edge_figures(waves, "CLK", RISE, output, other(evaluated), rise_at, load_pf)}
 
-    def data_fall(self, cell, pin, side, level, slew_ns, load_pf):
-        """D-Q: the data pin moves the output low, in the window and in hold;
-        the slower of the two is the arc."""
-        found = []
-        for clkb in (0, 1):
-            start, events, ready = self.eeftl_path(cell, side | {pin: level}, clkb, load_pf)
-            events.append((ready, pin, 1 - level, slew_ns))
-            waves = self.bench.trial(cell, start, events, load_pf, ready + settle(load_pf) + ramp(slew_ns))
-            figures = edge_figures(waves, pin, EDGE[1 - level], FALL, ready, load_pf)
-            found.append(({"CLKB": clkb}, figures["delay"], figures))
-        state, _, figures = slowest_state(found)
-        return {"fall": figures | {"state": state}}
-
-    def data_rise(self, cell, pin, side, level, slew_ns, load_pf):
-        """The data pin moves the output high inside the window."""
-        start, events, ready = self.eeftl_path(cell, side | {pin: 1 - level}, False, load_pf)
-        events.append((ready, pin, level, slew_ns))
-        waves = self.bench.trial(cell, start, events, load_pf, ready + settle(load_pf) + ramp(slew_ns))
-        return {"rise": edge_figures(waves, pin, EDGE[level], RISE, ready, load_pf)}
+    def data_edge(self, cell, output, pin, side, before, clkb, slew_ns, load_pf):
+        """The data pin moves from before to its other level in the window
+        (clkb 0) or the hold phase (clkb 1), and moves the output."""
+        spec = library.cell(cell)
+        after = side | {pin: 1 - before}
+        edge = RISE if library.evaluate(spec.output(output).evaluate, after) else FALL
+        start, events, ready = self.eeftl_path(cell, side | {pin: before}, clkb, load_pf)
+        events.append((ready, pin, 1 - before, slew_ns))
+        waves = self.bench.trial(cell, start, events, load_pf, ready + settle(load_pf) + ramp(slew_ns), output)
+        return {edge: edge_figures(waves, pin, EDGE[1 - before], output, edge, ready, load_pf)}
 
     def static_arcs(self, cell, slews, loads):
         spec = library.cell(cell)
-        pin = spec.data[0]
-        rises_with_low = spec.high_level(pin, {}) == 0
+        pin, output = spec.data[0], spec.pins[0]
+        rises_with_low = spec.sense(pin, output, {}) < 0
 
         def run(slew_ns, load_pf):
             result = {}
@@ -297,32 +292,36 @@ class Corner:
                 step = settle(load_pf) + ramp(slew_ns)
                 waves = self.bench.trial(cell, {pin: level}, [(LEAD, pin, 1 - level, slew_ns)], load_pf, LEAD + step)
                 output_edge = RISE if (level == 1) == rises_with_low else FALL
-                result[output_edge] = edge_figures(waves, pin, EDGE[1 - level], output_edge, LEAD, load_pf)
+                result[output_edge] = edge_figures(waves, pin, EDGE[1 - level], output, output_edge, LEAD, load_pf)
             return result
         return {pin: self.grid(slews, loads, run)}
 
-    # Setup of a data fall against CLKB ----------------------------------------
-    def setup(self, cell, pin, side, level, clkb_slew, data_slew, load_pf):
+    # Setup of a data edge against CLKB ----------------------------------------
+    def setup(self, cell, output, pin, side, before, clkb_slew, data_slew, load_pf):
         """Least time from the data pin's 50% to CLKB's 50% that still lets
-        the output rise and stay above 90% of vdd through the hold phase."""
+        the output reach its evaluate level and stay there through the hold
+        phase."""
+        spec = library.cell(cell)
+        target = int(library.evaluate(spec.output(output).evaluate, side | {pin: 1 - before}))
         step = settle(load_pf) + ramp(max(clkb_slew, data_slew))
 
         def passes(lead):
-            start, events, ready = self.eeftl_path(cell, side | {pin: 1 - level}, False, load_pf)
+            start, events, ready = self.eeftl_path(cell, side | {pin: before}, False, load_pf)
             clkb_at = ready + step
             data_at = clkb_at + ramp(clkb_slew) / 2 - lead - ramp(data_slew) / 2
-            events += [(data_at, pin, level, data_slew), (clkb_at, "CLKB", 1, clkb_slew)]
-            waves = self.bench.trial(cell, start, events, load_pf, clkb_at + step + ramp(clkb_slew) + ramp(data_slew))
-            output = waves.volts(waves.fixture.output)
-            return measure.settles(waves.time, output, self.vdd, 0.1 * self.vdd, waves.time[-1] - 0.2e-9)
+            events += [(data_at, pin, 1 - before, data_slew), (clkb_at, "CLKB", 1, clkb_slew)]
+            waves = self.bench.trial(cell, start, events, load_pf,
+                                     clkb_at + step + ramp(clkb_slew) + ramp(data_slew), output)
+            return measure.settles(waves.time, waves.volts(output), target * self.vdd, 0.1 * self.vdd,
+                                   waves.time[-1] - 0.2e-9)
 
-        # with a slow CLKB edge the data may fall after CLKB's 50% point
+        # with a slow CLKB edge the data may move after CLKB's 50% point
         return least_passing(passes, -ramp(clkb_slew), step - ramp(data_slew), SETUP_STEPS) * 1e9
 
     # Input pins ---------------------------------------------------------------
     def input_pin(self, cell, pin, state, slew_ns, load_pf):
         """Charge over swing and internal energy of an input edge that leaves
-        the output where it is: a rise, then a fall."""
+        the outputs where they are: a rise, then a fall."""
         spec = library.cell(cell)
         step = settle(load_pf) + ramp(slew_ns)
         if spec.kind == "eeftl" and pin == "CLKB":
@@ -335,11 +334,13 @@ class Corner:
         first_level = start[pin]
         events += [(ready, pin, 1 - first_level, slew_ns), (ready + step, pin, first_level, slew_ns)]
         waves = self.bench.trial(cell, start, events, load_pf, ready + 2 * step)
-        output = waves.volts(spec.output)
-        levels = [measure.value_at(waves.time, output, at) > self.vdd / 2 for at in (ready, ready + step, ready + 2 * step - 1e-12)]
         quiet = spec.kind == "eeftl"
-        if quiet and len(set(levels)) > 1:
-            raise CharError(f"{cell}: {pin} moved the output in state {state}")
+        for output in spec.pins:
+            values = waves.volts(output)
+            levels = [measure.value_at(waves.time, values, at) > self.vdd / 2
+                      for at in (ready, ready + step, ready + 2 * step - 1e-12)]
+            if quiet and len(set(levels)) > 1:
+                raise CharError(f"{cell}: {pin} moved {output} in state {state}")
         result = {}
         for at, edge in ((ready, EDGE[1 - first_level]), (ready + step, EDGE[first_level])):
             end = at + step - 1e-12
@@ -379,6 +380,151 @@ class Corner:
 
 
 # ===========================================================================
+# Arcs of an EE-FTL cell
+# ===========================================================================
+@dataclasses.dataclass
+class Candidate:
+    """One way of making an output edge: a side state and, for a data pin,
+    its starting level and the phase (CLKB) in which it moves."""
+    output: str
+    side: dict
+    pin: str = "CLK"
+    before: int = None
+    clkb: int = 0
+
+    def run(self, work, cell, slew_ns, load_pf):
+        if self.pin == "CLK":
+            return work.clock_to_output(cell, self.output, self.side, slew_ns, load_pf)
+        return work.data_edge(cell, self.output, self.pin, self.side, self.before, self.clkb, slew_ns, load_pf)
+
+    def state(self):
+        found = dict(self.side)
+        if self.pin != "CLK":
+            found |= {self.pin: self.before, "CLKB": self.clkb}
+        return found
+
+
+def slowest_candidate(work, cell, candidates, edge, load_pf):
+    """The candidate whose output edge is slowest at the probe point."""
+    found = []
+    for candidate in candidates:
+        figures = candidate.run(work, cell, PROBE_SLEW_NS, load_pf)[edge]
+        found.append((candidate, figures["delay"], figures))
+    return slowest_state(found)[0]
+
+
+def slower_phase(work, cell, choices, edge, slew_ns, load_pf):
+    found = []
+    for candidate in choices:
+        figures = candidate.run(work, cell, slew_ns, load_pf)[edge]
+        found.append((candidate, figures["delay"], figures))
+    candidate, _, figures = slowest_state(found)
+    if len(choices) > 1:
+        figures = figures | {"state": {"CLKB": candidate.clkb}}
+    return {edge: figures}
+
+
+def evaluated_states(spec, output):
+    """Data states in which the output leaves its reset level at C-Q."""
+    out = spec.output(output)
+    return [data for data in data_states(spec)
+            if int(library.evaluate(out.evaluate, data)) != out.reset]
+
+
+def side_condition(sides):
+    terms = [condition(side) for side in sides]
+    return terms[0] if len(terms) == 1 else "(" + "|".join(terms) + ")"
+
+
+def data_arc_plans(spec, output, pin):
+    """(sense, when, output edge, pin level before, candidates) of every
+    timing group from a data pin to an output. Sides with opposite senses
+    get their own groups, told apart by a condition on the other pins."""
+    sides = spec.sensitising(pin, output)
+    if not sides:
+        raise CharError(f"{spec.name}: pin {pin} never sets {output}")
+    by_sense = {sense: [side for side in sides if spec.sense(pin, output, side) == sense] for sense in (1, -1)}
+    by_sense = {sense: found for sense, found in by_sense.items() if found}
+    plans = []
+    for sense, group in by_sense.items():
+        for before in (0, 1):
+            after_level = before ^ 1 if sense > 0 else before
+            edge = RISE if after_level else FALL
+            # a move that needs a stage to rise only works in the window
+            in_hold = all(spec.holds(output, side | {pin: before}, side | {pin: 1 - before}) for side in group)
+            when = "!CLK" if in_hold else "!CLK&!CLKB"
+            if len(by_sense) > 1:
+                when += "&" + side_condition(group)
+            candidates = [Candidate(output, side, pin, before, clkb)
+                          for side in group for clkb in ((0, 1) if in_hold else (0,))]
+            plans.append(("positive_unate" if sense > 0 else "negative_unate", when, edge, before, candidates))
+    return plans
+
+
+def setup_plans(spec):
+    """(data pin, level before its edge) -> the candidates of every edge that
+    must reach the outputs within the window."""
+    plans = {}
+    for pin in spec.data:
+        for before in (0, 1):
+            pending = []
+            for output in spec.pins:
+                for side in spec.sensitising(pin, output):
+                    if not spec.holds(output, side | {pin: before}, side | {pin: 1 - before}):
+                        pending.append(Candidate(output, side, pin, before, 0))
+            if pending:
+                plans[pin, before] = pending
+    return plans
+
+
+def eeftl_arcs(work, spec, slews, loads, max_capacitance):
+    """Timing groups of every output, and the window setup of every data pin."""
+    cell, arcs, setup = spec.name, [], {}
+    for output in spec.pins:
+        out = spec.output(output)
+        grid_loads = loads[output]
+        probe_load = grid_loads[PROBE_LOAD]
+
+        # C-Q and reset, in the slowest state that evaluates the stage high
+        evaluated = FALL if out.reset else RISE
+        candidates = [Candidate(output, data) for data in evaluated_states(spec, output)]
+        chosen = slowest_candidate(work, cell, candidates, evaluated, probe_load)
+        table = work.grid(slews, grid_loads, lambda slew, load: chosen.run(work, cell, slew, load))
+        arcs.append({"related": "CLK", "output": output, "when": None, "state": chosen.state(),
+                     "sense": "positive_unate" if out.reset else "negative_unate",
+                     "edges": {RISE: table, FALL: table}})
+
+        # data pins
+        for pin in spec.data:
+            for sense, when, edge, before, candidates in data_arc_plans(spec, output, pin):
+                chosen = slowest_candidate(work, cell, candidates, edge, probe_load)
+                # A fall that the hold phase allows takes the slower phase point by point.
+                modes = sorted({candidate.clkb for candidate in candidates})
+                choices = [dataclasses.replace(chosen, clkb=clkb) for clkb in modes]
+                table = work.grid(slews, grid_loads,
+                                  lambda slew, load: slower_phase(work, cell, choices, edge, slew, load))
+                arcs.append({"related": pin, "output": output, "when": when, "state": chosen.state(),
+                             "sense": sense, "edges": {edge: table}})
+
+    # Window setup: every data edge whose effect cannot wait for the hold phase
+    for (pin, before), pending in setup_plans(spec).items():
+        found = []
+        for candidate in pending:
+            edge = RISE if library.evaluate(spec.output(candidate.output).evaluate,
+                                            candidate.side | {pin: 1 - before}) else FALL
+            figures = candidate.run(work, cell, PROBE_SLEW_NS, loads[candidate.output][PROBE_LOAD])[edge]
+            found.append((candidate, figures["delay"], figures))
+        chosen = slowest_state(found)[0]
+        constraint = "rise_constraint" if before == 0 else "fall_constraint"
+        limit = max_capacitance[chosen.output]
+        setup.setdefault(pin, {})[constraint] = {
+            "state": chosen.state(), "output": chosen.output,
+            "table": [[work.setup(cell, chosen.output, pin, chosen.side, before, clkb_slew, data_slew, limit)
+                       for data_slew in library.SETUP_SLEWS_NS] for clkb_slew in library.SETUP_SLEWS_NS]}
+    return arcs, setup
+
+
+# ===========================================================================
 # Searches
 # ===========================================================================
 def least_passing(passes, late, early, steps):
@@ -414,36 +560,24 @@ def slowest_state(found):
     return max(found, key=lambda entry: entry[1])
 
 
-def slowest_tables(grids):
-    """Point by point, the side state whose delay is the largest."""
-    merged = []
-    for rows in zip(*grids):
-        merged.append([])
-        for points in zip(*rows):
-            point = {}
-            for edge in {edge for found in points for edge in found}:
-                candidates = [found[edge] for found in points if edge in found]
-                point[edge] = max(candidates, key=lambda figures: figures["delay"])
-            merged[-1].append(point)
-    return merged
-
-
 # ===========================================================================
-# A whole corner
+# A whole cell
 # ===========================================================================
 def floor_to(value, step):
     return math.floor(value / step + 1e-9) * step
 
 
-def characterise(corner_name, netlist_folder, folder, program="ngspice", kit="sky130A"):
+def characterise(corner_name, netlist_folder, folder, program="ngspice", kit="sky130A", names=None):
+    """Results of some cells (all by default) at one corner, in one session."""
     corner = library.corner(corner_name)
+    names = list(names or library.CELLS)
     begun = time.monotonic()
-    bench = Bench(corner, netlist_folder, folder, program, kit)
+    bench = Bench(corner, netlist_folder, folder, program, kit, names)
     try:
         work = Corner(bench)
         result = {"corner": dataclass_dict(corner), "cells": {}}
-        for name, spec in library.CELLS.items():
-            result["cells"][name] = characterise_cell(work, spec, corner)
+        for name in names:
+            result["cells"][name] = characterise_cell(work, library.cell(name), corner)
         result["trials"] = bench.count
     finally:
         bench.close()
@@ -451,60 +585,75 @@ def characterise(corner_name, netlist_folder, folder, program="ngspice", kit="sk
     return result
 
 
-def characterise_cell(work, spec, corner):
-    name = spec.name
-    entry = {"area": library.area_um2(name), "limits": {}}
-    slews = library.SLEWS_NS
-
-    # max_capacitance from the window and from max_transition
-    if spec.kind == "eeftl":
-        pin = spec.data[0]
-        side = spec.sensitising(pin)[0]
-        level = spec.high_level(pin, side)
-
-        def rise(slew, load):
-            return work.clock_to_output(name, side | {pin: level}, slew, load)["rise"]
-
-        window = corner.window_ns or library.CORNERS["tt_025C_1v80"].window_ns
-        by_window = work.largest_load(lambda load: library.WINDOW_MARGIN * rise(library.WINDOW_CLK_SLEW_NS, load)["delay"] <= window)
-        by_slew = work.largest_load(lambda load: rise(slews[0], load)["slew"] <= library.MAX_TRANSITION_NS)
-        entry["limits"] = {"window_ns": window, "window_measured": corner.window_ns is not None,
-                           "load_by_window_pf": by_window, "load_by_transition_pf": by_slew}
-        limit = min(by_window, by_slew)
-    else:
+def output_limit(work, spec, output, corner):
+    """Largest load of an output, and the figures that set it."""
+    name, slews = spec.name, library.SLEWS_NS
+    if spec.kind != "eeftl":
         def worst_slew(load):
             figures = work.static_arcs(name, (slews[0],), (load,))[spec.data[0]][0][0]
             return max(figures[RISE]["slew"], figures[FALL]["slew"])
         limit = work.largest_load(lambda load: worst_slew(load) <= library.MAX_TRANSITION_NS, highest=0.5)
-        entry["limits"] = {"load_by_transition_pf": limit}
-    max_capacitance = round(floor_to(limit, 0.0005), 4)
-    if max_capacitance <= library.LIGHTEST_PF:
-        raise CharError(f"{name}: max_capacitance {limit} pF leaves no table")
-    entry["max_capacitance"] = max_capacitance
-    grid_loads = library.loads(max_capacitance)
-    entry["slews"], entry["loads"] = list(slews), list(grid_loads)
+        return limit, {"load_by_transition_pf": limit}
+
+    out = spec.output(output)
+    evaluated = FALL if out.reset else RISE
+    candidates = [Candidate(output, data) for data in evaluated_states(spec, output)]
+    chosen = slowest_candidate(work, name, candidates, evaluated, CQ_PROBE_PF)
+
+    def clock(slew, load):
+        return chosen.run(work, name, slew, load)
+
+    if out.reset:
+        # An output behind an inverter: its load leaves the stage's window alone.
+        def within(load):
+            figures = clock(slews[0], load)
+            return max(figures[RISE]["slew"], figures[FALL]["slew"]) <= library.MAX_TRANSITION_NS
+        limit = work.largest_load(within, highest=0.5)
+        return limit, {"load_by_transition_pf": limit, "state": chosen.state()}
+
+    window = corner.window_ns or library.CORNERS["tt_025C_1v80"].window_ns
+    by_window = work.largest_load(
+        lambda load: library.WINDOW_MARGIN * clock(library.WINDOW_CLK_SLEW_NS, load)[RISE]["delay"] <= window)
+    by_slew = work.largest_load(lambda load: clock(slews[0], load)[RISE]["slew"] <= library.MAX_TRANSITION_NS)
+    return min(by_window, by_slew), {
+        "window_ns": window, "window_measured": corner.window_ns is not None,
+        "load_by_window_pf": by_window, "load_by_transition_pf": by_slew, "state": chosen.state()}
+
+
+def characterise_cell(work, spec, corner):
+    name = spec.name
+    slews = library.SLEWS_NS
+    entry = {"area": library.area_um2(name), "slews": list(slews),
+             "limits": {}, "max_capacitance": {}, "loads": {}}
+
+    # max_capacitance of each output, and its grid of loads
+    for output in spec.pins:
+        limit, figures = output_limit(work, spec, output, corner)
+        max_capacitance = round(floor_to(limit, 0.0005), 4)
+        if max_capacitance <= library.LIGHTEST_PF:
+            raise CharError(f"{name}: max_capacitance of {output} {limit} pF leaves no table")
+        entry["limits"][output] = figures
+        entry["max_capacitance"][output] = max_capacitance
+        entry["loads"][output] = list(library.loads(max_capacitance))
 
     # Timing, energy, setup
     if spec.kind == "eeftl":
-        entry["arcs"] = work.eeftl_arcs(name, slews, grid_loads)
-        entry["setup"] = {}
-        for pin in spec.data:
-            side = spec.sensitising(pin)[0]
-            level = spec.high_level(pin, side)
-            entry["setup"][pin] = [[work.setup(name, pin, side, level, clkb_slew, data_slew, max_capacitance)
-                                    for data_slew in library.SETUP_SLEWS_NS] for clkb_slew in library.SETUP_SLEWS_NS]
+        entry["arcs"], entry["setup"] = eeftl_arcs(work, spec, slews, entry["loads"], entry["max_capacitance"])
     else:
-        entry["arcs"] = work.static_arcs(name, slews, grid_loads)
+        output = spec.pins[0]
+        table = work.static_arcs(name, slews, entry["loads"][output])[spec.data[0]]
+        entry["arcs"] = [{"related": spec.data[0], "output": output, "when": None, "state": {},
+                          "sense": "negative_unate" if spec.sense(spec.data[0], output, {}) < 0 else "positive_unate",
+                          "edges": {RISE: table, FALL: table}}]
+        entry["setup"] = {}
 
     # Input pins: capacitance and internal energy over the slews
     entry["inputs"] = {}
-    light = grid_loads[1]
+    light = min(loads[1] for loads in entry["loads"].values())
     for pin in spec.inputs:
-        states = quiet_states(spec, pin)
         entry["inputs"][pin] = {}
-        for state in states:
-            key = condition(state)
-            entry["inputs"][pin][key] = [work.input_pin(name, pin, state, slew, light) for slew in slews]
+        for state in quiet_states(spec, pin):
+            entry["inputs"][pin][condition(state)] = [work.input_pin(name, pin, state, slew, light) for slew in slews]
 
     # Leakage by resting state, and the contention in the window
     entry["leakage"] = {condition(state): work.leakage(name, state) for state in resting_states(spec)}
@@ -514,14 +663,19 @@ def characterise_cell(work, spec, corner):
 
 
 def quiet_states(spec, pin):
-    """States in which an input can toggle without moving the output, and legally."""
+    """States in which an input can toggle without moving an output, and legally."""
     if spec.kind != "eeftl":
         return [{name: 0 for name in spec.data}]
     if pin == "CLK":
-        # the output stays low only where the pull-down is on
-        return [data for data in data_states(spec) if spec.value(data | {"CLK": 0}) == 0]
+        # the outputs stay at their reset levels only where every pull-down is on
+        found = [data for data in data_states(spec)
+                 if all(level == 0 for node, level in spec.nodes(data).items() if node not in spec.data)]
+        if not found:
+            raise CharError(f"{spec.name}: no state leaves every stage low in evaluate")
+        return found[-1:]
     if pin == "CLKB":
-        return [data | {"CLK": 0} for data in data_states(spec)]
+        # every data pin low, and every data pin high
+        return [{name: level for name in spec.data} | {"CLK": 0} for level in (0, 1)]
     return [{name: 0 for name in spec.data if name != pin} | {"CLK": 1, "CLKB": 0}]
 
 
@@ -536,8 +690,9 @@ def resting_states(spec):
 
 
 def contention_states(spec):
-    """Window states whose pull-down is on: current flows until CLKB rises."""
-    return [data | {"CLK": 0, "CLKB": 0} for data in data_states(spec) if spec.value(data | {"CLK": 0}) == 0]
+    """Window states with a pull-down on: current flows until CLKB rises."""
+    return [data | {"CLK": 0, "CLKB": 0} for data in data_states(spec)
+            if any(level == 0 for node, level in spec.nodes(data).items() if node not in spec.data)]
 
 
 def data_states(spec):
@@ -557,34 +712,57 @@ def dataclass_dict(corner):
 # ===========================================================================
 # Command line
 # ===========================================================================
-def run_corner(corner_name, netlists, out, kit):
-    folder = pathlib.Path(out) / corner_name
-    result = characterise(corner_name, netlists, folder / "run", kit=kit)
-    (folder / "results.json").write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
-    return corner_name, result["seconds"], result["trials"]
+def run_cell(corner_name, name, netlists, out, kit):
+    result = characterise(corner_name, netlists, pathlib.Path(out) / corner_name / "run" / name, kit=kit, names=[name])
+    return corner_name, name, result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise the OCFTL cells with ngspice.")
     parser.add_argument("--corner", action="append", required=True, help="corner name, repeatable")
+    parser.add_argument("--cell", action="append", help="cell name, repeatable (default: every cell)")
     parser.add_argument("--netlists", default="build/extracted", help="folder of the extracted netlists")
     parser.add_argument("--out", default="build/char", help="one folder for each corner below this")
     parser.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice sessions at once")
     args = parser.parse_args(argv)
 
     for name in args.corner:
         library.corner(name)
+    names = args.cell or list(library.CELLS)
+    for name in names:
+        library.cell(name)
+
+    # One session for each cell and corner, the largest cells first
+    order = sorted(names, key=lambda name: -len(library.cell(name).data) * len(library.cell(name).pins))
+    work = [(corner, name) for name in order for corner in args.corner]
+    found = {corner: {} for corner in args.corner}
     failed = False
-    with concurrent.futures.ProcessPoolExecutor(max_workers=len(args.corner)) as pool:
-        jobs = {pool.submit(run_corner, name, args.netlists, args.out, args.kit): name for name in args.corner}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, min(len(work), args.jobs))) as pool:
+        jobs = {pool.submit(run_cell, corner, name, args.netlists, args.out, args.kit): (corner, name)
+                for corner, name in work}
         for job in concurrent.futures.as_completed(jobs):
+            corner, name = jobs[job]
             try:
-                name, seconds, trials = job.result()
-                print(f"characterised {name}: {trials} transients in {seconds} s")
-            except Exception as error:  # every failure of a corner is reported, and fails the run
-                print(f"characterisation of {jobs[job]} failed: {error}", file=sys.stderr)
+                _, _, result = job.result()
+                found[corner][name] = result
+                print(f"characterised {name} at {corner}: {result['trials']} transients in {result['seconds']} s")
+            except Exception as error:  # every failure of a cell is reported, and fails the run
+                print(f"characterisation of {name} at {corner} failed: {error}", file=sys.stderr)
                 failed = True
-    return 1 if failed else 0
+    if failed:
+        return 1
+
+    # One results file for each corner, cells in library order
+    for corner, results in found.items():
+        merged = {"corner": dataclass_dict(library.corner(corner)), "cells": {}, "trials": 0, "seconds": {}}
+        for name in names:
+            merged["cells"][name] = results[name]["cells"][name]
+            merged["trials"] += results[name]["trials"]
+            merged["seconds"][name] = results[name]["seconds"]
+        folder = pathlib.Path(args.out) / corner
+        (folder / "results.json").write_text(json.dumps(merged, indent=1, sort_keys=True) + "\n")
+    return 0
 
 
 if __name__ == "__main__":

@@ -29,6 +29,18 @@ class DatasheetError(Exception):
 DESCRIPTIONS = {
     "ocftl_inv_1": "ocftl_inv_1 is one EE-FTL stage with a pull-down of one nfet. While CLK is low it gives Y = !A, "
                    "and while CLK is high (reset) it holds Y at 0. CLKB must come from the library's window driver.",
+    "ocftl_carryb_1": "ocftl_carryb_1 is one EE-FTL stage with a mirror-carry pull-down. While CLK is low it gives "
+                      "COUT_N = !maj(A, B, C), and while CLK is high (reset) it holds COUT_N at 0. By the self-duality "
+                      "of the majority function a chain of these stages with the operands of every other bit inverted "
+                      "is a ripple carry with no inverter between bits (OCFTL adder cells: architecture, section 1.5).",
+    "ocftl_sumb_1": "ocftl_sumb_1 is one EE-FTL stage that gives SUM_N = !((A|B|C)&K_N | A&B&C) while CLK is low and "
+                    "0 while CLK is high. With K_N taken from the ocftl_carryb_1 stage of the same bit "
+                    "(K_N = !maj(A, B, C)) this is SUM_N = !(A^B^C). SUM_N can rise early in the window and fall again "
+                    "once K_N rises, so it is read only after the window.",
+    "ocftl_fa_1": "ocftl_fa_1 is a full adder built from a carry stage and a sum stage, each followed by a static "
+                  "inverter. While CLK is low it gives COUT = maj(A, B, CIN) and SUM = A^B^CIN, and while CLK is high "
+                  "both outputs are 1. The inner stage outputs are labelled COUT_N and SUM_N. A drop-in cell for a "
+                  "lone adder bit, it is slower in a ripple carry than a chain of ocftl_carryb_1 stages.",
     "ocftl_clkinv_2": "ocftl_clkinv_2 is the static inverter that drives the CLKB net of a group of EE-FTL stages. "
                       "It is fed with CLK | CLKD by the window driver, which needs CLK high for at least 0.35 ns in every "
                       "reset (doc/window_driver.md, section 3).",
@@ -38,6 +50,9 @@ DESCRIPTIONS = {
 BENCH_ROWS = {
     "ocftl_inv_1": ["vol_inv_1", "swing_inv_1", "late_current_inv_1", "window_margin",
                     "chain20_even_stages", "chain20_all_stages"],
+    "ocftl_carryb_1": ["vol_carryb_1", "swing_carryb_1", "late_current_carryb_1", "rca16_function"],
+    "ocftl_sumb_1": ["vol_sumb_1", "swing_sumb_1", "late_current_sumb_1", "rca16_function"],
+    "ocftl_fa_1": ["vol_fa_1_carry", "vol_fa_1_sum", "swing_fa_1", "late_current_fa_1"],
     "ocftl_clkinv_2": ["swing_clkinv_2", "clock_overlap", "window_margin", "window_after_short_reset"],
 }
 
@@ -99,22 +114,26 @@ def sheet(name, data, corners, values, values_path):
              f"# {name}", "", "## 1 Function", "", DESCRIPTIONS[name] + f" The cell is {width:.2f} um wide "
              f"({round(width / SITE_UM)} sites of unithd) and {HEIGHT_UM} um high, {area:g} um2.", ""]
     if spec.kind == "eeftl":
-        lines += ["The output in each phase of the clock is listed below.", "",
-                  f"| Phase | CLK | CLKB | {spec.output} |", "|---|---|---|---|",
-                  "| Reset | 1 | 0 | 0 |",
-                  f"| Window | 0 | 0 | {spec.evaluate}, a low at the ratioed level VOL |",
-                  f"| Hold | 0 | 1 | {spec.evaluate}; a low output is frozen, a high one can still fall |", "",
-                  "CLK and CLKB are never high together. Every data input must be settled by the end of the window "
-                  "or move only upwards after it. CLK must stay high for at least 0.35 ns in every reset, a limit "
-                  "of the window driver (doc/window_driver.md, section 3).", ""]
+        pins_out = " | ".join(spec.pins)
+        lines += ["The outputs in each phase of the clock are listed below.", "",
+                  f"| Phase | CLK | CLKB | {pins_out} |", "|---|---|---|" + "---|" * len(spec.pins),
+                  "| Reset | 1 | 0 | " + " | ".join(str(out.reset) for out in spec.outputs) + " |",
+                  "| Window | 0 | 0 | " + " | ".join(out.evaluate for out in spec.outputs) + " |",
+                  "| Hold | 0 | 1 | " + " | ".join(out.evaluate for out in spec.outputs) + " |", "",
+                  "In the window a stage whose pull-down is on holds its output at the ratioed level VOL. In the hold "
+                  "phase a stage output that is low is frozen until the next reset, and one that is high can still "
+                  "fall. CLK and CLKB are never high together. Every data input must be settled by the end of the "
+                  "window, or move only in the direction that the hold phase allows (the window setup of section 3). "
+                  "CLK must stay high for at least 0.35 ns in every reset, a limit of the window driver "
+                  "(doc/window_driver.md, section 3).", ""]
 
     # Pins
     lines += ["## 2 Pins", "", "The pins are listed below with their capacitance, the larger of the rise and fall "
               "charge over swing in the states where the pin leaves the output where it is.", "",
               "| Pin | Direction | " + " | ".join(f"Capacitance {corner} (fF)" for corner in corners) + " |",
               "|---|---|" + "---|" * len(corners)]
-    for pin in spec.inputs + (spec.output,):
-        direction = "output" if pin == spec.output else "input"
+    for pin in spec.inputs + spec.pins:
+        direction = "output" if pin in spec.pins else "input"
         caps = []
         for corner in corners:
             group = tables.pins(cells[corner])[pin]
@@ -123,7 +142,8 @@ def sheet(name, data, corners, values, values_path):
     lines.append("")
 
     # Timing
-    reference = tables.table(first, timing_keys(spec)[0][1])
+    keys = timing_keys(spec, first)
+    reference = tables.table(first, keys[0][1])
     slew, load_pf = reference.index_1[POINT[0]], reference.index_2[POINT[1]]
     lines += ["## 3 Timing", "", f"The arcs below are read from the Liberty at an input slew of {slew * 1e3:.0f} ps "
               f"and a load of {load_pf * 1e3:.2f} fF (the third slew and fourth load of the tables). Delays are 50% "
@@ -131,7 +151,7 @@ def sheet(name, data, corners, values, values_path):
               "| Arc | Edge | Condition | " + " | ".join(f"Delay {corner} (ps) | Slew {corner} (ps) | Energy {corner} (fJ)"
                                                        for corner in corners) + " |",
               "|---|---|---|" + "---|---|---|" * len(corners)]
-    for label, key, edge_text, condition in timing_keys(spec):
+    for label, key, edge_text, condition in keys:
         row = [label, edge_text, condition or "any"]
         for corner in corners:
             edge = key[3].split("_")[1]
@@ -142,37 +162,50 @@ def sheet(name, data, corners, values, values_path):
         lines.append("| " + " | ".join(row) + " |")
     lines.append("")
     if spec.kind == "eeftl":
-        lines += ["The window setup of each data input is listed below: the least time from the input's fall "
-                  "to the rise of CLKB, at max_capacitance, for CLKB and input slews of 10 ps, 122 ps and 1.5 ns.", "",
-                  "| Input | Corner | CLKB 10 ps (ps) | CLKB 122 ps (ps) | CLKB 1.5 ns (ps) |", "|---|---|---|---|---|"]
+        lines += ["The window setup of each data input is listed below: the least time from the input's edge "
+                  "to the rise of CLKB, at max_capacitance, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input "
+                  "slew of 122 ps. An edge that the hold phase can still take has no setup.", "",
+                  "| Input | Edge | Corner | CLKB 10 ps (ps) | CLKB 122 ps (ps) | CLKB 1.5 ns (ps) |",
+                  "|---|---|---|---|---|---|"]
         for pin in spec.data:
-            for corner in corners:
-                setup = tables.table(cells[corner], (pin, "CLKB", "!CLK", "fall_constraint")).values
-                middle = [f"{setup[row][1] * 1e3:.0f}" for row in range(3)]
-                lines.append(f"| {pin} (input slew 122 ps) | {corner} | " + " | ".join(middle) + " |")
+            for constraint, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+                for corner in corners:
+                    key = (pin, "CLKB", "!CLK", constraint)
+                    if key not in tables.tables(cells[corner]):
+                        continue
+                    setup = tables.table(cells[corner], key).values
+                    middle = [f"{setup[row][1] * 1e3:.0f}" for row in range(3)]
+                    lines.append(f"| {pin} | {edge} | {corner} | " + " | ".join(middle) + " |")
         lines.append("")
 
     # Load limit
     lines += ["## 4 Load limit", ""]
-    if spec.kind == "eeftl":
-        lines += [f"max_capacitance of {spec.output} keeps the window {library.WINDOW_MARGIN:g} times the C-Q rise "
+    stages = [out.pin for out in spec.outputs if spec.kind == "eeftl" and not out.reset]
+    if stages:
+        lines += [f"max_capacitance of a stage output keeps the window {library.WINDOW_MARGIN:g} times the C-Q rise "
                   "at the benches' 30 ps CLK slew, and the rise slew below 1.5 ns. The window is the window bench's "
                   "(doc/window_driver.md, section 2).", "",
-                  "| Corner | Window (ps) | Load by window (fF) | Load by transition (fF) | max_capacitance (fF) "
-                  "| C-Q rise at max_capacitance (ps) | Margin (%) |", "|---|---|---|---|---|---|---|"]
-        for corner in corners:
-            limits = results[corner]["limits"]
-            cap = results[corner]["max_capacitance"]
-            rise = tables.table(cells[corner], ("Y", "CLK", "", "cell_rise")).at(library.WINDOW_CLK_SLEW_NS, cap)
-            window = limits["window_ns"]
-            lines.append(f"| {corner} | {window * 1e3:.0f} | {limits['load_by_window_pf'] * 1e3:.1f} | "
-                         f"{limits['load_by_transition_pf'] * 1e3:.1f} | {cap * 1e3:g} | {rise * 1e3:.0f} | "
-                         f"{(window - rise) / rise * 100:.1f} |")
-    else:
-        lines += ["max_capacitance keeps the output slew at the 10 ps input slew below 1.5 ns.", "",
-                  "| Corner | max_capacitance (fF) |", "|---|---|"]
-        for corner in corners:
-            lines.append(f"| {corner} | {results[corner]['max_capacitance'] * 1e3:g} |")
+                  "| Output | Corner | Window (ps) | Load by window (fF) | Load by transition (fF) | max_capacitance (fF) "
+                  "| C-Q rise at max_capacitance (ps) | Margin (%) |", "|---|---|---|---|---|---|---|---|"]
+        for output in stages:
+            for corner in corners:
+                limits = results[corner]["limits"][output]
+                cap = results[corner]["max_capacitance"][output]
+                rise = tables.table(cells[corner], (output, "CLK", "", "cell_rise")).at(library.WINDOW_CLK_SLEW_NS, cap)
+                window = limits["window_ns"]
+                lines.append(f"| {output} | {corner} | {window * 1e3:.0f} | {limits['load_by_window_pf'] * 1e3:.1f} | "
+                             f"{limits['load_by_transition_pf'] * 1e3:.1f} | {cap * 1e3:g} | {rise * 1e3:.0f} | "
+                             f"{(window - rise) / rise * 100:.1f} |")
+    others = [pin for pin in spec.pins if pin not in stages]
+    if others:
+        lines += ["" if stages else None, "max_capacitance of " + (
+                  "a static output" if spec.kind != "eeftl" else "an output behind an inverter")
+                  + " keeps its slews at the 10 ps input slew below 1.5 ns.", "",
+                  "| Output | Corner | max_capacitance (fF) |", "|---|---|---|"]
+        lines = [line for line in lines if line is not None]
+        for output in others:
+            for corner in corners:
+                lines.append(f"| {output} | {corner} | {results[corner]['max_capacitance'][output] * 1e3:g} |")
     lines.append("")
 
     # Power
@@ -186,7 +219,7 @@ def sheet(name, data, corners, values, values_path):
     lines.append("")
     if spec.kind == "eeftl":
         lines += ["In the window a stage whose pull-down is on draws a contention current until CLKB rises. "
-                  "Its power and its charge for each ns of window are listed below.", "",
+                  "The power of each such state and its charge for each ns of window are listed below.", "",
                   "| State | " + " | ".join(f"{corner} (uW) | {corner} (fC per ns)" for corner in corners) + " |",
                   "|---|" + "---|---|" * len(corners)]
         for state in sorted(results[corners[0]]["contention_nw"]):
@@ -211,27 +244,36 @@ def sheet(name, data, corners, values, values_path):
 
     # Runs
     lines += ["## 7 Runs", "", "The Liberty figures come from the characterisation runs below, each an ngspice "
-              "session on the netlist of signoff extract.", "", "| Corner | Liberty | Transients | Time (s) | Date |",
+              "session on the netlist of signoff extract.", "", "| Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |",
               "|---|---|---|---|---|"]
     for corner in corners:
         result = data[corner]["results"]
-        lines.append(f"| {corner} | lib/ocftl__{corner}.lib | {result['trials']} | {result['seconds']:.0f} | "
-                     f"{day(data[corner]['results_path'])} |")
+        lines.append(f"| {corner} | lib/ocftl__{corner}.lib | {result['trials']} | "
+                     f"{result['seconds'][name]:.0f} | {day(data[corner]['results_path'])} |")
     lines.append("")
     return "\n".join(lines)
 
 
-def timing_keys(spec):
-    out = spec.output
-    if spec.kind != "eeftl":
-        return [(f"{pin} to {out}", (out, pin, "", f"cell_{edge}"), f"{out} {edge}s", "")
-                for pin in spec.data for edge in ("rise", "fall")]
-    keys = [("C-Q", (out, "CLK", "", "cell_rise"), "CLK falls, Y rises", ""),
-            ("Reset", (out, "CLK", "", "cell_fall"), "CLK rises, Y falls", "")]
-    for pin in spec.data:
-        keys += [("D-Q", (out, pin, "!CLK", "cell_fall"), f"{pin} rises, Y falls", "!CLK"),
-                 (f"{pin}-fall", (out, pin, "!CLK&!CLKB", "cell_rise"), f"{pin} falls, Y rises", "!CLK&!CLKB")]
-    return keys
+def timing_keys(spec, cell):
+    """(label, key, edge text, condition) of every delay table, in Liberty order."""
+    found = []
+    for (pin, related, when, kind) in tables.tables(cell):
+        if kind not in ("cell_rise", "cell_fall") or pin not in spec.pins:
+            continue
+        edge = kind.split("_")[1]
+        if related == "CLK" and spec.kind == "eeftl":
+            out = spec.output(pin)
+            evaluated = "fall" if out.reset else "rise"
+            label = "C-Q" if edge == evaluated else "Reset"
+            text = f"CLK {'falls' if edge == evaluated else 'rises'}, {pin} {edge}s"
+        elif spec.kind == "eeftl":
+            label = f"{related} to {pin}, " + ("window" if spec.stage_rises(pin, edge) else "D-Q")
+            text = f"{pin} {edge}s"
+        else:
+            label = f"{related} to {pin}"
+            text = f"{pin} {edge}s"
+        found.append((label, (pin, related, when, kind), text, when))
+    return found
 
 
 def main(argv=None):

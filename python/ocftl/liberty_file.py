@@ -55,7 +55,8 @@ def grid(arc, edge, figure):
 def header(corner, result):
     name = corner["name"]
     vdd = corner["vdd"]
-    limits = [entry["limits"] for entry in result["cells"].values() if "window_ns" in entry["limits"]]
+    limits = [found for entry in result["cells"].values() for found in entry["limits"].values()
+              if "window_ns" in found]
     if not limits:
         window = "No EE-FTL cell, so no window."
     elif all(found["window_measured"] for found in limits):
@@ -73,10 +74,11 @@ def header(corner, result):
  * Driver: a straight ramp whose 20% to 80% part is the table's slew.
  * Delays 50% to 50%, slews 20% to 80%. Energies are supply energy less the
  * settled power after the edge and half the load's CV2 on either output edge.
- * EE-FTL cells hold a clock-gated function: the output is 0 in reset (CLK
- * high) and the evaluate function while CLK is low. CLK and CLKB are never
- * high together.
- * {window}
+ * EE-FTL cells hold a clock-gated function: a stage output is 0 in reset
+ * (CLK high), an output behind an inverter 1, and each follows the evaluate
+ * function while CLK is low. CLK and CLKB are never high together.
+ * {window} The max_capacitance of an
+ * output behind an inverter comes from max_transition alone.
  */
 library ("{LIBRARY}__{name}") {{
     technology ("cmos");
@@ -173,7 +175,7 @@ def indent(lines, count):
 
 def cell_lines(name, entry):
     spec = library.cell(name)
-    slews, loads = entry["slews"], entry["loads"]
+    slews = entry["slews"]
     leakage = entry["leakage"]
     if not leakage:
         raise LibertyError(f"{name}: no leakage states")
@@ -187,15 +189,21 @@ def cell_lines(name, entry):
     for pin in spec.inputs:
         lines += indent(input_pin_lines(spec, pin, entry, slews), 4)
 
-    # Output
-    lines += [f'    pin ("{spec.output}") {{', '        direction : "output";',
-              f'        function : "{spec.function}";',
-              f"        max_capacitance : {number(entry['max_capacitance'])};",
-              f"        max_transition : {number(library.MAX_TRANSITION_NS)};",
-              '        related_ground_pin : "VGND";', '        related_power_pin : "VPWR";']
-    for arc in output_arcs(spec, entry):
-        lines += indent(arc, 8)
-    lines += ["    }", "}"]
+    # Outputs
+    for output in spec.pins:
+        try:
+            max_capacitance, loads = entry["max_capacitance"][output], entry["loads"][output]
+        except (KeyError, TypeError) as error:
+            raise LibertyError(f"{name}: no load grid of {output}") from error
+        lines += [f'    pin ("{output}") {{', '        direction : "output";',
+                  f'        function : "{spec.function(output)}";',
+                  f"        max_capacitance : {number(max_capacitance)};",
+                  f"        max_transition : {number(library.MAX_TRANSITION_NS)};",
+                  '        related_ground_pin : "VGND";', '        related_power_pin : "VPWR";']
+        for group in output_arcs(spec, entry, output, slews, loads):
+            lines += indent(group, 8)
+        lines += ["    }"]
+    lines.append("}")
     return lines
 
 
@@ -220,62 +228,50 @@ def input_pin_lines(spec, pin, entry, slews):
         lines += table_lines("fall_power", "power_inputs_7", slews, [point["fall"]["energy"] for point in points], indent=8)
         lines += ["    }"]
     if spec.kind == "eeftl" and pin in spec.data:
-        setup = entry["setup"][pin]
+        found = entry.get("setup", {}).get(pin)
+        if not found:
+            raise LibertyError(f"{spec.name}: no window setup of pin {pin}")
         setup_slews = list(library.SETUP_SLEWS_NS)
         lines += ["    timing () {", '        related_pin : "CLKB";', '        timing_type : "setup_rising";',
                   '        when : "!CLK";', '        sdf_cond : "!CLK";']
-        lines += table_lines("fall_constraint", "constraint_3_3", setup_slews, setup, setup_slews, indent=8)
+        for constraint in ("rise_constraint", "fall_constraint"):
+            if constraint in found:
+                lines += table_lines(constraint, "constraint_3_3", setup_slews, found[constraint]["table"],
+                                     setup_slews, indent=8)
         lines += ["    }"]
     lines.append("}")
     return lines
 
 
-def output_arcs(spec, entry):
-    slews, loads, arcs = entry["slews"], entry["loads"], entry["arcs"]
-    groups = []
-
-    def timing(related, sense, when, edges):
-        lines = ["timing () {", f'    related_pin : "{related}";', f'    timing_sense : "{sense}";',
+def output_arcs(spec, entry, output, slews, loads):
+    """Timing groups, then internal power groups, of one output."""
+    arcs = [arc for arc in entry.get("arcs", []) if arc.get("output") == output]
+    if not arcs:
+        raise LibertyError(f"{spec.name}: no arcs to {output}")
+    timings, powers = [], []
+    for arc in arcs:
+        related, when, edges = arc["related"], arc["when"], arc["edges"]
+        if related not in spec.inputs:
+            raise LibertyError(f"{spec.name}: arc from unknown pin {related}")
+        order = [edge for edge in ("rise", "fall") if edge in edges]
+        if not order:
+            raise LibertyError(f"{spec.name}: arc {related} to {output} has no edge")
+        lines = ["timing () {", f'    related_pin : "{related}";', f'    timing_sense : "{arc["sense"]}";',
                  '    timing_type : "combinational";']
         if when:
             lines += [f'    when : "{when}";', f'    sdf_cond : "{when}";']
-        for edge, arc in edges:
-            lines += table_lines(f"cell_{edge}", "delay_7_7", slews, grid(arc, edge, "delay"), loads)
-            lines += table_lines(f"{edge}_transition", "delay_7_7", slews, grid(arc, edge, "slew"), loads)
-        return lines + ["}"]
+        for edge in order:
+            lines += table_lines(f"cell_{edge}", "delay_7_7", slews, grid(edges[edge], edge, "delay"), loads)
+            lines += table_lines(f"{edge}_transition", "delay_7_7", slews, grid(edges[edge], edge, "slew"), loads)
+        timings.append(lines + ["}"])
 
-    def power(related, when, edges):
         lines = ["internal_power () {", f'    related_pin : "{related}";']
         if when:
             lines.append(f'    when : "{when}";')
-        for edge, arc in edges:
-            lines += table_lines(f"{edge}_power", "power_outputs_7_7", slews, grid(arc, edge, "energy"), loads)
-        return lines + ["}"]
-
-    if spec.kind == "eeftl":
-        clock = arcs["CLK"]
-        groups.append(timing("CLK", "negative_unate", None, [("rise", clock), ("fall", clock)]))
-        groups.append(power("CLK", None, [("rise", clock), ("fall", clock)]))
-        for pin in spec.data:
-            sense = "negative_unate" if spec.high_level(pin, sides(spec, pin)) == 0 else "positive_unate"
-            falling, rising = arcs[f"{pin}:fall_output"], arcs[f"{pin}:rise_output"]
-            groups.append(timing(pin, sense, "!CLK", [("fall", falling)]))
-            groups.append(timing(pin, sense, "!CLK&!CLKB", [("rise", rising)]))
-            groups.append(power(pin, "!CLK", [("fall", falling)]))
-            groups.append(power(pin, "!CLK&!CLKB", [("rise", rising)]))
-    else:
-        for pin in spec.data:
-            arc = arcs[pin]
-            groups.append(timing(pin, "negative_unate", None, [("rise", arc), ("fall", arc)]))
-            groups.append(power(pin, None, [("rise", arc), ("fall", arc)]))
-    return groups
-
-
-def sides(spec, pin):
-    found = spec.sensitising(pin)
-    if not found:
-        raise LibertyError(f"{spec.name}: pin {pin} never sets the output")
-    return found[0]
+        for edge in order:
+            lines += table_lines(f"{edge}_power", "power_outputs_7_7", slews, grid(edges[edge], edge, "energy"), loads)
+        powers.append(lines + ["}"])
+    return timings + powers
 
 
 # ===========================================================================

@@ -44,57 +44,66 @@ def entry(table, at, key):
 # Model
 # ===========================================================================
 def delays(spec, cells):
-    """Specify lines with their values, each checked against every corner's table range."""
+    """Specify lines with their values, each checked against every corner's
+    table range. A pin with several timing groups to an output takes the
+    slowest of them for each edge."""
     first = arcs(cells[0])
     every = [arcs(cell) for cell in cells]
-    out = spec.output
-    wanted = []
-    if spec.kind == "eeftl":
-        wanted.append(("path", "CLK", ((out, "CLK", "", "cell_rise"), (out, "CLK", "", "cell_fall"))))
-        for pin in spec.data:
-            wanted.append(("path", pin, ((out, pin, "!CLK&!CLKB", "cell_rise"), (out, pin, "!CLK", "cell_fall"))))
-            wanted.append(("setup", pin, ((pin, "CLKB", "!CLK", "fall_constraint"),)))
-    else:
-        for pin in spec.data:
-            wanted.append(("path", pin, ((out, pin, "", "cell_rise"), (out, pin, "", "cell_fall"))))
-
     lines = []
-    for kind, pin, keys in wanted:
-        values = []
-        for key in keys:
-            if key not in first:
-                raise VerilogError(f"{spec.name}: the Liberty has no table {key}")
-            at = SETUP_ENTRY if kind == "setup" else ENTRY
-            value = entry(first[key], at, key)
-            for corner in every:
-                if key not in corner:
-                    raise VerilogError(f"{spec.name}: a corner has no table {key}")
-                low, high = float(corner[key].min()), float(corner[key].max())
-                if not low <= value <= high:
-                    raise VerilogError(f"{spec.name}: {key} value {value:.4g} lies outside a corner's range {low:.4g}..{high:.4g}")
-            values.append(round(value, 4))
-        if kind == "path":
+    for out in spec.pins:
+        for pin in (("CLK",) if spec.kind == "eeftl" else ()) + spec.data:
+            values = []
+            for kind in ("cell_rise", "cell_fall"):
+                keys = sorted(key for key in first if key[:2] == (out, pin) and key[3] == kind)
+                if not keys:
+                    raise VerilogError(f"{spec.name}: the Liberty has no {kind} table from {pin} to {out}")
+                values.append(checked(spec, keys, first, every, ENTRY))
             lines.append(f"    ({pin} => {out}) = ({values[0]:.4f}, {values[1]:.4f});")
-        else:
-            lines.append(f"    $setup(negedge {pin}, posedge CLKB, {values[0]:.4f});")
+    if spec.kind == "eeftl":
+        for pin in spec.data:
+            found = False
+            for kind, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                key = (pin, "CLKB", "!CLK", kind)
+                if key in first:
+                    found = True
+                    value = checked(spec, [key], first, every, SETUP_ENTRY)
+                    lines.append(f"    $setup({edge} {pin}, posedge CLKB, {value:.4f});")
+            if not found:
+                raise VerilogError(f"{spec.name}: the Liberty has no window setup of {pin}")
     return lines
+
+
+def checked(spec, keys, first, every, at):
+    """The largest entry of some tables in the first corner, which must lie
+    inside the range of the same tables at every corner."""
+    value = max(entry(first[key], at, key) for key in keys)
+    for corner in every:
+        missing = [key for key in keys if key not in corner]
+        if missing:
+            raise VerilogError(f"{spec.name}: a corner has no table {missing[0]}")
+        low = min(float(corner[key].min()) for key in keys)
+        high = max(float(corner[key].max()) for key in keys)
+        if not low <= value <= high:
+            raise VerilogError(f"{spec.name}: {keys[0]} value {value:.4g} lies outside a corner's range {low:.4g}..{high:.4g}")
+    return round(value, 4)
 
 
 def model(spec, cells):
     cell_pins = pins(cells[0])
-    stated = text(cell_pins[spec.output]["function"])
-    check_function(spec, stated)
-    ports = list(spec.inputs) + [spec.output]
+    ports = list(spec.inputs) + list(spec.pins)
     missing = [pin for pin in ports if pin not in cell_pins]
     if missing:
         raise VerilogError(f"{spec.name}: the Liberty lacks pins {missing}")
 
-    if spec.kind == "eeftl":
-        comment = f"CLK high is reset ({spec.output} = 0); CLK low evaluates"
-        body = f"CLK ? 1'b0 : {library.to_verilog(spec.evaluate)}"
-    else:
-        comment = "static"
-        body = library.to_verilog(spec.evaluate)
+    body = []
+    for out in spec.outputs:
+        check_function(spec, out.pin, text(cell_pins[out.pin]["function"]))
+        evaluate = library.to_verilog(out.evaluate)
+        if spec.kind == "eeftl":
+            body.append(f"  // CLK high is reset ({out.pin} = {out.reset}); CLK low evaluates")
+            body.append(f"  assign {out.pin} = CLK ? 1'b{out.reset} : {evaluate};")
+        else:
+            body += ["  // static", f"  assign {out.pin} = {evaluate};"]
     lines = ["// ---------------------------------------------------------------------------",
              f"// {spec.name}.v  behavioural model of {spec.name}",
              "// ---------------------------------------------------------------------------",
@@ -102,20 +111,20 @@ def model(spec, cells):
              "`timescale 1ns / 1ps",
              "`celldefine",
              f"module {spec.name} ({', '.join(ports)});"]
-    lines += [f"  input  {pin};" for pin in spec.inputs] + [f"  output {spec.output};", ""]
-    lines += [f"  // {comment}", f"  assign {spec.output} = {body};", "", "  specify"]
+    lines += [f"  input  {pin};" for pin in spec.inputs] + [f"  output {pin};" for pin in spec.pins] + [""]
+    lines += body + ["", "  specify"]
     lines += delays(spec, cells)
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
 
-def check_function(spec, stated):
+def check_function(spec, output, stated):
     """The Liberty's function must be the cell's, state by state."""
     names = list(spec.inputs)
     for bits in range(2 ** len(names)):
         levels = {name: (bits >> index) & 1 for index, name in enumerate(names)}
-        if library.evaluate(stated, levels) != bool(spec.value(levels)):
-            raise VerilogError(f"{spec.name}: Liberty function {stated} differs from the cell's at {levels}")
+        if library.evaluate(stated, levels) != bool(spec.value(output, levels)):
+            raise VerilogError(f"{spec.name}: Liberty function {stated} of {output} differs from the cell's at {levels}")
 
 
 def main(argv=None):

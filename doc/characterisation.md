@@ -8,19 +8,21 @@ characterisation.md  timing model and characteriser of the OCFTL cells
 
 ## 1 Timing model
 
-An EE-FTL cell is described in Liberty as a clocked combinational cell. Its function is the evaluate function gated by CLK, so ocftl_inv_1 has function (!CLK&!A): the output is 0 in reset and the evaluate function while CLK is low (OCFTL adder cells: architecture, section 4). The Verilog model states the same thing as assign Y = CLK ? 1'b0 : ~A, with specify delays taken from the Liberty.
+An EE-FTL cell is described in Liberty as a clocked combinational cell. Each output's function is its evaluate function gated by CLK, so that the reset level and the evaluate function are both stated (OCFTL adder cells: architecture, section 4). A stage output is 0 in reset, so ocftl_inv_1 has function (!CLK&!A) and ocftl_carryb_1 has (!CLK&(!(A&B|C&(A|B)))). The outputs of ocftl_fa_1 sit behind static inverters and are 1 in reset, so COUT has function (CLK|(A&B|CIN&(A|B))). The Verilog model states the same thing (assign Y = CLK ? 1'b0 : ~A), with specify delays taken from the Liberty.
 
-Every EE-FTL output carries the arcs below. ocftl_clkinv_2 is a static inverter with one negative-unate arc from A.
+Every EE-FTL output carries the arcs below. A data pin's timing groups follow from the cell's stages: an edge that makes a stage output fall can happen in the hold phase as well as in the window, and an edge that needs a stage output to rise happens only in the window. ocftl_clkinv_2 is a static inverter with one negative-unate arc from A.
 
 | Arc | Related pin | Edge | when | Measured from |
 |---|---|---|---|---|
-| C-Q | CLK | CLK falls, Y rises | none (Y can only rise with the pull-down off) | reset, CLKB low |
-| Reset | CLK | CLK rises, Y falls | none | the window with Y high |
-| D-Q | A | A rises, Y falls | !CLK | the slower of the window and the hold phase |
-| A-fall | A | A falls, Y rises | !CLK&!CLKB | the window, Y at its ratioed low |
-| Window setup | CLKB | setup_rising, fall_constraint on A | !CLK | the window, Y at its ratioed low |
+| C-Q | CLK | CLK falls, stage output rises | none | reset, CLKB low, in the slowest data state that evaluates the stage high |
+| Reset | CLK | CLK rises, stage output falls | none | the window, in the same state |
+| D-Q | data pin | the stage output falls | !CLK | the slower of the window and the hold phase, point by point |
+| Window | data pin | the stage output rises | !CLK&!CLKB | the window, the stage at its ratioed low |
+| Window setup | CLKB | setup_rising, a constraint for each data edge that needs a stage to rise | !CLK | the window, at max_capacitance |
 
-OpenSTA times the C-Q arc as an arc of its own, and in a cascade the A-fall arc carries every other ripple edge (design review, finding 1). A three-stage chain of ocftl_inv_1 timed in OpenSTA (tests/test_sta.py) shows C-Q, D-Q and A-fall on one path. CLK propagates through the cells as a clock, so such a path is printed in full only with report_checks -format full_clock_expanded.
+Behind an inverter the output edge is the opposite of the stage edge, so the C-Q arc of ocftl_fa_1 is a falling COUT or SUM. SUM is positive unate in A where B and CIN are equal and negative where they differ, so each of its data pins has two pairs of timing groups, each with a condition on the other two inputs (when "!CLK&(!B&!CIN|B&CIN)" and the like). A rising A of ocftl_fa_1 can pull the carry stage low, which must then raise the sum stage, so A, B and CIN carry both a rise_constraint and a fall_constraint to CLKB (second review of the plan, case 2). The other cells have only the fall_constraint.
+
+Where several data states give the same arc, the characteriser runs each once at a probe point (122 ps input slew, the fourth load of the grid) and fills the table from the slowest. OpenSTA times the C-Q arc as an arc of its own, and in a cascade the window arc carries every other ripple edge (design review, finding 1). A three-stage chain of ocftl_inv_1 timed in OpenSTA (tests/test_sta.py) shows C-Q, D-Q and the window arc on one path. CLK propagates through the cells as a clock, so such a path is printed in full only with report_checks -format full_clock_expanded.
 
 ## 2 CLK and CLKB in signoff's model checks
 
@@ -37,7 +39,7 @@ The cost of the form is what signoff leaves out, which it lists as not simulated
 
 ## 3 Characteriser
 
-The characteriser is the package python/ocftl, run by `make library`. Each corner has its own ngspice process, which python/ocftl/session.py drives through its command pipe. The deck is rendered from python/ocftl/templates/corner.sp.j2 and holds every cell on its own supply, so the models load once for each corner. tt_025C_1v80 and ss_100C_1v60 run in parallel, one thread and one folder (build/char/CORNER/run) each. The netlists are those of signoff extract (build/extracted), and the models are the kit's libs.tech/combined section of the corner.
+The characteriser is the package python/ocftl, run by `make library`. Each cell at each corner has its own ngspice process, which python/ocftl/session.py drives through its command pipe, with one thread and one folder (build/char/CORNER/run/CELL). The deck is rendered from python/ocftl/templates/corner.sp.j2, and the models load once for each process. The processes run in parallel, as many at once as the machine has cores, the largest cells first, and each corner's results are merged into build/char/CORNER/results.json. The netlists are those of signoff extract (build/extracted), and the models are the kit's libs.tech/combined section of the corner.
 
 The measures are listed below. Every input edge is a straight ramp whose 20% to 80% part is the table's slew, which is also signoff's driver.
 
@@ -49,7 +51,7 @@ The measures are listed below. Every input edge is a straight ramp whose 20% to 
 | Pin capacitance | charge from the pin's source over the swing, the larger of every legal state in which the pin leaves the output where it is |
 | Leakage | power from every source at the DC operating point of a resting state (reset and hold) |
 | Contention | the same at the window state with the pull-down on, stated in the datasheet |
-| Window setup | least lead of A's 50% over CLKB's 50% for which Y still ends above 90% of vdd, by bisection (10 steps) at max_capacitance |
+| Window setup | least lead of the data pin's 50% over CLKB's 50% for which the output still ends within 10% of vdd of its evaluate level, by bisection (10 steps) at max_capacitance |
 
 CLKB falls only after CLK has risen, from the state that legal leaves out, so a CLKB fall with CLK low cannot happen in use. Its fall_power is therefore a table of zeros, the Liberty's way of stating such an edge. Measured, that fall restarts the contention of a stage whose pull-down is on, and the current then creeps up as X drifts, so it has no settled figure.
 
@@ -59,7 +61,7 @@ The grids are 7 slews (10 ps to 1.5 ns, the kit's) by 7 loads, from 0.5 fF to ma
 
 ## 4 max_capacitance
 
-The window must exceed the C-Q rise of every stage on its CLKB net at that stage's largest load (architecture, section 1.3). max_capacitance of an EE-FTL output is therefore the largest load whose C-Q rise, at the benches' 30 ps CLK slew, is at most the window divided by 1.30. The specification asks for a margin of 25%, and the further 5 points cover the difference between the characteriser's runs and the window bench. A load whose C-Q rise slew at the 10 ps CLK slew exceeds 1.5 ns (the library's max_transition) is also excluded. The windows are those of the window bench (971 ps at tt, 1611 ps at ss, doc/window_driver.md, section 2). The corners of `make corners` have no window bench, so they take tt's window and say so in their Liberty header. The result is rounded down to 0.5 fF. ocftl_clkinv_2 is limited by max_transition alone.
+The window must exceed the C-Q rise of every stage on its CLKB net at that stage's largest load (architecture, section 1.3). max_capacitance of an EE-FTL stage output is therefore the largest load whose C-Q rise, at the benches' 30 ps CLK slew, is at most the window divided by 1.30. The specification asks for a margin of 25%, and the further 5 points cover the difference between the characteriser's runs and the window bench. A load whose C-Q rise slew at the 10 ps CLK slew exceeds 1.5 ns (the library's max_transition) is also excluded. The windows are those of the window bench (971 ps at tt, 1611 ps at ss, doc/window_driver.md, section 2). The corners of `make corners` have no window bench, so they take tt's window and say so in their Liberty header. The result is rounded down to 0.5 fF. The C-Q rise is taken in the slowest data state that evaluates the stage high, found at a 5 fF probe load. The outputs of ocftl_fa_1 and ocftl_clkinv_2 are limited by max_transition alone, because the load behind an inverter leaves the stage's own C-Q rise where it is.
 
 The window bench loads its C-Q stage with max_capacitance of the corner (33.5 fF at tt, 38.5 fF at ss), and a test keeps the two equal.
 
