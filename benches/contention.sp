@@ -1,6 +1,6 @@
 OCFTL contention bench
 * ---------------------------------------------------------------------------
-* contention.sp  supply current of a contended stage after CLKB rises
+* contention.sp  supply current of contended stages after CLKB rises
 * ---------------------------------------------------------------------------
 
 .include benches/window_driver.sp
@@ -13,24 +13,44 @@ VDUT   VDUT   0  {vdd}
 VLOAD  VLOAD  0  {vdd}
 VGND   VGND   0  0
 
+* one ammeter from VDUT to each cell under test
+VDUT_INV_1     VDUT  DUT_INV_1     0
+VDUT_CARRYB_1  VDUT  DUT_CARRYB_1  0
+VDUT_SUMB_1    VDUT  DUT_SUMB_1    0
+VDUT_FA_1      VDUT  DUT_FA_1      0
+
 VCLK   CLK    0  PULSE({vdd} 0 1n 50p 50p 2.95n 6n)
 
-* pull-down held on through the evaluate
+* pull-downs held on through the evaluate
 VA     A      0  {vdd}
 
 * ===========================================================================
-* Window driver
+* Window drivers, one for each cell
 * ===========================================================================
 * No further CLKB load here. Contended neighbours slow the last part of the
 * CLKB edge, and 0.5 ns after CLKB crosses vdd/2 the stage would still be
 * returning charge to its supply.
-Xdriver  CLK CLKB VGND VPWR ocftl_window_driver
+Xdriver         CLK CLKB         VGND VPWR ocftl_window_driver
+Xdriver_carryb  CLK CLKB_CARRYB  VGND VPWR ocftl_window_driver
+Xdriver_sumb    CLK CLKB_SUMB    VGND VPWR ocftl_window_driver
+Xdriver_fa      CLK CLKB_FA      VGND VPWR ocftl_window_driver
 
 * ===========================================================================
-* Stage under test, on its own supply, loaded by one stage
+* Cells under test, each output loaded by one stage
 * ===========================================================================
-Xdut   A  CLK CLKB VGND VGND VDUT  VDUT  Y  ocftl_inv_1
-Xout   Y  CLK CLKB VGND VGND VLOAD VLOAD Z  ocftl_inv_1
+Xdut   A  CLK CLKB VGND VGND DUT_INV_1 DUT_INV_1 Y  ocftl_inv_1
+Xout   Y  CLK CLKB VGND VGND VLOAD     VLOAD     Z  ocftl_inv_1
+
+* K_N low, as from a carry stage with the same inputs, leaves only the
+* three-nfet branch of the sum stage on.
+Xcarryb      A A A       CLK CLKB_CARRYB VGND VGND DUT_CARRYB_1 DUT_CARRYB_1 COUT_N  ocftl_carryb_1
+Xcarryb_out  COUT_N      CLK CLKB_CARRYB VGND VGND VLOAD        VLOAD        Z_COUT_N ocftl_inv_1
+Xsumb        A A A VGND  CLK CLKB_SUMB   VGND VGND DUT_SUMB_1   DUT_SUMB_1   SUM_N   ocftl_sumb_1
+Xsumb_out    SUM_N       CLK CLKB_SUMB   VGND VGND VLOAD        VLOAD        Z_SUM_N ocftl_inv_1
+
+Xfa          A A A       CLK CLKB_FA     VGND VGND DUT_FA_1     DUT_FA_1     COUT SUM ocftl_fa_1
+Xfa_cout     COUT        CLK CLKB_FA     VGND VGND VLOAD        VLOAD        Z_COUT  ocftl_inv_1
+Xfa_sum      SUM         CLK CLKB_FA     VGND VGND VLOAD        VLOAD        Z_SUM   ocftl_inv_1
 
 * ===========================================================================
 * Transient
@@ -47,7 +67,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata contention.dat v(CLK) v(CLKB) i(VDUT)
+wrdata contention.dat v(CLK) v(CLKB) i(VDUT_INV_1) v(CLKB_CARRYB) i(VDUT_CARRYB_1) v(CLKB_SUMB) i(VDUT_SUMB_1) v(CLKB_FA) i(VDUT_FA_1)
 quit
 .endc
 

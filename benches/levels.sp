@@ -1,6 +1,6 @@
 OCFTL levels bench
 * ---------------------------------------------------------------------------
-* levels.sp  contended low, evaluated high and CLKB high level
+* levels.sp  contended lows, evaluated highs and CLKB high level
 * ---------------------------------------------------------------------------
 
 .include benches/window_driver.sp
@@ -18,21 +18,65 @@ VCLK   CLK    0  PULSE({vdd} 0 1n 50p 50p 2.95n 6n)
 * A of the contended stage, settled long before CLK falls
 VA     A_LOW  0  {vdd}
 
+* high inputs of the adder cells
+VONE   ONE    0  {vdd}
+
 * ===========================================================================
-* Window driver and its CLKB load
+* Window drivers and their CLKB loads
 * ===========================================================================
 Xdriver  CLK CLKB VGND VPWR ocftl_window_driver
 
 * The CLKB net of chain20, every other stage in contention
 Xload  CLK CLKB VGND VLOAD clkb_load
 
+* The adder cells have a driver of their own, so that their contended stages
+* leave the CLKB of ocftl_inv_1 and ocftl_clkinv_2 as it was.
+Xdriver_adder  CLK CLKB_ADDER VGND VPWR ocftl_window_driver
+
 * ===========================================================================
-* Stages under test, each loaded by one stage
+* ocftl_inv_1, each stage loaded by one stage
 * ===========================================================================
 Xlow      A_LOW   CLK CLKB VGND VGND VDUT  VDUT  Y_LOW   ocftl_inv_1
 Xlowout   Y_LOW   CLK CLKB VGND VGND VLOAD VLOAD Z_LOW   ocftl_inv_1
 Xhigh     VGND    CLK CLKB VGND VGND VDUT  VDUT  Y_HIGH  ocftl_inv_1
 Xhighout  Y_HIGH  CLK CLKB VGND VGND VLOAD VLOAD Z_HIGH  ocftl_inv_1
+
+* ===========================================================================
+* ocftl_carryb_1 and ocftl_sumb_1, each carry loaded by the K_N of a sum
+* ===========================================================================
+* Two nfets in series pull CARRY_LOW down, the two branches together
+* CARRY_KILL. SUM_LOW has only its three-nfet branch on. SUM_GLITCH rises
+* until its K_N rises and then settles low.
+*              A    B     C     K_N         CLK CLKB
+Xcarry_low     ONE  ONE   VGND              CLK CLKB_ADDER VGND VGND VDUT VDUT CARRY_LOW   ocftl_carryb_1
+Xcarry_kill    ONE  ONE   ONE               CLK CLKB_ADDER VGND VGND VDUT VDUT CARRY_KILL  ocftl_carryb_1
+Xcarry_high    ONE  VGND  VGND              CLK CLKB_ADDER VGND VGND VDUT VDUT CARRY_HIGH  ocftl_carryb_1
+
+Xsum_low       ONE  ONE   ONE   CARRY_KILL  CLK CLKB_ADDER VGND VGND VDUT VDUT SUM_LOW     ocftl_sumb_1
+Xsum_glitch    ONE  VGND  VGND  CARRY_HIGH  CLK CLKB_ADDER VGND VGND VDUT VDUT SUM_GLITCH  ocftl_sumb_1
+Xsum_high      ONE  ONE   VGND  CARRY_LOW   CLK CLKB_ADDER VGND VGND VDUT VDUT SUM_HIGH    ocftl_sumb_1
+
+Xsum_lowout     SUM_LOW     CLK CLKB_ADDER VGND VGND VLOAD VLOAD Z_SUM_LOW     ocftl_inv_1
+Xsum_glitchout  SUM_GLITCH  CLK CLKB_ADDER VGND VGND VLOAD VLOAD Z_SUM_GLITCH  ocftl_inv_1
+Xsum_highout    SUM_HIGH    CLK CLKB_ADDER VGND VGND VLOAD VLOAD Z_SUM_HIGH    ocftl_inv_1
+
+* ===========================================================================
+* ocftl_fa_1, inner stages probed, each output loaded by one stage
+* ===========================================================================
+* FA_SUM has both stages low, its sum through three nfets in series.
+* FA_CARRY has its carry low through two in series and its sum high.
+* FA_GLITCH has its carry high and its sum low after the glitch.
+*             A    B     CIN
+Xfa_sum       ONE  ONE   ONE   CLK CLKB_ADDER VGND VGND VDUT VDUT COUT_FA_SUM     SUM_FA_SUM     ocftl_fa_1
+Xfa_carry     ONE  ONE   VGND  CLK CLKB_ADDER VGND VGND VDUT VDUT COUT_FA_CARRY   SUM_FA_CARRY   ocftl_fa_1
+Xfa_glitch    ONE  VGND  VGND  CLK CLKB_ADDER VGND VGND VDUT VDUT COUT_FA_GLITCH  SUM_FA_GLITCH  ocftl_fa_1
+
+Xfa_sum_c     COUT_FA_SUM     CLK CLKB_ADDER VGND VGND VLOAD VLOAD Z_COUT_FA_SUM     ocftl_inv_1
+Xfa_sum_s     SUM_FA_SUM      CLK CLKB_ADDER VGND VGND VLOAD VLOAD Z_SUM_FA_SUM      ocftl_inv_1
+Xfa_carry_c   COUT_FA_CARRY   CLK CLKB_ADDER VGND VGND VLOAD VLOAD Z_COUT_FA_CARRY   ocftl_inv_1
+Xfa_carry_s   SUM_FA_CARRY    CLK CLKB_ADDER VGND VGND VLOAD VLOAD Z_SUM_FA_CARRY    ocftl_inv_1
+Xfa_glitch_c  COUT_FA_GLITCH  CLK CLKB_ADDER VGND VGND VLOAD VLOAD Z_COUT_FA_GLITCH  ocftl_inv_1
+Xfa_glitch_s  SUM_FA_GLITCH   CLK CLKB_ADDER VGND VGND VLOAD VLOAD Z_SUM_FA_GLITCH   ocftl_inv_1
 
 * ===========================================================================
 * Transient
@@ -49,7 +93,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata levels.dat v(CLK) v(CLKB) v(A_LOW) v(Y_LOW) v(Y_HIGH)
+wrdata levels.dat v(CLK) v(CLKB) v(A_LOW) v(Y_LOW) v(Y_HIGH) v(CLKB_ADDER) v(ONE) v(CARRY_LOW) v(CARRY_KILL) v(CARRY_HIGH) v(SUM_LOW) v(SUM_GLITCH) v(SUM_HIGH) v(Xfa_sum.cout_n) v(Xfa_sum.sum_n) v(Xfa_carry.cout_n) v(Xfa_carry.sum_n) v(Xfa_glitch.cout_n) v(Xfa_glitch.sum_n)
 quit
 .endc
 

@@ -46,3 +46,29 @@ X18  VGND CLK CLKB VGND VGND VPWR VPWR Y18 ocftl_inv_1
 X19  VPWR CLK CLKB VGND VGND VPWR VPWR Y19 ocftl_inv_1
 X20  VGND CLK CLKB VGND VGND VPWR VPWR Y20 ocftl_inv_1
 .ends clkb_load
+
+* The driver of the 16-bit adder, in the form of ocftl_window_driver with
+* six stages instead of two.
+.subckt ocftl_adder_window_driver CLK CLKB VGND VPWR
+
+* stages 1 to 5
+Xdelay1  CLK       VGND VGND VPWR VPWR delayed1  sky130_fd_sc_hd__dlymetal6s4s_1
+Xor1     delayed1  CLK  VGND VGND VPWR VPWR stage1 sky130_fd_sc_hd__or2_1
+Xdelay2  stage1    VGND VGND VPWR VPWR delayed2  sky130_fd_sc_hd__dlymetal6s4s_1
+Xor2     delayed2  CLK  VGND VGND VPWR VPWR stage2 sky130_fd_sc_hd__or2_1
+Xdelay3  stage2    VGND VGND VPWR VPWR delayed3  sky130_fd_sc_hd__dlymetal6s4s_1
+Xor3     delayed3  CLK  VGND VGND VPWR VPWR stage3 sky130_fd_sc_hd__or2_1
+Xdelay4  stage3    VGND VGND VPWR VPWR delayed4  sky130_fd_sc_hd__dlymetal6s4s_1
+Xor4     delayed4  CLK  VGND VGND VPWR VPWR stage4 sky130_fd_sc_hd__or2_1
+Xdelay5  stage4    VGND VGND VPWR VPWR delayed5  sky130_fd_sc_hd__dlymetal6s4s_1
+Xor5     delayed5  CLK  VGND VGND VPWR VPWR stage5 sky130_fd_sc_hd__or2_1
+
+* stage 6
+Xdelay6  stage5    VGND VGND VPWR VPWR delayed6  sky130_fd_sc_hd__dlymetal6s4s_1
+Xnor6    delayed6  CLK  VGND VGND VPWR VPWR either6  sky130_fd_sc_hd__nor2_4
+Xinv6    either6     VGND VGND VPWR VPWR stage6    sky130_fd_sc_hd__inv_4
+
+* CLKB = !(CLK | CLKD)
+Xclkinv  stage6    VGND VGND VPWR VPWR CLKB      ocftl_clkinv_2
+
+.ends ocftl_adder_window_driver

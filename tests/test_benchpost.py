@@ -1,10 +1,14 @@
 # ---------------------------------------------------------------------------
 # test_benchpost.py  bench figures on made-up waveforms
 # ---------------------------------------------------------------------------
+import pathlib
+
 import pytest
 
-from ocftl import benchpost
+from ocftl import benchpost, waves
 from ocftl.waves import MeasureError
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 VDD = 1.8
 NS = 1e-9
@@ -110,11 +114,24 @@ def test_chain20_needs_two_phases():
 # ===========================================================================
 # levels
 # ===========================================================================
-def levels_table(low, a_low=((0, VDD), (7, VDD))):
-    return table(**{
+RAIL = [(0, VDD), (7, VDD)]
+LOW = [(0, 0), (1.0, 0), (1.1, 0.1), (3.05, 0.1), (3.1, 0), (7, 0)]
+HIGH = [(0, 0), (1.0, 0), (1.2, VDD), (3.05, VDD), (3.1, 0), (7, 0)]
+
+
+def levels_table(low, a_low=RAIL, adder=None):
+    named = {
         "v(clk)": CLK, "v(clkb)": CLKB, "v(a_low)": list(a_low), "v(y_low)": low,
         "v(y_high)": [(0, 0), (1.0, 0), (1.2, VDD), (2.5, VDD), (2.6, 1.6), (2.7, VDD), (3.05, VDD), (3.1, 0), (7, 0)],
-    })
+        "v(clkb_adder)": CLKB, "v(one)": RAIL,
+        "v(carry_low)": LOW, "v(carry_kill)": LOW, "v(carry_high)": HIGH,
+        "v(sum_low)": LOW, "v(sum_glitch)": LOW, "v(sum_high)": HIGH,
+        "v(xfa_sum.cout_n)": LOW, "v(xfa_sum.sum_n)": LOW,
+        "v(xfa_carry.cout_n)": LOW, "v(xfa_carry.sum_n)": HIGH,
+        "v(xfa_glitch.cout_n)": HIGH, "v(xfa_glitch.sum_n)": LOW,
+    }
+    named.update(adder or {})
+    return table(**named)
 
 
 def test_levels_vol_after_settle_both_orders():
@@ -155,18 +172,132 @@ def test_levels_needs_clkb():
 
 
 # ===========================================================================
+# levels of the adder cells
+# ===========================================================================
+def test_levels_adder_figures():
+    figures = benchpost.levels(levels_table([(0, 0), (7, 0)]), VDD)
+    for name in ("carryb_1", "sumb_1", "fa_1_carry", "fa_1_sum"):
+        assert figures[f"vol_mv_{name}"] == pytest.approx(100, abs=1)
+    for name in ("carryb_1", "sumb_1", "fa_1"):
+        assert figures[f"swing_pct_{name}"] == pytest.approx(100, abs=0.1)
+
+
+@pytest.mark.parametrize("name, first, second", [
+    ("carryb_1", "v(carry_low)", "v(carry_kill)"),
+    ("sumb_1", "v(sum_low)", "v(sum_glitch)"),
+    ("fa_1_carry", "v(xfa_carry.cout_n)", "v(xfa_sum.cout_n)"),
+    ("fa_1_sum", "v(xfa_sum.sum_n)", "v(xfa_glitch.sum_n)"),
+])
+def test_levels_adder_vol_is_the_worst_in_both_orders(name, first, second):
+    higher = [(0, 0), (1.0, 0), (1.1, 0.17), (3.05, 0.17), (3.1, 0), (7, 0)]
+    lower = [(0, 0), (1.0, 0), (1.1, 0.12), (3.05, 0.12), (3.1, 0), (7, 0)]
+    for pair in ((higher, lower), (lower, higher)):
+        figures = benchpost.levels(levels_table([(0, 0), (7, 0)], adder={first: pair[0], second: pair[1]}), VDD)
+        assert figures[f"vol_mv_{name}"] == pytest.approx(170, abs=1)
+
+
+def test_levels_fa_1_swing_is_the_lower_stage_in_both_orders():
+    def held(level):
+        return [(0, 0), (1.0, 0), (1.2, level), (3.05, level), (3.1, 0), (7, 0)]
+    for carry, total in ((1.65, 1.75), (1.75, 1.65)):
+        adder = {"v(xfa_glitch.cout_n)": held(carry), "v(xfa_carry.sum_n)": held(total)}
+        figures = benchpost.levels(levels_table([(0, 0), (7, 0)], adder=adder), VDD)
+        assert figures["swing_pct_fa_1"] == pytest.approx(1.65 / VDD * 100, abs=0.1)
+
+
+def test_levels_sum_glitch_counts_only_after_its_carry_settles():
+    carry = [(0, 0), (1.0, 0), (1.2, VDD), (3.05, VDD), (3.1, 0), (7, 0)]
+    early = [(0, 0), (1.0, 0), (1.1, 0.9), (1.15, 0.1), (3.05, 0.1), (3.1, 0), (7, 0)]
+    late = [(0, 0), (1.0, 0), (1.3, 0.1), (1.35, 0.9), (1.4, 0.1), (3.05, 0.1), (3.1, 0), (7, 0)]
+    for glitch, expected in ((early, 100), (late, 900)):
+        adder = {"v(carry_high)": carry, "v(sum_glitch)": glitch}
+        figures = benchpost.levels(levels_table([(0, 0), (7, 0)], adder=adder), VDD)
+        assert figures["vol_mv_sumb_1"] == pytest.approx(expected, abs=5)
+
+
+@pytest.mark.parametrize("level, fails", [(0.89 * VDD, True), (0.91 * VDD, False)])
+def test_levels_inner_carry_must_reach_a_rail(level, fails):
+    carry = [(0, 0), (1.0, 0), (1.2, level), (3.05, level), (3.1, 0), (7, 0)]
+    data = levels_table([(0, 0), (7, 0)], adder={"v(xfa_glitch.cout_n)": carry})
+    if fails:
+        with pytest.raises(MeasureError):
+            benchpost.levels(data, VDD)
+    else:
+        assert benchpost.levels(data, VDD)["vol_mv_fa_1_sum"] == pytest.approx(100, abs=1)
+
+
+def test_levels_needs_every_inner_node():
+    data = levels_table([(0, 0), (7, 0)])
+    del data["v(xfa_glitch.sum_n)"]
+    with pytest.raises(MeasureError):
+        benchpost.levels(data, VDD)
+
+
+# The sum stage of finding 7 from the levels bench, its K_N from a carry
+# stage. Each file's first line says which run recorded it.
+# At ss SUM_N is still falling when K_N passes 90%, so the settled VOL reads
+# the tail of that fall: a listed miss (signoff/pending, vol_sumb_1).
+GLITCHES = [("levels_sumb_glitch_tt.dat", 1.8),
+            pytest.param("levels_sumb_glitch_ss.dat", 1.6,
+                         marks=pytest.mark.xfail(strict=True, reason="listed miss: vol_sumb_1 at ss"))]
+
+
+@pytest.mark.parametrize("name, vdd", GLITCHES)
+def test_recorded_sum_glitch_fails_only_over_the_whole_window(tmp_path, name, vdd):
+    recorded = tmp_path / name
+    recorded.write_text((CASES / name).read_text().split("\n", 1)[1])
+    data = waves.read_table(recorded)
+    time = data["time"]
+    fall, _ = benchpost.evaluate_phases(time, data["v(clk)"], vdd)[0]
+    window_end = waves.crossing(time, data["v(clkb_adder)"], vdd / 2, "rise", after=fall)
+
+    whole = waves.maximum(time, data["v(sum_glitch)"], fall, window_end)
+    settled = benchpost.contended_low(data, "v(sum_glitch)", ["v(one)", "v(carry_high)"], "v(clkb_adder)", vdd)
+    assert whole > 0.3
+    assert settled <= 0.3
+
+
+# ===========================================================================
 # contention and window
 # ===========================================================================
-def test_contention_reads_half_a_nanosecond_after_clkb():
-    current = [(0, -50e-6), (2.4, -50e-6), (2.45, -0.3e-6), (7, -0.3e-6)]
-    figures = benchpost.contention(table(**{"v(clk)": CLK, "v(clkb)": CLKB, "i(vdut)": current}), VDD)
-    assert figures["late_ua_inv_1"] == pytest.approx(0.3, abs=0.01)
-    late = [(0, -50e-6), (2.6, -50e-6), (2.65, -0.3e-6), (7, -0.3e-6)]
-    figures = benchpost.contention(table(**{"v(clk)": CLK, "v(clkb)": CLKB, "i(vdut)": late}), VDD)
-    assert figures["late_ua_inv_1"] == pytest.approx(50, abs=0.1)
-    returning = [(0, -50e-6), (2.4, -50e-6), (2.45, 0.2e-6), (7, 0.2e-6)]
-    figures = benchpost.contention(table(**{"v(clk)": CLK, "v(clkb)": CLKB, "i(vdut)": returning}), VDD)
-    assert figures["late_ua_inv_1"] == pytest.approx(0.2, abs=0.01)
+CELLS = ["inv_1", "carryb_1", "sumb_1", "fa_1"]
+SETTLING = [(0, 50e-6), (2.4, 50e-6), (2.45, 0.3e-6), (7, 0.3e-6)]
+
+
+def contention_table(**currents):
+    named = {"v(clk)": CLK, "v(clkb)": CLKB}
+    for cell in CELLS:
+        named[f"i(vdut_{cell})"] = currents.get(cell, SETTLING)
+        if cell != "inv_1":
+            named[f"v(clkb_{cell.split('_')[0]})"] = CLKB
+    return table(**named)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_contention_reads_half_a_nanosecond_after_clkb(cell):
+    figures = benchpost.contention(contention_table(), VDD)
+    assert figures[f"late_ua_{cell}"] == pytest.approx(0.3, abs=0.01)
+    late = [(0, 50e-6), (2.6, 50e-6), (2.65, 0.3e-6), (7, 0.3e-6)]
+    figures = benchpost.contention(contention_table(**{cell: late}), VDD)
+    assert figures[f"late_ua_{cell}"] == pytest.approx(50, abs=0.1)
+    returning = [(0, 50e-6), (2.4, 50e-6), (2.45, -0.2e-6), (7, -0.2e-6)]
+    figures = benchpost.contention(contention_table(**{cell: returning}), VDD)
+    assert figures[f"late_ua_{cell}"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_contention_reads_each_cell_after_its_own_clkb():
+    data = contention_table(fa_1=[(0, 50e-6), (2.95, 50e-6), (3.0, 0.3e-6), (7, 0.3e-6)])
+    data["v(clkb_fa)"] = wave([(0, 0), (2.5, 0), (2.55, VDD), (3.05, VDD), (3.1, 0), (7, 0)])[1]
+    figures = benchpost.contention(data, VDD)
+    assert figures["late_ua_fa_1"] == pytest.approx(0.3, abs=0.01)
+    assert figures["late_ua_carryb_1"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_contention_needs_every_supply():
+    data = contention_table()
+    del data["i(vdut_sumb_1)"]
+    with pytest.raises(MeasureError):
+        benchpost.contention(data, VDD)
 
 
 LONG_CLK = [(0, VDD), (1.0, VDD), (1.05, 0), (4.0, 0), (4.05, VDD), (6.5, VDD), (6.55, 0), (7, 0)]
@@ -209,6 +340,131 @@ def test_window_needs_the_short_clock():
     del data["v(clkb_short)"]
     with pytest.raises(MeasureError):
         benchpost.window(data, VDD)
+
+
+# ===========================================================================
+# rca16
+# ===========================================================================
+PROPAGATE = [(0xFFFF, 0x0000, 0), (0x0000, 0xFFFF, 1)]
+
+
+def adder_table(vectors=PROPAGATE, outputs=None, charges=(100e-15, 200e-15)):
+    """Two adds with ideal levels, each drawing its charge from VADD in the window."""
+    outputs = outputs or {}
+    named = {"v(clk)": CLK, "v(clkb)": CLKB}
+
+    def held(name, levels):
+        named[name] = [(0, levels[0] * VDD), (3.5, levels[0] * VDD), (3.55, levels[1] * VDD), (7, levels[1] * VDD)]
+
+    held("v(c0)", [carry for _, _, carry in vectors])
+    for bit in range(16):
+        inverted = bit % 2
+        suffix = "_n" if inverted else ""
+        held(f"v(a{bit}{suffix})", [((first >> bit) & 1) ^ inverted for first, _, _ in vectors])
+        held(f"v(b{bit}{suffix})", [((second >> bit) & 1) ^ inverted for _, second, _ in vectors])
+
+    for bit in range(16):
+        inverted = 1 - bit % 2
+        sums, carries = [], []
+        for first, second, carry in vectors:
+            mask = (1 << (bit + 1)) - 1
+            sums.append((((first + second + carry) >> bit) & 1) ^ inverted)
+            carries.append((((first & mask) + (second & mask) + carry) >> (bit + 1)) ^ inverted)
+        for name, levels in ((f"v(s{bit}_n)" if inverted else f"v(s{bit})", sums),
+                             (f"v(c{bit + 1}_n)" if inverted else f"v(c{bit + 1})", carries)):
+            first, second = outputs.get(name, [level * VDD for level in levels])
+            named[name] = [(0, 0), (1.5, first), (3.5, first), (3.6, 0), (4.5, second), (6.5, second)]
+
+    # a square current pulse of 0.1 ns in each window
+    first, second = (-charge / 0.1e-9 for charge in charges)
+    named["i(vadd)"] = [(0, 0), (1.5, 0), (1.5, first), (1.6, first), (1.6, 0),
+                        (4.5, 0), (4.5, second), (4.6, second), (4.6, 0), (7, 0)]
+    return table(**named)
+
+
+def adds(data, vdd):
+    return benchpost.rca16(data, vdd, adds=2)
+
+
+def test_rca16_all_right():
+    figures = adds(adder_table(), VDD)
+    assert figures["errors"] == 0
+    assert figures["energy_fj"] == pytest.approx(1.8 * 150, rel=0.01)
+    assert figures["energy_worst_fj"] == pytest.approx(1.8 * 200, rel=0.01)
+    assert figures["window_ps"] == pytest.approx(1000, abs=1)
+
+
+def test_rca16_least_window_in_both_orders():
+    for late in ([(0, 0), (2.5, 0), (2.55, VDD), (3.05, VDD), (3.1, 0), (5.0, 0), (5.05, VDD), (7, VDD)],
+                 [(0, 0), (2.0, 0), (2.05, VDD), (3.05, VDD), (3.1, 0), (5.5, 0), (5.55, VDD), (7, VDD)]):
+        data = adder_table()
+        data["v(clkb)"] = wave(late)[1]
+        assert adds(data, VDD)["window_ps"] == pytest.approx(1000, abs=1)
+
+
+def test_rca16_needs_every_add():
+    with pytest.raises(MeasureError):
+        benchpost.rca16(adder_table(), VDD)
+
+
+def test_rca16_worst_add_in_both_orders():
+    figures = adds(adder_table(charges=(200e-15, 100e-15)), VDD)
+    assert figures["energy_worst_fj"] == pytest.approx(1.8 * 200, rel=0.01)
+    assert figures["energy_fj"] == pytest.approx(1.8 * 150, rel=0.01)
+
+
+@pytest.mark.parametrize("name, levels, errors", [
+    ("v(s3)", (0.79 * VDD, 0), 1),            # odd sum, true, just short of its high band
+    ("v(s3)", (0.81 * VDD, 0), 0),
+    ("v(s2_n)", (0.21 * VDD, VDD), 1),        # even sum, inverted, just above its low band
+    ("v(s2_n)", (0.19 * VDD, VDD), 0),
+    ("v(c16)", (0, 0.79 * VDD), 1),           # carry out of the last bit
+    ("v(c5_n)", (0.9, 0.9), 2),               # between the rails in both adds
+])
+def test_rca16_bands(name, levels, errors):
+    assert adds(adder_table(outputs={name: levels}), VDD)["errors"] == errors
+
+
+def test_rca16_counts_every_wrong_bit():
+    data = adder_table()
+    mirrored = adder_table(vectors=PROPAGATE[::-1])
+    for name in data:
+        if name.startswith(("v(s", "v(c")) and name not in ("v(c0)", "v(clk)"):
+            data[name] = mirrored[name]
+    # every sum and every carry of both adds
+    assert adds(data, VDD)["errors"] == 64
+
+
+def test_rca16_needs_both_full_propagates():
+    with pytest.raises(MeasureError):
+        adds(adder_table(vectors=[(0xFFFF, 0x0000, 0), (0x0000, 0xFFFF, 0)]), VDD)
+
+
+def test_rca16_refuses_operand_between_rails():
+    data = adder_table()
+    data["v(a5_n)"] = wave([(0, 0.9), (7, 0.9)])[1]
+    with pytest.raises(MeasureError):
+        adds(data, VDD)
+
+
+def test_rca16_refuses_missing_output_and_returned_energy():
+    data = adder_table()
+    del data["v(s15)"]
+    with pytest.raises(MeasureError):
+        adds(data, VDD)
+    with pytest.raises(MeasureError):
+        adds(adder_table(charges=(100e-15, -100e-15)), VDD)
+
+
+def test_integral():
+    time = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 2.0, 2.0, 0.0]
+    assert benchpost.integral(time, values, 0.0, 3.0) == pytest.approx(4.0)
+    assert benchpost.integral(time, values, 0.5, 2.5) == pytest.approx(0.75 + 2.0 + 0.75)
+    with pytest.raises(MeasureError):
+        benchpost.integral(time, values, -0.1, 2.0)
+    with pytest.raises(MeasureError):
+        benchpost.integral(time, values, 2.0, 2.0)
 
 
 # ===========================================================================

@@ -14,6 +14,8 @@ from ocftl.waves import MeasureError, column, crossing    # noqa: E402
 SETTLED = 0.1          # a waveform within this share of the supply of a rail has settled
 STAGES = 20
 HOLD = 0.5e-9          # the hold phase is judged from this long after CLKB rises
+BITS = 16
+ADDS = 16              # vectors of the rca16 deck
 
 
 # ===========================================================================
@@ -95,29 +97,73 @@ def chain20(table, vdd):
     }
 
 
-def levels(table, vdd):
+# contended lows: figure, output, inputs that may still move, CLKB
+LOWS = [
+    ("inv_1",      "v(y_low)",             ["v(a_low)"],                          "v(clkb)"),
+    ("carryb_1",   "v(carry_low)",         ["v(one)"],                            "v(clkb_adder)"),
+    ("carryb_1",   "v(carry_kill)",        ["v(one)"],                            "v(clkb_adder)"),
+    ("sumb_1",     "v(sum_low)",           ["v(one)", "v(carry_kill)"],           "v(clkb_adder)"),
+    ("sumb_1",     "v(sum_glitch)",        ["v(one)", "v(carry_high)"],           "v(clkb_adder)"),
+    ("fa_1_carry", "v(xfa_carry.cout_n)",  ["v(one)"],                            "v(clkb_adder)"),
+    ("fa_1_carry", "v(xfa_sum.cout_n)",    ["v(one)"],                            "v(clkb_adder)"),
+    ("fa_1_sum",   "v(xfa_sum.sum_n)",     ["v(one)", "v(xfa_sum.cout_n)"],       "v(clkb_adder)"),
+    ("fa_1_sum",   "v(xfa_glitch.sum_n)",  ["v(one)", "v(xfa_glitch.cout_n)"],    "v(clkb_adder)"),
+]
+
+# evaluated highs: figure, output, CLKB
+HIGHS = [
+    ("inv_1",      "v(y_high)",            "v(clkb)"),
+    ("clkinv_2",   "v(clkb)",              "v(clkb)"),
+    ("carryb_1",   "v(carry_high)",        "v(clkb_adder)"),
+    ("sumb_1",     "v(sum_high)",          "v(clkb_adder)"),
+    ("fa_1",       "v(xfa_glitch.cout_n)", "v(clkb_adder)"),
+    ("fa_1",       "v(xfa_carry.sum_n)",   "v(clkb_adder)"),
+]
+
+
+def contended_low(table, output, inputs, clkb, vdd):
+    """Highest output from the settling of the last input until CLKB rises."""
     time, clk = column(table, "time"), column(table, "v(clk)")
-    clkb = column(table, "v(clkb)")
+    phases = evaluate_phases(time, clk, vdd)
+    require_phases(phases, 1, "levels")
+    fall, _ = phases[0]
+    window_end = crossing(time, column(table, clkb), vdd / 2, "rise", after=fall)
+    start = max(settled(time, column(table, name), vdd, window_end) for name in ("v(clk)", *inputs))
+    return waves.maximum(time, column(table, output), start, window_end)
+
+
+def evaluated_high(table, output, clkb, vdd):
+    """Lowest output through the hold phase, until reset."""
+    time, clk = column(table, "time"), column(table, "v(clk)")
     phases = evaluate_phases(time, clk, vdd)
     require_phases(phases, 1, "levels")
     fall, rise = phases[0]
-    window_end = crossing(time, clkb, vdd / 2, "rise", after=fall)
-    reset = reset_starts(time, clk, vdd, rise)
+    window_end = crossing(time, column(table, clkb), vdd / 2, "rise", after=fall)
+    return waves.minimum(time, column(table, output), window_end + HOLD, reset_starts(time, clk, vdd, rise))
 
-    # VOL counts only once the last input of the contended stage has settled
-    start = max(settled(time, column(table, name), vdd, window_end) for name in ("v(clk)", "v(a_low)"))
-    vol = waves.maximum(time, column(table, "v(y_low)"), start, window_end)
 
-    # the evaluated highs are judged through the hold phase, until reset
-    hold = window_end + HOLD
-    swing = waves.minimum(time, column(table, "v(y_high)"), hold, reset)
-    clkb_swing = waves.minimum(time, clkb, hold, reset)
+def levels(table, vdd):
+    lows, highs = {}, {}
+    for name, output, inputs, clkb in LOWS:
+        lows.setdefault(name, []).append(contended_low(table, output, inputs, clkb, vdd))
+    for name, output, clkb in HIGHS:
+        highs.setdefault(name, []).append(evaluated_high(table, output, clkb, vdd))
 
-    return {
-        "vol_mv_inv_1": vol * 1e3,
-        "swing_pct_inv_1": swing / vdd * 100,
-        "swing_pct_clkinv_2": clkb_swing / vdd * 100,
-    }
+    figures = {"vol_mv_inv_1": max(lows.pop("inv_1")) * 1e3,
+               "swing_pct_inv_1": min(highs.pop("inv_1")) / vdd * 100,
+               "swing_pct_clkinv_2": min(highs.pop("clkinv_2")) / vdd * 100}
+    figures.update({f"vol_mv_{name}": max(values) * 1e3 for name, values in lows.items()})
+    figures.update({f"swing_pct_{name}": min(values) / vdd * 100 for name, values in highs.items()})
+    return figures
+
+
+# contended cells: figure, CLKB, supply current
+CONTENDED = [
+    ("inv_1",    "v(clkb)",        "i(vdut_inv_1)"),
+    ("carryb_1", "v(clkb_carryb)", "i(vdut_carryb_1)"),
+    ("sumb_1",   "v(clkb_sumb)",   "i(vdut_sumb_1)"),
+    ("fa_1",     "v(clkb_fa)",     "i(vdut_fa_1)"),
+]
 
 
 def contention(table, vdd):
@@ -125,10 +171,13 @@ def contention(table, vdd):
     phases = evaluate_phases(time, clk, vdd)
     require_phases(phases, 1, "contention")
     fall, _ = phases[0]
-    window_end = crossing(time, column(table, "v(clkb)"), vdd / 2, "rise", after=fall)
-    current = waves.value_at(time, column(table, "i(vdut)"), window_end + HOLD)
-    # the magnitude, since a stage still settling may return charge to its supply
-    return {"late_ua_inv_1": abs(current) * 1e6}
+    figures = {}
+    for name, clkb, supply in CONTENDED:
+        window_end = crossing(time, column(table, clkb), vdd / 2, "rise", after=fall)
+        current = waves.value_at(time, column(table, supply), window_end + HOLD)
+        # the magnitude, since a stage still settling may return charge to its supply
+        figures[f"late_ua_{name}"] = abs(current) * 1e6
+    return figures
 
 
 def window(table, vdd):
@@ -158,7 +207,86 @@ def window(table, vdd):
     }
 
 
-BENCHES = {"chain20": chain20, "levels": levels, "contention": contention, "window": window}
+def bit_level(table, name, at, vdd):
+    level = waves.value_at(column(table, "time"), column(table, name), at)
+    for value in (0, 1):
+        if not waves.wrong_level(level, value, vdd):
+            return value
+    raise MeasureError(f"{name} at {level:.3f} V is at no rail at {at:g}")
+
+
+def integral(time, values, start, end):
+    """Trapezoidal integral of a sampled waveform over start..end."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"cannot integrate over {start:g}..{end:g}")
+    inside = [(start, waves.value_at(time, values, start))]
+    inside += [(moment, value) for moment, value in zip(time, values) if start < moment < end]
+    inside.append((end, waves.value_at(time, values, end)))
+    return sum((right - left) * (low + high) / 2 for (left, low), (right, high) in zip(inside, inside[1:]))
+
+
+def supply_energy(time, clk, current, vdd):
+    """Energy drawn from a supply in each add, from one reset to the next."""
+    phases = evaluate_phases(time, clk, vdd)
+    starts = [time[0]] + [rise for _, rise in phases[:-1]]
+    energies = []
+    for start, (_, rise) in zip(starts, phases):
+        # ngspice counts a supply's delivered current as negative
+        energy = -vdd * integral(time, current, start, rise)
+        if energy <= 0:
+            raise MeasureError(f"supply energy {energy:g} J over {start:g}..{rise:g} is not positive")
+        energies.append(energy)
+    return energies
+
+
+def rca16(table, vdd, adds=ADDS):
+    time, clk = column(table, "time"), column(table, "v(clk)")
+    phases = evaluate_phases(time, clk, vdd)
+    require_phases(phases, adds, "rca16")
+    clkb = column(table, "v(clkb)")
+    window = min(crossing(time, clkb, vdd / 2, "rise", after=fall) - fall for fall, _ in phases)
+
+    errors = 0
+    propagating = set()
+    for _, rise in phases:
+        at = reset_starts(time, clk, vdd, rise)
+
+        # operands, odd bits inverted at their pins
+        first = second = 0
+        for bit in range(BITS):
+            inverted = bit % 2
+            suffix = "_n" if inverted else ""
+            first |= (bit_level(table, f"v(a{bit}{suffix})", at, vdd) ^ inverted) << bit
+            second |= (bit_level(table, f"v(b{bit}{suffix})", at, vdd) ^ inverted) << bit
+        carry_in = bit_level(table, "v(c0)", at, vdd)
+        if first ^ second == (1 << BITS) - 1:
+            propagating.add(carry_in)
+
+        # even bits give SUM_N and an inverted carry, odd bits SUM and a true carry
+        total = first + second + carry_in
+        for bit in range(BITS):
+            inverted = 1 - bit % 2
+            mask = (1 << (bit + 1)) - 1
+            carry = ((first & mask) + (second & mask) + carry_in) >> (bit + 1)
+            outputs = [(f"v(s{bit}_n)" if inverted else f"v(s{bit})", (total >> bit) & 1),
+                       (f"v(c{bit + 1}_n)" if inverted else f"v(c{bit + 1})", carry)]
+            for name, value in outputs:
+                level = waves.value_at(time, column(table, name), at)
+                errors += waves.wrong_level(level, value ^ inverted, vdd)
+    if propagating != {0, 1}:
+        raise MeasureError(f"rca16: full propagate seen with carry in {sorted(propagating)}, need 0 and 1")
+
+    energies = supply_energy(time, clk, column(table, "i(vadd)"), vdd)
+    return {
+        "errors": errors,
+        "energy_fj": sum(energies) / len(energies) * 1e15,
+        "energy_worst_fj": max(energies) * 1e15,
+        "window_ps": window * 1e12,
+    }
+
+
+BENCHES = {"chain20": chain20, "levels": levels, "contention": contention, "window": window,
+           "rca16": rca16}
 
 
 # ===========================================================================

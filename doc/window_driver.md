@@ -38,6 +38,16 @@ The instances of the driver are listed below.
 
 The dlymetal6s cells rise much faster than they fall, so the window adds up their slow falls while the reset can stay short. The last OR is a nor2_4 and an inv_4, because the small inner NOR of an or2 (or2_4 included) made CLK to CLKB at the start of reset 156 ps at ss, above the 150 ps limit. In a routed block every instance of the driver must be set_dont_touch before global placement.
 
+The 16-bit adder needs a window about twice as long (section 2), so the same file holds ocftl_adder_window_driver for it. It has the ports of ocftl_window_driver and the same form in six stages, stage_k = CLK | delay(stage_k-1) for k = 1 to 6. Its instances are listed below.
+
+| Instance | Cell | Inputs | Output |
+|---|---|---|---|
+| Xdelay1 to Xdelay6 | sky130_fd_sc_hd__dlymetal6s4s_1 | CLK, then stage1 to stage5 | delayed1 to delayed6 |
+| Xor1 to Xor5 | sky130_fd_sc_hd__or2_1 | A = delayedk, B = CLK | stage1 to stage5 |
+| Xnor6 | sky130_fd_sc_hd__nor2_4 | A = delayed6, B = CLK | either6 |
+| Xinv6 | sky130_fd_sc_hd__inv_4 | either6 | stage6 |
+| Xclkinv | ocftl_clkinv_2 | stage6 | CLKB |
+
 ## 2 Timing
 
 The figures below come from `signoff run signoff/ocftl.toml` on the extracted cells (the window and levels benches), with CLK edges of 50 ps. The kit's delay cells are simulated from their extracted layouts there. Their schematic netlists have no wire capacitance and give windows about a third shorter, so figures from `--schematic` runs must not be used for the window.
@@ -50,7 +60,19 @@ The figures below come from `signoff run signoff/ocftl.toml` on the extracted ce
 | CLK and CLKB both high at the start of reset | 70 ps | 106 ps | at most 150 ps |
 | Window after a 0.35 ns reset, against a long reset | 100.0% | 100.0% | at least 95% |
 
-The load of the C-Q rise is max_capacitance of ocftl_inv_1 in the Liberty of the corner, which the characteriser sets from the window (doc/characterisation.md, section 4). The window figures of this table are from the signoff run of 2026-12-20 with that load, and `signoff sim signoff/ocftl.toml window` printed the same window and C-Q figures at each corner that day. The 16-bit adder needs a window of about 2 ns at tt and 3 ns at ss (architecture, section 1.5), so it will need a longer driver of the same form.
+The load of the C-Q rise is max_capacitance of ocftl_inv_1 in the Liberty of the corner, which the characteriser sets from the window (doc/characterisation.md, section 4). The window figures of this table are from the signoff run of 2026-12-20 with that load, and `signoff sim signoff/ocftl.toml window` printed the same window and C-Q figures at each corner that day.
+
+The 16-bit adder of the rca16 bench needs a longer window than ocftl_window_driver gives. Its least passing window was found by sweeping the window of the rca16 deck on the extracted ocftl_carryb_1 and ocftl_sumb_1, first with an ideal CLKB with 50 ps edges and then with CLKB made by the last stage of the driver (nor2_4, inv_4 and ocftl_clkinv_2) from an ideal CLKD. The window is CLK falling to CLKB rising, both through vdd/2, and the sweep steps were 0.05 to 0.25 ns. The results are listed below.
+
+| Figure | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| Least passing window, ideal CLKB | 2.05 ns (2.00 ns gives 1 error) | 2.80 ns (2.75 ns gives 1 error) |
+| Least passing window, CLKB from the driver's last stage | 1.95 ns (1.85 ns gives 2 errors) | 2.67 ns (2.52 ns gives 2 errors) |
+| Window of ocftl_adder_window_driver in the rca16 bench | 2.98 ns | 5.05 ns |
+| Driver window over the least passing one, ideal CLKB | 1.45 | 1.80 |
+| Driver window over the least passing one, driver's last stage | 1.53 | 1.89 |
+
+The driver must give at least 1.25 times the least passing window at both corners, the margin of the window bench. Its kit delay cells slow down more from tt to ss than the adder does, so tt sets the number of stages. Five stages gave 2.51 ns at tt in a trial deck run by `signoff sim` on extracted kit cells, with 32 ocftl_inv_1 on CLKB instead of the adder, which is only 1.22 times the least passing window with an ideal CLKB, so the driver has six. The driver windows come from `signoff sim` of the rca16 bench without `--schematic`, with extracted kit cells. The sweeps ran the same deck in ngspice with a 20 ps step. The overlap of CLK and CLKB at the start of reset comes from the last stage alone, which ocftl_adder_window_driver shares with ocftl_window_driver, and the trial deck read 69 ps at tt and 107 ps at ss.
 
 ## 3 Minimum CLK high time
 
@@ -71,6 +93,50 @@ Every bench includes the driver and puts the cells under test on their own suppl
 | contention | late_ua_inv_1 | Supply current of a stage with A = 1, 0.5 ns after CLKB rises through vdd/2 | 0.0053 uA | 0.0076 uA |
 
 A stage left between the rails counts as an error in chain20. An input counts as settled once it is within 10% of vdd of its final rail. The high levels are judged from the same moment as the late current, 0.5 ns after CLKB crosses vdd/2, because with 20 stages on CLKB the last part of the CLKB edge is slow at ss. The 30 mismatch samples of chain20 at tt had no wrong stage, with level_margin_mv between 352.1 and 352.4 mV.
+
+The adder cells in the levels and contention benches were measured on their schematic netlists, because ocftl_fa_1 is not drawn yet. Their figures come from `signoff sim` of each bench with `--schematic` and are listed below. Each of the two stages of ocftl_fa_1 is probed at its inner net, COUT_N or SUM_N, and swing_pct_fa_1 is the lower of the two evaluated highs.
+
+| Bench | Figure | Measures | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|---|---|
+| levels | vol_mv_carryb_1 | Higher of COUT_N with A = B = 1, C = 0 (two nfets in series) and with A = B = C = 1 | 144.5 mV | 156.3 mV |
+| levels | vol_mv_sumb_1 | Higher of SUM_N with A = B = C = 1 (three nfets in series) and with A = 1, B = C = 0, K_N from a carry stage with the same inputs in both | 212.6 mV | 323.5 mV |
+| levels | vol_mv_fa_1_carry | Higher of COUT_N with A = B = 1, CIN = 0 and with A = B = CIN = 1 | 143.1 mV | 154.9 mV |
+| levels | vol_mv_fa_1_sum | Higher of SUM_N with A = B = CIN = 1 and with A = 1, B = CIN = 0 | 211.6 mV | 286.7 mV |
+| levels | swing_pct_carryb_1 | Lowest COUT_N with A = 1, B = C = 0 from 0.5 ns after CLKB rises until reset | 99.96% | 99.94% |
+| levels | swing_pct_sumb_1 | Lowest SUM_N with A = B = 1, C = 0 over the same interval | 99.90% | 99.87% |
+| levels | swing_pct_fa_1 | Lower of COUT_N with A = 1, B = CIN = 0 and SUM_N with A = B = 1, CIN = 0 | 99.89% | 99.87% |
+| contention | late_ua_carryb_1 | Supply current of ocftl_carryb_1 with A = B = C = 1, 0.5 ns after CLKB rises | 0.0054 uA | 0.0166 uA |
+| contention | late_ua_sumb_1 | Supply current of ocftl_sumb_1 with A = B = C = 1 and K_N = 0 | 0.00056 uA | 0.0107 uA |
+| contention | late_ua_fa_1 | Supply current of ocftl_fa_1 with A = B = CIN = 1, both stages contended | 0.00086 uA | 0.0141 uA |
+
+The adder cells of the levels bench hang on a second driver of their own, so the CLKB of ocftl_inv_1 and ocftl_clkinv_2 carries the same load as before. In the contention bench every cell has its own driver, and a 0 V source between VDUT and each cell measures that cell's current.
+
+The sum stage with A = 1 and B = C = 0 first rises while its K_N is still low (OCFTL adder cells: design review, finding 7). Over the whole window it reaches 934 mV at tt and 914 mV at ss. From the moment K_N has settled it reaches 202 mV at tt, but 323.5 mV at ss, because SUM_N is still falling when K_N passes 90% of vdd. At ss this vector therefore fails the 300 mV row on its own, while the three-nfet vector gives 234 mV.
+
+The rca16 bench is the alternating adder of the architecture, section 1.5, built from ocftl_carryb_1 and ocftl_sumb_1 on ocftl_adder_window_driver, with each sum output and the carry out loaded by 1.7 fF, the D pin of sky130_fd_sc_hd__dfxtp_1. The operands change 0.3 ns into each 1 ns reset, from PWL sources with 50 ps edges, and the evaluate lasts 7 ns. The vectors are listed below. The last six come from Python's random.Random(1).
+
+| Adds | A | B | CIN | Case |
+|---|---|---|---|---|
+| 0, 1 | 0xFFFF | 0x0000 | 0, 1 | Every bit propagates |
+| 2, 3 | 0x0000 | 0xFFFF | 0, 1 | Every bit propagates, operands swapped |
+| 4, 5 | 0xFFFF | 0xFFFF | 0, 1 | Every bit generates |
+| 6, 7 | 0x0000 | 0x0000 | 0, 1 | Every bit kills |
+| 8 | 0x0001 | 0xFFFF | 0 | Bit 0 generates, the rest propagate |
+| 9 | 0xFFFE | 0x0000 | 1 | Bit 0 kills, the rest propagate |
+| 10 to 15 | 0x2265, 0xCD61, 0x414C, 0xC2CE, 0xA6CE, 0x35BF | 0x91B7, 0xC386, 0x1E2F, 0x7311, 0x612E, 0x1807 | 1, 0, 0, 0, 1, 0 | Pseudo-random |
+
+The figures of `signoff sim` of the rca16 bench on the extracted cells, with a 10 ps step, are listed below.
+
+| Figure | Measures | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|---|
+| errors | Sum and carry outputs of the 16 bits outside 20% of the right rail when CLK starts to rise, over the 16 adds | 0 | 0 |
+| energy_fj | Energy drawn from the adder's own supply per add, from one CLK rise to the next, mean of the 16 adds | 4836 fJ | 4865 fJ |
+| energy_worst_fj | The same for the add that draws the most | 5211 fJ | 5263 fJ |
+| window_ps | Least window of the 16 adds | 2979 ps | 5045 ps |
+
+The stretch row of 1220 fJ per add is missed by a factor of four. Just below the least passing window with an ideal CLKB the one wrong bit is S15 of add 9, whose bit 0 kills and whose other bits propagate, left between the rails at both corners. The post-processing refuses a run without a full propagate at each carry in.
+
+The energy per add was compared at tt with two hand values at the bench's window of 2.98 ns. The exploration's 89 fC plus 930 fC per ns (design review, finding 9) gives 2860 fC, or 5150 fJ at 1.8 V, 6% above the bench. On average 16.5 of the 32 stages end an add low and stay in contention until CLKB rises. With 50 uA for each, the current of the extracted ocftl_carryb_1 and ocftl_sumb_1 in the middle of a window on ideal clocks, they draw 2460 fC, or 4420 fJ. Charging the 15.5 high outputs, at about 5 fF each, adds 250 fJ, for 4670 fJ in all, 3% below the bench. The waveform of the contention bench shows 38 uA for the same stages on their schematic netlists, so the layouts draw about 30% more.
 
 The contention bench has no CLKB load beyond the stage under test and its load, because with the 20-stage net the stage was still returning charge to its supply 0.5 ns after CLKB. The figure is the magnitude of the current. With T2's gate tied to VPWR (the planted fault t2_gate_cut) the fault run of signoff run read 49.9 uA at tt and 34.0 uA at ss, so the row fails. With the gate tied to VGND (t2_gate_ground) T2 is always on, X follows CLKB and the current still stops (0.00057 uA at tt, 0.0054 uA at ss), so that variant is a listed miss.
 
