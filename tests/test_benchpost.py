@@ -235,11 +235,15 @@ def test_levels_needs_every_inner_node():
 
 # The sum stage of finding 7 from the levels bench, its K_N from a carry
 # stage. Each file's first line says which run recorded it.
-# At ss SUM_N is still falling when K_N passes 90%, so the settled VOL reads
-# the tail of that fall: a listed miss (signoff/pending, vol_sumb_1).
+# The first two were recorded on the schematic with a sum pull-up of 0.65 um.
+# At ss SUM_N was still falling when K_N passed 90%, so the settled VOL read
+# the tail of that fall. The cells now have a 0.42 um sum pull-up, and the
+# ss recording of the old sizing stays in as a listed miss.
 GLITCHES = [("levels_sumb_glitch_tt.dat", 1.8),
             pytest.param("levels_sumb_glitch_ss.dat", 1.6,
-                         marks=pytest.mark.xfail(strict=True, reason="listed miss: vol_sumb_1 at ss"))]
+                         marks=pytest.mark.xfail(strict=True, reason="listed miss: the 0.65 um sum pull-up at ss")),
+            ("levels_sumb_glitch_extracted_tt.dat", 1.8),
+            ("levels_sumb_glitch_extracted_ss.dat", 1.6)]
 
 
 @pytest.mark.parametrize("name, vdd", GLITCHES)

@@ -200,7 +200,7 @@ C {devices/lab_pin.sym} 1220 -120 0 1 {name=l_MB2_3 lab=VNB}
 T {sum stage, output SUM_N} 1480 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -500 0 0 {name=T1S
 L=0.15
-W=0.65
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -218,7 +218,7 @@ C {devices/lab_pin.sym} 1520 -470 0 1 {name=l_T1S_2 lab=PS}
 C {devices/lab_pin.sym} 1520 -500 0 1 {name=l_T1S_3 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -380 0 0 {name=T3S
 L=0.15
-W=0.65
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

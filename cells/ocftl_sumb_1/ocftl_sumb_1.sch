@@ -18,7 +18,7 @@ C {devices/iopin.sym} 60 -330 0 0 {name=p10 lab=VPWR}
 C {devices/opin.sym} 60 -300 0 0 {name=p11 lab=SUM_N}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=T1
 L=0.15
-W=0.65
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 320 -470 0 1 {name=l_T1_2 lab=P}
 C {devices/lab_pin.sym} 320 -500 0 1 {name=l_T1_3 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -380 0 0 {name=T3
 L=0.15
-W=0.65
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

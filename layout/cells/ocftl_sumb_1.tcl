@@ -43,12 +43,12 @@ foreach {x y} {
 # ===========================================================================
 # Pfets: VPWR T1 P T3 SUM_N, then X T2 CLKB, gates below the hvtp band
 # ===========================================================================
-rect pdiff 0.135 1.485 1.175 2.135
+# T1 and T3 of 0.42 um: a weaker pull-up lets SUM_N fall soon after K_N
+# rises, and the sum stage's glitch of the pre-evaluation ends sooner
+rect pdiff 0.135 1.715 1.175 2.135
 rect poly  0.76  1.215 0.91  2.265
-foreach y {1.63 1.97} {
-    cut pdiffc 0.26 $y
-    cut pdiffc 1.05 $y
-}
+cut pdiffc 0.26 1.925
+cut pdiffc 1.05 1.925
 
 # T2 sits high so its endcap clears the K_N pad, with room for its contact
 rect pdiff 1.445 1.635 2.125 2.055
