@@ -66,15 +66,17 @@ proc draw_stage {pullup} {
     frame_cut pdiffc 2.07 1.845
     frame_poly_contact 1.855 2.375 x
 
-    # X: nfet drain to the T3 gate, over Y on met1, then to the T2 drain
+    # X: nfet drain to the T3 gate, over Y on met1, then to the T2 drain.
+    # Its vias sit low, at y 1.22, so that COUT_N can pass over the XC strap
+    # and still clear a via on the CLKB pin at y 1.87.
     frame_rect locali 0.175 0.255 0.345 1.335
-    frame_rect locali 0.175 1.165 0.785 1.335
+    frame_rect locali 0.175 1.135 0.785 1.335
     frame_rect locali 1.375 0.995 1.545 1.335
     frame_rect locali 1.375 1.165 1.725 1.335
     frame_rect locali 1.555 1.165 1.725 2.01
-    frame_cut viali 0.70 1.25
-    frame_cut viali 1.46 1.25
-    frame_rect metal1 0.555 1.135 1.605 1.365
+    frame_cut viali 0.70 1.22
+    frame_cut viali 1.46 1.22
+    frame_rect metal1 0.555 1.105 1.605 1.335
 
     # Y: nfet drains, pfet drain and the run to the T2 gate
     frame_rect locali 1.035 0.255 1.655 0.585
@@ -177,10 +179,11 @@ rect locali 5.12  0.255 5.29  0.585
 cut viali   4.005 1.53
 cut viali   5.205 0.495
 
-# B up to its run, A east to the sum pull-downs
+# B up to its run, A east to the sum pull-downs. The A run is as tall as
+# its gate pads, so that a router's mcon at y 1.19 leaves no li notch.
 rect locali 4.70  0.995 4.87  1.675
 rect locali 5.435 0.995 5.605 1.325
-rect locali 5.435 1.075 6.605 1.245
+rect locali 5.435 1.075 6.605 1.325
 rect locali 4.70  1.505 7.415 1.675
 
 # ===========================================================================
@@ -237,23 +240,31 @@ rect metal1 0.545 0.78  [expr {$width - 0.545}] 0.92
 rect metal1 0.545 0.735 0.835 0.965
 rect metal1 [expr {$width - 0.835}] 0.735 [expr {$width - 0.545}] 0.965
 
-# CIN, then COUT_N to the MK gate
-rect metal1 1.925 1.12  7.665 1.26
+# Routers land on A at (6.21, 1.19) and on B at (4.83, 1.53), so CIN and
+# COUT_N each step up a track beside them, and CLKB takes the top track.
+
+# CIN raised past A
+rect metal1 1.925 1.12  5.91  1.26
 rect metal1 1.925 1.075 2.215 1.305
-rect metal1 7.375 1.075 7.665 1.305
+rect metal1 5.77  1.12  5.91  1.60
+rect metal1 5.77  1.46  7.665 1.60
+rect metal1 7.375 1.075 7.665 1.60
+
+# COUT_N raised past B to the MK gate
+rect metal1 0.975 1.505 1.265 1.735
+rect metal1 0.975 1.475 4.53  1.615
+rect metal1 3.86  1.415 4.15  1.645
+rect metal1 4.39  1.475 4.53  1.94
+rect metal1 4.39  1.80  8.505 1.94
+rect metal1 8.215 1.075 8.505 1.94
 rect metal1 8.215 1.075 [expr {$width - 1.925}] 1.305
 
-# COUT_N steps down past the XC strap, so that CLKB can step down past the
-# COUT and SUM pins and leave their y = 2.21 track crossings clear for vias
-rect metal1 0.975 1.505 1.935 1.735
-rect metal1 1.795 1.46  8.505 1.60
-rect metal1 3.86  1.415 4.15  1.645
-rect metal1 8.215 1.075 8.505 1.60
-
-# CLKB
+# CLKB, top track east of SUM
 rect metal1 1.925 1.875 2.215 2.105
-rect metal1 2.075 1.80  [expr {$width - 2.075}] 1.94
-rect metal1 [expr {$width - 2.215}] 1.875 [expr {$width - 1.925}] 2.105
+rect metal1 2.075 1.80  3.89  1.94
+rect metal1 3.75  1.80  3.89  2.28
+rect metal1 3.75  2.14  [expr {$width - 1.925}] 2.28
+rect metal1 [expr {$width - 2.215}] 1.875 [expr {$width - 1.925}] 2.28
 
 # ===========================================================================
 # Pins
