@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # Makefile  views, checks and sign-off of the OCFTL library
 # ---------------------------------------------------------------------------
-CELLS   := ocftl_inv_1 ocftl_clkinv_2
+CELLS   := ocftl_inv_1 ocftl_carryb_1 ocftl_sumb_1 ocftl_fa_1 ocftl_clkinv_2
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -22,7 +22,7 @@ MODELS     := $(CELLS:%=build/verilog/%.v)
 CHAR_CODE  := $(addprefix python/ocftl/,char.py cells.py measure.py session.py templates/corner.sp.j2)
 
 .PHONY: library venv schematics layouts extract characterise lef lib rules corners blocks \
-        datasheets test hvtp4 signoff check pending clean
+        datasheets bound test hvtp4 signoff check pending clean
 .DELETE_ON_ERROR:
 
 # ===========================================================================
@@ -97,6 +97,10 @@ corners: $(EXTRACTED) venv
 
 datasheets: venv
 	$(CHAR) ocftl.datasheet --out doc/datasheets
+
+# Drawn widths of the committed LEF against the one-row nfet bound
+bound: $(SCHEMATICS) venv
+	$(PYTHON) python/ocftl/bound.py $(CELLS) --out reports/cell_area.md
 
 # ===========================================================================
 # Later views

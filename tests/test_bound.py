@@ -123,3 +123,10 @@ def test_main_fails_on_missing_files(tmp_path):
     assert bound.main(["ocftl_inv_1", "--netlists", str(tmp_path), "--lef", str(tmp_path),
                        "--out", str(out)]) == 0
     assert "| ocftl_inv_1 | 3 | 2 | 1 | 0 | 1.78 | 4 | 5 | 5 | 6.2560 |" in out.read_text()
+
+
+def test_committed_report_is_current(tmp_path):
+    cells = ["ocftl_inv_1", "ocftl_carryb_1", "ocftl_sumb_1", "ocftl_fa_1", "ocftl_clkinv_2"]
+    out = tmp_path / "cell_area.md"
+    assert bound.main(cells + ["--out", str(out)]) == 0
+    assert out.read_text() == (REPO / "reports" / "cell_area.md").read_text(), "run make bound"

@@ -61,3 +61,16 @@ def test_missing_results_fail(root):
     (root / "build" / "char" / "ss_100C_1v60" / "results.json").unlink()
     with pytest.raises(DatasheetError):
         datasheet.load(root, CORNERS)
+
+
+def test_adder_sheet_escapes_expressions_and_lists_both_outputs(root, tmp_path):
+    data = datasheet.load(root, CORNERS)
+    values_path = values_file(tmp_path / "values.csv")
+    text = datasheet.sheet("ocftl_fa_1", data, CORNERS, datasheet.bench_values(values_path), values_path)
+    assert "| Reset | 1 | 0 | 1 | 1 |" in text
+    assert "| Window | 0 | 0 | A&B\\|CIN&(A\\|B) | A^B^CIN |" in text
+    assert "| C-Q | CLK falls, SUM falls | any |" in text
+    assert "| A | rise | tt_025C_1v80 |" in text and "| A | fall | tt_025C_1v80 |" in text
+    for line in text.splitlines():
+        if line.startswith("| A to SUM"):
+            assert line.count(" | ") == 8, line

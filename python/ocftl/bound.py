@@ -132,10 +132,11 @@ def report(rows):
         "and the committed LEF. Do not edit.",
         "",
         "The bound is the least width of one nfet row (OCFTL adder cells: design review,",
-        "finding 8), and the area goal is the bound in whole sites plus one site.",
+        "finding 8). The specification's area goal of each EE-FTL cell is the bound in",
+        "whole sites plus one site.",
         "",
         "| Cell | Nfets | Odd nets | Strips | Plain gaps | Bound (um) | Bound (sites) "
-        "| Goal (sites) | Drawn (sites) | Drawn (um2) |",
+        "| Bound + 1 (sites) | Drawn (sites) | Drawn (um2) |",
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for bound, width in rows:

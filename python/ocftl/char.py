@@ -44,6 +44,7 @@ class Fixture:
         self.prefix = f"c{index}_"
         self.inputs = list(cell.inputs)
         self.outputs = list(cell.pins)
+        self.stages = [out.node for out in cell.outputs if out.node]
         self.supply, self.ground = f"v{self.prefix}pwr", f"v{self.prefix}gnd"
         self.instance = f"x{self.prefix}dut"
         known = (*self.inputs, *self.outputs, "VPWR", "VPB", "VGND", "VNB")
@@ -54,6 +55,9 @@ class Fixture:
         self.connections = [self.prefix + rails.get(port, port.lower()) for port in ports]
 
     def node(self, pin):
+        """The deck's net of a pin, or of a labelled stage node inside the cell."""
+        if pin in self.stages:
+            return f"{self.instance}.{pin.lower()}"
         return self.prefix + pin.lower()
 
     def source(self, pin):
@@ -140,7 +144,7 @@ class Bench:
         lines.append(f"tran {most:.4g} {stop:.6g} 0 {most:.4g}")
         self.count += 1
         name = f"trial{self.count}.txt"
-        vectors = [f"v({fixture.node(pin)})" for pin in fixture.inputs + fixture.outputs]
+        vectors = [f"v({fixture.node(pin)})" for pin in fixture.inputs + fixture.outputs + fixture.stages]
         vectors += [f"i({fixture.supply})", f"i({fixture.ground})"] + [f"i({fixture.source(pin)})" for pin in fixture.inputs]
         lines.append(f"wrdata {name} {' '.join(vectors)}")
         lines.append("destroy all")
@@ -300,9 +304,17 @@ class Corner:
     def setup(self, cell, output, pin, side, before, clkb_slew, data_slew, load_pf):
         """Least time from the data pin's 50% to CLKB's 50% that still lets
         the output reach its evaluate level and stay there through the hold
-        phase."""
+        phase.
+
+        Behind an inverter it is the stage node that must get there before
+        CLKB freezes it, and the output's load cannot move that node, so
+        such an output is judged at its stage node with the lightest load."""
         spec = library.cell(cell)
-        target = int(library.evaluate(spec.output(output).evaluate, side | {pin: 1 - before}))
+        out = spec.output(output)
+        target = int(library.evaluate(out.evaluate, side | {pin: 1 - before}))
+        judged = output
+        if out.node:
+            judged, target, load_pf = out.node, 1 - target, library.LIGHTEST_PF
         step = settle(load_pf) + ramp(max(clkb_slew, data_slew))
 
         def passes(lead):
@@ -312,7 +324,7 @@ class Corner:
             events += [(data_at, pin, 1 - before, data_slew), (clkb_at, "CLKB", 1, clkb_slew)]
             waves = self.bench.trial(cell, start, events, load_pf,
                                      clkb_at + step + ramp(clkb_slew) + ramp(data_slew), output)
-            return measure.settles(waves.time, waves.volts(output), target * self.vdd, 0.1 * self.vdd,
+            return measure.settles(waves.time, waves.volts(judged), target * self.vdd, 0.1 * self.vdd,
                                    waves.time[-1] - 0.2e-9)
 
         # with a slow CLKB edge the data may move after CLKB's 50% point

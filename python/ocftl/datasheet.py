@@ -61,6 +61,11 @@ def day(path):
     return datetime.datetime.fromtimestamp(pathlib.Path(path).stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d")
 
 
+def cell_text(text):
+    """An expression in a Markdown table cell, its OR bars escaped."""
+    return text.replace("|", "\\|")
+
+
 def number(value, digits=3):
     return f"{value:.{digits}g}" if abs(value) < 1000 else f"{value:.0f}"
 
@@ -118,8 +123,8 @@ def sheet(name, data, corners, values, values_path):
         lines += ["The outputs in each phase of the clock are listed below.", "",
                   f"| Phase | CLK | CLKB | {pins_out} |", "|---|---|---|" + "---|" * len(spec.pins),
                   "| Reset | 1 | 0 | " + " | ".join(str(out.reset) for out in spec.outputs) + " |",
-                  "| Window | 0 | 0 | " + " | ".join(out.evaluate for out in spec.outputs) + " |",
-                  "| Hold | 0 | 1 | " + " | ".join(out.evaluate for out in spec.outputs) + " |", "",
+                  "| Window | 0 | 0 | " + " | ".join(cell_text(out.evaluate) for out in spec.outputs) + " |",
+                  "| Hold | 0 | 1 | " + " | ".join(cell_text(out.evaluate) for out in spec.outputs) + " |", "",
                   "In the window a stage whose pull-down is on holds its output at the ratioed level VOL. In the hold "
                   "phase a stage output that is low is frozen until the next reset, and one that is high can still "
                   "fall. CLK and CLKB are never high together. Every data input must be settled by the end of the "
@@ -152,7 +157,7 @@ def sheet(name, data, corners, values, values_path):
                                                        for corner in corners) + " |",
               "|---|---|---|" + "---|---|---|" * len(corners)]
     for label, key, edge_text, condition in keys:
-        row = [label, edge_text, condition or "any"]
+        row = [label, edge_text, cell_text(condition) if condition else "any"]
         for corner in corners:
             edge = key[3].split("_")[1]
             delay = tables.table(cells[corner], key).values[POINT]
@@ -162,8 +167,10 @@ def sheet(name, data, corners, values, values_path):
         lines.append("| " + " | ".join(row) + " |")
     lines.append("")
     if spec.kind == "eeftl":
+        at = ("with the outputs at their lightest load, since CLKB freezes the stage nodes inside the cell"
+              if any(out.node for out in spec.outputs) else "at max_capacitance")
         lines += ["The window setup of each data input is listed below: the least time from the input's edge "
-                  "to the rise of CLKB, at max_capacitance, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input "
+                  f"to the rise of CLKB, {at}, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input "
                   "slew of 122 ps. An edge that the hold phase can still take has no setup.", "",
                   "| Input | Edge | Corner | CLKB 10 ps (ps) | CLKB 122 ps (ps) | CLKB 1.5 ns (ps) |",
                   "|---|---|---|---|---|---|"]
@@ -267,7 +274,7 @@ def timing_keys(spec, cell):
             label = "C-Q" if edge == evaluated else "Reset"
             text = f"CLK {'falls' if edge == evaluated else 'rises'}, {pin} {edge}s"
         elif spec.kind == "eeftl":
-            label = f"{related} to {pin}, " + ("window" if spec.stage_rises(pin, edge) else "D-Q")
+            label = f"{related} to {pin}, " + ("window" if "CLKB" in when else "D-Q")
             text = f"{pin} {edge}s"
         else:
             label = f"{related} to {pin}"

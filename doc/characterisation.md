@@ -51,11 +51,13 @@ The measures are listed below. Every input edge is a straight ramp whose 20% to 
 | Pin capacitance | charge from the pin's source over the swing, the larger of every legal state in which the pin leaves the output where it is |
 | Leakage | power from every source at the DC operating point of a resting state (reset and hold) |
 | Contention | the same at the window state with the pull-down on, stated in the datasheet |
-| Window setup | least lead of the data pin's 50% over CLKB's 50% for which the output still ends within 10% of vdd of its evaluate level, by bisection (10 steps) at max_capacitance |
+| Window setup | least lead of the data pin's 50% over CLKB's 50% for which the output still ends within 10% of vdd of its evaluate level, by bisection (10 steps) at max_capacitance; behind an inverter, the stage node with the output at the lightest load |
 
 CLKB falls only after CLK has risen, from the state that legal leaves out, so a CLKB fall with CLK low cannot happen in use. Its fall_power is therefore a table of zeros, the Liberty's way of stating such an edge. Measured, that fall restarts the contention of a stage whose pull-down is on, and the current then creeps up as X drifts, so it has no settled figure.
 
 Every state is reached by a path from reset, as signoff's own trials are. The edges of that path have a slew of 50 ps, because the CLK fall that opens the window leaves a charge on the inner node X that depends on its slew. At tt with 10 fF the A-fall delay is 216 ps after a 20 ps CLK edge and 225 ps after a 50 ps one, and signoff's trials use 50 ps. The hold states leave X and Y floating, and their DC operating point is the one signoff's leakage check also takes.
+
+CLKB freezes a stage node, not the inverter behind it, and the output's load cannot move that node. The window setup of ocftl_fa_1 is therefore judged at COUT_N or SUM_N, the labelled inner nets, with the output at the lightest load of the grid.
 
 The grids are 7 slews (10 ps to 1.5 ns, the kit's) by 7 loads, from 0.5 fF to max_capacitance in equal ratios. The window setup has a 3 by 3 grid of CLKB and A slews (10 ps, 122 ps, 1.5 ns).
 
