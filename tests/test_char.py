@@ -51,6 +51,35 @@ def test_least_passing_needs_a_failing_and_a_passing_end():
         char.least_passing(lambda lead: False, -0.5e-9, 2e-9, 10)
 
 
+def test_failing_late_steps_until_a_lead_fails():
+    limit = -0.1e-9
+    assert char.failing_late(lambda lead: lead >= limit, -0.02e-9, 0.05e-9) == pytest.approx(-0.12e-9)
+    assert char.failing_late(lambda lead: lead >= limit, -0.11e-9, 0.05e-9) == pytest.approx(-0.11e-9)
+    with pytest.raises(CharError):
+        char.failing_late(lambda lead: True, -0.02e-9, 0.05e-9, tries=6)
+
+
+def test_parts_of_the_cells():
+    assert char.parts(cells.cell("ocftl_inv_1")) == [None]
+    assert char.parts(cells.cell("ocftl_fa_1")) == ["COUT", "SUM", "pins"]
+
+
+def test_merge_orders_arcs_by_output_and_takes_the_pins_part():
+    spec = cells.cell("ocftl_fa_1")
+
+    def piece(output, pins=False):
+        found = {"area": 30.0, "slews": [0.01], "arcs": [{"output": output, "related": "CLK"}],
+                 "limits": {output: {}}, "max_capacitance": {output: 0.1}, "loads": {output: [0.1]}}
+        if pins:
+            found.update(arcs=[], setup={"A": 1}, inputs={"A": 2}, leakage={"1": 3}, contention_nw={"1": 4})
+        return found
+    for order in ([piece("SUM"), piece("COUT"), piece("SUM", True)], [piece("COUT"), piece("SUM", True), piece("SUM")]):
+        merged = char.merge(spec, order)
+        assert [arc["output"] for arc in merged["arcs"]] == ["COUT", "SUM"]
+        assert merged["setup"] == {"A": 1} and merged["leakage"] == {"1": 3}
+        assert set(merged["max_capacitance"]) == {"COUT", "SUM"}
+
+
 def test_largest_within_stays_within():
     limit = 0.02
     found = char.largest_within(lambda load: load <= limit, 0.0005, 0.2, 16)

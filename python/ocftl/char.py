@@ -28,6 +28,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 RAMP_SHARE = 0.6        # a straight ramp's 20% to 80% part of its full length
 SETUP_STEPS = 10        # bisection steps of a setup search
 SEARCH_STEPS = 12       # bisection steps of a load search
+LATE_STEPS = 6          # tries for a data edge late enough to fail a setup
 
 
 class CharError(Exception):
@@ -327,8 +328,10 @@ class Corner:
             return measure.settles(waves.time, waves.volts(judged), target * self.vdd, 0.1 * self.vdd,
                                    waves.time[-1] - 0.2e-9)
 
-        # with a slow CLKB edge the data may move after CLKB's 50% point
-        return least_passing(passes, -ramp(clkb_slew), step - ramp(data_slew), SETUP_STEPS) * 1e9
+        # The data may move a little after CLKB's 50% point and still get
+        # through while X is rising, so the failing end is searched for.
+        late = failing_late(passes, -ramp(clkb_slew), ramp(clkb_slew) + ramp(data_slew) + 0.05e-9)
+        return least_passing(passes, late, step - ramp(data_slew), SETUP_STEPS) * 1e9
 
     # Input pins ---------------------------------------------------------------
     def input_pin(self, cell, pin, state, slew_ns, load_pf):
@@ -489,10 +492,10 @@ def setup_plans(spec):
     return plans
 
 
-def eeftl_arcs(work, spec, slews, loads, max_capacitance):
-    """Timing groups of every output, and the window setup of every data pin."""
-    cell, arcs, setup = spec.name, [], {}
-    for output in spec.pins:
+def eeftl_arcs(work, spec, slews, loads, outputs):
+    """Timing groups of some outputs."""
+    cell, arcs = spec.name, []
+    for output in outputs:
         out = spec.output(output)
         grid_loads = loads[output]
         probe_load = grid_loads[PROBE_LOAD]
@@ -518,7 +521,12 @@ def eeftl_arcs(work, spec, slews, loads, max_capacitance):
                 arcs.append({"related": pin, "output": output, "when": when, "state": chosen.state(),
                              "sense": sense, "edges": {edge: table}})
 
-    # Window setup: every data edge whose effect cannot wait for the hold phase
+    return arcs
+
+
+def window_setups(work, spec, loads, max_capacitance):
+    """The window setup of every data edge whose effect cannot wait for the hold phase."""
+    cell, setup = spec.name, {}
     for (pin, before), pending in setup_plans(spec).items():
         found = []
         for candidate in pending:
@@ -533,7 +541,7 @@ def eeftl_arcs(work, spec, slews, loads, max_capacitance):
             "state": chosen.state(), "output": chosen.output,
             "table": [[work.setup(cell, chosen.output, pin, chosen.side, before, clkb_slew, data_slew, limit)
                        for data_slew in library.SETUP_SLEWS_NS] for clkb_slew in library.SETUP_SLEWS_NS]}
-    return arcs, setup
+    return setup
 
 
 # ===========================================================================
@@ -550,6 +558,16 @@ def least_passing(passes, late, early, steps):
         middle = (late + early) / 2
         late, early = (late, middle) if passes(middle) else (middle, early)
     return early
+
+
+def failing_late(passes, start, stride, tries=LATE_STEPS):
+    """The first lead from start, later by stride each try, that fails."""
+    late = start
+    for _ in range(tries):
+        if not passes(late):
+            return late
+        late -= stride
+    raise CharError(f"a lead of {late * 1e9:.4g} ns still passes after {tries} tries")
 
 
 def largest_within(within, lowest, highest, steps):
@@ -579,7 +597,16 @@ def floor_to(value, step):
     return math.floor(value / step + 1e-9) * step
 
 
-def characterise(corner_name, netlist_folder, folder, program="ngspice", kit="sky130A", names=None):
+def parts(spec):
+    """Pieces of a cell's work that can run in sessions of their own: one
+    for the arcs of each output of a cell with several, and one for its
+    pins, setups and leakage."""
+    if len(spec.pins) == 1:
+        return [None]
+    return list(spec.pins) + ["pins"]
+
+
+def characterise(corner_name, netlist_folder, folder, program="ngspice", kit="sky130A", names=None, part=None):
     """Results of some cells (all by default) at one corner, in one session."""
     corner = library.corner(corner_name)
     names = list(names or library.CELLS)
@@ -589,12 +616,29 @@ def characterise(corner_name, netlist_folder, folder, program="ngspice", kit="sk
         work = Corner(bench)
         result = {"corner": dataclass_dict(corner), "cells": {}}
         for name in names:
-            result["cells"][name] = characterise_cell(work, library.cell(name), corner)
+            result["cells"][name] = characterise_cell(work, library.cell(name), corner, part)
         result["trials"] = bench.count
     finally:
         bench.close()
     result["seconds"] = round(time.monotonic() - begun, 1)
     return result
+
+
+def merge(spec, pieces):
+    """One cell's entry from the entries of its parts, in output order."""
+    if len(pieces) == 1:
+        return pieces[0]
+    entry = {"area": pieces[0]["area"], "slews": pieces[0]["slews"], "arcs": [],
+             "limits": {}, "max_capacitance": {}, "loads": {}}
+    for piece in pieces:
+        for key in ("limits", "max_capacitance", "loads"):
+            entry[key].update(piece[key])
+        if "setup" in piece:
+            for key in ("setup", "inputs", "leakage", "contention_nw"):
+                entry[key] = piece[key]
+    for output in spec.pins:
+        entry["arcs"] += [arc for piece in pieces for arc in piece["arcs"] if arc["output"] == output]
+    return entry
 
 
 def output_limit(work, spec, output, corner):
@@ -632,14 +676,15 @@ def output_limit(work, spec, output, corner):
         "load_by_window_pf": by_window, "load_by_transition_pf": by_slew, "state": chosen.state()}
 
 
-def characterise_cell(work, spec, corner):
+def characterise_cell(work, spec, corner, part=None):
+    """A cell's results, or one part of them (see parts)."""
     name = spec.name
     slews = library.SLEWS_NS
-    entry = {"area": library.area_um2(name), "slews": list(slews),
+    entry = {"area": library.area_um2(name), "slews": list(slews), "arcs": [],
              "limits": {}, "max_capacitance": {}, "loads": {}}
 
     # max_capacitance of each output, and its grid of loads
-    for output in spec.pins:
+    for output in ([part] if part in spec.pins else spec.pins):
         limit, figures = output_limit(work, spec, output, corner)
         max_capacitance = round(floor_to(limit, 0.0005), 4)
         if max_capacitance <= library.LIGHTEST_PF:
@@ -650,7 +695,11 @@ def characterise_cell(work, spec, corner):
 
     # Timing, energy, setup
     if spec.kind == "eeftl":
-        entry["arcs"], entry["setup"] = eeftl_arcs(work, spec, slews, entry["loads"], entry["max_capacitance"])
+        if part != "pins":
+            entry["arcs"] = eeftl_arcs(work, spec, slews, entry["loads"], [part] if part else spec.pins)
+        if part is not None and part != "pins":
+            return entry
+        entry["setup"] = window_setups(work, spec, entry["loads"], entry["max_capacitance"])
     else:
         output = spec.pins[0]
         table = work.static_arcs(name, slews, entry["loads"][output])[spec.data[0]]
@@ -724,9 +773,11 @@ def dataclass_dict(corner):
 # ===========================================================================
 # Command line
 # ===========================================================================
-def run_cell(corner_name, name, netlists, out, kit):
-    result = characterise(corner_name, netlists, pathlib.Path(out) / corner_name / "run" / name, kit=kit, names=[name])
-    return corner_name, name, result
+def run_part(corner_name, name, part, netlists, out, kit):
+    folder = pathlib.Path(out) / corner_name / "run" / (name if part is None else f"{name}.{part}")
+    result = characterise(corner_name, netlists, folder, kit=kit, names=[name], part=part)
+    (folder / "result.json").write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
+    return result
 
 
 def main(argv=None):
@@ -745,22 +796,26 @@ def main(argv=None):
     for name in names:
         library.cell(name)
 
-    # One session for each cell and corner, the largest cells first
-    order = sorted(names, key=lambda name: -len(library.cell(name).data) * len(library.cell(name).pins))
-    work = [(corner, name) for name in order for corner in args.corner]
+    # One session for each part of a cell at each corner, the largest first
+    def size(name):
+        spec = library.cell(name)
+        return len(spec.data) * (2 if len(spec.pins) > 1 else 1)
+    work = [(corner, name, part) for name in sorted(names, key=lambda name: -size(name))
+            for part in parts(library.cell(name)) for corner in args.corner]
     found = {corner: {} for corner in args.corner}
     failed = False
     with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, min(len(work), args.jobs))) as pool:
-        jobs = {pool.submit(run_cell, corner, name, args.netlists, args.out, args.kit): (corner, name)
-                for corner, name in work}
+        jobs = {pool.submit(run_part, corner, name, part, args.netlists, args.out, args.kit): (corner, name, part)
+                for corner, name, part in work}
         for job in concurrent.futures.as_completed(jobs):
-            corner, name = jobs[job]
+            corner, name, part = jobs[job]
+            label = name if part is None else f"{name} ({part})"
             try:
-                _, _, result = job.result()
-                found[corner][name] = result
-                print(f"characterised {name} at {corner}: {result['trials']} transients in {result['seconds']} s")
-            except Exception as error:  # every failure of a cell is reported, and fails the run
-                print(f"characterisation of {name} at {corner} failed: {error}", file=sys.stderr)
+                result = job.result()
+                found[corner].setdefault(name, []).append((part, result))
+                print(f"characterised {label} at {corner}: {result['trials']} transients in {result['seconds']} s")
+            except Exception as error:  # every failure of a part is reported, and fails the run
+                print(f"characterisation of {label} at {corner} failed: {error}", file=sys.stderr)
                 failed = True
     if failed:
         return 1
@@ -769,9 +824,11 @@ def main(argv=None):
     for corner, results in found.items():
         merged = {"corner": dataclass_dict(library.corner(corner)), "cells": {}, "trials": 0, "seconds": {}}
         for name in names:
-            merged["cells"][name] = results[name]["cells"][name]
-            merged["trials"] += results[name]["trials"]
-            merged["seconds"][name] = results[name]["seconds"]
+            spec = library.cell(name)
+            pieces = sorted(results[name], key=lambda found: parts(spec).index(found[0]))
+            merged["cells"][name] = merge(spec, [result["cells"][name] for _, result in pieces])
+            merged["trials"] += sum(result["trials"] for _, result in pieces)
+            merged["seconds"][name] = max(result["seconds"] for _, result in pieces)
         folder = pathlib.Path(args.out) / corner
         (folder / "results.json").write_text(json.dumps(merged, indent=1, sort_keys=True) + "\n")
     return 0
