@@ -4,14 +4,19 @@ OCFTL is a standard-cell library of energy-efficient feedthrough logic (EE-FTL) 
 
 ## 1 Cells
 
-The cells of this release are listed below. Release 1 adds ocftl_carryb_1, ocftl_sumb_1 and ocftl_fa_1, and every open item is kept in signoff/pending.
+The cells of release 1 are listed below. Every open item is kept in signoff/pending.
 
 | Cell | Function in evaluate | Devices | Width | Area |
 |---|---|---|---|---|
 | ocftl_inv_1 | Y = !A, one EE-FTL stage (Y = 0 in reset) | T1 to T6 of the EE-FTL stage | 5 sites (2.30 um) | 6.256 um2 |
+| ocftl_carryb_1 | COUT_N = !maj(A, B, C), one EE-FTL stage (0 in reset) | the stage with a mirror-carry pull-down of five nfets | 10 sites (4.60 um) | 12.512 um2 |
+| ocftl_sumb_1 | SUM_N = !((A\|B\|C)&K_N \| A&B&C), one EE-FTL stage (0 in reset) | the stage with a pull-down of seven nfets | 11 sites (5.06 um) | 13.763 um2 |
+| ocftl_fa_1 | COUT = maj(A, B, CIN), SUM = A^B^CIN (both 1 in reset) | a carry and a sum stage, each with a static output inverter | 24 sites (11.04 um) | 30.029 um2 |
 | ocftl_clkinv_2 | Y = !A, static CLKB driver | three pfets and three nfets of 0.65 um | 4 sites (1.84 um) | 5.005 um2 |
 
-An EE-FTL stage needs CLK and CLKB. CLKB rises a window W after CLK falls and falls a few gates after CLK rises. The window driver that makes CLKB from CLK (kit delay and OR cells ahead of ocftl_clkinv_2) is described in doc/window_driver.md, and every bench uses it. CLK must stay high for at least 0.35 ns in every reset, and every input of an EE-FTL stage must be settled by the end of the window or move only upwards after it.
+A 16-bit ripple-carry adder is built from ocftl_carryb_1 and ocftl_sumb_1 in every bit, with the operands of odd bits inverted and the carry outputs chained with no inverter, so every carry resets to 0 and each bit adds one EE-FTL stage to the ripple. K_N of each bit's ocftl_sumb_1 is that bit's carry output. Even bits give SUM_N and odd bits SUM. ocftl_fa_1 is the drop-in cell for an adder bit that stands alone. The widths against the one-row nfet bound of each cell are in reports/cell_area.md.
+
+An EE-FTL stage needs CLK and CLKB. CLKB rises a window W after CLK falls and falls a few gates after CLK rises. The window driver that makes CLKB from CLK (kit delay and OR cells ahead of ocftl_clkinv_2) is described in doc/window_driver.md, and every bench uses it. CLK must stay high for at least 0.35 ns in every reset, and every input of an EE-FTL stage must be settled by the end of the window or move only upwards after it. An input of ocftl_fa_1 must be settled by the end of the window on either edge, because a rising input can need the sum stage to rise through the carry stage.
 
 ## 2 Template
 
@@ -22,16 +27,17 @@ The cells keep the kit's well and implant edges, which layout/gen_rules.py measu
 The library is added to a sky130hd design of OpenROAD-flow-scripts with the usual variables in the design's config.mk, after `make library` has built the views:
 
 ```make
-export ADDITIONAL_LEFS = $(OCFTL)/lef/ocftl_inv_1.lef $(OCFTL)/lef/ocftl_clkinv_2.lef
+OCFTL_CELLS = ocftl_inv_1 ocftl_carryb_1 ocftl_sumb_1 ocftl_fa_1 ocftl_clkinv_2
+export ADDITIONAL_LEFS = $(foreach cell,$(OCFTL_CELLS),$(OCFTL)/lef/$(cell).lef)
 export ADDITIONAL_LIBS = $(OCFTL)/lib/ocftl__tt_025C_1v80.lib
-export ADDITIONAL_GDS  = $(OCFTL)/build/gds/ocftl_inv_1.gds $(OCFTL)/build/gds/ocftl_clkinv_2.gds
+export ADDITIONAL_GDS  = $(foreach cell,$(OCFTL_CELLS),$(OCFTL)/build/gds/$(cell).gds)
 ```
 
-The Liberty describes an EE-FTL stage as a clocked combinational cell whose output is 0 while CLK is high, with a C-Q arc from CLK, a reset arc, a D-Q arc and an A-fall arc from each data input, and a setup of each data input's fall against the rise of CLKB (doc/characterisation.md). CLK reaches the outputs through the C-Q arc, so OpenSTA counts them as part of the clock network and prints such paths in full only with `report_checks -format full_clock_expanded`. The Verilog models in verilog/ hold the same function and specify delays from the typical Liberty. Every cell of the window driver, the EE-FTL cells and their nets must be set_dont_touch before global placement, because the resizer removes delay cells whose function is a buffer.
+The Liberty describes an EE-FTL cell as a clocked combinational cell whose stage outputs are 0 while CLK is high (the outputs of ocftl_fa_1, behind inverters, are 1), with a C-Q arc from CLK, a reset arc, a D-Q arc and a window arc from each data input, and a setup against the rise of CLKB for every data edge that needs a stage to rise (doc/characterisation.md). CLK reaches the outputs through the C-Q arc, so OpenSTA counts them as part of the clock network and prints such paths in full only with `report_checks -format full_clock_expanded`. The Verilog models in verilog/ hold the same function and specify delays from the typical Liberty. Every cell of the window driver, the EE-FTL cells and their nets must be set_dont_touch before global placement, because the resizer removes delay cells whose function is a buffer.
 
 ## 4 Building and testing
 
-The main job builds every view of every cell (schematic netlists, layouts, LEF, extracted netlists, and Liberty and Verilog from the characteriser at tt_025C_1v80 and ss_100C_1v60, which run in parallel for about 3.5 minutes):
+The main job builds every view of every cell (schematic netlists, layouts, LEF, extracted netlists, and Liberty and Verilog from the characteriser at tt_025C_1v80 and ss_100C_1v60, with one ngspice process for each cell and corner, as many at once as the machine has cores):
 
 ```sh
 make library

@@ -39,7 +39,7 @@ The cost of the form is what signoff leaves out, which it lists as not simulated
 
 ## 3 Characteriser
 
-The characteriser is the package python/ocftl, run by `make library`. Each cell at each corner has its own ngspice process, which python/ocftl/session.py drives through its command pipe, with one thread and one folder (build/char/CORNER/run/CELL). The deck is rendered from python/ocftl/templates/corner.sp.j2, and the models load once for each process. The processes run in parallel, as many at once as the machine has cores, the largest cells first, and each corner's results are merged into build/char/CORNER/results.json. The netlists are those of signoff extract (build/extracted), and the models are the kit's libs.tech/combined section of the corner.
+The characteriser is the package python/ocftl, run by `make library`. Each cell at each corner has its own ngspice process, which python/ocftl/session.py drives through its command pipe, with one thread and one folder (build/char/CORNER/run/CELL). The deck is rendered from python/ocftl/templates/corner.sp.j2, and the models load once for each process. The processes run in parallel, as many at once as the machine has cores, the largest cells first, and each corner's results are merged into build/char/CORNER/results.json. ocftl_fa_1 runs in three processes at each corner: the arcs of COUT, the arcs of SUM, and its pins, window setups and leakage. The netlists are those of signoff extract (build/extracted), and the models are the kit's libs.tech/combined section of the corner.
 
 The measures are listed below. Every input edge is a straight ramp whose 20% to 80% part is the table's slew, which is also signoff's driver.
 
@@ -51,7 +51,7 @@ The measures are listed below. Every input edge is a straight ramp whose 20% to 
 | Pin capacitance | charge from the pin's source over the swing, the larger of every legal state in which the pin leaves the output where it is |
 | Leakage | power from every source at the DC operating point of a resting state (reset and hold) |
 | Contention | the same at the window state with the pull-down on, stated in the datasheet |
-| Window setup | least lead of the data pin's 50% over CLKB's 50% for which the output still ends within 10% of vdd of its evaluate level, by bisection (10 steps) at max_capacitance; behind an inverter, the stage node with the output at the lightest load |
+| Window setup | least lead of the data pin's 50% over CLKB's 50% for which the output still ends within 10% of vdd of its evaluate level, by bisection (10 steps) at max_capacitance; behind an inverter, the stage node with the output at the lightest load. The failing end starts with the data's 50% one CLKB ramp after CLKB's and moves later until the output fails |
 
 CLKB falls only after CLK has risen, from the state that legal leaves out, so a CLKB fall with CLK low cannot happen in use. Its fall_power is therefore a table of zeros, the Liberty's way of stating such an edge. Measured, that fall restarts the contention of a stage whose pull-down is on, and the current then creeps up as X drifts, so it has no settled figure.
 
