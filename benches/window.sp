@@ -38,6 +38,23 @@ Xload_short  CLK_SHORT  CLKB_SHORT  VGND VLOAD clkb_load
 Xcq    VGND CLK VGND VGND VGND VDUT VDUT Ycq ocftl_inv_1
 Ccq    Ycq  0   {cmax}
 
+* The adder stages in the data state whose C-Q rise the characteriser
+* found slowest (A = B = 0 and C = 1 for the carry, A = B = 1 with C and
+* K_N low for the sum), each at its own max_capacitance. ocftl_fa_1 with
+* every input low raises both inner nodes, whose loads are inside the cell;
+* its outputs carry max_capacitance of COUT and SUM.
+.param cmax_carryb = {vdd > 1.7 ? 30e-15 : 36e-15}
+.param cmax_sumb = {vdd > 1.7 ? 18.5e-15 : 22e-15}
+.param cmax_fa_cout = {vdd > 1.7 ? 120e-15 : 90e-15}
+.param cmax_fa_sum  = {vdd > 1.7 ? 120e-15 : 90e-15}
+Xcq_carryb  VGND VGND VDUT CLK VGND VGND VGND VDUT VDUT Ycq_carryb ocftl_carryb_1
+Ccq_carryb  Ycq_carryb 0 {cmax_carryb}
+Xcq_sumb    VDUT VDUT VGND VGND CLK VGND VGND VGND VDUT VDUT Ycq_sumb ocftl_sumb_1
+Ccq_sumb    Ycq_sumb 0 {cmax_sumb}
+Xcq_fa      VGND VGND VGND CLK VGND VGND VGND VDUT VDUT Ycq_cout Ycq_sum ocftl_fa_1
+Ccq_cout    Ycq_cout 0 {cmax_fa_cout}
+Ccq_sum     Ycq_sum  0 {cmax_fa_sum}
+
 * ===========================================================================
 * Transient
 * ===========================================================================
@@ -53,7 +70,8 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata window.dat v(CLK) v(CLKB) v(YCQ) v(CLK_SHORT) v(CLKB_SHORT)
+wrdata window.dat v(CLK) v(CLKB) v(YCQ) v(CLK_SHORT) v(CLKB_SHORT) v(YCQ_CARRYB) v(YCQ_SUMB)
++ v(xcq_fa.cout_n) v(xcq_fa.sum_n)
 quit
 .endc
 

@@ -308,10 +308,16 @@ LONG_CLK = [(0, VDD), (1.0, VDD), (1.05, 0), (4.0, 0), (4.05, VDD), (6.5, VDD), 
 LONG_CLKB = [(0, 0), (2.0, 0), (2.05, VDD), (4.05, VDD), (4.1, 0), (7, 0)]
 
 
-def window_table(long_clkb=LONG_CLKB, short_clkb=CLKB):
+def rise_at(middle):
+    return [(0, 0), (middle - 0.4, 0), (middle + 0.4, VDD), (7, VDD)]
+
+
+def window_table(long_clkb=LONG_CLKB, short_clkb=CLKB, slowest="v(ycq)"):
+    # every C-Q rise crosses vdd/2 at 1.3 ns, the slowest one at 1.425 ns
+    rises = {name: rise_at(1.3) for name in benchpost.CLOCK_TO_OUTPUT}
+    rises[slowest] = rise_at(1.425)
     return table(**{"v(clk)": LONG_CLK, "v(clkb)": long_clkb,
-                    "v(ycq)": [(0, 0), (1.025, 0), (1.825, VDD), (7, VDD)],
-                    "v(clk_short)": CLK, "v(clkb_short)": short_clkb})
+                    "v(clk_short)": CLK, "v(clkb_short)": short_clkb, **rises})
 
 
 def test_window_figures():
@@ -321,6 +327,18 @@ def test_window_figures():
     assert figures["margin_pct"] == pytest.approx(150, abs=0.5)
     assert figures["short_window_pct"] == pytest.approx(100, abs=0.2)
     assert figures["overlap_ps"] == pytest.approx(50, abs=1)
+
+
+@pytest.mark.parametrize("slowest", ["v(ycq)", "v(ycq_sumb)", "v(xcq_fa.sum_n)"])
+def test_window_takes_the_slowest_rise(slowest):
+    assert benchpost.window(window_table(slowest=slowest), VDD)["cq_ps"] == pytest.approx(400, abs=1)
+
+
+def test_window_needs_every_rise():
+    data = window_table()
+    del data["v(ycq_carryb)"]
+    with pytest.raises(MeasureError):
+        benchpost.window(data, VDD)
 
 
 def test_window_short_phase_and_overlap():

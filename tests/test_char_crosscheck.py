@@ -172,12 +172,19 @@ def test_window_margin_from_the_liberty_and_a_second_run(liberty, grid, measured
     assert margin_stated == pytest.approx(margin_second, abs=2)
 
 
-def test_window_bench_loads_max_capacitance():
+@pytest.mark.parametrize("parameter, cell, pin", [
+    ("cmax", "ocftl_inv_1", "Y"),
+    ("cmax_carryb", "ocftl_carryb_1", "COUT_N"),
+    ("cmax_sumb", "ocftl_sumb_1", "SUM_N"),
+    ("cmax_fa_cout", "ocftl_fa_1", "COUT"),
+    ("cmax_fa_sum", "ocftl_fa_1", "SUM"),
+])
+def test_window_bench_loads_max_capacitance(parameter, cell, pin):
     deck = (ROOT / "benches" / "window.sp").read_text()
-    match = re.search(r"\.param cmax = \{vdd > 1\.7 \? ([\d.]+)e-15 : ([\d.]+)e-15\}", deck)
-    assert match, "benches/window.sp has no cmax parameter of the expected form"
+    match = re.search(rf"\.param {parameter}\s*= \{{vdd > 1\.7 \? ([\d.]+)e-15 : ([\d.]+)e-15\}}", deck)
+    assert match, f"benches/window.sp has no {parameter} parameter of the expected form"
     for corner, value in zip(("tt_025C_1v80", "ss_100C_1v60"), match.groups()):
         library = tables.read(ROOT / "lib" / f"ocftl__{corner}.lib")
-        output = tables.pins(tables.find_cell(library, "ocftl_inv_1"))["Y"]
+        output = tables.pins(tables.find_cell(library, cell))[pin]
         assert float(output["max_capacitance"]) * 1e3 == pytest.approx(float(value)), corner
     assert math.isclose(cells.CORNERS["tt_025C_1v80"].vdd, 1.8) and cells.CORNERS["ss_100C_1v60"].vdd < 1.7

@@ -116,12 +116,17 @@ def test_window_against_ngspice_measures(tmp_path):
     body = bench_body("window").replace(".control", """
 .meas tran window TRIG v(CLK) VAL='vdd/2' FALL=1 TARG v(CLKB) VAL='vdd/2' RISE=1
 .meas tran cq     TRIG v(CLK) VAL='vdd/2' FALL=1 TARG v(YCQ)  VAL='vdd/2' RISE=1
+.meas tran cq_carryb TRIG v(CLK) VAL='vdd/2' FALL=1 TARG v(YCQ_CARRYB) VAL='vdd/2' RISE=1
+.meas tran cq_sumb   TRIG v(CLK) VAL='vdd/2' FALL=1 TARG v(YCQ_SUMB)   VAL='vdd/2' RISE=1
+.meas tran cq_cout_n TRIG v(CLK) VAL='vdd/2' FALL=1 TARG v(xcq_fa.cout_n) VAL='vdd/2' RISE=1
+.meas tran cq_sum_n  TRIG v(CLK) VAL='vdd/2' FALL=1 TARG v(xcq_fa.sum_n)  VAL='vdd/2' RISE=1
 .meas tran lap    TRIG v(CLK) VAL='vdd/2' RISE=1 TARG v(CLKB) VAL='vdd/2' FALL=1
 .control""", 1)
     log = simulate(tmp_path, body)
     figures = benchpost.window(waves.read_table(tmp_path / "window.dat"), VDD)
 
-    window, cq, overlap = (measured(log, name) for name in ("window", "cq", "lap"))
+    window, overlap = measured(log, "window"), measured(log, "lap")
+    cq = max(measured(log, name) for name in ("cq", "cq_carryb", "cq_sumb", "cq_cout_n", "cq_sum_n"))
     assert figures["window_ps"] == pytest.approx(window * 1e12, rel=0.01)
     assert figures["cq_ps"] == pytest.approx(cq * 1e12, rel=0.01)
     assert figures["margin_pct"] == pytest.approx((window - cq) / cq * 100, rel=0.02)

@@ -208,10 +208,13 @@ def test_specify_delays_are_table_entries(tmp_path):
 
 
 def test_a_delay_just_outside_another_corners_range_fails(tmp_path):
-    # the typical C-Q entry is 0.4387 ns; the slow table starts at 0.1 * scale + 0.005
-    models(tmp_path, made_up(), made_up(4.30, "ss_100C_1v60"))
+    # the slow tables start at 0.1 * scale + 10 * 0.0005, the typical C-Q entry of a stage is below
+    row, column = verilog.ENTRY
+    entry = 0.1 * (1 + row) + 10 * cells.loads(0.03)[column]
+    boundary = (entry - 10 * cells.LIGHTEST_PF) / 0.1
+    models(tmp_path, made_up(), made_up(boundary - 0.01, "ss_100C_1v60"))
     with pytest.raises(verilog.VerilogError, match="outside"):
-        models(tmp_path, made_up(), made_up(4.35, "ss_100C_1v60"))
+        models(tmp_path, made_up(), made_up(boundary + 0.01, "ss_100C_1v60"))
 
 
 def test_a_wrong_function_fails(tmp_path):

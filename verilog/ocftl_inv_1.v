@@ -14,8 +14,8 @@ module ocftl_inv_1 (A, CLK, CLKB, Y);
   assign Y = CLK ? 1'b0 : ~A;
 
   specify
-    (CLK => Y) = (0.1862, 0.0813);
-    (A => Y) = (0.1044, 0.0690);
+    (CLK => Y) = (0.2710, 0.1050);
+    (A => Y) = (0.1758, 0.0876);
     $setup(negedge A, posedge CLKB, 0.4888);
   endspecify
 endmodule

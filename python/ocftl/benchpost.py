@@ -180,6 +180,11 @@ def contention(table, vdd):
     return figures
 
 
+# C-Q rises at max_capacitance: ocftl_inv_1, the adder stages, and the inner
+# nodes of ocftl_fa_1
+CLOCK_TO_OUTPUT = ["v(ycq)", "v(ycq_carryb)", "v(ycq_sumb)", "v(xcq_fa.cout_n)", "v(xcq_fa.sum_n)"]
+
+
 def window(table, vdd):
     time, clk, clkb = column(table, "time"), column(table, "v(clk)"), column(table, "v(clkb)")
     phases = evaluate_phases(time, clk, vdd)
@@ -187,7 +192,8 @@ def window(table, vdd):
     fall, rise = phases[0]
 
     length = crossing(time, clkb, vdd / 2, "rise", after=fall) - fall
-    clock_to_output = crossing(time, column(table, "v(ycq)"), vdd / 2, "rise", after=fall) - fall
+    clock_to_output = max(crossing(time, column(table, name), vdd / 2, "rise", after=fall) - fall
+                          for name in CLOCK_TO_OUTPUT)
     # CLK falls again at the end of the run, leaving that evaluate incomplete
     reset_end = crossing(time, clk, vdd / 2, "fall", after=rise)
     overlap = waves.both_above(time, clk, clkb, vdd / 2, rise, reset_end)

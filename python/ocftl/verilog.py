@@ -18,10 +18,13 @@ class VerilogError(Exception):
     pass
 
 
-# Table entry of every specify delay: slew 0.122 ns and the fourth load of
+# Table entry of every specify delay: slew 0.122 ns and the fifth load of
 # the grid, in the first Liberty file given (the typical corner). The
-# window setup is the entry at CLKB and data slews of 0.122 ns.
-ENTRY = (3, 3)
+# window setup is the entry at CLKB and data slews of 0.122 ns. The fourth
+# load put the SUM C-Q of ocftl_fa_1 at tt (0.4707 ns) just below the
+# least entry of its ss table (0.4756 ns), since that delay comes from the
+# cell's two stages and barely moves with the load.
+ENTRY = (3, 4)
 SETUP_ENTRY = (1, 1)
 
 
