@@ -24,7 +24,7 @@ The plan of the library was reviewed once before any design work (Design review 
      - The 16-bit alternating adder ripples through "input falls, output rises" edges inside the window, which a Liberty with only the rising-input D-Q arc does not time.
      - high
      - An A-fall to Y-rise arc with when "!CLK & !CLKB" on every EE-FTL data pin.
-     - The A-fall arc of ocftl_inv_1 in the Liberty at tt and ss, compared with ngspice by signoff's arcs check, and tests/test_sta.py (a three-stage chain in OpenSTA times C-Q, D-Q and the A-fall arc on one path). The block part is open: ocftl-project:block:rca16_ocftl (STA delay of rca16_ocftl within 20% of the rca16 bench, and negative slack with a 1 ns window at tt).
+     - The window arc (when "!CLK&!CLKB") on every data pin of ocftl_inv_1, ocftl_carryb_1, ocftl_sumb_1 (K_N included) and ocftl_fa_1 in the Liberty at tt and ss, compared with ngspice by signoff's arcs check, and tests/test_sta.py (a three-stage chain in OpenSTA times C-Q, D-Q and the window arc on one path). The block part is open: ocftl-project:block:rca16_ocftl (STA delay of rca16_ocftl within 20% of the rca16 bench, and negative slack with a 1 ns window at tt).
    * - 2
      - A delay line ahead of an inverter keeps CLKB high for the whole window at the start of reset, so CLKB fights T4 through T2 (74 uA per stage at tt).
      - high
@@ -39,12 +39,12 @@ The plan of the library was reviewed once before any design work (Design review 
      - OpenSTA pairs the window setup check with the next cycle's CLKB rise, so any window passes.
      - high
      - A zero-cycle multicycle path on the pins checked against CLKB in every block SDC.
-     - The setup_rising constraint of A against CLKB is in the Liberty of ocftl_inv_1, and tests/test_char_crosscheck.py checks one entry by a second simulation (signoff lists it as not simulated under the configured legal and precharge). The SDC part is open: ocftl-project:block:rca16_ocftl (a copy with a window below the least passing one reports negative slack).
+     - A setup_rising constraint against CLKB on every data pin of the EE-FTL cells, and tests/test_char_crosscheck.py (a falling A of ocftl_inv_1) and tests/test_adder_crosscheck.py (a rising A of ocftl_fa_1) check one entry each by a second simulation (signoff lists them as not simulated under the configured legal and precharge). The SDC part is open: ocftl-project:block:rca16_ocftl (a copy with a window below the least passing one reports negative slack).
    * - 5
      - The ratioed low of ocftl_sumb_1 (199 mV at tt, 236 mV at ss 100 C) lies outside the 10% band of signoff's logic check.
      - medium
      - Every EE-FTL output declares signoff's levels key with its stated VOL and swing.
-     - ocftl_inv_1 declares levels = {Y = [0.3, "0.8 * vdd"]} in signoff/ocftl.toml, and signoff's logic check passes on it at tt and ss. The case itself is open with the cell: ocftl-project:cells:ocftl_sumb_1 (signoff run --only logic on ocftl_sumb_1 at ss).
+     - ocftl_inv_1, ocftl_carryb_1 and ocftl_sumb_1 declare levels with VOL at most 0.3 V and a high of at least 80% of vdd in signoff/ocftl.toml, and signoff's logic check passes on every cell at tt and ss in signoff run. The outputs of ocftl_fa_1 come from static inverters and declare none.
    * - 6
      - A cut T2 gate is caught by late_current_inv_1 only if the cut gate ends up high.
      - medium
@@ -54,17 +54,17 @@ The plan of the library was reviewed once before any design work (Design review 
      - A sum stage pre-evaluates high before K_N turns its branch on, so a VOL taken over the whole window fails on every such vector.
      - medium
      - VOL is the highest output from the moment the last input has settled (past 90%) until CLKB rises.
-     - tests/test_benchpost.py (VOL from the settling of the last input, on waveforms with a glitch before it) and the levels bench at tt and ss. The recorded sum-stage waveform comes with ocftl_sumb_1 (ocftl-project:cells:ocftl_sumb_1).
+     - tests/test_benchpost.py on sum-stage waveforms recorded from the levels bench (tests/cases/levels_sumb_glitch_*.dat, K_N from a real carry stage): the whole-window peak fails 300 mV and the VOL from K_N's settling passes. With a sum pull-up of 0.65 um that VOL still read 386 mV at ss on the extracted cells, because SUM_N was still falling when K_N settled, so the sum stages of ocftl_sumb_1 and ocftl_fa_1 have T1 and T3 of 0.42 um. The schematic recording of the old sizing at ss stays in as a listed miss. The levels bench at tt and ss gives vol_sumb_1 and vol_fa_1_sum in signoff run.
    * - 8
      - ocftl_fa_1 cannot meet the kit's fa_1 area with one row of nfets (at least 9.46 um, 21 sites).
      - high
      - Goals from the one-row bound plus a site, with the kit areas as stretch rows.
-     - Open: ocftl-project:cells:ocftl_fa_1 (signoff's ocftl_fa_1.area_um2, and a bound computed from the schematic).
+     - python/ocftl/bound.py computes the bound from each schematic, and tests/test_bound.py checks it against the hand sum for ocftl_fa_1 (9.46 um, 21 sites) and against the locked goals; reports/cell_area.md lists each cell's width against it. signoff's ocftl_fa_1.area_um2 is 30.029 um2 (24 sites), two sites over the goal of 22, a miss kept in signoff/pending. ocftl_carryb_1 (10 sites) and ocftl_sumb_1 (11 sites) meet theirs.
    * - 9
      - The alternating adder draws about 3.51 pJ per add at a 2 ns window, against at most 1.22 pJ for the kit fa_1 adder.
      - medium
      - The rca16 bench prints energy_fj (stretch row at 1220 fJ), and the window-tap study comes before release 2.
-     - Open: ocftl:spec:rca16_function and ocftl-project:study:window_taps.
+     - The rca16 bench prints errors (row rca16_function, met at tt and ss) and energy_fj, which doc/window_driver.md, section 4, compares with the hand value of this finding and with a count of contended stages. The stretch row and ocftl-project:study:window_taps stay open.
    * - 10
      - The plan's CI steps add to 58 of 60 minutes.
      - medium
@@ -91,7 +91,7 @@ The second review of the plan gave two cases, which were read against the design
    * - 2
      - ocftl_fa_1 with A = 0, B = 1, C = 0 keeps SUM at 1 when A rises after CLKB, because K_N falls inside the cell where STA has no pin to check it.
      - A, B and CIN of ocftl_fa_1 get setup constraints to CLKB on both edges, and its input rule asks for inputs settled within the window.
-     - Open: ocftl-project:fa_1_late_rise, with the cell.
+     - The Liberty of ocftl_fa_1 has a rise_constraint and a fall_constraint of A, B and CIN against CLKB, which the characteriser derives from the cell's stages (doc/characterisation.md, section 1). tests/test_adder_crosscheck.py checks the rise_constraint of A at tt by a second simulation: SUM is right with A rising 10 ps ahead of it and wrong 30% short of it.
 
 3 Faults found after the first cells
 ------------------------------------

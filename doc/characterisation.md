@@ -65,7 +65,14 @@ The grids are 7 slews (10 ps to 1.5 ns, the kit's) by 7 loads, from 0.5 fF to ma
 
 The window must exceed the C-Q rise of every stage on its CLKB net at that stage's largest load (architecture, section 1.3). max_capacitance of an EE-FTL stage output is therefore the largest load whose C-Q rise, at the benches' 30 ps CLK slew, is at most the window divided by 1.30. The specification asks for a margin of 25%, and the further 5 points cover the difference between the characteriser's runs and the window bench. A load whose C-Q rise slew at the 10 ps CLK slew exceeds 1.5 ns (the library's max_transition) is also excluded. The windows are those of the window bench (971 ps at tt, 1611 ps at ss, doc/window_driver.md, section 2). The corners of `make corners` have no window bench, so they take tt's window and say so in their Liberty header. The result is rounded down to 0.5 fF. The C-Q rise is taken in the slowest data state that evaluates the stage high, found at a 5 fF probe load. The outputs of ocftl_fa_1 and ocftl_clkinv_2 are limited by max_transition alone, because the load behind an inverter leaves the stage's own C-Q rise where it is.
 
-The window bench loads its C-Q stage with max_capacitance of the corner (33.5 fF at tt, 38.5 fF at ss), and a test keeps the two equal.
+The window bench loads the C-Q stage of each EE-FTL cell with its max_capacitance at the corner, and a test keeps the two equal. The values of the characterisation of 2026-12-20 are listed below.
+
+| Output | tt_025C_1v80 | ss_100C_1v60 | Set by |
+|---|---|---|---|
+| ocftl_inv_1 Y | 33.5 fF | 38.5 fF | window at tt, transition at ss |
+| ocftl_carryb_1 COUT_N | 30 fF | 36 fF | window at tt, transition at ss |
+| ocftl_sumb_1 SUM_N | 18.5 fF | 22 fF | window at tt, transition at ss |
+| ocftl_fa_1 COUT and SUM | 120 fF | 90 fF | transition |
 
 ## 5 Checks of the characteriser
 

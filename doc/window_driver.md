@@ -55,12 +55,12 @@ The figures below come from `signoff run signoff/ocftl.toml` on the extracted ce
 | Figure | tt_025C_1v80 | ss_100C_1v60 | Limit |
 |---|---|---|---|
 | Window W | 971 ps | 1611 ps | |
-| C-Q rise of ocftl_inv_1 at max_capacitance (33.5 fF at tt, 38.5 fF at ss) | 742 ps | 1082 ps | |
-| Window margin over the C-Q rise | 30.9% | 48.8% | at least 25% |
+| Slowest C-Q rise of any EE-FTL stage at its max_capacitance | 742 ps | 1127 ps | |
+| Window margin over the C-Q rise | 30.9% | 43.0% | at least 25% |
 | CLK and CLKB both high at the start of reset | 70 ps | 106 ps | at most 150 ps |
 | Window after a 0.35 ns reset, against a long reset | 100.0% | 100.0% | at least 95% |
 
-The load of the C-Q rise is max_capacitance of ocftl_inv_1 in the Liberty of the corner, which the characteriser sets from the window (doc/characterisation.md, section 4). The window figures of this table are from the signoff run of 2026-12-20 with that load, and `signoff sim signoff/ocftl.toml window` printed the same window and C-Q figures at each corner that day.
+The window bench raises ocftl_inv_1, ocftl_carryb_1 and ocftl_sumb_1 from reset, each in the data state whose C-Q rise the characteriser found slowest and loaded with its max_capacitance in the Liberty of the corner, which the characteriser sets from the window (doc/characterisation.md, section 4). It also raises both inner nodes of ocftl_fa_1, with COUT and SUM at their max_capacitance. The C-Q rise of the table is the slowest of these. The window figures of this table are from the signoff run of 2026-12-20 with that load, and `signoff sim signoff/ocftl.toml window` printed the same window and C-Q figures at each corner that day.
 
 The 16-bit adder of the rca16 bench needs a longer window than ocftl_window_driver gives. Its least passing window was found by sweeping the window of the rca16 deck on the extracted ocftl_carryb_1 and ocftl_sumb_1, first with an ideal CLKB with 50 ps edges and then with CLKB made by the last stage of the driver (nor2_4, inv_4 and ocftl_clkinv_2) from an ideal CLKD. The window is CLK falling to CLKB rising, both through vdd/2, and the sweep steps were 0.05 to 0.25 ns. The results are listed below.
 
@@ -94,24 +94,24 @@ Every bench includes the driver and puts the cells under test on their own suppl
 
 A stage left between the rails counts as an error in chain20. An input counts as settled once it is within 10% of vdd of its final rail. The high levels are judged from the same moment as the late current, 0.5 ns after CLKB crosses vdd/2, because with 20 stages on CLKB the last part of the CLKB edge is slow at ss. The 30 mismatch samples of chain20 at tt had no wrong stage, with level_margin_mv between 352.1 and 352.4 mV.
 
-The adder cells in the levels and contention benches were measured on their schematic netlists, because ocftl_fa_1 is not drawn yet. Their figures come from `signoff sim` of each bench with `--schematic` and are listed below. Each of the two stages of ocftl_fa_1 is probed at its inner net, COUT_N or SUM_N, and swing_pct_fa_1 is the lower of the two evaluated highs.
+The adder cells in the levels and contention benches are listed below with the figures of the same signoff run, on the extracted cells. Each of the two stages of ocftl_fa_1 is probed at its inner net, COUT_N or SUM_N, and swing_pct_fa_1 is the lower of the two evaluated highs.
 
 | Bench | Figure | Measures | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|---|
-| levels | vol_mv_carryb_1 | Higher of COUT_N with A = B = 1, C = 0 (two nfets in series) and with A = B = C = 1 | 144.5 mV | 156.3 mV |
-| levels | vol_mv_sumb_1 | Higher of SUM_N with A = B = C = 1 (three nfets in series) and with A = 1, B = C = 0, K_N from a carry stage with the same inputs in both | 212.6 mV | 323.5 mV |
-| levels | vol_mv_fa_1_carry | Higher of COUT_N with A = B = 1, CIN = 0 and with A = B = CIN = 1 | 143.1 mV | 154.9 mV |
-| levels | vol_mv_fa_1_sum | Higher of SUM_N with A = B = CIN = 1 and with A = 1, B = CIN = 0 | 211.6 mV | 286.7 mV |
-| levels | swing_pct_carryb_1 | Lowest COUT_N with A = 1, B = C = 0 from 0.5 ns after CLKB rises until reset | 99.96% | 99.94% |
-| levels | swing_pct_sumb_1 | Lowest SUM_N with A = B = 1, C = 0 over the same interval | 99.90% | 99.87% |
-| levels | swing_pct_fa_1 | Lower of COUT_N with A = 1, B = CIN = 0 and SUM_N with A = B = 1, CIN = 0 | 99.89% | 99.87% |
-| contention | late_ua_carryb_1 | Supply current of ocftl_carryb_1 with A = B = C = 1, 0.5 ns after CLKB rises | 0.0054 uA | 0.0166 uA |
-| contention | late_ua_sumb_1 | Supply current of ocftl_sumb_1 with A = B = C = 1 and K_N = 0 | 0.00056 uA | 0.0107 uA |
-| contention | late_ua_fa_1 | Supply current of ocftl_fa_1 with A = B = CIN = 1, both stages contended | 0.00086 uA | 0.0141 uA |
+| levels | vol_mv_carryb_1 | Higher of COUT_N with A = B = 1, C = 0 (two nfets in series) and with A = B = C = 1 | 159 mV | 181 mV |
+| levels | vol_mv_sumb_1 | Higher of SUM_N with A = B = C = 1 (three nfets in series) and with A = 1, B = C = 0, K_N from a carry stage with the same inputs in both | 164 mV | 192 mV |
+| levels | vol_mv_fa_1_carry | Higher of COUT_N with A = B = 1, CIN = 0 and with A = B = CIN = 1 | 207 mV | 233 mV |
+| levels | vol_mv_fa_1_sum | Higher of SUM_N with A = B = CIN = 1 and with A = 1, B = CIN = 0 | 182 mV | 201 mV |
+| levels | swing_pct_carryb_1 | Lowest COUT_N with A = 1, B = C = 0 from 0.5 ns after CLKB rises until reset | 99.99% | 99.99% |
+| levels | swing_pct_sumb_1 | Lowest SUM_N with A = B = 1, C = 0 over the same interval | 99.95% | 99.94% |
+| levels | swing_pct_fa_1 | Lower of COUT_N with A = 1, B = CIN = 0 and SUM_N with A = B = 1, CIN = 0 | 99.96% | 99.95% |
+| contention | late_ua_carryb_1 | Supply current of ocftl_carryb_1 with A = B = C = 1, 0.5 ns after CLKB rises | 0.0022 uA | 0.022 uA |
+| contention | late_ua_sumb_1 | Supply current of ocftl_sumb_1 with A = B = C = 1 and K_N = 0 | 0.0010 uA | 0.018 uA |
+| contention | late_ua_fa_1 | Supply current of ocftl_fa_1 with A = B = CIN = 1, both stages contended | 0.015 uA | 0.049 uA |
 
 The adder cells of the levels bench hang on a second driver of their own, so the CLKB of ocftl_inv_1 and ocftl_clkinv_2 carries the same load as before. In the contention bench every cell has its own driver, and a 0 V source between VDUT and each cell measures that cell's current.
 
-The sum stage with A = 1 and B = C = 0 first rises while its K_N is still low (OCFTL adder cells: design review, finding 7). Over the whole window it reaches 934 mV at tt and 914 mV at ss. From the moment K_N has settled it reaches 202 mV at tt, but 323.5 mV at ss, because SUM_N is still falling when K_N passes 90% of vdd. At ss this vector therefore fails the 300 mV row on its own, while the three-nfet vector gives 234 mV.
+The sum stage with A = 1 and B = C = 0 first rises while its K_N is still low (OCFTL adder cells: design review, finding 7), and falls once K_N rises. VOL counts from the moment K_N has settled, and SUM_N must by then have fallen close to its ratioed level. With a sum pull-up (T1 and T3) of 0.65 um, as in the other stages, SUM_N was still falling at that moment and read 386 mV at ss on the extracted cells, against the 300 mV limit. The sum stages of ocftl_sumb_1 and ocftl_fa_1 therefore have T1 and T3 of 0.42 um. Their glitch is lower and ends sooner, their contention current is a third lower, and their max_capacitance is smaller (18.5 fF at tt against 30 fF for the carry stage).
 
 The rca16 bench is the alternating adder of the architecture, section 1.5, built from ocftl_carryb_1 and ocftl_sumb_1 on ocftl_adder_window_driver, with each sum output and the carry out loaded by 1.7 fF, the D pin of sky130_fd_sc_hd__dfxtp_1. The operands change 0.3 ns into each 1 ns reset, from PWL sources with 50 ps edges, and the evaluate lasts 7 ns. The vectors are listed below. The last six come from Python's random.Random(1).
 
@@ -125,18 +125,18 @@ The rca16 bench is the alternating adder of the architecture, section 1.5, built
 | 9 | 0xFFFE | 0x0000 | 1 | Bit 0 kills, the rest propagate |
 | 10 to 15 | 0x2265, 0xCD61, 0x414C, 0xC2CE, 0xA6CE, 0x35BF | 0x91B7, 0xC386, 0x1E2F, 0x7311, 0x612E, 0x1807 | 1, 0, 0, 0, 1, 0 | Pseudo-random |
 
-The figures of `signoff sim` of the rca16 bench on the extracted cells, with a 10 ps step, are listed below.
+The figures of the rca16 bench in the same signoff run, on the extracted cells with a 10 ps step, are listed below.
 
 | Figure | Measures | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
 | errors | Sum and carry outputs of the 16 bits outside 20% of the right rail when CLK starts to rise, over the 16 adds | 0 | 0 |
-| energy_fj | Energy drawn from the adder's own supply per add, from one CLK rise to the next, mean of the 16 adds | 4836 fJ | 4865 fJ |
-| energy_worst_fj | The same for the add that draws the most | 5211 fJ | 5263 fJ |
-| window_ps | Least window of the 16 adds | 2979 ps | 5045 ps |
+| energy_fj | Energy drawn from the adder's own supply per add, from one CLK rise to the next, mean of the 16 adds | 4143 fJ | 4101 fJ |
+| energy_worst_fj | The same for the add that draws the most | 4409 fJ | 4378 fJ |
+| window_ps | Least window of the 16 adds | 2979 ps | 5046 ps |
 
-The stretch row of 1220 fJ per add is missed by a factor of four. Just below the least passing window with an ideal CLKB the one wrong bit is S15 of add 9, whose bit 0 kills and whose other bits propagate, left between the rails at both corners. The post-processing refuses a run without a full propagate at each carry in.
+The stretch row of 1220 fJ per add is missed by a factor of 3.4. The least passing windows of section 2 were found with the sum pull-up of 0.65 um. Just below the least passing window with an ideal CLKB the one wrong bit was S15 of add 9, whose bit 0 kills and whose other bits propagate, left between the rails at both corners. The post-processing refuses a run without a full propagate at each carry in.
 
-The energy per add was compared at tt with two hand values at the bench's window of 2.98 ns. The exploration's 89 fC plus 930 fC per ns (design review, finding 9) gives 2860 fC, or 5150 fJ at 1.8 V, 6% above the bench. On average 16.5 of the 32 stages end an add low and stay in contention until CLKB rises. With 50 uA for each, the current of the extracted ocftl_carryb_1 and ocftl_sumb_1 in the middle of a window on ideal clocks, they draw 2460 fC, or 4420 fJ. Charging the 15.5 high outputs, at about 5 fF each, adds 250 fJ, for 4670 fJ in all, 3% below the bench. The waveform of the contention bench shows 38 uA for the same stages on their schematic netlists, so the layouts draw about 30% more.
+The energy per add was compared at tt with two hand values at the bench's window of 2.98 ns. The exploration's 89 fC plus 930 fC per ns (design review, finding 9), with 0.84 um pull-ups, gives 2860 fC, or 5150 fJ at 1.8 V, 24% above the bench. On average 7.8 carry stages and 8.7 sum stages of the 32 end an add low and stay in contention until CLKB rises. The characteriser's contention states give 37 to 40 uA for a carry stage and 23 to 25 uA for a sum stage at tt, so those stages draw about 290 uA and 210 uA, 1.50 pC over the window, or 2700 fJ. Charging the 15.5 high outputs, at about 5 fF each, adds 250 fJ, for about 2950 fJ in all, 29% below the bench. The count takes only the stages that end low, while the ripple also holds some stages in contention for part of the window before the carry reaches them, so it is a lower bound. tests/test_crosscheck.py compares the post-processing's integral with ngspice's own on a two-bit deck, within 2%.
 
 The contention bench has no CLKB load beyond the stage under test and its load, because with the 20-stage net the stage was still returning charge to its supply 0.5 ns after CLKB. The figure is the magnitude of the current. With T2's gate tied to VPWR (the planted fault t2_gate_cut) the fault run of signoff run read 49.9 uA at tt and 34.0 uA at ss, so the row fails. With the gate tied to VGND (t2_gate_ground) T2 is always on, X follows CLKB and the current still stops (0.00057 uA at tt, 0.0054 uA at ss), so that variant is a listed miss.
 
