@@ -31,12 +31,12 @@ The arcs below are read from the Liberty at an input slew of 53 ps and a load of
 
 ## 4 Load limit
 
-max_capacitance keeps the output slew at the 10 ps input slew below 1.5 ns.
+max_capacitance of a static output keeps its slews at the 10 ps input slew below 1.5 ns.
 
-| Corner | max_capacitance (fF) |
-|---|---|
-| tt_025C_1v80 | 361 |
-| ss_100C_1v60 | 271.5 |
+| Output | Corner | max_capacitance (fF) |
+|---|---|---|
+| Y | tt_025C_1v80 | 361 |
+| Y | ss_100C_1v60 | 271.5 |
 
 ## 5 Leakage and contention
 
@@ -53,16 +53,16 @@ The figures below come from the benches of the signoff run of 2026-12-20 (build/
 
 | Row | tt_025C_1v80 | ss_100C_1v60 | Unit |
 |---|---|---|---|
-| swing_clkinv_2 | 99.42 | 97.06 | % of vdd |
+| swing_clkinv_2 | 99.42 | 97.05 | % of vdd |
 | clock_overlap | 69.5 | 106.2 | ps |
-| window_margin | 30.92 | 48.83 | % |
+| window_margin | 30.92 | 42.96 | % |
 | window_after_short_reset | 100 | 99.98 | % of the window after a long reset |
 
 ## 7 Runs
 
 The Liberty figures come from the characterisation runs below, each an ngspice session on the netlist of signoff extract.
 
-| Corner | Liberty | Transients | Time (s) | Date |
+| Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 500 | 206 | 2026-12-20 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 500 | 195 | 2026-12-20 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 4961 | 31 | 2026-12-20 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 4963 | 27 | 2026-12-20 |

@@ -11,15 +11,15 @@ Written by python/ocftl/datasheet.py (make datasheets); do not edit.
 
 ocftl_inv_1 is one EE-FTL stage with a pull-down of one nfet. While CLK is low it gives Y = !A, and while CLK is high (reset) it holds Y at 0. CLKB must come from the library's window driver. The cell is 2.30 um wide (5 sites of unithd) and 2.72 um high, 6.256 um2.
 
-The output in each phase of the clock is listed below.
+The outputs in each phase of the clock are listed below.
 
 | Phase | CLK | CLKB | Y |
 |---|---|---|---|
 | Reset | 1 | 0 | 0 |
-| Window | 0 | 0 | !A, a low at the ratioed level VOL |
-| Hold | 0 | 1 | !A; a low output is frozen, a high one can still fall |
+| Window | 0 | 0 | !A |
+| Hold | 0 | 1 | !A |
 
-CLK and CLKB are never high together. Every data input must be settled by the end of the window or move only upwards after it. CLK must stay high for at least 0.35 ns in every reset, a limit of the window driver (doc/window_driver.md, section 3).
+In the window a stage whose pull-down is on holds its output at the ratioed level VOL. In the hold phase a stage output that is low is frozen until the next reset, and one that is high can still fall. CLK and CLKB are never high together. Every data input must be settled by the end of the window, or move only in the direction that the hold phase allows (the window setup of section 3). CLK must stay high for at least 0.35 ns in every reset, a limit of the window driver (doc/window_driver.md, section 3).
 
 ## 2 Pins
 
@@ -40,24 +40,24 @@ The arcs below are read from the Liberty at an input slew of 53 ps and a load of
 |---|---|---|---|---|---|---|---|---|
 | C-Q | CLK falls, Y rises | any | 165.5 | 192.8 | 14.5 | 223.8 | 265.6 | 12.2 |
 | Reset | CLK rises, Y falls | any | 57.8 | 47.9 | -4.67 | 105.6 | 97.9 | -3.92 |
-| D-Q | A rises, Y falls | !CLK | 45.8 | 36.0 | -2.89 | 63.6 | 55.2 | -2.27 |
-| A-fall | A falls, Y rises | !CLK&!CLKB | 111.7 | 185.5 | 14.4 | 151.2 | 255.0 | 11 |
+| A to Y, D-Q | Y falls | !CLK | 45.8 | 36.0 | -2.89 | 63.6 | 55.2 | -2.27 |
+| A to Y, window | Y rises | !CLK&!CLKB | 111.7 | 185.5 | 14.4 | 151.2 | 255.0 | 11 |
 
-The window setup of each data input is listed below: the least time from the input's fall to the rise of CLKB, at max_capacitance, for CLKB and input slews of 10 ps, 122 ps and 1.5 ns.
+The window setup of each data input is listed below: the least time from the input's edge to the rise of CLKB, at max_capacitance, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input slew of 122 ps. An edge that the hold phase can still take has no setup.
 
-| Input | Corner | CLKB 10 ps (ps) | CLKB 122 ps (ps) | CLKB 1.5 ns (ps) |
-|---|---|---|---|---|
-| A (input slew 122 ps) | tt_025C_1v80 | 567 | 489 | -123 |
-| A (input slew 122 ps) | ss_100C_1v60 | 839 | 756 | -25 |
+| Input | Edge | Corner | CLKB 10 ps (ps) | CLKB 122 ps (ps) | CLKB 1.5 ns (ps) |
+|---|---|---|---|---|---|
+| A | fall | tt_025C_1v80 | 567 | 489 | -123 |
+| A | fall | ss_100C_1v60 | 839 | 756 | -25 |
 
 ## 4 Load limit
 
-max_capacitance of Y keeps the window 1.3 times the C-Q rise at the benches' 30 ps CLK slew, and the rise slew below 1.5 ns. The window is the window bench's (doc/window_driver.md, section 2).
+max_capacitance of a stage output keeps the window 1.3 times the C-Q rise at the benches' 30 ps CLK slew, and the rise slew below 1.5 ns. The window is the window bench's (doc/window_driver.md, section 2).
 
-| Corner | Window (ps) | Load by window (fF) | Load by transition (fF) | max_capacitance (fF) | C-Q rise at max_capacitance (ps) | Margin (%) |
-|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 971 | 33.8 | 50.8 | 33.5 | 737 | 31.8 |
-| ss_100C_1v60 | 1611 | 44.6 | 38.6 | 38.5 | 1078 | 49.4 |
+| Output | Corner | Window (ps) | Load by window (fF) | Load by transition (fF) | max_capacitance (fF) | C-Q rise at max_capacitance (ps) | Margin (%) |
+|---|---|---|---|---|---|---|---|
+| Y | tt_025C_1v80 | 971 | 33.8 | 50.8 | 33.5 | 737 | 31.7 |
+| Y | ss_100C_1v60 | 1611 | 44.6 | 38.6 | 38.5 | 1078 | 49.5 |
 
 ## 5 Leakage and contention
 
@@ -70,7 +70,7 @@ Leakage is the power from every source at the DC operating point of each resting
 | A&!CLK&CLKB | 0.211 | 1.47 |
 | A&CLK&!CLKB | 0.122 | 1.01 |
 
-In the window a stage whose pull-down is on draws a contention current until CLKB rises. Its power and its charge for each ns of window are listed below.
+In the window a stage whose pull-down is on draws a contention current until CLKB rises. The power of each such state and its charge for each ns of window are listed below.
 
 | State | tt_025C_1v80 (uW) | tt_025C_1v80 (fC per ns) | ss_100C_1v60 (uW) | ss_100C_1v60 (fC per ns) |
 |---|---|---|---|---|
@@ -84,8 +84,8 @@ The figures below come from the benches of the signoff run of 2026-12-20 (build/
 |---|---|---|---|
 | vol_inv_1 | 82.24 | 91.64 | mV |
 | swing_inv_1 | 100 | 100 | % of vdd |
-| late_current_inv_1 | 0.005335 | 0.00761 | uA |
-| window_margin | 30.92 | 48.83 | % |
+| late_current_inv_1 | 0.005397 | 0.007916 | uA |
+| window_margin | 30.92 | 42.96 | % |
 | chain20_even_stages | 0 | 0 | stages |
 | chain20_all_stages | 0 | 0 | stages |
 
@@ -93,7 +93,7 @@ The figures below come from the benches of the signoff run of 2026-12-20 (build/
 
 The Liberty figures come from the characterisation runs below, each an ngspice session on the netlist of signoff extract.
 
-| Corner | Liberty | Transients | Time (s) | Date |
+| Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 500 | 206 | 2026-12-20 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 500 | 195 | 2026-12-20 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 4961 | 71 | 2026-12-20 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 4963 | 71 | 2026-12-20 |

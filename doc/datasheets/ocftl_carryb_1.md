@@ -1,0 +1,122 @@
+<!--
+---------------------------------------------------------------------------
+ocftl_carryb_1.md  datasheet of ocftl_carryb_1
+---------------------------------------------------------------------------
+Written by python/ocftl/datasheet.py (make datasheets); do not edit.
+-->
+
+# ocftl_carryb_1
+
+## 1 Function
+
+ocftl_carryb_1 is one EE-FTL stage with a mirror-carry pull-down. While CLK is low it gives COUT_N = !maj(A, B, C), and while CLK is high (reset) it holds COUT_N at 0. By the self-duality of the majority function a chain of these stages with the operands of every other bit inverted is a ripple carry with no inverter between bits (OCFTL adder cells: architecture, section 1.5). The cell is 4.60 um wide (10 sites of unithd) and 2.72 um high, 12.512 um2.
+
+The outputs in each phase of the clock are listed below.
+
+| Phase | CLK | CLKB | COUT_N |
+|---|---|---|---|
+| Reset | 1 | 0 | 0 |
+| Window | 0 | 0 | !(A&B\|C&(A\|B)) |
+| Hold | 0 | 1 | !(A&B\|C&(A\|B)) |
+
+In the window a stage whose pull-down is on holds its output at the ratioed level VOL. In the hold phase a stage output that is low is frozen until the next reset, and one that is high can still fall. CLK and CLKB are never high together. Every data input must be settled by the end of the window, or move only in the direction that the hold phase allows (the window setup of section 3). CLK must stay high for at least 0.35 ns in every reset, a limit of the window driver (doc/window_driver.md, section 3).
+
+## 2 Pins
+
+The pins are listed below with their capacitance, the larger of the rise and fall charge over swing in the states where the pin leaves the output where it is.
+
+| Pin | Direction | Capacitance tt_025C_1v80 (fF) | Capacitance ss_100C_1v60 (fF) |
+|---|---|---|---|
+| A | input | 2.28 | 2.22 |
+| B | input | 1.92 | 1.86 |
+| C | input | 1.07 | 1.04 |
+| CLK | input | 2.07 | 1.97 |
+| CLKB | input | 2.23 | 2.33 |
+| COUT_N | output |  |  |
+
+## 3 Timing
+
+The arcs below are read from the Liberty at an input slew of 53 ps and a load of 3.87 fF (the third slew and fourth load of the tables). Delays are 50% to 50%, slews 20% to 80%, and energies are internal energies as defined in doc/characterisation.md.
+
+| Arc | Edge | Condition | Delay tt_025C_1v80 (ps) | Slew tt_025C_1v80 (ps) | Energy tt_025C_1v80 (fJ) | Delay ss_100C_1v60 (ps) | Slew ss_100C_1v60 (ps) | Energy ss_100C_1v60 (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| C-Q | CLK falls, COUT_N rises | any | 227.5 | 253.4 | 20.8 | 308.5 | 347.6 | 17.4 |
+| Reset | CLK rises, COUT_N falls | any | 62.4 | 62.8 | -3.12 | 115.5 | 130.3 | -2.79 |
+| A to COUT_N, D-Q | COUT_N falls | !CLK | 68.4 | 70.4 | -0.48 | 120.3 | 143.9 | 0.447 |
+| A to COUT_N, window | COUT_N rises | !CLK&!CLKB | 175.1 | 249.6 | 21.4 | 229.6 | 342.4 | 16.4 |
+| B to COUT_N, D-Q | COUT_N falls | !CLK | 73.1 | 70.8 | 0.25 | 121.5 | 134.0 | 1.05 |
+| B to COUT_N, window | COUT_N rises | !CLK&!CLKB | 161.5 | 253.0 | 19.2 | 211.4 | 346.7 | 14.7 |
+| C to COUT_N, D-Q | COUT_N falls | !CLK | 67.8 | 78.4 | 0.163 | 110.2 | 145.6 | 0.864 |
+| C to COUT_N, window | COUT_N rises | !CLK&!CLKB | 141.9 | 231.0 | 18 | 184.9 | 317.8 | 13.6 |
+
+The window setup of each data input is listed below: the least time from the input's edge to the rise of CLKB, at max_capacitance, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input slew of 122 ps. An edge that the hold phase can still take has no setup.
+
+| Input | Edge | Corner | CLKB 10 ps (ps) | CLKB 122 ps (ps) | CLKB 1.5 ns (ps) |
+|---|---|---|---|---|---|
+| A | fall | tt_025C_1v80 | 559 | 482 | -175 |
+| A | fall | ss_100C_1v60 | 819 | 739 | -79 |
+| B | fall | tt_025C_1v80 | 554 | 470 | -195 |
+| B | fall | ss_100C_1v60 | 813 | 732 | -90 |
+| C | fall | tt_025C_1v80 | 504 | 419 | -216 |
+| C | fall | ss_100C_1v60 | 738 | 662 | -134 |
+
+## 4 Load limit
+
+max_capacitance of a stage output keeps the window 1.3 times the C-Q rise at the benches' 30 ps CLK slew, and the rise slew below 1.5 ns. The window is the window bench's (doc/window_driver.md, section 2).
+
+| Output | Corner | Window (ps) | Load by window (fF) | Load by transition (fF) | max_capacitance (fF) | C-Q rise at max_capacitance (ps) | Margin (%) |
+|---|---|---|---|---|---|---|---|
+| COUT_N | tt_025C_1v80 | 971 | 30.4 | 48.5 | 30 | 734 | 32.3 |
+| COUT_N | ss_100C_1v60 | 1611 | 41.1 | 36.3 | 36 | 1103 | 46.1 |
+
+## 5 Leakage and contention
+
+Leakage is the power from every source at the DC operating point of each resting state.
+
+| State | tt_025C_1v80 (nW) | ss_100C_1v60 (nW) |
+|---|---|---|
+| !A&!B&!C&!CLK&CLKB | 0.0117 | 0.0221 |
+| !A&!B&!C&CLK&!CLKB | 0.122 | 1.01 |
+| !A&!B&C&!CLK&CLKB | 0.0176 | 0.0364 |
+| !A&!B&C&CLK&!CLKB | 0.122 | 1.01 |
+| !A&B&!C&!CLK&CLKB | 0.0118 | 0.0273 |
+| !A&B&!C&CLK&!CLKB | 0.122 | 1.01 |
+| !A&B&C&!CLK&CLKB | 0.211 | 1.47 |
+| !A&B&C&CLK&!CLKB | 0.122 | 1.01 |
+| A&!B&!C&!CLK&CLKB | 0.0157 | 0.0313 |
+| A&!B&!C&CLK&!CLKB | 0.122 | 1.01 |
+| A&!B&C&!CLK&CLKB | 0.211 | 1.47 |
+| A&!B&C&CLK&!CLKB | 0.122 | 1.01 |
+| A&B&!C&!CLK&CLKB | 0.211 | 1.47 |
+| A&B&!C&CLK&!CLKB | 0.122 | 1.01 |
+| A&B&C&!CLK&CLKB | 0.211 | 1.47 |
+| A&B&C&CLK&!CLKB | 0.122 | 1.01 |
+
+In the window a stage whose pull-down is on draws a contention current until CLKB rises. The power of each such state and its charge for each ns of window are listed below.
+
+| State | tt_025C_1v80 (uW) | tt_025C_1v80 (fC per ns) | ss_100C_1v60 (uW) | ss_100C_1v60 (fC per ns) |
+|---|---|---|---|---|
+| !A&B&C&!CLK&!CLKB | 67.1 | 37.3 | 41.4 | 25.9 |
+| A&!B&C&!CLK&!CLKB | 67.1 | 37.3 | 41.4 | 25.9 |
+| A&B&!C&!CLK&!CLKB | 67.1 | 37.3 | 41.4 | 25.9 |
+| A&B&C&!CLK&!CLKB | 72.8 | 40.4 | 45.4 | 28.4 |
+
+## 6 Bench figures
+
+The figures below come from the benches of the signoff run of 2026-12-20 (build/signoff/ocftl/spec/values.csv), on the extracted cells.
+
+| Row | tt_025C_1v80 | ss_100C_1v60 | Unit |
+|---|---|---|---|
+| vol_carryb_1 | 159.1 | 181.2 | mV |
+| swing_carryb_1 | 99.99 | 99.99 | % of vdd |
+| late_current_carryb_1 | 0.002212 | 0.02231 | uA |
+| rca16_function | 0 | 0 | bits |
+
+## 7 Runs
+
+The Liberty figures come from the characterisation runs below, each an ngspice session on the netlist of signoff extract.
+
+| Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
+|---|---|---|---|---|
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 4961 | 228 | 2026-12-20 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 4963 | 244 | 2026-12-20 |
