@@ -112,8 +112,9 @@ blocks:
 # ===========================================================================
 # Checks
 # ===========================================================================
+# One test file to a worker, so that a file's module fixtures run once
 test: library venv
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto --dist loadfile tests
 
 # hvtp.4 is not in signoff's DRC deck, so the project's one-rule check runs
 # on every cell alone and beside the kit's inv_1 on every side and flip.

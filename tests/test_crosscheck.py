@@ -38,17 +38,36 @@ def header():
     return "\n".join(lines) + "\n"
 
 
-def simulate(tmp_path, body):
-    deck = tmp_path / "run.sp"
-    deck.write_text(header() + body)
+def start(folder, body):
+    """An ngspice batch run of the header and a body, in its own folder, one thread."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=600)
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^Error|fatal", log, re.M | re.I):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(header() + body)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+
+
+def finish(process):
+    try:
+        log, _ = process.communicate(timeout=600)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        pytest.fail("ngspice ran past 600 s")
+    if process.returncode != 0 or re.search(r"^Error|fatal", log, re.M | re.I):
         pytest.fail(f"ngspice failed:\n{log[-3000:]}")
     return log
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Every deck of this module, run at once: name -> (folder, log)."""
+    root = tmp_path_factory.mktemp("crosscheck")
+    bodies = {"levels": bench_body("levels"), "ideal": IDEAL_LEVELS, "window": window_body(),
+              "adder": ADDER_BITS}
+    started = {name: (root / name, start(root / name, body)) for name, body in bodies.items()}
+    return {name: (folder, finish(process)) for name, (folder, process) in started.items()}
 
 
 def bench_body(name):
@@ -64,22 +83,11 @@ def measured(log, name):
     return float(found.group(1))
 
 
-# ===========================================================================
-# VOL: bench maximum after settling against the static contention level
-# ===========================================================================
-def test_vol_against_operating_point(tmp_path):
-    bench = tmp_path / "bench"
-    bench.mkdir()
-    simulate(bench, bench_body("levels"))
-    figures = benchpost.levels(waves.read_table(bench / "levels.dat"), VDD)
-
-    # Ideal clocks: X is reset to 0, then CLKB stays low for 5 ns, so each
-    # contended stage reaches its settled ratioed level. An operating point is
-    # no substitute, because a pfet T2 cannot pull X below its threshold there.
-    # The adder stages have the bench's weakest pull-downs.
-    ideal = tmp_path / "ideal"
-    ideal.mkdir()
-    log = simulate(ideal, """
+# Ideal clocks: X is reset to 0, then CLKB stays low for 5 ns, so each
+# contended stage reaches its settled ratioed level. An operating point is
+# no substitute, because a pfet T2 cannot pull X below its threshold there.
+# The adder stages have the bench's weakest pull-downs.
+IDEAL_LEVELS = """
 VPWR  VPWR  0  {vdd}
 VGND  VGND  0  0
 VCLK  CLK   0  PULSE({vdd} 0 1n 50p 50p 10n 20n)
@@ -99,7 +107,16 @@ Xfa_carry  VPWR VPWR VGND       CLK VGND VGND VGND VPWR VPWR COUT2 SUM2 ocftl_fa
 .meas tran settled_fa_carry  FIND v(Xfa_carry.cout_n)  AT=5.9n
 .meas tran settled_fa_sum    FIND v(Xfa_sum.sum_n)     AT=5.9n
 .end
-""")
+"""
+
+
+# ===========================================================================
+# VOL: bench maximum after settling against the static contention level
+# ===========================================================================
+def test_vol_against_operating_point(runs):
+    bench, _ = runs["levels"]
+    figures = benchpost.levels(waves.read_table(bench / "levels.dat"), VDD)
+    _, log = runs["ideal"]
 
     # the peak after the inputs have settled lies at or a little above the settled level
     for figure, name in (("vol_mv_inv_1", "settled"), ("vol_mv_carryb_1", "settled_carry"),
@@ -109,11 +126,8 @@ Xfa_carry  VPWR VPWR VGND       CLK VGND VGND VGND VPWR VPWR COUT2 SUM2 ocftl_fa
         assert settled * 1e3 <= figures[figure] <= settled * 1e3 * 1.3, figure
 
 
-# ===========================================================================
-# Window: post-processing against ngspice's own measures on the same run
-# ===========================================================================
-def test_window_against_ngspice_measures(tmp_path):
-    body = bench_body("window").replace(".control", """
+def window_body():
+    return bench_body("window").replace(".control", """
 .meas tran window TRIG v(CLK) VAL='vdd/2' FALL=1 TARG v(CLKB) VAL='vdd/2' RISE=1
 .meas tran cq     TRIG v(CLK) VAL='vdd/2' FALL=1 TARG v(YCQ)  VAL='vdd/2' RISE=1
 .meas tran cq_carryb TRIG v(CLK) VAL='vdd/2' FALL=1 TARG v(YCQ_CARRYB) VAL='vdd/2' RISE=1
@@ -122,8 +136,14 @@ def test_window_against_ngspice_measures(tmp_path):
 .meas tran cq_sum_n  TRIG v(CLK) VAL='vdd/2' FALL=1 TARG v(xcq_fa.sum_n)  VAL='vdd/2' RISE=1
 .meas tran lap    TRIG v(CLK) VAL='vdd/2' RISE=1 TARG v(CLKB) VAL='vdd/2' FALL=1
 .control""", 1)
-    log = simulate(tmp_path, body)
-    figures = benchpost.window(waves.read_table(tmp_path / "window.dat"), VDD)
+
+
+# ===========================================================================
+# Window: post-processing against ngspice's own measures on the same run
+# ===========================================================================
+def test_window_against_ngspice_measures(runs):
+    folder, log = runs["window"]
+    figures = benchpost.window(waves.read_table(folder / "window.dat"), VDD)
 
     window, overlap = measured(log, "window"), measured(log, "lap")
     cq = max(measured(log, name) for name in ("cq", "cq_carryb", "cq_sumb", "cq_cout_n", "cq_sum_n"))
@@ -133,14 +153,10 @@ def test_window_against_ngspice_measures(tmp_path):
     assert figures["overlap_ps"] == pytest.approx(overlap * 1e12, abs=2)
 
 
-# ===========================================================================
-# Adder energy: post-processing against ngspice's own integral
-# ===========================================================================
-def test_adder_energy_against_ngspice_integral(tmp_path):
-    # Bits 0 and 1 of the alternating adder on ideal clocks, three adds of
-    # 3 + 0 + 1, 0 + 0 + 0 and 3 + 3 + 0. CLK crosses vdd/2 rising at 3.525,
-    # 6.525 and 9.525 ns.
-    log = simulate(tmp_path, """
+# Bits 0 and 1 of the alternating adder on ideal clocks, three adds of
+# 3 + 0 + 1, 0 + 0 + 0 and 3 + 3 + 0. CLK crosses vdd/2 rising at 3.525,
+# 6.525 and 9.525 ns.
+ADDER_BITS = """
 VPWR  VPWR  0  {vdd}
 VADD  VADD  0  {vdd}
 VGND  VGND  0  0
@@ -168,8 +184,15 @@ wrdata adder.dat v(CLK) i(VADD)
 quit
 .endc
 .end
-""")
-    data = waves.read_table(tmp_path / "adder.dat")
+"""
+
+
+# ===========================================================================
+# Adder energy: post-processing against ngspice's own integral
+# ===========================================================================
+def test_adder_energy_against_ngspice_integral(runs):
+    folder, log = runs["adder"]
+    data = waves.read_table(folder / "adder.dat")
     energies = benchpost.supply_energy(data["time"], data["v(clk)"], data["i(vadd)"], VDD)
 
     assert len(energies) == 3
