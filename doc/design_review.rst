@@ -69,7 +69,7 @@ The plan of the library was reviewed once before any design work (Design review 
      - The plan's CI steps add to 58 of 60 minutes.
      - medium
      - .ci/run prints the time of each step, and a step over its budget is made smaller first.
-     - .ci/run prints each step's time. At commit fe0fb4e, with the characteriser in `make library`, a whole .ci/run on a clean clone took 8 min 23 s on the 8 cores of this machine (library 272 s, of which tt characterisation 221 s and ss 208 s in parallel; check 231 s, of which pytest 114 s) and 10 min 45 s under taskset -c 0,1 (library 245 s, check 401 s). pytest stays under its 2 minute budget there, by 6 s.
+     - .ci/run prints each step's time. At commit c708b7b, with the five cells of release 1, a whole .ci/run on a clean clone took 17 min 15 s on the 8 cores of this machine: library 642 s, of which characterisation about 9.5 minutes (one ngspice process for each cell and corner, ocftl_fa_1 in three parts), and check 393 s, of which pytest 55 s on parallel workers and signoff run about 5 minutes. Characterisation is at its 10 minute budget. The run under taskset -c 0,1 of commit fe0fb4e (10 min 45 s, two cells) is the last two-core figure.
 
 2 Cases of the second review
 ----------------------------

@@ -49,7 +49,7 @@ The test command runs the project's tests and then the sign-off:
 make check
 ```
 
-The committed views (lef/, lib/, verilog/) are refreshed from build/ only on request, by `make lef` and `make lib`, and signoff's rebuilt check compares them with each fresh build. `make corners` characterises ff_n40C_1v95, sf_025C_1v80 and fs_025C_1v80 into build/corners, and `make datasheets` writes doc/datasheets from the committed Liberty, the characterisation results and the bench figures of the last signoff run. CI runs neither.
+The committed views (lef/, lib/, verilog/) are refreshed from build/ only on request, by `make lef` and `make lib`, and signoff's rebuilt check compares them with each fresh build. `make corners` characterises ff_n40C_1v95, sf_025C_1v80 and fs_025C_1v80 into build/corners, `make datasheets` writes doc/datasheets from the committed Liberty, the characterisation results and the bench figures of the last signoff run, and `make bound` writes reports/cell_area.md, each cell's width against its one-row nfet bound. CI runs none of the three, and a test keeps reports/cell_area.md current.
 
 The build needs the tools of the chip machine on PATH (Magic, Netgen, xschem, ngspice, KLayout, python3), the sky130A process kit under $PDK_ROOT, and the sign-off command `signoff`, a tool of the machine that is not part of this repository. The first target that runs the project's Python (`make check` on a new clone) makes a virtual environment in .venv at the root of the repository with `python3 -m venv` and installs the pinned packages of requirements.txt into it from PyPI. It is made again whenever requirements.txt changes, and `make venv` makes it alone. Nothing is installed outside the repository. pip keeps its download cache in $HOME/.cache/pip, and the netlister creates $HOME/.xschem, without which some xschem runs write no netlist. Only a last line of SIGNOFF PASS from `signoff run signoff/ocftl.toml` is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and no release is cut while that list holds a row.
 
@@ -61,10 +61,11 @@ The repository is laid out by stage of the flow, as in the table below.
 |---|---|
 | cells/NAME/ | xschem schematic and symbol, and cells/netlist.sh |
 | layout/ | rule table and its generator, Magic template, layout/cells/NAME.tcl, hvtp.4 deck |
-| benches/ | ngspice decks of the sign-off benches and the window driver |
-| python/ocftl/ | characteriser, Liberty, Verilog and datasheet writers, bench post-processing, hvtp.4 check |
+| benches/ | ngspice decks of the sign-off benches, the window drivers and the rca16 deck's generator |
+| python/ocftl/ | characteriser, Liberty, Verilog and datasheet writers, bench post-processing, hvtp.4 check, one-row bound |
 | lef/ | committed LEF, written by Magic |
 | lib/, verilog/ | committed Liberty and Verilog models, written by the characteriser |
 | signoff/ | locked limits, configuration, pending list |
 | doc/ | window driver and benches, characterisation, datasheets, design review table |
+| reports/ | cell widths against the one-row bound |
 | tests/ | pytest tests, their inputs in tests/cases, and the planted faults in tests/faults |
