@@ -478,20 +478,6 @@ def test_rca16_refuses_missing_output_and_returned_energy():
         adds(adder_table(charges=(100e-15, -100e-15)), VDD)
 
 
-def test_integral():
-    time = [0.0, 1.0, 2.0, 3.0]
-    values = [0.0, 2.0, 2.0, 0.0]
-    assert benchpost.integral(time, values, 0.0, 3.0) == pytest.approx(4.0)
-    assert benchpost.integral(time, values, 0.5, 2.5) == pytest.approx(0.75 + 2.0 + 0.75)
-    with pytest.raises(MeasureError):
-        benchpost.integral(time, values, -0.1, 2.0)
-    with pytest.raises(MeasureError):
-        benchpost.integral(time, values, 2.0, 2.0)
-
-
-# ===========================================================================
-# Command line
-# ===========================================================================
 def test_main_refuses_missing_and_garbled(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")

@@ -22,8 +22,6 @@ def test_outputs_behind_an_inverter_reset_high():
     assert spec.value("SUM", {"A": 0, "B": 0, "CIN": 0, "CLK": 1, "CLKB": 0}) == 1
     assert spec.value("SUM", {"A": 1, "B": 1, "CIN": 1, "CLK": 0, "CLKB": 0}) == 1
     assert spec.value("SUM", {"A": 1, "B": 1, "CIN": 0, "CLK": 0, "CLKB": 0}) == 0
-    assert spec.stage_rises("COUT", "fall") and not spec.stage_rises("COUT", "rise")
-    assert cells.cell("ocftl_inv_1").stage_rises("Y", "rise")
 
 
 def test_sensitising_states_of_a_wider_function():

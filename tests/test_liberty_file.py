@@ -37,7 +37,7 @@ def eeftl_entry(spec, scale, area):
                      "edges": {edge: grid((edge,), 0.1 * scale, grid_loads) for edge in ("rise", "fall")}})
         for pin in spec.data:
             for sense, when, edge, before, _ in char.data_arc_plans(spec, out.pin, pin):
-                base = (0.08 if spec.stage_rises(out.pin, edge) else 0.05) * scale
+                base = (0.08 if "CLKB" in when else 0.05) * scale
                 arcs.append({"related": pin, "output": out.pin, "when": when, "state": {}, "sense": sense,
                              "edges": {edge: grid((edge,), base, grid_loads)}})
     setup = {}

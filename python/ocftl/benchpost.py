@@ -9,6 +9,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from ocftl import waves                                   # noqa: E402
+from ocftl.measure import charge                           # noqa: E402
 from ocftl.waves import MeasureError, column, crossing    # noqa: E402
 
 SETTLED = 0.1          # a waveform within this share of the supply of a rail has settled
@@ -221,16 +222,6 @@ def bit_level(table, name, at, vdd):
     raise MeasureError(f"{name} at {level:.3f} V is at no rail at {at:g}")
 
 
-def integral(time, values, start, end):
-    """Trapezoidal integral of a sampled waveform over start..end."""
-    if not time[0] <= start < end <= time[-1]:
-        raise MeasureError(f"cannot integrate over {start:g}..{end:g}")
-    inside = [(start, waves.value_at(time, values, start))]
-    inside += [(moment, value) for moment, value in zip(time, values) if start < moment < end]
-    inside.append((end, waves.value_at(time, values, end)))
-    return sum((right - left) * (low + high) / 2 for (left, low), (right, high) in zip(inside, inside[1:]))
-
-
 def supply_energy(time, clk, current, vdd):
     """Energy drawn from a supply in each add, from one reset to the next."""
     phases = evaluate_phases(time, clk, vdd)
@@ -238,7 +229,7 @@ def supply_energy(time, clk, current, vdd):
     energies = []
     for start, (_, rise) in zip(starts, phases):
         # ngspice counts a supply's delivered current as negative
-        energy = -vdd * integral(time, current, start, rise)
+        energy = -vdd * charge(time, current, start, rise)
         if energy <= 0:
             raise MeasureError(f"supply energy {energy:g} J over {start:g}..{rise:g} is not positive")
         energies.append(energy)

@@ -7,17 +7,15 @@ import collections
 import dataclasses
 import math
 import pathlib
-import re
 import sys
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
+from ocftl.cells import HEIGHT_UM, SITE_UM, CellError, lef_size
 from ocftl.netlist import NetlistError, parse_subckt
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-SITE_UM = 0.46
-HEIGHT_UM = 2.72
 
 # Kit spacings along one nfet row (OCFTL adder cells: design review, finding 8)
 EDGE_UM = 0.395         # cell edge to the first gate
@@ -112,13 +110,9 @@ def nfet_bound(text, cell):
 
 def drawn_width_um(lef_path):
     try:
-        text = pathlib.Path(lef_path).read_text()
-    except OSError as error:
-        raise BoundError(f"cannot read {lef_path}: {error}") from None
-    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
-    if not match:
-        raise BoundError(f"{lef_path}: no SIZE line")
-    return float(match.group(1))
+        return lef_size(lef_path)[0]
+    except CellError as error:
+        raise BoundError(str(error)) from None
 
 
 # ===========================================================================

@@ -133,10 +133,6 @@ class Cell:
                 states.append(side)
         return states
 
-    def stage_rises(self, out, edge):
-        """Whether an output edge ('rise' or 'fall') is its stage node rising."""
-        return (edge == "rise") != bool(self.output(out).reset)
-
     # Stages ------------------------------------------------------------------
     def nodes(self, data):
         """Every stage node settled in the window for a data state."""
@@ -293,16 +289,25 @@ def evaluate(text, levels):
 # ===========================================================================
 # Views on disk
 # ===========================================================================
-def area_um2(name, root=ROOT):
-    path = root / "lef" / f"{name}.lef"
+SITE_UM = 0.46
+HEIGHT_UM = 2.72
+
+
+def lef_size(path):
+    """(width, height) in um of the macro in a LEF file."""
     try:
-        text = path.read_text()
+        text = pathlib.Path(path).read_text()
     except OSError as error:
         raise CellError(f"cannot read {path}: {error}") from error
     match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
     if not match:
         raise CellError(f"{path}: no SIZE line")
-    return round(float(match.group(1)) * float(match.group(2)), 4)
+    return float(match.group(1)), float(match.group(2))
+
+
+def area_um2(name, root=ROOT):
+    width, height = lef_size(root / "lef" / f"{name}.lef")
+    return round(width * height, 4)
 
 
 def ports(netlist, name):

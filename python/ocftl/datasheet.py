@@ -17,8 +17,8 @@ from ocftl import tables
 from ocftl.tables import TableError
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-SITE_UM = 0.46
-HEIGHT_UM = 2.72
+SITE_UM = library.SITE_UM
+HEIGHT_UM = library.HEIGHT_UM
 POINT = (2, 3)          # slew and load index of the timing and energy tables
 
 

@@ -113,6 +113,7 @@ def settles(time, values, target, band, start):
 # ===========================================================================
 def charge(time, current, start, end):
     """Integral of a current from start to end, the ends interpolated."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
     if not time[0] <= start < end <= time[-1]:
         raise MeasureError(f"charge interval {start:.4g}..{end:.4g} s outside the run")
     inside = (time > start) & (time < end)
