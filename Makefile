@@ -19,10 +19,10 @@ EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
 RESULTS    := $(CORNERS:%=build/char/%/results.json)
 LIBERTY    := $(CORNERS:%=build/lib/ocftl__%.lib)
 MODELS     := $(CELLS:%=build/verilog/%.v)
-CHAR_CODE  := $(addprefix python/ocftl/,char.py cells.py measure.py session.py templates/corner.sp.j2)
+CHAR_CODE  := $(addprefix python/ocftl/,char.py cells.py measure.py models.py session.py templates/corner.sp.j2)
 
 .PHONY: library venv schematics layouts extract characterise lef lib rules corners blocks \
-        datasheets bound test hvtp4 signoff check pending clean
+        datasheets bound bench-char char-accuracy test hvtp4 signoff check pending clean
 .DELETE_ON_ERROR:
 
 # ===========================================================================
@@ -97,6 +97,25 @@ corners: $(EXTRACTED) venv
 
 datasheets: venv
 	$(CHAR) ocftl.datasheet --out doc/datasheets
+
+# Every cell at tt and ss again, from scratch, with the transients, simulated
+# time and CPU and wall time of each session; a benchmark, not a test
+bench-char: $(EXTRACTED) venv
+	rm -rf build/bench-char
+	$(CHAR) ocftl.char $(CORNERS:%=--corner %) --out build/bench-char --table build/bench-char/time.md
+
+# The characteriser of 8d21e67 (the method before the two-core budget) with
+# a 2 ps step and finer setup searches, against today's; run once when the
+# method changes, about an hour on 8 cores
+REFERENCE := build/char-reference
+char-accuracy: characterise
+	rm -rf $(REFERENCE) && git worktree prune
+	git worktree add --detach $(REFERENCE)/tree 8d21e67
+	git -C $(REFERENCE)/tree apply $(CURDIR)/reports/characterisation_reference.patch
+	cd $(REFERENCE)/tree && PYTHONPATH=python $(CURDIR)/$(PYTHON) -m ocftl.char $(CORNERS:%=--corner %) \
+	    --netlists $(CURDIR)/build/extracted --out $(CURDIR)/$(REFERENCE)
+	$(CHAR) ocftl.charcompare --reference $(REFERENCE) --new build/char $(CORNERS:%=--corner %) \
+	    --run reports/characterisation_runs.txt --out reports/characterisation_accuracy.md
 
 # Drawn widths of the committed LEF against the one-row nfet bound
 bound: $(SCHEMATICS) venv

@@ -4,6 +4,7 @@
 import math
 import shutil
 
+import numpy as np
 import pytest
 
 from ocftl import cells, char
@@ -32,31 +33,56 @@ def test_overlapping_edges_fail():
 # ===========================================================================
 # Searches
 # ===========================================================================
-def test_least_passing_finds_the_edge_from_the_passing_side():
+def test_least_passing_near_a_good_guess_takes_four_trials():
+    limit, tried = 0.3e-9, []
+
+    def passes(lead):
+        tried.append(lead)
+        return lead >= limit
+    found = char.least_passing_near(passes, 0.301e-9, 4e-12)
+    assert limit <= found <= limit + char.SETUP_RESOLUTION
+    assert len(tried) == 4
+
+
+@pytest.mark.parametrize("guess", [-2e-9, -0.1e-9, 0.2999e-9, 0.3001e-9, 0.8e-9, 5e-9])
+def test_least_passing_near_widens_from_either_side(guess):
     limit = 0.3e-9
-    found = char.least_passing(lambda lead: lead >= limit, -0.5e-9, 2e-9, 20)
-    assert limit <= found < limit + 1e-11
+    found = char.least_passing_near(lambda lead: lead >= limit, guess, 16e-12)
+    assert limit <= found <= limit + char.SETUP_RESOLUTION
 
 
-def test_least_passing_just_past_the_limit():
+def test_least_passing_near_just_past_the_limit():
     limit = 0.3e-9
-    found = char.least_passing(lambda lead: lead >= limit, -0.5e-9, limit + 1e-15, 20)
-    assert found == pytest.approx(limit, abs=1e-14)
+    found = char.least_passing_near(lambda lead: lead >= limit, limit + 1e-15, 1e-12)
+    assert found == pytest.approx(limit + 1e-15 + 1e-12)
+    found = char.least_passing_near(lambda lead: lead >= limit, limit - 1e-15, 1e-12)
+    assert limit <= found <= limit + char.SETUP_RESOLUTION
 
 
-def test_least_passing_needs_a_failing_and_a_passing_end():
-    with pytest.raises(CharError):
-        char.least_passing(lambda lead: True, -0.5e-9, 2e-9, 10)
-    with pytest.raises(CharError):
-        char.least_passing(lambda lead: False, -0.5e-9, 2e-9, 10)
+def test_least_passing_near_gives_up_after_its_trials():
+    with pytest.raises(CharError, match="trials"):
+        char.least_passing_near(lambda lead: True, 0.0, 1e-12)
+    with pytest.raises(CharError, match="trials"):
+        char.least_passing_near(lambda lead: False, 0.0, 1e-12)
 
 
-def test_failing_late_steps_until_a_lead_fails():
-    limit = -0.1e-9
-    assert char.failing_late(lambda lead: lead >= limit, -0.02e-9, 0.05e-9) == pytest.approx(-0.12e-9)
-    assert char.failing_late(lambda lead: lead >= limit, -0.11e-9, 0.05e-9) == pytest.approx(-0.11e-9)
-    with pytest.raises(CharError):
-        char.failing_late(lambda lead: True, -0.02e-9, 0.05e-9, tries=6)
+def test_setup_guesses_follow_the_earlier_table_or_the_neighbours():
+    earlier = [[0.5, 0.4, 0.3], [0.45, 0.35, 0.25], [-0.1, -0.2, -0.4]]
+    table = [[None] * 3 for _ in range(3)]
+    assert char.setup_guess(table, 0, 0, earlier) == (0.5, 0.016)
+    table[0][0] = 0.52
+    assert char.setup_guess(table, 0, 1, earlier) == (pytest.approx(0.42), 0.008)
+    table[0][1], table[1][0] = 0.43, 0.40
+    # the shifts of the neighbours: up +0.03, left -0.05, corner +0.02
+    assert char.setup_guess(table, 1, 1, earlier) == (pytest.approx(0.35 + 0.03 - 0.05 - 0.02), 0.004)
+
+
+def test_setup_guesses_of_a_first_table():
+    table = [[0.5, 0.4, None], [0.45, None, None], [None, None, None]]
+    assert char.setup_guess(table, 1, 1, None) == (pytest.approx(0.35), 0.016)
+    assert char.setup_guess(table, 0, 2, None) == (0.4, 0.064)
+    assert char.setup_guess(table, 2, 0, None) == (0.45, 0.064)
+    assert char.setup_guess([[None]], 0, 0, None) == (char.FIRST_SETUP_NS, 0.1)
 
 
 def test_parts_of_the_cells():
@@ -80,17 +106,34 @@ def test_merge_orders_arcs_by_output_and_takes_the_pins_part():
         assert set(merged["max_capacitance"]) == {"COUT", "SUM"}
 
 
-def test_largest_within_stays_within():
-    limit = 0.02
-    found = char.largest_within(lambda load: load <= limit, 0.0005, 0.2, 16)
-    assert found <= limit
-    assert found > limit * 0.999
+def test_largest_within_lands_on_the_unit_below_the_limit():
+    for limit in (0.02, 0.0335, 0.03349, 0.0005, 0.1995):
+        found = char.largest_within(lambda load: load, limit, 0.0005, 0.2, 0.0005)
+        assert found <= limit + 1e-12 and found + 0.0005 > limit
+
+
+def test_largest_within_takes_few_trials_on_a_straight_figure():
+    tried = []
+
+    def figure(load):
+        tried.append(load)
+        return 0.02 + 30 * load
+    found = char.largest_within(figure, 1.0, 0.0005, 0.2, 0.0005)
+    assert found == pytest.approx(0.0325)
+    assert len(tried) <= 5
+
+
+def test_largest_within_on_a_bent_figure():
+    found = char.largest_within(lambda load: math.sqrt(load), math.sqrt(0.0431), 0.0005, 0.2, 0.0005)
+    assert found == pytest.approx(0.043)
+    found = char.largest_within(lambda load: load ** 3, 0.0431 ** 3, 0.0005, 0.2, 0.0005)
+    assert found == pytest.approx(0.043)
 
 
 def test_largest_within_limits_at_the_ends():
-    assert char.largest_within(lambda load: True, 0.0005, 0.2, 16) == 0.2
+    assert char.largest_within(lambda load: load, 1.0, 0.0005, 0.2, 0.0005) == 0.2
     with pytest.raises(CharError):
-        char.largest_within(lambda load: load < 0.0005, 0.0005, 0.2, 16)
+        char.largest_within(lambda load: load, 0.0004, 0.0005, 0.2, 0.0005)
 
 
 def test_floor_to_half_femtofarads():
@@ -116,13 +159,40 @@ def test_slower_phase_point_by_point_in_both_orders():
             self.clkb, self.delay = clkb, delay
 
         def run(self, work, cell, slew, load):
-            return {"fall": {"delay": self.delay, "slew": 1.0}}
+            return {"fall": {"delay": self.delay, "slew": 1.0 + self.clkb, "energy": 0.1}}
 
     window, hold = Made(0, 0.2), Made(1, 0.3)
     for choices in ([window, hold], [hold, window]):
         point = char.slower_phase(None, "ocftl_inv_1", choices, "fall", 0.1, 0.01)
         assert point["fall"]["delay"] == 0.3 and point["fall"]["state"] == {"CLKB": 1}
+        assert point["fall"]["phases"]["0"]["slew"] == 1.0 and point["fall"]["phases"]["1"]["slew"] == 2.0
     assert "state" not in char.slower_phase(None, "ocftl_inv_1", [window], "fall", 0.1, 0.01)["fall"]
+
+
+# ===========================================================================
+# Charge meters
+# ===========================================================================
+def test_a_meter_gives_the_charge_with_the_operating_point_current_added():
+    spec = cells.cell("ocftl_inv_1")
+    fixture = char.Fixture(0, spec, ["A", "CLK", "CLKB", "VGND", "VNB", "VPB", "VPWR", "Y"])
+    source, node = fixture.meters()[0]
+    first, step = -40e-6, -10e-6
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    held = np.array([0.0, 0.0, 1e-9, 2e-9]) * step / char.METER_F
+    table = {"time": time, f"i({source})": np.array([first, first, first + step, first + step]),
+             f"v({node})": first * char.METER_OHM + held}
+    waves = char.Waves(table, fixture, 1.8)
+    assert waves.charge(source, 1e-9, 3e-9) == pytest.approx(first * 2e-9 + step * 2e-9)
+    assert waves.supply_energy(0.0, 1e-9) == pytest.approx(1.8 * 40e-6 * 1e-9)
+    assert char.settled_power(waves, 3e-9, span=1e-9) == pytest.approx(1.8 * 50e-6)
+
+
+def test_every_source_has_a_meter_and_its_vectors():
+    spec = cells.cell("ocftl_fa_1")
+    fixture = char.Fixture(0, spec, ["A", "B", "CIN", "CLK", "CLKB", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"])
+    assert [source for source, _ in fixture.meters()] == [fixture.supply] + [fixture.source(pin) for pin in spec.inputs]
+    assert len(fixture.vectors(currents=True)) == len(fixture.vectors(currents=False)) + 2 * len(spec.inputs)
+    assert "v(xc0_dut.cout_n)" in fixture.vectors(currents=False)
 
 
 # ===========================================================================

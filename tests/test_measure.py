@@ -137,6 +137,40 @@ def test_garbled_tables_fail(tmp_path, text):
         measure.read_transient(path, ["v(y)"])
 
 
+def raw(names, rows, flags="real", count=None, points=None):
+    header = ["Title: test", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names) if count is None else count}",
+              f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    return ("\n".join(header) + "\nBinary:\n").encode() + np.array(rows, dtype="<f8").tobytes()
+
+
+def test_read_a_binary_raw_file(tmp_path):
+    path = tmp_path / "wave.raw"
+    path.write_bytes(raw(["time", "v(y)", "i(vpwr)"], [[0, 0, 1e-6], [1e-9, 0.5, 2e-6], [2e-9, 1.8, 0]]))
+    table = measure.read_transient(path, ["v(y)", "I(VPWR)"])
+    assert list(table["v(y)"]) == [0, 0.5, 1.8]
+    assert list(table["i(vpwr)"]) == [1e-6, 2e-6, 0]
+
+
+@pytest.mark.parametrize("content", [
+    raw(["time", "v(y)"], [[0, 0], [1e-9, 0.5], [2e-9, 1.8]])[:-4],
+    raw(["time", "v(y)"], [[0, 0], [1e-9, 0.5], [2e-9, 1.8]], count=3),
+    raw(["time", "v(y)"], [[0, 0], [1e-9, 0.5], [2e-9, 1.8]], points=4),
+    raw(["time", "v(y)"], [[0, 0], [1e-9, 0.5], [2e-9, 1.8]], flags="complex"),
+    raw(["time", "v(y)"], [[0, 0], [1e-9, float("nan")], [2e-9, 1.8]]),
+    raw(["time", "v(y)"], [[0, 0], [0, 0.5], [2e-9, 1.8]]),
+    raw(["time", "v(z)"], [[0, 0], [1e-9, 0.5], [2e-9, 1.8]]),
+    raw(["time", "v(y)"], [[0, 0], [1e-9, 0.5], [2e-9, 1.8]]).replace(b"Binary:", b"Values:"),
+    raw(["time", "v(y)"], [[0, 0], [1e-9, 0.5], [2e-9, 1.8]]).replace(b"No. Points: 3", b"No. Points: x"),
+])
+def test_garbled_raw_files_fail(tmp_path, content):
+    path = tmp_path / "wave.raw"
+    path.write_bytes(content)
+    with pytest.raises(MeasureError):
+        measure.read_transient(path, ["v(y)"])
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_transient(tmp_path / "none.txt")

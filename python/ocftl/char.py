@@ -9,6 +9,7 @@ import json
 import math
 import os
 import pathlib
+import resource
 import sys
 import time
 
@@ -20,16 +21,24 @@ if __package__ in (None, ""):
 
 from ocftl import cells as library
 from ocftl import measure
+from ocftl import models
 from ocftl.measure import FALL, RISE
 from ocftl.session import Session, SessionError
 
 HERE = pathlib.Path(__file__).resolve().parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 RAMP_SHARE = 0.6        # a straight ramp's 20% to 80% part of its full length
-SETUP_STEPS = 10        # bisection steps of a setup search
-SEARCH_STEPS = 12       # bisection steps of a load search
-LATE_STEPS = 6          # tries for a data edge late enough to fail a setup
-MAX_STEP_S = 10e-12     # largest time step of a transient
+SETUP_RESOLUTION = 2e-12  # width of the last bracket of a setup search
+SEARCH_TRIES = 24       # trials of a load or setup search before it gives up
+PRINT_STEP_S = 10e-12   # tran's print step, which also sets its first step
+MAX_STEP_S = 4e-9       # largest time step of a transient
+CHGTOL = 1.5e-16        # the deck's charge tolerance of the truncation error
+# A static cell's crowbar current follows its input through the whole ramp,
+# where its output moves too slowly for the deck's chgtol to shorten the
+# steps: with a 0.65 ns ramp its energy came out 4% high, and 0.2% with
+# this one, or with 5 ps steps.
+STATIC_CHGTOL = 1e-17
+FIRST_SETUP_NS = 0.4    # where the first setup search of a cell starts
 
 
 class CharError(Exception):
@@ -68,19 +77,34 @@ class Fixture:
     def load(self, pin):
         return f"c{self.prefix}load_{pin.lower()}"
 
+    def meters(self):
+        """(source, node) of the charge meter on the supply and on every input."""
+        return [(self.supply, f"{self.prefix}q_pwr")] + [(self.source(pin), f"{self.prefix}q_{pin.lower()}")
+                                                          for pin in self.inputs]
+
+    def vectors(self, currents=True):
+        """What a run writes: every pin and stage node and the supply
+        current and charge, and those of the inputs where asked for."""
+        found = [f"v({self.node(pin)})" for pin in self.inputs + self.outputs + self.stages]
+        meters = self.meters() if currents else self.meters()[:1]
+        for source, node in meters:
+            found += [f"i({source})", f"v({node})"]
+        return found
+
 
 def models_file(kit="sky130A"):
-    path = pathlib.Path(PDK_ROOT) / kit / "libs.tech/combined/sky130.lib.spice"
-    if not path.is_file():
-        raise CharError(f"no device models for kit {kit}: {path} is missing")
-    return path
+    try:
+        return models.library_file(kit)
+    except models.ModelError as error:
+        raise CharError(str(error)) from None
 
 
 def render(corner, netlists, fixtures, models):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE / "templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     return environment.get_template("corner.sp.j2").render(
-        corner=corner, models=models, netlists=netlists, fixtures=fixtures)
+        corner=corner, models=models, netlists=netlists, fixtures=fixtures, meter_f=METER_F, meter_ohm=METER_OHM,
+        chgtol=CHGTOL)
 
 
 # ===========================================================================
@@ -121,41 +145,61 @@ class Bench:
             ports = library.ports(netlist, name)
             self.fixtures[name] = Fixture(index, library.cell(name), ports)
             netlists.append(netlist.resolve())
+        # Only the devices of the cells are loaded: the whole library takes
+        # 15 s to read, this cut of it under a second, with the same figures.
+        cut = self.folder / "models.spice"
+        try:
+            models.write(kit, corner.process, netlists, cut)
+        except models.ModelError as error:
+            raise CharError(str(error)) from None
         deck = self.folder / "corner.sp"
-        deck.write_text(render(corner, netlists, list(self.fixtures.values()), models_file(kit)))
+        deck.write_text(render(corner, netlists, list(self.fixtures.values()), cut.resolve()))
         self.session = Session(deck, self.folder, program)
+        kept = [vector for fixture in self.fixtures.values() for vector in fixture.vectors()]
+        self.command(f"save {' '.join(kept)}")
+        self.command("set filetype=binary")
         self.count = 0
+        self.simulated = 0.0
+
+    def command(self, text, cell=None):
+        try:
+            return self.session.command(text)
+        except SessionError as error:
+            raise CharError(f"{cell or 'deck'} at {self.corner.name}: {error}") from error
 
     def close(self):
         self.session.close()
 
-    def trial(self, cell, start, events, load_pf, stop, output=None):
+    def trial(self, cell, start, events, load_pf, stop, output=None, currents=False, chgtol=CHGTOL):
         """One transient: inputs from start levels through events (time, pin,
         level, slew). The output named carries the load, the others the
-        lightest of the grid; with no output named every output carries it."""
+        lightest of the grid; with no output named every output carries it.
+        Input currents are written only when asked for, and a chgtol other
+        than the deck's holds for this run alone."""
         fixture = self.fixtures[cell]
-        lines = []
+        lines = [] if chgtol == CHGTOL else [f"option chgtol={chgtol:.3g}"]
         for pin in fixture.inputs:
             points = waveform(start[pin], [(at, level, slew) for at, name, level, slew in events if name == pin], self.vdd)
             lines.append(f"alter @{fixture.source(pin)}[pwl] = [ {' '.join(f'{value:.9g}' for value in points)} ]")
         for pin in fixture.outputs:
             load = load_pf if output in (None, pin) else library.LIGHTEST_PF
             lines.append(f"alter {fixture.load(pin)} = {load * 1e-12:.6g}")
-        # The ramps' corners are breakpoints, so a fast edge needs no smaller
-        # step than this; a 3 ps step moved no delay by more than 0.1%.
-        lines.append(f"tran {MAX_STEP_S:.4g} {stop:.6g} 0 {MAX_STEP_S:.4g}")
+        # The ramps' corners are breakpoints, and between them the step
+        # follows the deck's truncation error limits (trtol, chgtol), which
+        # keep every delay and slew within 1% or 1 ps of a 2 ps fixed step.
+        lines.append(f"tran {PRINT_STEP_S:.4g} {stop:.6g} 0 {MAX_STEP_S:.4g}")
         self.count += 1
-        name = f"trial{self.count}.txt"
-        vectors = [f"v({fixture.node(pin)})" for pin in fixture.inputs + fixture.outputs + fixture.stages]
-        vectors += [f"i({fixture.supply})", f"i({fixture.ground})"] + [f"i({fixture.source(pin)})" for pin in fixture.inputs]
-        lines.append(f"wrdata {name} {' '.join(vectors)}")
+        self.simulated += stop
+        name = f"trial{self.count}.raw"
+        vectors = fixture.vectors(currents)
+        lines.append(f"write {name} {' '.join(vectors)}")
         lines.append("destroy all")
-        for pin in fixture.inputs:
-            lines.append(f"alter @{fixture.source(pin)}[pwl] = [ 0 0 1 0 ]")
-        try:
-            self.session.command("\n".join(lines))
-        except SessionError as error:
-            raise CharError(f"{cell} at {self.corner.name}: {error}") from error
+        if len(self.fixtures) > 1:
+            # the other cells of the deck must rest in the next run
+            lines += [f"alter @{fixture.source(pin)}[pwl] = [ 0 0 1 0 ]" for pin in fixture.inputs]
+        if chgtol != CHGTOL:
+            lines.append(f"option chgtol={CHGTOL:.3g}")
+        self.command("\n".join(lines), cell)
         path = self.folder / name
         table = measure.read_transient(path, ["time"] + vectors)
         path.unlink()
@@ -169,16 +213,22 @@ class Bench:
         vectors = [f"i({fixture.supply})"] + [f"i({fixture.source(pin)})" for pin in fixture.inputs]
         lines += ["op", f"wrdata {name} {' '.join(vectors)}", "destroy all"]
         lines += [f"alter @{fixture.source(pin)}[pwl] = [ 0 0 1 0 ]" for pin in fixture.inputs]
-        try:
-            self.session.command("\n".join(lines))
-        except SessionError as error:
-            raise CharError(f"{cell} at {self.corner.name}: {error}") from error
+        self.command("\n".join(lines), cell)
         path = self.folder / name
         table = measure.read_wrdata(path, vectors)
         path.unlink()
         if len(next(iter(table.values()))) != 1:
             raise CharError(f"{cell}: the operating point gave more than one row")
         return table
+
+
+# Each source's current also charges a meter capacitor, so that its charge
+# comes from ngspice's own integration: summing sampled currents loses up to
+# 5% of an input's charge on a 10 ps ramp where the steps are long. The
+# meter's resistor gives it an operating point (the source's current there
+# times the resistance), and its time constant of 1 s leaves a run alone.
+METER_F = 1e-6
+METER_OHM = 1e6
 
 
 class Waves:
@@ -189,11 +239,20 @@ class Waves:
     def volts(self, pin):
         return self.table[f"v({self.fixture.node(pin)})"]
 
-    def supply_power(self):
-        return -self.vdd * self.table[f"i({self.fixture.supply})"]
+    def charge(self, source, start, end):
+        """Charge through a source from start to end: the meter holds it
+        less the current of the operating point, which is added back."""
+        node = dict(self.fixture.meters())[source]
+        meter = self.table[f"v({node})"]
+        first = self.table[f"i({source})"][0]
+        held = measure.value_at(self.time, meter, end) - measure.value_at(self.time, meter, start)
+        return held * METER_F + first * (end - start)
 
-    def pin_current(self, pin):
-        return -self.table[f"i({self.fixture.source(pin)})"]
+    def supply_energy(self, start, end):
+        return -self.vdd * self.charge(self.fixture.supply, start, end)
+
+    def pin_charge(self, pin, start, end):
+        return -self.charge(self.fixture.source(pin), start, end)
 
 
 # ===========================================================================
@@ -228,13 +287,16 @@ def edge_figures(waves, pin, pin_edge, output, output_edge, at, load_pf, end=Non
 def internal_energy(waves, at, load_pf, end=None):
     """Supply energy from an edge until the next (or the end of the run),
     less the settled power before that end and half the load's CV2."""
-    power = waves.supply_power()
     end = waves.time[-1] if end is None else end
-    drawn = measure.charge(waves.time, power, at, end)
-    inside = (waves.time >= end - 0.2e-9) & (waves.time <= end)
-    rest = float(power[inside].mean()) * (end - at)
+    drawn = waves.supply_energy(at, end)
+    rest = settled_power(waves, end) * (end - at)
     load = 0.5 * load_pf * 1e-12 * waves.vdd ** 2
     return drawn - rest - load
+
+
+def settled_power(waves, end, span=0.2e-9):
+    """Mean supply power over the last span before a time."""
+    return waves.supply_energy(end - span, end) / span
 
 
 def other(edge):
@@ -247,6 +309,7 @@ class Corner:
     def __init__(self, bench):
         self.bench = bench
         self.vdd = bench.vdd
+        self.runs = {}
 
     # Sequences ------------------------------------------------------------
     def eeftl_path(self, cell, data, clkb, load_pf):
@@ -296,17 +359,18 @@ class Corner:
             result = {}
             for level in (0, 1):
                 step = settle(load_pf) + ramp(slew_ns)
-                waves = self.bench.trial(cell, {pin: level}, [(LEAD, pin, 1 - level, slew_ns)], load_pf, LEAD + step)
+                waves = self.bench.trial(cell, {pin: level}, [(LEAD, pin, 1 - level, slew_ns)], load_pf, LEAD + step,
+                                         chgtol=STATIC_CHGTOL)
                 output_edge = RISE if (level == 1) == rises_with_low else FALL
                 result[output_edge] = edge_figures(waves, pin, EDGE[1 - level], output, output_edge, LEAD, load_pf)
             return result
         return {pin: self.grid(slews, loads, run)}
 
     # Setup of a data edge against CLKB ----------------------------------------
-    def setup(self, cell, output, pin, side, before, clkb_slew, data_slew, load_pf):
+    def setup(self, cell, output, pin, side, before, clkb_slew, data_slew, load_pf, guess_ns, spread_ns):
         """Least time from the data pin's 50% to CLKB's 50% that still lets
         the output reach its evaluate level and stay there through the hold
-        phase.
+        phase, searched for from a guess.
 
         Behind an inverter it is the stage node that must get there before
         CLKB freezes it, and the output's load cannot move that node, so
@@ -317,22 +381,22 @@ class Corner:
         judged = output
         if out.node:
             judged, target, load_pf = out.node, 1 - target, library.LIGHTEST_PF
-        step = settle(load_pf) + ramp(max(clkb_slew, data_slew))
+        tail = settle(load_pf) + ramp(max(clkb_slew, data_slew)) + ramp(clkb_slew) + ramp(data_slew)
+        start, path, ready = self.eeftl_path(cell, side | {pin: before}, False, load_pf)
 
         def passes(lead):
-            start, events, ready = self.eeftl_path(cell, side | {pin: before}, False, load_pf)
-            clkb_at = ready + step
-            data_at = clkb_at + ramp(clkb_slew) / 2 - lead - ramp(data_slew) / 2
-            events += [(data_at, pin, 1 - before, data_slew), (clkb_at, "CLKB", 1, clkb_slew)]
-            waves = self.bench.trial(cell, start, events, load_pf,
-                                     clkb_at + step + ramp(clkb_slew) + ramp(data_slew), output)
+            # The earlier of the two edges starts once the window has settled.
+            # The output is judged a fixed time after CLKB, because near the
+            # boundary it settles slowly and a later look passes more leads.
+            gap = ramp(data_slew) / 2 + lead - ramp(clkb_slew) / 2
+            data_at, clkb_at = ready + max(0.0, -gap), ready + max(0.0, gap)
+            events = path + [(data_at, pin, 1 - before, data_slew), (clkb_at, "CLKB", 1, clkb_slew)]
+            stop = max(clkb_at + tail, data_at + ramp(data_slew) + settle(load_pf))
+            waves = self.bench.trial(cell, start, events, load_pf, stop, output)
             return measure.settles(waves.time, waves.volts(judged), target * self.vdd, 0.1 * self.vdd,
                                    waves.time[-1] - 0.2e-9)
 
-        # The data may move a little after CLKB's 50% point and still get
-        # through while X is rising, so the failing end is searched for.
-        late = failing_late(passes, -ramp(clkb_slew), ramp(clkb_slew) + ramp(data_slew) + 0.05e-9)
-        return least_passing(passes, late, step - ramp(data_slew), SETUP_STEPS) * 1e9
+        return least_passing_near(passes, guess_ns * 1e-9, spread_ns * 1e-9) * 1e9
 
     # Input pins ---------------------------------------------------------------
     def input_pin(self, cell, pin, state, slew_ns, load_pf):
@@ -349,7 +413,7 @@ class Corner:
             start, events, ready = {pin: 0} | state, [], LEAD
         first_level = start[pin]
         events += [(ready, pin, 1 - first_level, slew_ns), (ready + step, pin, first_level, slew_ns)]
-        waves = self.bench.trial(cell, start, events, load_pf, ready + 2 * step)
+        waves = self.bench.trial(cell, start, events, load_pf, ready + 2 * step, currents=True)
         quiet = spec.kind == "eeftl"
         for output in spec.pins:
             values = waves.volts(output)
@@ -360,11 +424,8 @@ class Corner:
         result = {}
         for at, edge in ((ready, EDGE[1 - first_level]), (ready + step, EDGE[first_level])):
             end = at + step - 1e-12
-            moved = measure.charge(waves.time, waves.pin_current(pin), at, end)
-            power = waves.supply_power()
-            inside = (waves.time >= end - 0.2e-9) & (waves.time <= end)
-            settled = float(power[inside].mean())
-            energy = measure.charge(waves.time, power, at, end) - settled * (end - at)
+            moved = waves.pin_charge(pin, at, end)
+            energy = waves.supply_energy(at, end) - settled_power(waves, end) * (end - at)
             # a static cell's input energy is part of its output's arcs
             result[edge] = {"capacitance": abs(moved) / self.vdd * 1e12, "energy": energy * 1e12 if quiet else None}
         if spec.kind == "eeftl" and pin == "CLKB":
@@ -391,8 +452,8 @@ class Corner:
         return float(power) * 1e9
 
     # Load limits ---------------------------------------------------------------
-    def largest_load(self, within, highest=0.2):
-        return largest_within(within, library.LIGHTEST_PF, highest, SEARCH_STEPS)
+    def largest_load(self, figure, limit, highest=0.2):
+        return largest_within(figure, limit, library.LIGHTEST_PF, highest, library.LIGHTEST_PF)
 
 
 # ===========================================================================
@@ -409,9 +470,16 @@ class Candidate:
     clkb: int = 0
 
     def run(self, work, cell, slew_ns, load_pf):
-        if self.pin == "CLK":
-            return work.clock_to_output(cell, self.output, self.side, slew_ns, load_pf)
-        return work.data_edge(cell, self.output, self.pin, self.side, self.before, self.clkb, slew_ns, load_pf)
+        """Figures of the candidate's edges at a grid point, simulated once
+        for the probe, the grid and the load search alike."""
+        key = (cell, self.output, self.pin, self.before, self.clkb, tuple(sorted(self.side.items())), slew_ns, load_pf)
+        if key not in work.runs:
+            if self.pin == "CLK":
+                work.runs[key] = work.clock_to_output(cell, self.output, self.side, slew_ns, load_pf)
+            else:
+                work.runs[key] = work.data_edge(cell, self.output, self.pin, self.side, self.before, self.clkb,
+                                                slew_ns, load_pf)
+        return work.runs[key]
 
     def state(self):
         found = dict(self.side)
@@ -436,7 +504,9 @@ def slower_phase(work, cell, choices, edge, slew_ns, load_pf):
         found.append((candidate, figures["delay"], figures))
     candidate, _, figures = slowest_state(found)
     if len(choices) > 1:
-        figures = figures | {"state": {"CLKB": candidate.clkb}}
+        # both phases are kept, so that a comparison can follow a tie
+        phases = {str(choice.clkb): {key: each[key] for key in ("delay", "slew", "energy")} for choice, _, each in found}
+        figures = figures | {"state": {"CLKB": candidate.clkb}, "phases": phases}
     return {edge: figures}
 
 
@@ -527,7 +597,7 @@ def eeftl_arcs(work, spec, slews, loads, outputs):
 
 def window_setups(work, spec, loads, max_capacitance):
     """The window setup of every data edge whose effect cannot wait for the hold phase."""
-    cell, setup = spec.name, {}
+    cell, setup, earlier = spec.name, {}, {}
     for (pin, before), pending in setup_plans(spec).items():
         found = []
         for candidate in pending:
@@ -538,50 +608,103 @@ def window_setups(work, spec, loads, max_capacitance):
         chosen = slowest_state(found)[0]
         constraint = "rise_constraint" if before == 0 else "fall_constraint"
         limit = max_capacitance[chosen.output]
-        setup.setdefault(pin, {})[constraint] = {
-            "state": chosen.state(), "output": chosen.output,
-            "table": [[work.setup(cell, chosen.output, pin, chosen.side, before, clkb_slew, data_slew, limit)
-                       for data_slew in library.SETUP_SLEWS_NS] for clkb_slew in library.SETUP_SLEWS_NS]}
+        slews = library.SETUP_SLEWS_NS
+        table = [[None] * len(slews) for _ in slews]
+        for row, clkb_slew in enumerate(slews):
+            for column, data_slew in enumerate(slews):
+                guess, spread = setup_guess(table, row, column, earlier.get(before))
+                table[row][column] = work.setup(cell, chosen.output, pin, chosen.side, before,
+                                                clkb_slew, data_slew, limit, guess, spread)
+        earlier[before] = table
+        setup.setdefault(pin, {})[constraint] = {"state": chosen.state(), "output": chosen.output, "table": table}
     return setup
 
 
 # ===========================================================================
 # Searches
 # ===========================================================================
-def least_passing(passes, late, early, steps):
-    """Bisection for the least lead that passes, between a failing late
-    lead and a passing early one; the result passes."""
-    if passes(late):
-        raise CharError(f"a lead of {late * 1e9:.4g} ns already passes, so the search has no failing end")
-    if not passes(early):
-        raise CharError(f"a lead of {early * 1e9:.4g} ns still fails")
-    for _ in range(steps):
-        middle = (late + early) / 2
-        late, early = (late, middle) if passes(middle) else (middle, early)
-    return early
+class Tries:
+    """A search's trials, each run once, and no more than a set number."""
+
+    def __init__(self, run, limit=SEARCH_TRIES, what="search"):
+        self.run, self.limit, self.what, self.found = run, limit, what, {}
+
+    def __call__(self, point):
+        if point not in self.found:
+            if len(self.found) >= self.limit:
+                raise CharError(f"the {self.what} did not settle in {self.limit} trials")
+            self.found[point] = self.run(point)
+        return self.found[point]
 
 
-def failing_late(passes, start, stride, tries=LATE_STEPS):
-    """The first lead from start, later by stride each try, that fails."""
-    late = start
-    for _ in range(tries):
-        if not passes(late):
-            return late
-        late -= stride
-    raise CharError(f"a lead of {late * 1e9:.4g} ns still passes after {tries} tries")
+def least_passing_near(passes, guess, spread, resolution=SETUP_RESOLUTION, tries=SEARCH_TRIES):
+    """Least lead that passes: a bracket of a failing and a passing lead,
+    widened from guess +- spread until it holds both, then halved until it
+    is no wider than the resolution. The result passes."""
+    judge = Tries(passes, tries, "setup search")
+    low, high, width = guess - spread, guess + spread, 2 * spread
+    while judge(low):
+        width *= 2
+        low, high = low - width, low
+    while not judge(high):
+        width *= 2
+        low, high = high, high + width
+    while high - low > resolution * (1 + 1e-9):
+        middle = (low + high) / 2
+        low, high = (low, middle) if judge(middle) else (middle, high)
+    return high
 
 
-def largest_within(within, lowest, highest, steps):
-    """Log bisection for the largest load that keeps within a limit; the result keeps within it."""
-    if not within(lowest):
+def largest_within(figure, limit, lowest, highest, unit):
+    """Largest load, a whole number of units, whose figure (growing with the
+    load) stays within a limit. The crossing is found by interpolating the
+    figure between the ends of the bracket, which narrows by at least a unit
+    at each trial and is halved when one end stays put twice."""
+    value = Tries(lambda count: figure(count * unit), what="load search")
+    low, high = round(lowest / unit), math.floor(highest / unit + 1e-9)
+    if value(low) > limit:
         raise CharError(f"even {lowest * 1e3:g} fF is over the limit")
-    if within(highest):
-        return highest
-    low, high = lowest, highest
-    for _ in range(steps):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if within(middle) else (low, middle)
-    return low
+    if value(high) <= limit:
+        return high * unit
+    moved = []
+    while high - low > 1:
+        if moved[-2:] in (["low", "low"], ["high", "high"]):
+            count = (low + high) // 2
+        else:
+            crossing = low + (limit - value(low)) * (high - low) / (value(high) - value(low))
+            count = min(max(math.floor(crossing), low + 1), high - 1)
+        if value(count) <= limit:
+            low = count
+            moved.append("low")
+        else:
+            high = count
+            moved.append("high")
+    return low * unit
+
+
+def setup_guess(table, row, column, earlier):
+    """Starting lead and half-width (ns) for one entry of a setup table.
+    The last table of the same edge measured on this cell gives the shape,
+    moved by how far its neighbours in this table lay from it; with no such
+    table the neighbours alone give a wider guess, on the same additive
+    model of the two slews."""
+    def known(source, i, j):
+        return source[i][j] if i >= 0 and j >= 0 and source[i][j] is not None else None
+
+    base = earlier if earlier else [[0.0] * len(line) for line in table]
+    shifts = {}
+    for name, (i, j) in (("up", (row - 1, column)), ("left", (row, column - 1)), ("corner", (row - 1, column - 1))):
+        value = known(table, i, j)
+        if value is not None:
+            shifts[name] = value - base[i][j]
+    if {"up", "left", "corner"} <= set(shifts):
+        return base[row][column] + shifts["up"] + shifts["left"] - shifts["corner"], 0.004 if earlier else 0.016
+    sides = [shifts[name] for name in ("up", "left") if name in shifts]
+    if sides:
+        return base[row][column] + sum(sides) / len(sides), 0.008 if earlier else 0.064
+    if earlier:
+        return base[row][column], 0.016
+    return FIRST_SETUP_NS, 0.1
 
 
 def slowest_state(found):
@@ -611,7 +734,7 @@ def characterise(corner_name, netlist_folder, folder, program="ngspice", kit="sk
     """Results of some cells (all by default) at one corner, in one session."""
     corner = library.corner(corner_name)
     names = list(names or library.CELLS)
-    begun = time.monotonic()
+    begun, own, children = time.monotonic(), cpu_seconds(resource.RUSAGE_SELF), cpu_seconds(resource.RUSAGE_CHILDREN)
     bench = Bench(corner, netlist_folder, folder, program, kit, names)
     try:
         work = Corner(bench)
@@ -619,10 +742,19 @@ def characterise(corner_name, netlist_folder, folder, program="ngspice", kit="sk
         for name in names:
             result["cells"][name] = characterise_cell(work, library.cell(name), corner, part)
         result["trials"] = bench.count
+        result["simulated_ns"] = round(bench.simulated * 1e9, 1)
     finally:
         bench.close()
+    # ngspice is a child of this process, and is counted once it has ended
     result["seconds"] = round(time.monotonic() - begun, 1)
+    result["cpu_ngspice"] = round(cpu_seconds(resource.RUSAGE_CHILDREN) - children, 1)
+    result["cpu_python"] = round(cpu_seconds(resource.RUSAGE_SELF) - own, 1)
     return result
+
+
+def cpu_seconds(who):
+    usage = resource.getrusage(who)
+    return usage.ru_utime + usage.ru_stime
 
 
 def merge(spec, pieces):
@@ -649,7 +781,7 @@ def output_limit(work, spec, output, corner):
         def worst_slew(load):
             figures = work.static_arcs(name, (slews[0],), (load,))[spec.data[0]][0][0]
             return max(figures[RISE]["slew"], figures[FALL]["slew"])
-        limit = work.largest_load(lambda load: worst_slew(load) <= library.MAX_TRANSITION_NS, highest=0.5)
+        limit = work.largest_load(worst_slew, library.MAX_TRANSITION_NS, highest=0.5)
         return limit, {"load_by_transition_pf": limit}
 
     out = spec.output(output)
@@ -662,16 +794,16 @@ def output_limit(work, spec, output, corner):
 
     if out.reset:
         # An output behind an inverter: its load leaves the stage's window alone.
-        def within(load):
+        def worst_slew(load):
             figures = clock(slews[0], load)
-            return max(figures[RISE]["slew"], figures[FALL]["slew"]) <= library.MAX_TRANSITION_NS
-        limit = work.largest_load(within, highest=0.5)
+            return max(figures[RISE]["slew"], figures[FALL]["slew"])
+        limit = work.largest_load(worst_slew, library.MAX_TRANSITION_NS, highest=0.5)
         return limit, {"load_by_transition_pf": limit, "state": chosen.state()}
 
     window = corner.window_ns or library.CORNERS["tt_025C_1v80"].window_ns
     by_window = work.largest_load(
-        lambda load: library.WINDOW_MARGIN * clock(library.WINDOW_CLK_SLEW_NS, load)[RISE]["delay"] <= window)
-    by_slew = work.largest_load(lambda load: clock(slews[0], load)[RISE]["slew"] <= library.MAX_TRANSITION_NS)
+        lambda load: library.WINDOW_MARGIN * clock(library.WINDOW_CLK_SLEW_NS, load)[RISE]["delay"], window)
+    by_slew = work.largest_load(lambda load: clock(slews[0], load)[RISE]["slew"], library.MAX_TRANSITION_NS)
     return min(by_window, by_slew), {
         "window_ns": window, "window_measured": corner.window_ns is not None,
         "load_by_window_pf": by_window, "load_by_transition_pf": by_slew, "state": chosen.state()}
@@ -789,7 +921,9 @@ def main(argv=None):
     parser.add_argument("--out", default="build/char", help="one folder for each corner below this")
     parser.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT")
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice sessions at once")
+    parser.add_argument("--table", help="also write the runs' counts and times as a Markdown table here")
     args = parser.parse_args(argv)
+    begun = time.monotonic()
 
     for name in args.corner:
         library.corner(name)
@@ -814,7 +948,9 @@ def main(argv=None):
             try:
                 result = job.result()
                 found[corner].setdefault(name, []).append((part, result))
-                print(f"characterised {label} at {corner}: {result['trials']} transients in {result['seconds']} s")
+                print(f"characterised {label} at {corner}: {result['trials']} transients, "
+                      f"{result['simulated_ns']:.0f} ns simulated, {result['cpu_ngspice']} s of ngspice, "
+                      f"{result['seconds']} s")
             except Exception as error:  # every failure of a part is reported, and fails the run
                 print(f"characterisation of {label} at {corner} failed: {error}", file=sys.stderr)
                 failed = True
@@ -822,17 +958,44 @@ def main(argv=None):
         return 1
 
     # One results file for each corner, cells in library order
+    runs = []
     for corner, results in found.items():
-        merged = {"corner": dataclass_dict(library.corner(corner)), "cells": {}, "trials": 0, "seconds": {}}
+        merged = {"corner": dataclass_dict(library.corner(corner)), "cells": {}, "trials": 0, "seconds": {},
+                  "runs": []}
         for name in names:
             spec = library.cell(name)
             pieces = sorted(results[name], key=lambda found: parts(spec).index(found[0]))
             merged["cells"][name] = merge(spec, [result["cells"][name] for _, result in pieces])
             merged["trials"] += sum(result["trials"] for _, result in pieces)
             merged["seconds"][name] = max(result["seconds"] for _, result in pieces)
+            merged["runs"] += [{"cell": name, "part": part, "corner": corner,
+                                **{key: result[key] for key in RUN_FIGURES}} for part, result in pieces]
+        runs += merged["runs"]
         folder = pathlib.Path(args.out) / corner
         (folder / "results.json").write_text(json.dumps(merged, indent=1, sort_keys=True) + "\n")
+
+    text = time_table(runs, time.monotonic() - begun, args.jobs)
+    print(text, end="")
+    if args.table:
+        pathlib.Path(args.table).write_text(text)
     return 0
+
+
+RUN_FIGURES = ("trials", "simulated_ns", "cpu_ngspice", "cpu_python", "seconds")
+
+
+def time_table(runs, wall_s, jobs):
+    """Counts and times of every session, and of the whole run."""
+    lines = ["| Cell | Part | Corner | Transients | Simulated (ns) | ngspice CPU (s) | Python CPU (s) | Wall (s) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for run in runs:
+        lines.append(f"| {run['cell']} | {run['part'] or 'all'} | {run['corner']} | {run['trials']} | "
+                     f"{run['simulated_ns']:.0f} | {run['cpu_ngspice']:.1f} | {run['cpu_python']:.1f} | "
+                     f"{run['seconds']:.1f} |")
+    totals = {key: sum(run[key] for run in runs) for key in RUN_FIGURES}
+    lines.append(f"| all | | | {totals['trials']} | {totals['simulated_ns']:.0f} | {totals['cpu_ngspice']:.1f} | "
+                 f"{totals['cpu_python']:.1f} | {wall_s:.1f} |")
+    return "\n".join(lines) + f"\n\nWall time of the whole run with {jobs} sessions at once: {wall_s:.1f} s.\n"
 
 
 if __name__ == "__main__":

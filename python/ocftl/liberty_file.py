@@ -69,8 +69,9 @@ def header(corner, result):
  * {LIBRARY}__{name}.lib  OCFTL cells at {name}
  * ---------------------------------------------------------------------------
  * Written by python/ocftl/liberty_file.py from the results of python/ocftl/char.py
- * ({result["trials"]} ngspice transients on the netlists of signoff extract,
- * models libs.tech/combined section {corner["process"]}). Do not edit; run make lib.
+ * ({result["trials"]} ngspice transients on the netlists of signoff extract, with
+ * the models of libs.tech/combined section {corner["process"]} that the cells use).
+ * Do not edit; run make lib.
  * Driver: a straight ramp whose 20% to 80% part is the table's slew.
  * Delays 50% to 50%, slews 20% to 80%. Energies are supply energy less the
  * settled power after the edge and half the load's CV2 on either output edge.

@@ -43,8 +43,48 @@ def read_wrdata(path, names=None):
     return table
 
 
+def read_raw(path, names=None):
+    """An ngspice binary raw file of one real plot as arrays by name."""
+    try:
+        data = open(path, "rb").read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    head, found, body = data.partition(b"Binary:\n")
+    if not found:
+        raise MeasureError(f"{path}: not a binary raw file")
+    lines = head.decode("ascii", "replace").splitlines()
+    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        variables = lines[lines.index("Variables:") + 1:]
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"{path}: incomplete raw header ({error})") from error
+    if fields.get("Flags", "").strip() != "real":
+        raise MeasureError(f"{path}: not a real plot")
+    names_found = [line.split()[1].lower() for line in variables if len(line.split()) >= 3]
+    if len(names_found) != count or count < 1:
+        raise MeasureError(f"{path}: {len(names_found)} variables listed against {count}")
+    if len(body) != 8 * count * points:
+        raise MeasureError(f"{path}: {len(body)} bytes of values, not {points} points of {count}")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    table = {name: values[:, index] for index, name in enumerate(names_found)}
+    if len(table) != count:
+        raise MeasureError(f"{path}: repeated column names")
+    for name in names or ():
+        if name.lower() not in table:
+            raise MeasureError(f"{path}: no column {name}")
+    return table
+
+
 def read_transient(path, names=None):
-    table = read_wrdata(path, names)
+    """A transient from a binary raw file, or from a wrdata table."""
+    try:
+        binary = open(path, "rb").read(6) == b"Title:"
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    table = read_raw(path, names) if binary else read_wrdata(path, names)
     if "time" not in table:
         raise MeasureError(f"{path}: no time column")
     time = table["time"]
