@@ -45,7 +45,7 @@ Ccq    Ycq  0   {cmax}
 * its outputs carry max_capacitance of COUT and SUM.
 .param cmax_carryb = {vdd > 1.7 ? 30e-15 : 36e-15}
 .param cmax_sumb = {vdd > 1.7 ? 18.5e-15 : 22e-15}
-.param cmax_fa_cout = {vdd > 1.7 ? 120e-15 : 90e-15}
+.param cmax_fa_cout = {vdd > 1.7 ? 119.5e-15 : 90e-15}
 .param cmax_fa_sum  = {vdd > 1.7 ? 120e-15 : 90e-15}
 Xcq_carryb  VGND VGND VDUT CLK VGND VGND VGND VDUT VDUT Ycq_carryb ocftl_carryb_1
 Ccq_carryb  Ycq_carryb 0 {cmax_carryb}

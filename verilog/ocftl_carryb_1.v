@@ -16,13 +16,13 @@ module ocftl_carryb_1 (A, B, C, CLK, CLKB, COUT_N);
   assign COUT_N = CLK ? 1'b0 : ~(A & B | C & (A | B));
 
   specify
-    (CLK => COUT_N) = (0.3260, 0.1076);
-    (A => COUT_N) = (0.2287, 0.1190);
-    (B => COUT_N) = (0.2168, 0.1194);
-    (C => COUT_N) = (0.1928, 0.1183);
-    $setup(negedge A, posedge CLKB, 0.4817);
-    $setup(negedge B, posedge CLKB, 0.4704);
-    $setup(negedge C, posedge CLKB, 0.4194);
+    (CLK => COUT_N) = (0.3263, 0.1076);
+    (A => COUT_N) = (0.2292, 0.1190);
+    (B => COUT_N) = (0.2172, 0.1193);
+    (C => COUT_N) = (0.1932, 0.1183);
+    $setup(negedge A, posedge CLKB, 0.4773);
+    $setup(negedge B, posedge CLKB, 0.4713);
+    $setup(negedge C, posedge CLKB, 0.4213);
   endspecify
 endmodule
 `endcelldefine

@@ -19,20 +19,20 @@ module ocftl_fa_1 (A, B, CIN, CLK, CLKB, COUT, SUM);
   assign SUM = CLK ? 1'b1 : A ^ B ^ CIN;
 
   specify
-    (CLK => COUT) = (0.3055, 0.4845);
-    (A => COUT) = (0.3586, 0.3909);
-    (B => COUT) = (0.3530, 0.3795);
-    (CIN => COUT) = (0.3572, 0.3523);
-    (CLK => SUM) = (0.2902, 0.5608);
-    (A => SUM) = (0.5413, 0.5502);
-    (B => SUM) = (0.5302, 0.5446);
-    (CIN => SUM) = (0.5135, 0.5271);
-    $setup(posedge A, posedge CLKB, 0.1629);
-    $setup(negedge A, posedge CLKB, -0.0029);
-    $setup(posedge B, posedge CLKB, 0.1563);
-    $setup(negedge B, posedge CLKB, -0.0118);
-    $setup(posedge CIN, posedge CLKB, 0.1474);
-    $setup(negedge CIN, posedge CLKB, -0.0272);
+    (CLK => COUT) = (0.3051, 0.4844);
+    (A => COUT) = (0.3580, 0.3908);
+    (B => COUT) = (0.3523, 0.3795);
+    (CIN => COUT) = (0.3566, 0.3523);
+    (CLK => SUM) = (0.2903, 0.5612);
+    (A => SUM) = (0.5415, 0.5506);
+    (B => SUM) = (0.5305, 0.5450);
+    (CIN => SUM) = (0.5138, 0.5275);
+    $setup(posedge A, posedge CLKB, 0.1613);
+    $setup(negedge A, posedge CLKB, -0.0023);
+    $setup(posedge B, posedge CLKB, 0.1573);
+    $setup(negedge B, posedge CLKB, -0.0123);
+    $setup(posedge CIN, posedge CLKB, 0.1473);
+    $setup(negedge CIN, posedge CLKB, -0.0263);
   endspecify
 endmodule
 `endcelldefine
