@@ -241,6 +241,12 @@ def report(found, run):
         "The table below gives the worst entry of each kind for each cell and corner, "
         "with its share of the limit (1.00 is at the limit).",
         "",
+        "A D-Q entry takes the slower of the window and the hold phase. Where the two lie within a fraction "
+        "of a picosecond in delay, the runs can take different ones, whose slews differ by up to 17%, so the "
+        "slew and energy of such an entry are compared with the reference's figures of the phase that the new "
+        "run took. Where max_capacitance differs, the reference's tables are read at the new run's loads, "
+        "straight between its own, as a timing tool reads them. The notes at the end list both.",
+        "",
         "| Cell | Corner | Kind | Entries | Worst entry | Reference | New | Share |",
         "|---|---|---|---|---|---|---|---|",
     ]
