@@ -920,7 +920,8 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/extracted", help="folder of the extracted netlists")
     parser.add_argument("--out", default="build/char", help="one folder for each corner below this")
     parser.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice sessions at once")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="ngspice sessions at once (default: the cores this process may use)")
     parser.add_argument("--table", help="also write the runs' counts and times as a Markdown table here")
     args = parser.parse_args(argv)
     begun = time.monotonic()
