@@ -114,3 +114,23 @@ A review of the landing of ocftl_inv_1 and ocftl_clkinv_2 found two faults, whic
      - hvtp.4 (0.18 um from hvtp to a plain pfet gate) holds the template's band apart from the T1 and T3 gates, but neither signoff's DRC deck nor Magic's rules check it.
      - The project's one-rule check (layout/hvtp4.drc, python/ocftl/hvtp4.py) runs in `make check` on every cell alone and beside sky130_fd_sc_hd__inv_1 on four sides in both flips. The rule keeps a 'tool:' row in signoff/pending.
      - `make hvtp4` and tests/test_hvtp4.py (a band 0.175 um from the gates fails and one 0.18 um away passes, a kit cell beside a gate 0.175 um from the shared edge fails, the same counts as the kit's sky130A.lydrc with its FEOL section on).
+
+4 Findings of the review of the changes after release 1
+-------------------------------------------------------
+
+The plan's section 11 was reviewed once (Design review of the architecture, findings 11 to 16). The table below gives the findings taken up so far, with the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Release 1 characterisation took about 36 minutes on two cores, and four adders of the size of ocftl_fa_1 would take it to 102 to 130 minutes, where batching grid points as instances of one transient gains only 1.06 times.
+     - high
+     - The method was measured and cut where the time goes (doc/characterisation.md, section 3.1): no fixed step cap, models cut to the devices used, setup searches from a guess to a 2 ps bracket, max_capacitance searched on its 0.5 fF grid, runs shared by probe and grid, charge meters for every charge and energy, and only the measured vectors written, in binary. The grid, the definitions, the corners and the Liberty's content stay as they were.
+     - reports/characterisation_time.md (`make bench-char`): 7839 transients against 9924, 150 s on 8 cores and 6 min 19 s under taskset -c 0,1, 19 s over the 6 minute target, which ocftl-project:budget:characterisation_two_cores holds with the breakdown. reports/characterisation_accuracy.md (`make char-accuracy`): every delay and slew entry of every cell at tt and ss within 1% or 1 ps of a reference run with a 2 ps step, every constraint within 5 ps and every energy, capacitance and leakage within 3% (energies also within 0.1 fJ). signoff's arcs check passes as before on the new Liberty.

@@ -39,7 +39,7 @@ The cost of the form is what signoff leaves out, which it lists as not simulated
 
 ## 3 Characteriser
 
-The characteriser is the package python/ocftl, run by `make library`. Each cell at each corner has its own ngspice process, which python/ocftl/session.py drives through its command pipe, with one thread and one folder (build/char/CORNER/run/CELL). The deck is rendered from python/ocftl/templates/corner.sp.j2, and the models load once for each process. The processes run in parallel, as many at once as the machine has cores, the largest cells first, and each corner's results are merged into build/char/CORNER/results.json. ocftl_fa_1 runs in three processes at each corner: the arcs of COUT, the arcs of SUM, and its pins, window setups and leakage. The netlists are those of signoff extract (build/extracted), and the models are the kit's libs.tech/combined section of the corner.
+The characteriser is the package python/ocftl, run by `make library`. Each cell at each corner has its own ngspice process, which python/ocftl/session.py drives through its command pipe, with one thread and one folder (build/char/CORNER/run/CELL). The deck is rendered from python/ocftl/templates/corner.sp.j2, and the models load once for each process. The processes run in parallel, as many at once as the machine has cores, the largest cells first, and each corner's results are merged into build/char/CORNER/results.json. ocftl_fa_1 runs in three processes at each corner: the arcs of COUT, the arcs of SUM, and its pins, window setups and leakage. The netlists are those of signoff extract (build/extracted). The models are the kit's libs.tech/combined section of the corner, cut by python/ocftl/models.py to the parameters and the subcircuits of the devices that the netlists use, which a process reads in under a second against 15 s for the whole section, with the same operating points.
 
 The measures are listed below. Every input edge is a straight ramp whose 20% to 80% part is the table's slew, which is also signoff's driver.
 
@@ -47,11 +47,11 @@ The measures are listed below. Every input edge is a straight ramp whose 20% to 
 |---|---|
 | Delay | input 50% to output 50% |
 | Slew | output 20% to 80%, around the output's 50% crossing |
-| Internal energy | supply energy from the edge until the next edge, less the settled supply power before that edge and half the load's CV2 |
+| Internal energy | supply energy from the edge until the next edge, less the settled supply power (the mean over the last 0.2 ns) times that time and half the load's CV2 |
 | Pin capacitance | charge from the pin's source over the swing, the larger of every legal state in which the pin leaves the output where it is |
 | Leakage | power from every source at the DC operating point of a resting state (reset and hold) |
 | Contention | the same at the window state with the pull-down on, stated in the datasheet |
-| Window setup | least lead of the data pin's 50% over CLKB's 50% for which the output still ends within 10% of vdd of its evaluate level, by bisection (10 steps) at max_capacitance; behind an inverter, the stage node with the output at the lightest load. The failing end starts with the data's 50% one CLKB ramp after CLKB's and moves later until the output fails |
+| Window setup | least lead of the data pin's 50% over CLKB's 50% for which the output still ends within 10% of vdd of its evaluate level, at max_capacitance, to 2 ps (section 3.1); behind an inverter, the stage node with the output at the lightest load |
 
 CLKB falls only after CLK has risen, from the state that legal leaves out, so a CLKB fall with CLK low cannot happen in use. Its fall_power is therefore a table of zeros, the Liberty's way of stating such an edge. Measured, that fall restarts the contention of a stage whose pull-down is on, and the current then creeps up as X drifts, so it has no settled figure.
 
@@ -61,18 +61,31 @@ CLKB freezes a stage node, not the inverter behind it, and the output's load can
 
 The grids are 7 slews (10 ps to 1.5 ns, the kit's) by 7 loads, from 0.5 fF to max_capacitance in equal ratios. The window setup has a 3 by 3 grid of CLKB and A slews (10 ps, 122 ps, 1.5 ns).
 
+### 3.1 Transients and searches
+
+A transient has no fixed step. The corners of every input ramp are breakpoints, and between them ngspice's own truncation error control sets the step (gear, reltol 1e-4, chgtol 1.5e-16, trtol 1, at most 4 ns). A fixed 10 ps step, the earlier method's, set about 89% of the time points while nothing moved. The limits are tighter than ngspice's defaults (chgtol 1e-14, trtol 7), with which a delay of ocftl_fa_1 moved by 12%. ocftl_clkinv_2 runs its arcs with chgtol 1e-17, because a static inverter's crowbar current follows a slow input ramp while its output hardly moves, and with the deck's limit its energy at a 0.65 ns ramp came out 4% high. The supply and every input source also drive a charge meter, a capacitor of 1 uF fed by a current-controlled source with the source's current and held at its operating point by 1 MOhm, so that every charge and energy comes from ngspice's own integration. Summed from the sampled currents instead, a charge on a 10 ps ramp loses up to 5% where the steps are long. Each run writes a binary raw file of the cell's pins, stage nodes, supply current and meters, and the input currents only where a pin capacitance is measured.
+
+A run that serves more than one purpose is simulated once: the probe of a side state is also the grid's entry at the probe point, and a setup's probe is the window arc's entry where the two fall in the same process.
+
+The window setup search starts from a guess. The table of the same edge that the cell measured last gives the shape, moved by how far the entries already found beside the one sought lie from it, and a cell's first table takes the same additive model of the two slews from its own neighbours. A bracket of the guess less and more a half-width (4 ps where both neighbours are known, up to 100 ps for a cell's first entry) is widened by doubling until it holds a failing and a passing lead, and is then halved until it is 2 ps wide. The passing end is the entry, so an entry lies at most 2 ps above the least passing lead. A search that has not ended after 24 runs fails. In each run the earlier of the two edges starts once the window has settled, and the output is judged over the last 0.2 ns of a run that ends a fixed time after CLKB starts (the load's settling time and three ramps), because near the boundary the output settles slowly and a later look passes more leads.
+
+max_capacitance (section 4) is searched on its own 0.5 fF grid. The figure that limits the load, the C-Q rise against the window or a slew against max_transition, is interpolated between the ends of a bracket for the next load to run, the bracket narrows by at least one step each run and is halved where the same end has moved twice running. A search takes four to eight runs, where the log bisection of the earlier method took 14.
+
+The method was compared once, entry by entry, with a reference run of the earlier method with a step of at most 2 ps and setup searches of 14 halvings (reports/characterisation_accuracy.md, written by `make char-accuracy`). The transients and times of each process, on 8 cores and on 2, are in reports/characterisation_time.md (`make bench-char`).
+
 ## 4 max_capacitance
 
 The window must exceed the C-Q rise of every stage on its CLKB net at that stage's largest load (architecture, section 1.3). max_capacitance of an EE-FTL stage output is therefore the largest load whose C-Q rise, at the benches' 30 ps CLK slew, is at most the window divided by 1.30. The specification asks for a margin of 25%, and the further 5 points cover the difference between the characteriser's runs and the window bench. A load whose C-Q rise slew at the 10 ps CLK slew exceeds 1.5 ns (the library's max_transition) is also excluded. The windows are those of the window bench (971 ps at tt, 1611 ps at ss, doc/window_driver.md, section 2). The corners of `make corners` have no window bench, so they take tt's window and say so in their Liberty header. The result is rounded down to 0.5 fF. The C-Q rise is taken in the slowest data state that evaluates the stage high, found at a 5 fF probe load. The outputs of ocftl_fa_1 and ocftl_clkinv_2 are limited by max_transition alone, because the load behind an inverter leaves the stage's own C-Q rise where it is.
 
-The window bench loads the C-Q stage of each EE-FTL cell with its max_capacitance at the corner, and a test keeps the two equal. The values of the characterisation of 2026-12-20 are listed below.
+The window bench loads the C-Q stage of each EE-FTL cell with its max_capacitance at the corner, and a test keeps the two equal. The values of the characterisation of 2026-12-20 at commit 4283969 are listed below. The slew of COUT at 120 fF and tt lies within 0.2% of max_transition, so the 0.5 fF grid step there follows the method's accuracy (120 fF by the method before).
 
 | Output | tt_025C_1v80 | ss_100C_1v60 | Set by |
 |---|---|---|---|
 | ocftl_inv_1 Y | 33.5 fF | 38.5 fF | window at tt, transition at ss |
 | ocftl_carryb_1 COUT_N | 30 fF | 36 fF | window at tt, transition at ss |
 | ocftl_sumb_1 SUM_N | 18.5 fF | 22 fF | window at tt, transition at ss |
-| ocftl_fa_1 COUT and SUM | 120 fF | 90 fF | transition |
+| ocftl_fa_1 COUT | 119.5 fF | 90 fF | transition |
+| ocftl_fa_1 SUM | 120 fF | 90 fF | transition |
 
 ## 5 Checks of the characteriser
 
