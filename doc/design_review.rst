@@ -69,7 +69,7 @@ The plan of the library was reviewed once before any design work (Design review 
      - The plan's CI steps add to 58 of 60 minutes.
      - medium
      - .ci/run prints the time of each step, and a step over its budget is made smaller first.
-     - .ci/run prints each step's time. At commit c708b7b, with the five cells of release 1, a whole .ci/run on a clean clone took 17 min 15 s on the 8 cores of this machine: library 642 s, of which characterisation about 9.5 minutes (one ngspice process for each cell and corner, ocftl_fa_1 in three parts), and check 393 s, of which pytest 55 s on parallel workers and signoff run about 5 minutes. Characterisation is at its 10 minute budget. At commit bf656b8 the whole run took 16 min 27 s on 8 cores (library 575 s, check 411 s, pytest 63 s) and 47 min 44 s under taskset -c 0,1 (library 2195 s, check 669 s, pytest 137 s). On two cores characterisation takes about 36 minutes, and pytest goes past its 2 minute budget by 17 s.
+     - .ci/run prints each step's time. At commit c708b7b, with the five cells of release 1, a whole .ci/run on a clean clone took 17 min 15 s on the 8 cores of this machine: library 642 s, of which characterisation about 9.5 minutes (one ngspice process for each cell and corner, ocftl_fa_1 in three parts), and check 393 s, of which pytest 55 s on parallel workers and signoff run about 5 minutes. Characterisation is at its 10 minute budget. At commit bf656b8 the whole run took 16 min 27 s on 8 cores (library 575 s, check 411 s, pytest 63 s) and 47 min 44 s under taskset -c 0,1 (library 2195 s, check 669 s, pytest 137 s). On two cores characterisation takes about 36 minutes, and pytest goes past its 2 minute budget by 17 s. At commit 4b00975, after the characteriser was cut for two cores (finding 13), the whole run took 11 min 38 s on 8 cores (library 235 s, of which characterisation 163 s, and check 463 s, of which pytest 54 s) and 19 min 44 s under taskset -c 0,1 (library 517 s, of which characterisation 453 s, and check 667 s, of which pytest 88 s).
 
 2 Cases of the second review
 ----------------------------
@@ -133,4 +133,4 @@ The plan's section 11 was reviewed once (Design review of the architecture, find
      - Release 1 characterisation took about 36 minutes on two cores, and four adders of the size of ocftl_fa_1 would take it to 102 to 130 minutes, where batching grid points as instances of one transient gains only 1.06 times.
      - high
      - The method was measured and cut where the time goes (doc/characterisation.md, section 3.1): no fixed step cap, models cut to the devices used, setup searches from a guess to a 2 ps bracket, max_capacitance searched on its 0.5 fF grid, runs shared by probe and grid, charge meters for every charge and energy, and only the measured vectors written, in binary. The grid, the definitions, the corners and the Liberty's content stay as they were.
-     - reports/characterisation_time.md (`make bench-char`): 7839 transients against 9924, 150 s on 8 cores and 6 min 19 s under taskset -c 0,1, 19 s over the 6 minute target, which ocftl-project:budget:characterisation_two_cores holds with the breakdown. reports/characterisation_accuracy.md (`make char-accuracy`): every delay and slew entry of every cell at tt and ss within 1% or 1 ps of a reference run with a 2 ps step, every constraint within 5 ps and every energy, capacitance and leakage within 3% (energies also within 0.1 fJ). signoff's arcs check passes as before on the new Liberty.
+     - reports/characterisation_time.md (`make bench-char`): 7839 transients against 9924, 150 s on 8 cores and 6 min 19 s under taskset -c 0,1, 19 s over the 6 minute target, and 7 min 33 s within the .ci/run of commit 4b00975 under taskset -c 0,1 (the same transients with 19% more CPU that day), which ocftl-project:budget:characterisation_two_cores holds with the breakdown. The whole .ci/run took 19 min 44 s under taskset -c 0,1, within its 25 minute target. reports/characterisation_accuracy.md (`make char-accuracy`): every delay and slew entry of every cell at tt and ss within 1% or 1 ps of a reference run with a 2 ps step, every constraint within 5 ps and every energy, capacitance and leakage within 3% (energies also within 0.1 fJ). signoff's arcs check passes as before on the new Liberty.
