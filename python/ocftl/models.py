@@ -1,11 +1,9 @@
 # ---------------------------------------------------------------------------
 # models.py  device models of one corner, cut to the devices used
 # ---------------------------------------------------------------------------
-import argparse
 import os
 import pathlib
 import re
-import sys
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 COMBINED = "libs.tech/combined/sky130.lib.spice"
@@ -125,21 +123,3 @@ def write(kit, process, netlists, path):
     pathlib.Path(path).write_text("\n".join(header + lines) + "\n")
     return path
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write one corner's device models, cut to the devices used.")
-    parser.add_argument("process", help="section of the combined library (tt, ss, ...)")
-    parser.add_argument("netlists", nargs="+", help="netlists whose devices are kept")
-    parser.add_argument("--kit", default="sky130A")
-    parser.add_argument("--out", required=True)
-    args = parser.parse_args(argv)
-    try:
-        write(args.kit, args.process, args.netlists, args.out)
-    except ModelError as error:
-        print(f"models: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
