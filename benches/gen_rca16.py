@@ -63,8 +63,13 @@ def pwl(name, node, levels):
     return lines
 
 
-def deck(clkb=DRIVER):
-    adds = vectors()
+def deck(clkb=DRIVER, adds=None):
+    """The deck of the given adds, by default every add of vectors(). A
+    first evaluate with the last add's vector comes before them, so that
+    every add, the first too, has a whole cycle: the reset that moves the
+    adder from the add before, and its own evaluate."""
+    adds = adds or vectors()
+    applied = [adds[-1]] + adds
     period = RESET_NS + EVALUATE_NS
     lines = ["OCFTL rca16 bench",
              "* ---------------------------------------------------------------------------",
@@ -84,6 +89,10 @@ def deck(clkb=DRIVER):
              f"* one add per cycle, a reset of {ns(RESET_NS)} and an evaluate of {ns(EVALUATE_NS)}",
              f"VCLK   CLK    0  PULSE({{vdd}} 0 1n 50p 50p {ns(EVALUATE_NS - EDGE_NS)} {ns(period)})",
              "",
+             "* The adder's CLK pins hang on CLKA, so that this 0 V source meters the",
+             "* CLK source's charge into the adder cells apart from the driver's input.",
+             "VCLKA  CLK    CLKA  0",
+             "",
              "* ===========================================================================",
              "* Window driver",
              "* ===========================================================================",
@@ -93,19 +102,23 @@ def deck(clkb=DRIVER):
              "* Vectors",
              "* ===========================================================================",
              f"* One vector per add, applied {CHANGE_NS:g} ns after CLK starts to rise. Odd bits",
-             "* take inverted operands. The last six vectors are pseudo-random, from",
-             f"* Python's random.Random({SEED}), getrandbits(16) for A, then B, then",
-             "* getrandbits(1) for CIN.",
-             "*",
-             "*    add  A       B       CIN   sum"]
+             "* take inverted operands. The first evaluate holds the last add's vector",
+             "* and is not an add: it gives the first add a reset from the add before,",
+             "* as in a loop of the adds."]
+    if len(adds) == len(vectors()):
+        lines += ["* The last six vectors are pseudo-random, from",
+                  f"* Python's random.Random({SEED}), getrandbits(16) for A, then B, then",
+                  "* getrandbits(1) for CIN."]
+    lines += ["*",
+              "*    add  A       B       CIN   sum"]
     for index, (first, second, carry) in enumerate(adds):
         lines.append(f"*    {index:<4} 0x{first:04X}  0x{second:04X}  {carry}     0x{first + second + carry:05X}")
     lines.append("")
-    lines += pwl("VC0", "C0", [carry for _, _, carry in adds])
+    lines += pwl("VC0", "C0", [carry for _, _, carry in applied])
     for bit in range(BITS):
         odd = bit % 2
         for letter, index in (("A", 0), ("B", 1)):
-            levels = [((add[index] >> bit) & 1) ^ odd for add in adds]
+            levels = [((add[index] >> bit) & 1) ^ odd for add in applied]
             lines += pwl(f"V{letter}{bit}", f"{letter}{bit}{'_N' if odd else ''}", levels)
 
     # adder
@@ -121,9 +134,9 @@ def deck(clkb=DRIVER):
         carry_in = f"C{bit}_N" if odd else f"C{bit}"
         carry_out = f"C{bit + 1}" if odd else f"C{bit + 1}_N"
         total = f"S{bit}" if odd else f"S{bit}_N"
-        lines.append(f"Xcarry{bit:<3} {first:<6} {second:<6} {carry_in:<6}        CLK CLKB VGND VGND VADD VADD "
+        lines.append(f"Xcarry{bit:<3} {first:<6} {second:<6} {carry_in:<6}        CLKA CLKB VGND VGND VADD VADD "
                      f"{carry_out:<6} ocftl_carryb_1")
-        lines.append(f"Xsum{bit:<5} {first:<6} {second:<6} {carry_in:<6} {carry_out:<6} CLK CLKB VGND VGND VADD VADD "
+        lines.append(f"Xsum{bit:<5} {first:<6} {second:<6} {carry_in:<6} {carry_out:<6} CLKA CLKB VGND VGND VADD VADD "
                      f"{total:<6} ocftl_sumb_1")
     lines += ["", "* the D pins of the output flops, sky130_fd_sc_hd__dfxtp_1 at tt"]
     for bit in range(BITS):
@@ -132,7 +145,7 @@ def deck(clkb=DRIVER):
     lines.append(f"Cflop16  C16    0  {FLOP_LOAD}")
 
     # transient and waveforms
-    end = RESET_NS + (len(adds) - 1) * period + EVALUATE_NS + 0.4
+    end = RESET_NS + (len(applied) - 1) * period + EVALUATE_NS + 0.4
     lines += ["",
               "* ===========================================================================",
               "* Transient",
@@ -147,7 +160,7 @@ def deck(clkb=DRIVER):
               "* quit ends the batch run here. Without it ngspice -b runs the transient a",
               "* second time after the control block.",
               ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
-    names = ["v(CLK)", "v(CLKB)", "i(VADD)", "v(C0)"]
+    names = ["v(CLK)", "v(CLKB)", "i(VADD)", "i(VPWR)", "i(VCLK)", "i(VCLKA)", "v(C0)"]
     for bit in range(BITS):
         suffix = "_N" if bit % 2 else ""
         names += [f"v(A{bit}{suffix})", f"v(B{bit}{suffix})"]

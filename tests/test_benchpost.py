@@ -367,41 +367,93 @@ def test_window_needs_the_short_clock():
 # ===========================================================================
 # rca16
 # ===========================================================================
+# Three evaluates: the deck's first one sets the adder up, and two adds follow.
+# CLK falls at 1, 4 and 7 ns and rises at 3, 6 and 9 ns; CLKB rises 1 ns
+# after each fall.
+ADDER_END = 10 * NS
+ADDER_CLK = [(0, VDD), (1.0, VDD), (1.05, 0), (3.0, 0), (3.05, VDD), (4.0, VDD), (4.05, 0),
+             (6.0, 0), (6.05, VDD), (7.0, VDD), (7.05, 0), (9.0, 0), (9.05, VDD), (10, VDD)]
+ADDER_CLKB = [(0, 0), (2.0, 0), (2.05, VDD), (3.05, VDD), (3.1, 0), (5.0, 0), (5.05, VDD),
+              (6.05, VDD), (6.1, 0), (8.0, 0), (8.05, VDD), (9.05, VDD), (9.1, 0), (10, 0)]
 PROPAGATE = [(0xFFFF, 0x0000, 0), (0x0000, 0xFFFF, 1)]
+FC = 1e-15
 
 
-def adder_table(vectors=PROPAGATE, outputs=None, charges=(100e-15, 200e-15)):
-    """Two adds with ideal levels, each drawing its charge from VADD in the window."""
+def pulses(starts, charges, width=0.03):
+    """Trapezoids of current (ns, A) starting at each time with each charge,
+    10 ps ramps and a flat top, so that sampling at 10 ps keeps the charge."""
+    points = [(0, 0)]
+    for start, amount in zip(starts, charges):
+        level = amount / (width * NS)
+        points += [(start, 0), (start + 0.01, level), (start + 0.01 + width - 0.01, level),
+                   (start + width + 0.01, 0)]
+    return points + [(10, 0)]
+
+
+def adder_table(vectors=PROPAGATE, outputs=None, warm=(0, 0, 0), cells=(100 * FC, 200 * FC),
+                driver=(50 * FC, 50 * FC), into_cells=(20 * FC, 20 * FC), into_driver=(5 * FC, 5 * FC)):
+    """The warm-up evaluate and two adds with ideal levels. Each add draws its
+    charge from VADD in its window and its driver charge from VPWR just after
+    the CLK rise before its reset; the CLK source charges the adder's and the
+    driver's CLK pins in each rise and takes the same charge back in each fall."""
     outputs = outputs or {}
-    named = {"v(clk)": CLK, "v(clkb)": CLKB}
+    applied = [warm] + list(vectors)
+    named = {"v(clk)": ADDER_CLK, "v(clkb)": ADDER_CLKB}
 
     def held(name, levels):
-        named[name] = [(0, levels[0] * VDD), (3.5, levels[0] * VDD), (3.55, levels[1] * VDD), (7, levels[1] * VDD)]
+        named[name] = [(0, levels[0] * VDD), (3.5, levels[0] * VDD), (3.55, levels[1] * VDD),
+                       (6.5, levels[1] * VDD), (6.55, levels[2] * VDD), (10, levels[2] * VDD)]
 
-    held("v(c0)", [carry for _, _, carry in vectors])
+    held("v(c0)", [carry for _, _, carry in applied])
     for bit in range(16):
         inverted = bit % 2
         suffix = "_n" if inverted else ""
-        held(f"v(a{bit}{suffix})", [((first >> bit) & 1) ^ inverted for first, _, _ in vectors])
-        held(f"v(b{bit}{suffix})", [((second >> bit) & 1) ^ inverted for _, second, _ in vectors])
+        held(f"v(a{bit}{suffix})", [((first >> bit) & 1) ^ inverted for first, _, _ in applied])
+        held(f"v(b{bit}{suffix})", [((second >> bit) & 1) ^ inverted for _, second, _ in applied])
 
     for bit in range(16):
         inverted = 1 - bit % 2
         sums, carries = [], []
-        for first, second, carry in vectors:
+        for first, second, carry in applied:
             mask = (1 << (bit + 1)) - 1
             sums.append((((first + second + carry) >> bit) & 1) ^ inverted)
             carries.append((((first & mask) + (second & mask) + carry) >> (bit + 1)) ^ inverted)
         for name, levels in ((f"v(s{bit}_n)" if inverted else f"v(s{bit})", sums),
                              (f"v(c{bit + 1}_n)" if inverted else f"v(c{bit + 1})", carries)):
-            first, second = outputs.get(name, [level * VDD for level in levels])
-            named[name] = [(0, 0), (1.5, first), (3.5, first), (3.6, 0), (4.5, second), (6.5, second)]
+            warm_level, first, second = outputs.get(name, [level * VDD for level in levels])
+            named[name] = [(0, 0), (1.5, warm_level), (3.5, warm_level), (3.6, 0), (4.5, first),
+                           (6.5, first), (6.6, 0), (7.5, second), (9.5, second), (9.6, 0), (10, 0)]
 
-    # a square current pulse of 0.1 ns in each window
-    first, second = (-charge / 0.1e-9 for charge in charges)
-    named["i(vadd)"] = [(0, 0), (1.5, 0), (1.5, first), (1.6, first), (1.6, 0),
-                        (4.5, 0), (4.5, second), (4.6, second), (4.6, 0), (7, 0)]
-    return table(**named)
+    # ngspice counts a supply's delivered current as negative; the warm-up
+    # draws 1 pC from each supply, which no add may count
+    named["i(vadd)"] = [(time, -value) for time, value in pulses([1.5, 4.5, 7.5], [1000 * FC, *cells])]
+    named["i(vpwr)"] = [(time, -value) for time, value in pulses([1.1, 3.1, 6.1], [1000 * FC, *driver])]
+    # the third rise (9 ns) has no evaluate after it; the falls give the charge back
+    rises = [3.0, 6.0, 9.0]
+    falls = [1.0, 4.0, 7.0]
+    total = [cell + drive for cell, drive in zip(into_cells, into_driver)]
+    cell_points = pulses(rises, [*into_cells, into_cells[-1]])
+    back = pulses(falls, [into_cells[-1], *into_cells])
+    named["i(vclka)"] = add_waves(cell_points, [(time, -value) for time, value in back])
+    source = pulses(rises, [*total, total[-1]])
+    source_back = pulses(falls, [total[-1], *total])
+    named["i(vclk)"] = add_waves([(time, -value) for time, value in source], source_back)
+    result = {"time": wave(ADDER_CLK, ADDER_END)[0]}
+    for name, points in named.items():
+        result[name] = wave(points, ADDER_END)[1]
+    return result
+
+
+def add_waves(first, second):
+    """Sum of two corner lists, on the union of their corners."""
+    times = sorted({time for time, _ in first} | {time for time, _ in second})
+
+    def at(points, moment):
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= moment <= t1:
+                return v0 + (v1 - v0) * (moment - t0) / (t1 - t0) if t1 > t0 else v1
+        return 0.0
+    return [(moment, at(first, moment) + at(second, moment)) for moment in times]
 
 
 def adds(data, vdd):
@@ -411,37 +463,87 @@ def adds(data, vdd):
 def test_rca16_all_right():
     figures = adds(adder_table(), VDD)
     assert figures["errors"] == 0
-    assert figures["energy_fj"] == pytest.approx(1.8 * 150, rel=0.01)
-    assert figures["energy_worst_fj"] == pytest.approx(1.8 * 200, rel=0.01)
+    assert figures["energy_cells_fj"] == pytest.approx(1.8 * 150, rel=0.01)
+    assert figures["energy_cells_worst_fj"] == pytest.approx(1.8 * 200, rel=0.01)
+    assert figures["energy_driver_fj"] == pytest.approx(1.8 * 50, rel=0.01)
+    assert figures["energy_clk_cells_fj"] == pytest.approx(1.8 * 20, rel=0.01)
+    assert figures["energy_clk_driver_fj"] == pytest.approx(1.8 * 5, rel=0.01)
+    assert figures["energy_fj"] == pytest.approx(1.8 * (150 + 50 + 25), rel=0.01)
+    assert figures["energy_worst_fj"] == pytest.approx(1.8 * (200 + 50 + 25), rel=0.01)
     assert figures["window_ps"] == pytest.approx(1000, abs=1)
 
 
+def test_rca16_clock_energy_of_a_capacitor_by_hand():
+    # 10 fF on an ideal CLK: C dV/dt on each edge, out on the rise and back on
+    # the fall; a CMOS driver draws C vdd^2 = 32.4 fJ from its supply each cycle
+    time, clk = wave(ADDER_CLK, ADDER_END)
+    slope = [0.0] + [(b - a) / (t1 - t0) for a, b, t0, t1 in zip(clk, clk[1:], time, time[1:])]
+    current = [10e-15 * value for value in slope]
+    energies = benchpost.clock_energy(time, clk, current, VDD, delivered=1)
+    assert len(energies) == 2
+    for energy in energies:
+        assert energy == pytest.approx(10e-15 * VDD ** 2, rel=0.02)
+    # a source's delivered current has the other sign, and a meter read the wrong way round fails
+    assert benchpost.clock_energy(time, clk, [-value for value in current], VDD, delivered=-1) == \
+        pytest.approx(energies)
+    with pytest.raises(MeasureError):
+        benchpost.clock_energy(time, clk, current, VDD, delivered=-1)
+
+
+def test_rca16_leaves_the_first_evaluate_out():
+    # 1 pC from each supply and wrong outputs in the first evaluate count nowhere
+    figures = adds(adder_table(outputs={"v(s3)": (VDD, VDD, 0)}), VDD)
+    assert figures["errors"] == 0
+    assert figures["energy_cells_fj"] == pytest.approx(1.8 * 150, rel=0.01)
+    assert figures["energy_driver_fj"] == pytest.approx(1.8 * 50, rel=0.01)
+
+
 def test_rca16_least_window_in_both_orders():
-    for late in ([(0, 0), (2.5, 0), (2.55, VDD), (3.05, VDD), (3.1, 0), (5.0, 0), (5.05, VDD), (7, VDD)],
-                 [(0, 0), (2.0, 0), (2.05, VDD), (3.05, VDD), (3.1, 0), (5.5, 0), (5.55, VDD), (7, VDD)]):
+    for late in ([(0, 0), (2.0, 0), (2.05, VDD), (3.05, VDD), (3.1, 0), (5.5, 0), (5.55, VDD), (6.05, VDD),
+                  (6.1, 0), (8.0, 0), (8.05, VDD), (9.05, VDD), (9.1, 0), (10, 0)],
+                 [(0, 0), (2.0, 0), (2.05, VDD), (3.05, VDD), (3.1, 0), (5.0, 0), (5.05, VDD), (6.05, VDD),
+                  (6.1, 0), (8.5, 0), (8.55, VDD), (9.05, VDD), (9.1, 0), (10, 0)]):
         data = adder_table()
-        data["v(clkb)"] = wave(late)[1]
+        data["v(clkb)"] = wave(late, ADDER_END)[1]
         assert adds(data, VDD)["window_ps"] == pytest.approx(1000, abs=1)
+    # the first evaluate's window is not an add's
+    data = adder_table()
+    data["v(clkb)"] = wave([(0, 0), (1.5, 0), (1.55, VDD), *ADDER_CLKB[3:]], ADDER_END)[1]
+    assert adds(data, VDD)["window_ps"] == pytest.approx(1000, abs=1)
 
 
-def test_rca16_needs_every_add():
+def test_rca16_needs_every_add_and_the_first_evaluate():
     with pytest.raises(MeasureError):
         benchpost.rca16(adder_table(), VDD)
+    with pytest.raises(MeasureError):
+        benchpost.rca16(adder_table(), VDD, adds=3)
 
 
 def test_rca16_worst_add_in_both_orders():
-    figures = adds(adder_table(charges=(200e-15, 100e-15)), VDD)
-    assert figures["energy_worst_fj"] == pytest.approx(1.8 * 200, rel=0.01)
-    assert figures["energy_fj"] == pytest.approx(1.8 * 150, rel=0.01)
+    for cells, driver, worst_total, worst_cells in (((200 * FC, 100 * FC), (50 * FC, 50 * FC), 275, 200),
+                                                     ((100 * FC, 200 * FC), (50 * FC, 50 * FC), 275, 200),
+                                                     ((200 * FC, 150 * FC), (20 * FC, 100 * FC), 275, 200),
+                                                     ((150 * FC, 200 * FC), (100 * FC, 20 * FC), 275, 200)):
+        figures = adds(adder_table(cells=cells, driver=driver), VDD)
+        assert figures["energy_worst_fj"] == pytest.approx(1.8 * worst_total, rel=0.01)
+        assert figures["energy_cells_worst_fj"] == pytest.approx(1.8 * worst_cells, rel=0.01)
+
+
+def test_rca16_clock_of_an_add_is_the_reset_before_it():
+    # the rise at 3 ns comes before the first add, the one at 6 ns before the second
+    figures = adds(adder_table(cells=(100 * FC, 100 * FC), into_cells=(20 * FC, 80 * FC),
+                               into_driver=(0.5 * FC, 0.5 * FC)), VDD)
+    assert figures["energy_worst_fj"] == pytest.approx(1.8 * (100 + 50 + 80.5), rel=0.01)
+    assert figures["energy_clk_cells_fj"] == pytest.approx(1.8 * 50, rel=0.01)
 
 
 @pytest.mark.parametrize("name, levels, errors", [
-    ("v(s3)", (0.79 * VDD, 0), 1),            # odd sum, true, just short of its high band
-    ("v(s3)", (0.81 * VDD, 0), 0),
-    ("v(s2_n)", (0.21 * VDD, VDD), 1),        # even sum, inverted, just above its low band
-    ("v(s2_n)", (0.19 * VDD, VDD), 0),
-    ("v(c16)", (0, 0.79 * VDD), 1),           # carry out of the last bit
-    ("v(c5_n)", (0.9, 0.9), 2),               # between the rails in both adds
+    ("v(s3)", (VDD, 0.79 * VDD, 0), 1),            # odd sum, true, just short of its high band
+    ("v(s3)", (VDD, 0.81 * VDD, 0), 0),
+    ("v(s2_n)", (VDD, 0.21 * VDD, VDD), 1),        # even sum, inverted, just above its low band
+    ("v(s2_n)", (VDD, 0.19 * VDD, VDD), 0),
+    ("v(c16)", (0, 0, 0.79 * VDD), 1),             # carry out of the last bit
+    ("v(c5_n)", (0.9, 0.9, 0.9), 2),               # between the rails in both adds
 ])
 def test_rca16_bands(name, levels, errors):
     assert adds(adder_table(outputs={name: levels}), VDD)["errors"] == errors
@@ -451,7 +553,7 @@ def test_rca16_counts_every_wrong_bit():
     data = adder_table()
     mirrored = adder_table(vectors=PROPAGATE[::-1])
     for name in data:
-        if name.startswith(("v(s", "v(c")) and name not in ("v(c0)", "v(clk)"):
+        if name.startswith(("v(s", "v(c")) and name not in ("v(c0)", "v(clk)", "v(clkb)"):
             data[name] = mirrored[name]
     # every sum and every carry of both adds
     assert adds(data, VDD)["errors"] == 64
@@ -459,23 +561,32 @@ def test_rca16_counts_every_wrong_bit():
 
 def test_rca16_needs_both_full_propagates():
     with pytest.raises(MeasureError):
-        adds(adder_table(vectors=[(0xFFFF, 0x0000, 0), (0x0000, 0xFFFF, 0)]), VDD)
+        adds(adder_table(vectors=[(0xFFFF, 0x0000, 0), (0x0000, 0xFFFF, 0)], warm=(0xFFFF, 0, 1)), VDD)
 
 
 def test_rca16_refuses_operand_between_rails():
     data = adder_table()
-    data["v(a5_n)"] = wave([(0, 0.9), (7, 0.9)])[1]
+    data["v(a5_n)"] = wave([(0, 0.9), (10, 0.9)], ADDER_END)[1]
     with pytest.raises(MeasureError):
         adds(data, VDD)
 
 
-def test_rca16_refuses_missing_output_and_returned_energy():
+@pytest.mark.parametrize("name", ["v(s15)", "i(vadd)", "i(vpwr)", "i(vclka)", "i(vclk)"])
+def test_rca16_refuses_a_missing_column(name):
     data = adder_table()
-    del data["v(s15)"]
+    del data[name]
     with pytest.raises(MeasureError):
         adds(data, VDD)
+
+
+def test_rca16_refuses_returned_energy():
     with pytest.raises(MeasureError):
-        adds(adder_table(charges=(100e-15, -100e-15)), VDD)
+        adds(adder_table(cells=(100 * FC, -100 * FC)), VDD)
+    with pytest.raises(MeasureError):
+        adds(adder_table(driver=(50 * FC, -50 * FC)), VDD)
+    with pytest.raises(MeasureError):
+        adds(adder_table(into_cells=(20 * FC, -20 * FC)), VDD)
+
 
 
 def test_main_refuses_missing_and_garbled(tmp_path, monkeypatch, capsys):

@@ -30,3 +30,24 @@ def test_operands_move_only_in_reset():
                 # the clock rises at RESET + EVALUATE within each period, and falls 1 ns later
                 phase = (time - gen_rca16.RESET_NS) % period
                 assert gen_rca16.EVALUATE_NS <= phase <= period, time
+
+
+def test_first_evaluate_holds_the_last_add():
+    # the deck's first evaluate applies the last vector, so that the first add
+    # has a reset from the add before it, as in a loop of the adds
+    adds = [(0x0000, 0x0000, 1), (0xFFFF, 0x0000, 0)]
+    text = gen_rca16.deck(adds=adds)
+    source = next(line for line in text.splitlines() if line.startswith("VC0"))
+    period = gen_rca16.RESET_NS + gen_rca16.EVALUATE_NS
+    first_move = gen_rca16.RESET_NS + gen_rca16.EVALUATE_NS + gen_rca16.CHANGE_NS
+    assert source.split("PWL(")[1].split()[:4] == ["0", "0", f"{first_move:.3f}n", "0"]
+    assert f".tran 10p {gen_rca16.ns(gen_rca16.RESET_NS + len(adds) * period + gen_rca16.EVALUATE_NS + 0.4)}" in text
+
+
+def test_adder_clock_pins_hang_on_the_meter():
+    text = gen_rca16.deck()
+    stages = [line for line in text.splitlines() if line.startswith(("Xcarry", "Xsum"))]
+    assert len(stages) == 32
+    assert all(" CLKA CLKB " in line for line in stages)
+    assert "VCLKA  CLK    CLKA  0" in text
+    assert "Xdriver  CLK CLKB VGND VPWR" in text

@@ -9,10 +9,11 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from ocftl import waves                                   # noqa: E402
-from ocftl.measure import charge                           # noqa: E402
+from ocftl.measure import charge, last_crossing            # noqa: E402
 from ocftl.waves import MeasureError, column, crossing    # noqa: E402
 
 SETTLED = 0.1          # a waveform within this share of the supply of a rail has settled
+CLOCK_EDGE = 0.005     # CLK has left a rail once it is this share of the supply from it
 STAGES = 20
 HOLD = 0.5e-9          # the hold phase is judged from this long after CLKB rises
 BITS = 16
@@ -223,7 +224,9 @@ def bit_level(table, name, at, vdd):
 
 
 def supply_energy(time, clk, current, vdd):
-    """Energy drawn from a supply in each add, from one reset to the next."""
+    """Energy drawn from a supply in each evaluate phase's cycle, from the
+    CLK rise (at vdd/2) before it to the one that ends it; the first from the
+    start of the run."""
     phases = evaluate_phases(time, clk, vdd)
     starts = [time[0]] + [rise for _, rise in phases[:-1]]
     energies = []
@@ -236,16 +239,46 @@ def supply_energy(time, clk, current, vdd):
     return energies
 
 
+def mean(values):
+    return sum(values) / len(values)
+
+
+def clock_energy(time, clk, current, vdd, delivered):
+    """Energy a CMOS clock driver would draw from its supply for each reset:
+    vdd times the charge through a meter from the start of the CLK rise that
+    ends one evaluate (CLK leaves CLOCK_EDGE * vdd) to the start of the fall
+    that begins the next (CLK leaves (1 - CLOCK_EDGE) * vdd). While CLK is
+    low its driver's pull-down holds it and takes nothing from the supply.
+    delivered is +1 for a meter whose positive current flows into the load,
+    -1 for a source, whose delivered current ngspice counts as negative."""
+    phases = evaluate_phases(time, clk, vdd)
+    energies = []
+    for (fall, rise), (next_fall, _) in zip(phases, phases[1:]):
+        start = last_crossing(time, clk, CLOCK_EDGE * vdd, "rise", before=rise)
+        end = last_crossing(time, clk, (1 - CLOCK_EDGE) * vdd, "fall", before=next_fall)
+        if not fall < start < rise < end < next_fall:
+            raise MeasureError(f"CLK high phase {start:g}..{end:g} s is not between {fall:g} and {next_fall:g} s")
+        energy = delivered * vdd * charge(time, current, start, end)
+        if energy <= 0:
+            raise MeasureError(f"clock energy {energy:g} J over {start:g}..{end:g} is not positive")
+        energies.append(energy)
+    return energies
+
+
 def rca16(table, vdd, adds=ADDS):
+    """Figures of the rca16 deck. Its first evaluate only sets the adder up;
+    each add after it has the whole cycle from the CLK rise before its reset
+    to the CLK rise after its evaluate."""
     time, clk = column(table, "time"), column(table, "v(clk)")
     phases = evaluate_phases(time, clk, vdd)
-    require_phases(phases, adds, "rca16")
+    require_phases(phases, adds + 1, "rca16")
+    measured = phases[1:adds + 1]
     clkb = column(table, "v(clkb)")
-    window = min(crossing(time, clkb, vdd / 2, "rise", after=fall) - fall for fall, _ in phases)
+    window = min(crossing(time, clkb, vdd / 2, "rise", after=fall) - fall for fall, _ in measured)
 
     errors = 0
     propagating = set()
-    for _, rise in phases:
+    for _, rise in measured:
         at = reset_starts(time, clk, vdd, rise)
 
         # operands, odd bits inverted at their pins
@@ -273,11 +306,24 @@ def rca16(table, vdd, adds=ADDS):
     if propagating != {0, 1}:
         raise MeasureError(f"rca16: full propagate seen with carry in {sorted(propagating)}, need 0 and 1")
 
-    energies = supply_energy(time, clk, column(table, "i(vadd)"), vdd)
+    # Each add: the adder's supply VADD, and its clock, which is the window
+    # driver's supply VPWR and the CLK source's charge into the adder cells
+    # (the meter VCLKA) and into the driver's input (VCLK less VCLKA). The
+    # CLK charge of an add is that of the reset before it.
+    cells = supply_energy(time, clk, column(table, "i(vadd)"), vdd)[1:adds + 1]
+    driver = supply_energy(time, clk, column(table, "i(vpwr)"), vdd)[1:adds + 1]
+    into_cells = clock_energy(time, clk, column(table, "i(vclka)"), vdd, delivered=1)[:adds]
+    into_all = clock_energy(time, clk, column(table, "i(vclk)"), vdd, delivered=-1)[:adds]
+    totals = [sum(parts) for parts in zip(cells, driver, into_all)]
     return {
         "errors": errors,
-        "energy_fj": sum(energies) / len(energies) * 1e15,
-        "energy_worst_fj": max(energies) * 1e15,
+        "energy_fj": mean(totals) * 1e15,
+        "energy_worst_fj": max(totals) * 1e15,
+        "energy_cells_fj": mean(cells) * 1e15,
+        "energy_cells_worst_fj": max(cells) * 1e15,
+        "energy_driver_fj": mean(driver) * 1e15,
+        "energy_clk_cells_fj": mean(into_cells) * 1e15,
+        "energy_clk_driver_fj": (mean(into_all) - mean(into_cells)) * 1e15,
         "window_ps": window * 1e12,
     }
 
