@@ -64,7 +64,7 @@ The plan of the library was reviewed once before any design work (Design review 
      - The alternating adder draws about 3.51 pJ per add at a 2 ns window, against at most 1.22 pJ for the kit fa_1 adder.
      - medium
      - The rca16 bench prints energy_fj (stretch row at 1220 fJ), and the window-tap study comes before release 2.
-     - The rca16 bench prints errors (row rca16_function, met at tt and ss) and energy_fj, which doc/window_driver.md, section 4, compares with the hand value of this finding and with a count of contended stages. The stretch row and ocftl-project:study:window_taps stay open.
+     - The rca16 bench prints errors (row rca16_function, met at tt and ss), energy_fj with the clock counted (finding 15 of section 4) and energy_cells_fj, the adder cells' supply alone, which doc/window_driver.md, section 4, compares with the hand value of this finding and with a count of contended stages. The stretch row and ocftl-project:study:window_taps stay open.
    * - 10
      - The plan's CI steps add to 58 of 60 minutes.
      - medium
@@ -118,7 +118,7 @@ A review of the landing of ocftl_inv_1 and ocftl_clkinv_2 found two faults, whic
 4 Findings of the review of the changes after release 1
 -------------------------------------------------------
 
-The plan's section 11 was reviewed once (Design review of the architecture, findings 11 to 16). The table below gives the findings taken up so far, with the run that covers each.
+The plan's section 11 was reviewed once (Design review of the architecture, findings 11 to 16). The table below gives each finding with its failing case, its severity and its fix, and names the test or run that covers it, or the open item of signoff/pending that will.
 
 .. list-table::
    :header-rows: 1
@@ -129,8 +129,33 @@ The plan's section 11 was reviewed once (Design review of the architecture, find
      - Severity
      - Fix
      - Covered by
+   * - 11
+     - OpenSTA takes CLK and CLKB as independent inputs, so a window state (CLK and CLKB both low) in a leakage group is charged two to three times its true share: a copy of the tt Liberty with ocftl_inv_1's contention state at 72 uW gave 24.0 uW in report_power where the true contention power was 7.2 uW.
+     - high
+     - The Liberty keeps leakage states for the reset and the hold only, the datasheets give the contention current of each window state, and the README tells how to add it to a block's power (the current of each contended stage times vdd times the window, once per cycle). Energy per add is taken from the benches.
+     - tests/test_liberty_read.py reads the committed Liberty at tt and ss and fails on any leakage group of an EE-FTL cell that holds with CLK and CLKB low, with planted groups just inside and just outside the window and garbled files. The README's section 3 gives the way to add the contention. The comparison of OpenSTA's power of rca16_ocftl with the bench's energy per add is open with the routed block (ocftl-project:block:rca16_compare).
+   * - 12
+     - The plain-FTL adder's single clocked pull-up over three series nfets sits at 363 mV at tt and 406 mV at ss on schematic devices, against the locked VOL row of 300 mV.
+     - high
+     - The pull-downs of ocftl_ftlfa_1 and ocftl_lpftlfa_1 are sized until VOL meets the row at ss on the extracted cell; the row is not changed.
+     - Open: the cells are not drawn yet (ocftl-project:cells:ocftl_ftlfa_1 and ocftl_lpftlfa_1), and the levels rows ocftl:spec:vol_ftlfa_1 and vol_lpftlfa_1 stay in signoff/pending until they are.
    * - 13
      - Release 1 characterisation took about 36 minutes on two cores, and four adders of the size of ocftl_fa_1 would take it to 102 to 130 minutes, where batching grid points as instances of one transient gains only 1.06 times.
      - high
      - The method was measured and cut where the time goes (doc/characterisation.md, section 3.1): no fixed step cap, models cut to the devices used, setup searches from a guess to a 2 ps bracket, max_capacitance searched on its 0.5 fF grid, runs shared by probe and grid, charge meters for every charge and energy, and only the measured vectors written, in binary. The grid, the definitions, the corners and the Liberty's content stay as they were.
      - reports/characterisation_time.md (`make bench-char`): 7839 transients against 9924, 150 s on 8 cores and 6 min 19 s under taskset -c 0,1, 19 s over the 6 minute target, and 7 min 33 s within the .ci/run of commit 4b00975 under taskset -c 0,1 (the same transients with 19% more CPU that day), which ocftl-project:budget:characterisation_two_cores holds with the breakdown. The whole .ci/run took 19 min 44 s under taskset -c 0,1, within its 25 minute target. reports/characterisation_accuracy.md (`make char-accuracy`): every delay and slew entry of every cell at tt and ss within 1% or 1 ps of a reference run with a 2 ps step, every constraint within 5 ps and every energy, capacitance and leakage within 3% (energies also within 0.1 fJ). signoff's arcs check passes as before on the new Liberty.
+   * - 14
+     - With four evenly spaced window taps the mean contention time is 66% of the window, not half, and a first tap early enough to reach half would sit 0.4% over the C-Q rise at max_capacitance, which no bench checks: rca16 loads its outputs with 1.7 fF and the window bench times only ocftl_window_driver.
+     - medium
+     - No tap earlier than the library window, every tap timed on the window bench against the C-Q rise of the cells on it, and the hand value (t1 + tN)/2.
+     - Open: the window-tap study is not built yet (ocftl-project:study:window_taps).
+   * - 15
+     - The rca16 bench integrated only the adder supply VADD, leaving out the CLK source's charge into the 32 adder cells and the window driver's supply, while the kit's adder it is compared with has no clock.
+     - medium
+     - energy_fj of every clocked adder counts the adder cells and their clock (VADD, the window driver's supply, and the CLK source's charge into the adder cells and the driver), with the cells-only figure energy_cells_fj beside it.
+     - The rca16 bench (benches/gen_rca16.py, python/ocftl/benchpost.py) prints energy_fj, energy_cells_fj and each clock part, and doc/window_driver.md, section 4, gives the figures of the signoff run that made them. tests/test_rca16_clock.py compares the clock part at tt on a two-add copy of the deck with vdd squared times the Liberty's CLK and CLKB capacitances of the 32 cells plus a second run of the driver alone, and tests/test_benchpost.py checks the measure on made-up waveforms, a capacitor's C vdd squared included. The stretch row ocftl-project:stretch:rca16_energy gives the new figures.
+   * - 16
+     - TritonCTS takes every net that the clock reaches through a C-Q arc for a clock net, puts buffer trees on the carry nets and clones ocftl_clkinv_2 once for each EE-FTL cell.
+     - high
+     - CTS_ARGS with -clk_nets naming the root clock net only, set_dont_touch on the CLKB driver in a PRE_CTS_TCL hook, and a check of each routed block's final netlist against its own.
+     - Open: the routed blocks are not built yet (ocftl-project:block:rca16_ocftl, rca16_hd and ocftl_rows).

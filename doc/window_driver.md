@@ -113,7 +113,7 @@ The adder cells of the levels bench hang on a second driver of their own, so the
 
 The sum stage with A = 1 and B = C = 0 first rises while its K_N is still low (OCFTL adder cells: design review, finding 7), and falls once K_N rises. VOL counts from the moment K_N has settled, and SUM_N must by then have fallen close to its ratioed level. With a sum pull-up (T1 and T3) of 0.65 um, as in the other stages, SUM_N was still falling at that moment and read 386 mV at ss on the extracted cells, against the 300 mV limit. The sum stages of ocftl_sumb_1 and ocftl_fa_1 therefore have T1 and T3 of 0.42 um. Their glitch is lower and ends sooner, their contention current is a third lower, and their max_capacitance is smaller (18.5 fF at tt against 30 fF for the carry stage).
 
-The rca16 bench is the alternating adder of the architecture, section 1.5, built from ocftl_carryb_1 and ocftl_sumb_1 on ocftl_adder_window_driver, with each sum output and the carry out loaded by 1.7 fF, the D pin of sky130_fd_sc_hd__dfxtp_1. The operands change 0.3 ns into each 1 ns reset, from PWL sources with 50 ps edges, and the evaluate lasts 7 ns. The vectors are listed below. The last six come from Python's random.Random(1).
+The rca16 bench is the alternating adder of the architecture, section 1.5, built from ocftl_carryb_1 and ocftl_sumb_1 on ocftl_adder_window_driver, with each sum output and the carry out loaded by 1.7 fF, the D pin of sky130_fd_sc_hd__dfxtp_1. The operands change 0.3 ns into each 1 ns reset, from PWL sources with 50 ps edges, and the evaluate lasts 7 ns. The vectors are listed below. The last six come from Python's random.Random(1). The deck starts with one more evaluate, which holds the last add's vector and is not counted, so that every add, the first too, has its whole cycle: the reset that moves the adder from the add before, and its own evaluate. Without it the first add began at the operating point, and its energy left out its reset (the window driver's supply read 503 fJ for that add at tt, against 850 to 867 fJ for the others). The adder cells' CLK pins hang on a net of their own behind a 0 V source, which meters the CLK source's charge into the cells apart from the driver's input.
 
 | Adds | A | B | CIN | Case |
 |---|---|---|---|---|
@@ -125,18 +125,27 @@ The rca16 bench is the alternating adder of the architecture, section 1.5, built
 | 9 | 0xFFFE | 0x0000 | 1 | Bit 0 kills, the rest propagate |
 | 10 to 15 | 0x2265, 0xCD61, 0x414C, 0xC2CE, 0xA6CE, 0x35BF | 0x91B7, 0xC386, 0x1E2F, 0x7311, 0x612E, 0x1807 | 1, 0, 0, 0, 1, 0 | Pseudo-random |
 
-The figures of the rca16 bench in the same signoff run, on the extracted cells with a 10 ps step, are listed below.
+The figures of the rca16 bench below come from the signoff run of `make check` on 2026-12-20 on the tree of commit c9c9a56, on the extracted cells with a 10 ps step. The clock part of an add is the window driver's supply over the add's cycle and the CLK source's charge in the reset before it, from the start of the CLK rise to the start of the next fall, times vdd: what a CMOS clock driver would draw from its supply, since while CLK is low its pull-down holds it and takes nothing from the supply.
 
 | Figure | Measures | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
 | errors | Sum and carry outputs of the 16 bits outside 20% of the right rail when CLK starts to rise, over the 16 adds | 0 | 0 |
-| energy_fj | Energy drawn from the adder's own supply per add, from one CLK rise to the next, mean of the 16 adds | 4143 fJ | 4101 fJ |
-| energy_worst_fj | The same for the add that draws the most | 4409 fJ | 4378 fJ |
+| energy_fj | Energy per add of the adder cells and their clock, mean of the 16 adds: the sum of energy_cells_fj, energy_driver_fj, energy_clk_cells_fj and energy_clk_driver_fj | 5299 fJ | 5018 fJ |
+| energy_worst_fj | The same for the add that draws the most | 5561 fJ | 5291 fJ |
+| energy_cells_fj | Energy drawn from the adder's own supply per add, from one CLK rise to the next, mean of the 16 adds | 4155 fJ | 4113 fJ |
+| energy_cells_worst_fj | The same for the add that draws the most | 4409 fJ | 4378 fJ |
+| energy_driver_fj | Energy drawn from the window driver's supply per add | 858 fJ | 690 fJ |
+| energy_clk_cells_fj | The CLK source's energy into the CLK pins of the 32 adder cells per add | 224 fJ | 168 fJ |
+| energy_clk_driver_fj | The CLK source's energy into the driver's CLK input per add | 61 fJ | 47 fJ |
 | window_ps | Least window of the 16 adds | 2979 ps | 5046 ps |
 
-The stretch row of 1220 fJ per add is missed by a factor of 3.4. The least passing windows of section 2 were found with the sum pull-up of 0.65 um. Just below the least passing window with an ideal CLKB the one wrong bit was S15 of add 9, whose bit 0 kills and whose other bits propagate, left between the rails at both corners. The post-processing refuses a run without a full propagate at each carry in.
+Before the clock was counted, energy_fj was the adder's supply alone and the first add had no reset before it: 4143 fJ at tt and 4101 fJ at ss in the signoff run of the .ci/run of 2026-12-20 on a clean clone of commit ea952a7.
 
-The energy per add was compared at tt with two hand values at the bench's window of 2.98 ns. The exploration's 89 fC plus 930 fC per ns (design review, finding 9), with 0.84 um pull-ups, gives 2860 fC, or 5150 fJ at 1.8 V, 24% above the bench. On average 7.8 carry stages and 8.7 sum stages of the 32 end an add low and stay in contention until CLKB rises. The characteriser's contention states give 37 to 40 uA for a carry stage and 23 to 25 uA for a sum stage at tt, so those stages draw about 290 uA and 210 uA, 1.50 pC over the window, or 2700 fJ. Charging the 15.5 high outputs, at about 5 fF each, adds 250 fJ, for about 2950 fJ in all, 29% below the bench. The count takes only the stages that end low, while the ripple also holds some stages in contention for part of the window before the carry reaches them, so it is a lower bound. tests/test_crosscheck.py compares the post-processing's integral with ngspice's own on a two-bit deck, within 2%.
+The stretch row of 1220 fJ per add is missed by a factor of 4.3 at tt (3.4 for the adder cells alone). The least passing windows of section 2 were found with the sum pull-up of 0.65 um. Just below the least passing window with an ideal CLKB the one wrong bit was S15 of add 9, whose bit 0 kills and whose other bits propagate, left between the rails at both corners. The post-processing refuses a run without a full propagate at each carry in.
+
+The adder cells' energy per add (then energy_fj, 4143 fJ, now energy_cells_fj, 4155 fJ) was compared at tt with two hand values at the bench's window of 2.98 ns. The exploration's 89 fC plus 930 fC per ns (design review, finding 9), with 0.84 um pull-ups, gives 2860 fC, or 5150 fJ at 1.8 V, 24% above the bench. On average 7.8 carry stages and 8.7 sum stages of the 32 end an add low and stay in contention until CLKB rises. The characteriser's contention states give 37 to 40 uA for a carry stage and 23 to 25 uA for a sum stage at tt, so those stages draw about 290 uA and 210 uA, 1.50 pC over the window, or 2700 fJ. Charging the 15.5 high outputs, at about 5 fF each, adds 250 fJ, for about 2950 fJ in all, 29% below the bench. The count takes only the stages that end low, while the ripple also holds some stages in contention for part of the window before the carry reaches them, so it is a lower bound. tests/test_crosscheck.py compares the post-processing's integral with ngspice's own on a two-bit deck, within 2%.
+
+The clock part (energy_fj less energy_cells_fj, 1143 fJ at tt and 905 fJ at ss in the signoff run above) is compared in tests/test_rca16_clock.py, at tt and ss, with a hand value: vdd squared times the Liberty's CLK and CLKB rise capacitances of the 32 cells, plus the driver's own load, which a second run of the driver alone on the same CLK gives. The test runs a copy of the deck with the first two adds and the kit's netlists of the driver's cells from libs.ref, which have no parasitics, so its driver figures and window lie below the bench's (a window of 1958 ps at tt). In its run of 2026-12-20 on commit c9c9a56 the clock part read 858 fJ at tt against a hand value of 925 fJ (0.93: 203 fJ for CLK, 226 fJ for CLKB and 496 fJ for the driver alone), and 670 fJ against 727 fJ at ss (0.92). The CLK part alone read 1.10 times its hand value at both corners, and the driver's supply and input 0.88 and 0.87 times theirs. The Liberty's CLKB capacitance is the largest of the pin's legal states (2.23 fF for ocftl_carryb_1 at tt), while in these adds the pins draw less: a one-off run of the first four adds at tt with a 0 V source between the driver and the adder's CLKB pins, not kept, read 71 fC into the 32 pins on each CLKB rise, 1.23 fF a cell. The test's bounds therefore sit below 1 for the driver and the whole, and each fails a factor of 2 either way.
 
 The contention bench has no CLKB load beyond the stage under test and its load, because with the 20-stage net the stage was still returning charge to its supply 0.5 ns after CLKB. The figure is the magnitude of the current. With T2's gate tied to VPWR (the planted fault t2_gate_cut) the fault run of signoff run read 49.9 uA at tt and 34.0 uA at ss, so the row fails. With the gate tied to VGND (t2_gate_ground) T2 is always on, X follows CLKB and the current still stops (0.00057 uA at tt, 0.0054 uA at ss), so that variant is a listed miss.
 
