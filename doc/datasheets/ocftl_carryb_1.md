@@ -40,25 +40,25 @@ The arcs below are read from the Liberty at an input slew of 53 ps and a load of
 
 | Arc | Edge | Condition | Delay tt_025C_1v80 (ps) | Slew tt_025C_1v80 (ps) | Energy tt_025C_1v80 (fJ) | Delay ss_100C_1v60 (ps) | Slew ss_100C_1v60 (ps) | Energy ss_100C_1v60 (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| C-Q | CLK falls, COUT_N rises | any | 227.5 | 253.4 | 20.8 | 308.5 | 347.6 | 17.4 |
-| Reset | CLK rises, COUT_N falls | any | 62.4 | 62.8 | -3.12 | 115.5 | 130.3 | -2.79 |
-| A to COUT_N, D-Q | COUT_N falls | !CLK | 68.4 | 70.4 | -0.48 | 120.3 | 143.9 | 0.447 |
-| A to COUT_N, window | COUT_N rises | !CLK&!CLKB | 175.1 | 249.6 | 21.4 | 229.6 | 342.4 | 16.4 |
-| B to COUT_N, D-Q | COUT_N falls | !CLK | 73.1 | 70.8 | 0.25 | 121.5 | 134.0 | 1.05 |
-| B to COUT_N, window | COUT_N rises | !CLK&!CLKB | 161.5 | 253.0 | 19.2 | 211.4 | 346.7 | 14.7 |
-| C to COUT_N, D-Q | COUT_N falls | !CLK | 67.8 | 78.4 | 0.163 | 110.2 | 145.6 | 0.864 |
-| C to COUT_N, window | COUT_N rises | !CLK&!CLKB | 141.9 | 231.0 | 18 | 184.9 | 317.8 | 13.6 |
+| C-Q | CLK falls, COUT_N rises | any | 227.8 | 253.6 | 20.8 | 308.8 | 347.9 | 17.4 |
+| Reset | CLK rises, COUT_N falls | any | 62.4 | 62.7 | -3.11 | 115.5 | 130.2 | -2.78 |
+| A to COUT_N, D-Q | COUT_N falls | !CLK | 68.4 | 70.3 | -0.473 | 120.4 | 144.0 | 0.458 |
+| A to COUT_N, window | COUT_N rises | !CLK&!CLKB | 175.3 | 249.8 | 21.4 | 229.7 | 342.6 | 16.3 |
+| B to COUT_N, D-Q | COUT_N falls | !CLK | 73.0 | 70.7 | 0.241 | 121.5 | 134.0 | 1.05 |
+| B to COUT_N, window | COUT_N rises | !CLK&!CLKB | 161.6 | 253.4 | 19.2 | 211.4 | 347.0 | 14.7 |
+| C to COUT_N, D-Q | COUT_N falls | !CLK | 67.7 | 78.4 | 0.163 | 110.2 | 145.8 | 0.878 |
+| C to COUT_N, window | COUT_N rises | !CLK&!CLKB | 142.2 | 231.4 | 18 | 185.1 | 318.1 | 13.6 |
 
 The window setup of each data input is listed below: the least time from the input's edge to the rise of CLKB, at max_capacitance, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input slew of 122 ps. An edge that the hold phase can still take has no setup.
 
 | Input | Edge | Corner | CLKB 10 ps (ps) | CLKB 122 ps (ps) | CLKB 1.5 ns (ps) |
 |---|---|---|---|---|---|
-| A | fall | tt_025C_1v80 | 559 | 482 | -175 |
-| A | fall | ss_100C_1v60 | 819 | 739 | -79 |
-| B | fall | tt_025C_1v80 | 554 | 470 | -195 |
-| B | fall | ss_100C_1v60 | 813 | 732 | -90 |
-| C | fall | tt_025C_1v80 | 504 | 419 | -216 |
-| C | fall | ss_100C_1v60 | 738 | 662 | -134 |
+| A | fall | tt_025C_1v80 | 557 | 477 | -177 |
+| A | fall | ss_100C_1v60 | 819 | 739 | -77 |
+| B | fall | tt_025C_1v80 | 551 | 471 | -195 |
+| B | fall | ss_100C_1v60 | 811 | 731 | -93 |
+| C | fall | tt_025C_1v80 | 501 | 421 | -215 |
+| C | fall | ss_100C_1v60 | 739 | 659 | -139 |
 
 ## 4 Load limit
 
@@ -66,8 +66,8 @@ max_capacitance of a stage output keeps the window 1.3 times the C-Q rise at the
 
 | Output | Corner | Window (ps) | Load by window (fF) | Load by transition (fF) | max_capacitance (fF) | C-Q rise at max_capacitance (ps) | Margin (%) |
 |---|---|---|---|---|---|---|---|
-| COUT_N | tt_025C_1v80 | 971 | 30.4 | 48.5 | 30 | 734 | 32.3 |
-| COUT_N | ss_100C_1v60 | 1611 | 41.1 | 36.3 | 36 | 1103 | 46.1 |
+| COUT_N | tt_025C_1v80 | 971 | 30.0 | 48.5 | 30 | 734 | 32.2 |
+| COUT_N | ss_100C_1v60 | 1611 | 41.0 | 36.0 | 36 | 1103 | 46.1 |
 
 ## 5 Leakage and contention
 
@@ -118,5 +118,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 4961 | 228 | 2026-12-20 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 4963 | 244 | 2026-12-20 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 3921 | 37 | 2026-12-20 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 3918 | 38 | 2026-12-20 |

@@ -17,7 +17,7 @@ The pins are listed below with their capacitance, the larger of the rise and fal
 
 | Pin | Direction | Capacitance tt_025C_1v80 (fF) | Capacitance ss_100C_1v60 (fF) |
 |---|---|---|---|
-| A | input | 5.91 | 5.79 |
+| A | input | 5.91 | 5.78 |
 | Y | output |  |  |
 
 ## 3 Timing
@@ -26,8 +26,8 @@ The arcs below are read from the Liberty at an input slew of 53 ps and a load of
 
 | Arc | Edge | Condition | Delay tt_025C_1v80 (ps) | Slew tt_025C_1v80 (ps) | Energy tt_025C_1v80 (fJ) | Delay ss_100C_1v60 (ps) | Slew ss_100C_1v60 (ps) | Energy ss_100C_1v60 (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A to Y | Y rises | any | 72.2 | 67.5 | 36.9 | 84.8 | 80.7 | 27.4 |
-| A to Y | Y falls | any | 40.7 | 27.3 | -24.1 | 51.4 | 33.5 | -16.5 |
+| A to Y | Y rises | any | 72.1 | 67.2 | 36.9 | 84.8 | 80.4 | 27.4 |
+| A to Y | Y falls | any | 40.7 | 27.2 | -24.1 | 51.5 | 33.3 | -16.5 |
 
 ## 4 Load limit
 
@@ -64,5 +64,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 4961 | 31 | 2026-12-20 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 4963 | 27 | 2026-12-20 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 3921 | 3 | 2026-12-20 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 3918 | 4 | 2026-12-20 |

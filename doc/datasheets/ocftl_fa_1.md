@@ -27,7 +27,7 @@ The pins are listed below with their capacitance, the larger of the rise and fal
 
 | Pin | Direction | Capacitance tt_025C_1v80 (fF) | Capacitance ss_100C_1v60 (fF) |
 |---|---|---|---|
-| A | input | 4.94 | 4.82 |
+| A | input | 4.95 | 4.82 |
 | B | input | 4.36 | 4.27 |
 | CIN | input | 4.29 | 4.19 |
 | CLK | input | 6.09 | 5.89 |
@@ -37,49 +37,49 @@ The pins are listed below with their capacitance, the larger of the rise and fal
 
 ## 3 Timing
 
-The arcs below are read from the Liberty at an input slew of 53 ps and a load of 7.75 fF (the third slew and fourth load of the tables). Delays are 50% to 50%, slews 20% to 80%, and energies are internal energies as defined in doc/characterisation.md.
+The arcs below are read from the Liberty at an input slew of 53 ps and a load of 7.73 fF (the third slew and fourth load of the tables). Delays are 50% to 50%, slews 20% to 80%, and energies are internal energies as defined in doc/characterisation.md.
 
 | Arc | Edge | Condition | Delay tt_025C_1v80 (ps) | Slew tt_025C_1v80 (ps) | Energy tt_025C_1v80 (fJ) | Delay ss_100C_1v60 (ps) | Slew ss_100C_1v60 (ps) | Energy ss_100C_1v60 (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Reset | CLK rises, COUT rises | any | 184.0 | 114.6 | 22 | 293.0 | 151.4 | 16 |
-| C-Q | CLK falls, COUT falls | any | 376.9 | 110.1 | 16.7 | 531.5 | 155.7 | 14.3 |
-| A to COUT, D-Q | COUT rises | !CLK | 214.8 | 139.5 | 34.6 | 322.3 | 188.7 | 25.8 |
-| A to COUT, window | COUT falls | !CLK&!CLKB | 316.2 | 111.2 | 12.2 | 441.1 | 156.9 | 9.9 |
-| B to COUT, D-Q | COUT rises | !CLK | 209.5 | 137.8 | 33.5 | 314.7 | 184.4 | 25.1 |
-| B to COUT, window | COUT falls | !CLK&!CLKB | 302.8 | 111.3 | 10.4 | 424.2 | 157.1 | 8.48 |
-| CIN to COUT, D-Q | COUT rises | !CLK | 210.7 | 137.9 | 36.6 | 314.4 | 185.8 | 27.4 |
-| CIN to COUT, window | COUT falls | !CLK&!CLKB | 279.9 | 106.5 | 9.89 | 395.8 | 151.3 | 8.14 |
-| Reset | CLK rises, SUM rises | any | 169.3 | 113.2 | 23.7 | 264.7 | 146.0 | 17.3 |
-| C-Q | CLK falls, SUM falls | any | 445.1 | 117.1 | 6.99 | 650.7 | 168.0 | 8.32 |
-| A to SUM, D-Q | SUM rises | !CLK&(!B&!CIN\|B&CIN) | 215.0 | 140.7 | 13.9 | 327.4 | 189.0 | 9.88 |
-| A to SUM, window | SUM falls | !CLK&!CLKB&(!B&!CIN\|B&CIN) | 400.3 | 119.2 | 11.4 | 584.9 | 170.1 | 10 |
-| A to SUM, window | SUM falls | !CLK&!CLKB&(!B&CIN\|B&!CIN) | 438.7 | 117.4 | 13.2 | 638.7 | 168.4 | 11.6 |
-| A to SUM, window | SUM rises | !CLK&!CLKB&(!B&CIN\|B&!CIN) | 442.5 | 130.3 | 35.5 | 620.1 | 167.3 | 25.6 |
-| B to SUM, D-Q | SUM rises | !CLK&(!A&!CIN\|A&CIN) | 221.6 | 140.8 | 14.4 | 340.3 | 189.1 | 10.2 |
-| B to SUM, window | SUM falls | !CLK&!CLKB&(!A&!CIN\|A&CIN) | 388.8 | 120.2 | 9.18 | 564.2 | 171.2 | 8.1 |
-| B to SUM, window | SUM falls | !CLK&!CLKB&(!A&CIN\|A&!CIN) | 438.3 | 117.3 | 14 | 639.8 | 168.3 | 12.2 |
-| B to SUM, window | SUM rises | !CLK&!CLKB&(!A&CIN\|A&!CIN) | 429.4 | 130.2 | 33.7 | 603.5 | 167.1 | 24.2 |
-| CIN to SUM, D-Q | SUM rises | !CLK&(!A&!B\|A&B) | 222.2 | 140.9 | 14.8 | 343.0 | 189.4 | 10.4 |
-| CIN to SUM, window | SUM falls | !CLK&!CLKB&(!A&!B\|A&B) | 376.9 | 119.3 | 10.2 | 552.6 | 170.4 | 9.14 |
-| CIN to SUM, window | SUM falls | !CLK&!CLKB&(!A&B\|A&!B) | 414.6 | 114.6 | 12.7 | 608.1 | 165.2 | 11.3 |
-| CIN to SUM, window | SUM rises | !CLK&!CLKB&(!A&B\|A&!B) | 413.9 | 132.2 | 33.2 | 586.5 | 171.8 | 23.9 |
+| Reset | CLK rises, COUT rises | any | 183.8 | 114.4 | 22 | 292.9 | 151.4 | 16 |
+| C-Q | CLK falls, COUT falls | any | 377.0 | 110.1 | 16.7 | 531.7 | 155.6 | 14.3 |
+| A to COUT, D-Q | COUT rises | !CLK | 214.5 | 139.2 | 34.5 | 322.5 | 188.7 | 25.8 |
+| A to COUT, window | COUT falls | !CLK&!CLKB | 316.3 | 111.1 | 12.2 | 441.2 | 156.9 | 9.9 |
+| B to COUT, D-Q | COUT rises | !CLK | 209.2 | 137.5 | 33.5 | 314.7 | 184.2 | 25.1 |
+| B to COUT, window | COUT falls | !CLK&!CLKB | 302.9 | 111.1 | 10.4 | 424.2 | 157.0 | 8.48 |
+| CIN to COUT, D-Q | COUT rises | !CLK | 210.4 | 137.6 | 36.6 | 314.6 | 185.8 | 27.4 |
+| CIN to COUT, window | COUT falls | !CLK&!CLKB | 280.1 | 106.3 | 9.92 | 395.9 | 151.4 | 8.14 |
+| Reset | CLK rises, SUM rises | any | 169.2 | 113.1 | 23.8 | 264.7 | 145.8 | 17.3 |
+| C-Q | CLK falls, SUM falls | any | 445.5 | 117.1 | 6.99 | 651.0 | 168.4 | 8.32 |
+| A to SUM, D-Q | SUM rises | !CLK&(!B&!CIN\|B&CIN) | 214.9 | 140.6 | 13.9 | 327.5 | 189.1 | 9.87 |
+| A to SUM, window | SUM falls | !CLK&!CLKB&(!B&!CIN\|B&CIN) | 400.5 | 119.2 | 11.4 | 585.1 | 170.5 | 10 |
+| A to SUM, window | SUM falls | !CLK&!CLKB&(!B&CIN\|B&!CIN) | 438.9 | 117.5 | 13.2 | 638.9 | 168.8 | 11.6 |
+| A to SUM, window | SUM rises | !CLK&!CLKB&(!B&CIN\|B&!CIN) | 442.7 | 130.0 | 35.5 | 620.1 | 167.2 | 25.6 |
+| B to SUM, D-Q | SUM rises | !CLK&(!A&!CIN\|A&CIN) | 221.5 | 140.6 | 14.4 | 340.5 | 189.3 | 10.2 |
+| B to SUM, window | SUM falls | !CLK&!CLKB&(!A&!CIN\|A&CIN) | 389.0 | 120.1 | 9.18 | 564.3 | 171.5 | 8.09 |
+| B to SUM, window | SUM falls | !CLK&!CLKB&(!A&CIN\|A&!CIN) | 438.6 | 117.4 | 13.9 | 640.0 | 168.6 | 12.1 |
+| B to SUM, window | SUM rises | !CLK&!CLKB&(!A&CIN\|A&!CIN) | 429.5 | 129.9 | 33.7 | 603.4 | 167.1 | 24.2 |
+| CIN to SUM, D-Q | SUM rises | !CLK&(!A&!B\|A&B) | 222.1 | 140.8 | 14.8 | 343.2 | 189.6 | 10.4 |
+| CIN to SUM, window | SUM falls | !CLK&!CLKB&(!A&!B\|A&B) | 377.1 | 119.4 | 10.2 | 552.8 | 170.8 | 9.14 |
+| CIN to SUM, window | SUM falls | !CLK&!CLKB&(!A&B\|A&!B) | 414.8 | 114.5 | 12.7 | 608.2 | 165.5 | 11.2 |
+| CIN to SUM, window | SUM rises | !CLK&!CLKB&(!A&B\|A&!B) | 413.9 | 132.0 | 33.2 | 586.5 | 171.8 | 23.9 |
 
 The window setup of each data input is listed below: the least time from the input's edge to the rise of CLKB, with the outputs at their lightest load, since CLKB freezes the stage nodes inside the cell, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input slew of 122 ps. An edge that the hold phase can still take has no setup.
 
 | Input | Edge | Corner | CLKB 10 ps (ps) | CLKB 122 ps (ps) | CLKB 1.5 ns (ps) |
 |---|---|---|---|---|---|
-| A | rise | tt_025C_1v80 | 231 | 163 | -197 |
-| A | rise | ss_100C_1v60 | 300 | 229 | -224 |
-| A | fall | tt_025C_1v80 | 56 | -3 | -371 |
-| A | fall | ss_100C_1v60 | 54 | -5 | -471 |
-| B | rise | tt_025C_1v80 | 227 | 156 | -204 |
-| B | rise | ss_100C_1v60 | 298 | 227 | -224 |
-| B | fall | tt_025C_1v80 | 44 | -12 | -391 |
-| B | fall | ss_100C_1v60 | 38 | -21 | -498 |
-| CIN | rise | tt_025C_1v80 | 215 | 147 | -183 |
-| CIN | rise | ss_100C_1v60 | 277 | 209 | -210 |
-| CIN | fall | tt_025C_1v80 | 28 | -27 | -398 |
-| CIN | fall | ss_100C_1v60 | 20 | -36 | -505 |
+| A | rise | tt_025C_1v80 | 231 | 161 | -197 |
+| A | rise | ss_100C_1v60 | 300 | 228 | -224 |
+| A | fall | tt_025C_1v80 | 56 | -2 | -374 |
+| A | fall | ss_100C_1v60 | 54 | -6 | -474 |
+| B | rise | tt_025C_1v80 | 225 | 157 | -205 |
+| B | rise | ss_100C_1v60 | 296 | 226 | -228 |
+| B | fall | tt_025C_1v80 | 44 | -12 | -394 |
+| B | fall | ss_100C_1v60 | 38 | -20 | -498 |
+| CIN | rise | tt_025C_1v80 | 213 | 147 | -185 |
+| CIN | rise | ss_100C_1v60 | 276 | 208 | -212 |
+| CIN | fall | tt_025C_1v80 | 28 | -26 | -396 |
+| CIN | fall | ss_100C_1v60 | 20 | -36 | -504 |
 
 ## 4 Load limit
 
@@ -87,7 +87,7 @@ max_capacitance of an output behind an inverter keeps its slews at the 10 ps inp
 
 | Output | Corner | max_capacitance (fF) |
 |---|---|---|
-| COUT | tt_025C_1v80 | 120 |
+| COUT | tt_025C_1v80 | 119.5 |
 | COUT | ss_100C_1v60 | 90 |
 | SUM | tt_025C_1v80 | 120 |
 | SUM | ss_100C_1v60 | 90 |
@@ -144,5 +144,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 4961 | 523 | 2026-12-20 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 4963 | 495 | 2026-12-20 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 3921 | 141 | 2026-12-20 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 3918 | 139 | 2026-12-20 |

@@ -38,17 +38,17 @@ The arcs below are read from the Liberty at an input slew of 53 ps and a load of
 
 | Arc | Edge | Condition | Delay tt_025C_1v80 (ps) | Slew tt_025C_1v80 (ps) | Energy tt_025C_1v80 (fJ) | Delay ss_100C_1v60 (ps) | Slew ss_100C_1v60 (ps) | Energy ss_100C_1v60 (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| C-Q | CLK falls, Y rises | any | 165.5 | 192.8 | 14.5 | 223.8 | 265.6 | 12.2 |
-| Reset | CLK rises, Y falls | any | 57.8 | 47.9 | -4.67 | 105.6 | 97.9 | -3.92 |
-| A to Y, D-Q | Y falls | !CLK | 45.8 | 36.0 | -2.89 | 63.6 | 55.2 | -2.27 |
-| A to Y, window | Y rises | !CLK&!CLKB | 111.7 | 185.5 | 14.4 | 151.2 | 255.0 | 11 |
+| C-Q | CLK falls, Y rises | any | 165.6 | 193.0 | 14.5 | 224.0 | 266.1 | 12.2 |
+| Reset | CLK rises, Y falls | any | 57.8 | 47.8 | -4.66 | 105.7 | 97.6 | -3.91 |
+| A to Y, D-Q | Y falls | !CLK | 45.8 | 36.0 | -2.89 | 63.5 | 55.0 | -2.27 |
+| A to Y, window | Y rises | !CLK&!CLKB | 111.8 | 185.8 | 14.4 | 151.2 | 255.3 | 11 |
 
 The window setup of each data input is listed below: the least time from the input's edge to the rise of CLKB, at max_capacitance, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input slew of 122 ps. An edge that the hold phase can still take has no setup.
 
 | Input | Edge | Corner | CLKB 10 ps (ps) | CLKB 122 ps (ps) | CLKB 1.5 ns (ps) |
 |---|---|---|---|---|---|
-| A | fall | tt_025C_1v80 | 567 | 489 | -123 |
-| A | fall | ss_100C_1v60 | 839 | 756 | -25 |
+| A | fall | tt_025C_1v80 | 568 | 488 | -128 |
+| A | fall | ss_100C_1v60 | 836 | 756 | -26 |
 
 ## 4 Load limit
 
@@ -56,8 +56,8 @@ max_capacitance of a stage output keeps the window 1.3 times the C-Q rise at the
 
 | Output | Corner | Window (ps) | Load by window (fF) | Load by transition (fF) | max_capacitance (fF) | C-Q rise at max_capacitance (ps) | Margin (%) |
 |---|---|---|---|---|---|---|---|
-| Y | tt_025C_1v80 | 971 | 33.8 | 50.8 | 33.5 | 737 | 31.7 |
-| Y | ss_100C_1v60 | 1611 | 44.6 | 38.6 | 38.5 | 1078 | 49.5 |
+| Y | tt_025C_1v80 | 971 | 33.5 | 50.5 | 33.5 | 739 | 31.5 |
+| Y | ss_100C_1v60 | 1611 | 44.5 | 38.5 | 38.5 | 1079 | 49.4 |
 
 ## 5 Leakage and contention
 
@@ -95,5 +95,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 4961 | 71 | 2026-12-20 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 4963 | 71 | 2026-12-20 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 3921 | 10 | 2026-12-20 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 3918 | 11 | 2026-12-20 |

@@ -31,7 +31,7 @@ The pins are listed below with their capacitance, the larger of the rise and fal
 | B | input | 2.02 | 1.99 |
 | C | input | 1.96 | 1.9 |
 | K_N | input | 1.04 | 1.01 |
-| CLK | input | 1.85 | 1.74 |
+| CLK | input | 1.84 | 1.74 |
 | CLKB | input | 2.13 | 2.22 |
 | SUM_N | output |  |  |
 
@@ -41,29 +41,29 @@ The arcs below are read from the Liberty at an input slew of 53 ps and a load of
 
 | Arc | Edge | Condition | Delay tt_025C_1v80 (ps) | Slew tt_025C_1v80 (ps) | Energy tt_025C_1v80 (fJ) | Delay ss_100C_1v60 (ps) | Slew ss_100C_1v60 (ps) | Energy ss_100C_1v60 (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| C-Q | CLK falls, SUM_N rises | any | 305.1 | 339.1 | 19.6 | 426.9 | 478.1 | 16.2 |
+| C-Q | CLK falls, SUM_N rises | any | 305.5 | 339.7 | 19.6 | 427.1 | 478.5 | 16.2 |
 | Reset | CLK rises, SUM_N falls | any | 56.2 | 56.8 | -1.84 | 101.8 | 115.1 | -1.73 |
-| A to SUM_N, D-Q | SUM_N falls | !CLK | 77.9 | 89.1 | -0.521 | 133.1 | 169.6 | 0.111 |
-| A to SUM_N, window | SUM_N rises | !CLK&!CLKB | 260.3 | 333.4 | 21.1 | 365.0 | 473.2 | 16.5 |
-| B to SUM_N, D-Q | SUM_N falls | !CLK | 83.4 | 89.5 | 0.197 | 144.1 | 169.9 | 0.705 |
-| B to SUM_N, window | SUM_N rises | !CLK&!CLKB | 243.7 | 340.3 | 19.4 | 336.3 | 480.3 | 15 |
-| C to SUM_N, D-Q | SUM_N falls | !CLK | 84.9 | 89.5 | 0.479 | 148.5 | 170.0 | 0.951 |
-| C to SUM_N, window | SUM_N rises | !CLK&!CLKB | 237.4 | 335.3 | 18.5 | 332.5 | 476.0 | 14.5 |
-| K_N to SUM_N, D-Q | SUM_N falls | !CLK | 59.6 | 66.7 | -0.329 | 92.8 | 118.5 | -0.138 |
-| K_N to SUM_N, window | SUM_N rises | !CLK&!CLKB | 236.3 | 324.9 | 19.2 | 329.3 | 458.7 | 15 |
+| A to SUM_N, D-Q | SUM_N falls | !CLK | 77.9 | 89.1 | -0.523 | 133.1 | 169.8 | 0.113 |
+| A to SUM_N, window | SUM_N rises | !CLK&!CLKB | 260.7 | 334.0 | 21.1 | 365.0 | 473.5 | 16.5 |
+| B to SUM_N, D-Q | SUM_N falls | !CLK | 83.3 | 89.5 | 0.189 | 144.1 | 170.0 | 0.702 |
+| B to SUM_N, window | SUM_N rises | !CLK&!CLKB | 244.0 | 341.0 | 19.4 | 336.1 | 480.7 | 15 |
+| C to SUM_N, D-Q | SUM_N falls | !CLK | 84.9 | 89.5 | 0.471 | 148.6 | 170.2 | 0.946 |
+| C to SUM_N, window | SUM_N rises | !CLK&!CLKB | 237.7 | 336.0 | 18.5 | 332.2 | 476.4 | 14.5 |
+| K_N to SUM_N, D-Q | SUM_N falls | !CLK | 59.6 | 66.6 | -0.329 | 92.8 | 118.5 | -0.129 |
+| K_N to SUM_N, window | SUM_N rises | !CLK&!CLKB | 236.7 | 325.4 | 19.2 | 329.4 | 459.1 | 15 |
 
 The window setup of each data input is listed below: the least time from the input's edge to the rise of CLKB, at max_capacitance, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input slew of 122 ps. An edge that the hold phase can still take has no setup.
 
 | Input | Edge | Corner | CLKB 10 ps (ps) | CLKB 122 ps (ps) | CLKB 1.5 ns (ps) |
 |---|---|---|---|---|---|
-| A | fall | tt_025C_1v80 | 608 | 526 | -96 |
-| A | fall | ss_100C_1v60 | 947 | 865 | 52 |
-| B | fall | tt_025C_1v80 | 592 | 513 | -123 |
-| B | fall | ss_100C_1v60 | 920 | 841 | 25 |
-| C | fall | tt_025C_1v80 | 587 | 504 | -123 |
-| C | fall | ss_100C_1v60 | 916 | 837 | 16 |
-| K_N | fall | tt_025C_1v80 | 571 | 491 | -105 |
-| K_N | fall | ss_100C_1v60 | 893 | 813 | 25 |
+| A | fall | tt_025C_1v80 | 607 | 527 | -97 |
+| A | fall | ss_100C_1v60 | 945 | 867 | 53 |
+| B | fall | tt_025C_1v80 | 593 | 513 | -121 |
+| B | fall | ss_100C_1v60 | 919 | 841 | 21 |
+| C | fall | tt_025C_1v80 | 587 | 507 | -125 |
+| C | fall | ss_100C_1v60 | 915 | 835 | 19 |
+| K_N | fall | tt_025C_1v80 | 569 | 489 | -109 |
+| K_N | fall | ss_100C_1v60 | 893 | 813 | 21 |
 
 ## 4 Load limit
 
@@ -71,8 +71,8 @@ max_capacitance of a stage output keeps the window 1.3 times the C-Q rise at the
 
 | Output | Corner | Window (ps) | Load by window (fF) | Load by transition (fF) | max_capacitance (fF) | C-Q rise at max_capacitance (ps) | Margin (%) |
 |---|---|---|---|---|---|---|---|
-| SUM_N | tt_025C_1v80 | 971 | 18.9 | 32.0 | 18.5 | 732 | 32.6 |
-| SUM_N | ss_100C_1v60 | 1611 | 24.9 | 22.5 | 22 | 1122 | 43.5 |
+| SUM_N | tt_025C_1v80 | 971 | 18.5 | 32.0 | 18.5 | 733 | 32.5 |
+| SUM_N | ss_100C_1v60 | 1611 | 24.5 | 22.0 | 22 | 1122 | 43.6 |
 
 ## 5 Leakage and contention
 
@@ -143,5 +143,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 4961 | 352 | 2026-12-20 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 4963 | 367 | 2026-12-20 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 3921 | 67 | 2026-12-20 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 3918 | 63 | 2026-12-20 |
