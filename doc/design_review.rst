@@ -133,7 +133,7 @@ The plan's section 11 was reviewed once (Design review of the architecture, find
      - OpenSTA takes CLK and CLKB as independent inputs, so a window state (CLK and CLKB both low) in a leakage group is charged two to three times its true share: a copy of the tt Liberty with ocftl_inv_1's contention state at 72 uW gave 24.0 uW in report_power where the true contention power was 7.2 uW.
      - high
      - The Liberty keeps leakage states for the reset and the hold only, the datasheets give the contention current of each window state, and the README tells how to add it to a block's power (the current of each contended stage times vdd times the window, once per cycle). Energy per add is taken from the benches.
-     - tests/test_liberty_read.py reads the committed Liberty at tt and ss and fails on any leakage group of an EE-FTL cell that holds with CLK and CLKB low, with planted groups just inside and just outside the window and garbled files. The README's section 3 gives the way to add the contention. The comparison of OpenSTA's power of rca16_ocftl with the bench's energy per add is open with the routed block (ocftl-project:block:rca16_compare).
+     - tests/test_leakage_states.py reads the committed Liberty at tt and ss and fails on any leakage group of an EE-FTL cell that holds with CLK and CLKB low, with planted groups just inside and just outside the window and garbled files. The README's section 3 gives the way to add the contention. The comparison of OpenSTA's power of rca16_ocftl with the bench's energy per add is open with the routed block (ocftl-project:block:rca16_compare).
    * - 12
      - The plain-FTL adder's single clocked pull-up over three series nfets sits at 363 mV at tt and 406 mV at ss on schematic devices, against the locked VOL row of 300 mV.
      - high

@@ -19,7 +19,7 @@ import subprocess
 
 import pytest
 
-from ocftl import benchpost, liberty_read, waves
+from ocftl import benchpost, tables, waves
 from test_crosscheck import ADDER_CELLS, EXTRACTED, KIT_CELLS, MODELS, adder_netlist, finish
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -82,10 +82,10 @@ def figures(request, tmp_path_factory):
     into = benchpost.clock_energy(time, clk, waves.column(alone, "i(vclk)"), vdd, delivered=-1)[:len(ADDS)]
     own = (benchpost.mean(supply) + benchpost.mean(into)) * 1e15
 
-    library = liberty_read.read(ROOT / "lib" / f"ocftl__{corner}.lib")
+    library = tables.read(ROOT / "lib" / f"ocftl__{corner}.lib")
     hand = {}
     for pin in ("CLK", "CLKB"):
-        farads = sum(count * float(library.named("cell", cell).named("pin", pin).attributes["rise_capacitance"])
+        farads = sum(count * float(tables.pins(tables.find_cell(library, cell))[pin]["rise_capacitance"])
                      for cell, count in STAGES.items()) * 1e-12
         hand[pin] = farads * vdd ** 2 * 1e15
     return bench, own, hand
