@@ -153,20 +153,96 @@ def test_slowest_state_in_both_orders():
         char.slowest_state([])
 
 
-def test_slower_phase_point_by_point_in_both_orders():
-    class Made:
-        def __init__(self, clkb, delay):
-            self.clkb, self.delay = clkb, delay
+class Made:
+    """A way of making an edge, with set figures."""
 
-        def run(self, work, cell, slew, load):
-            return {"fall": {"delay": self.delay, "slew": 1.0 + self.clkb, "energy": 0.1}}
+    def __init__(self, clkb, delay, slew, energy=0.1, edges=("fall",)):
+        self.clkb, self.delay, self.slew, self.energy, self.edges = clkb, delay, slew, energy, edges
 
-    window, hold = Made(0, 0.2), Made(1, 0.3)
+    def run(self, work, cell, slew, load):
+        return {edge: {"delay": self.delay, "slew": self.slew, "energy": self.energy} for edge in self.edges}
+
+    def state(self):
+        return {"CLKB": self.clkb}
+
+
+def test_worst_of_takes_the_slowest_delay_and_the_largest_slew_in_both_orders():
+    # the slower run has the smaller slew, as in the window and hold phases of a fall
+    window, hold = Made(0, 0.2, 0.16, energy=0.5), Made(1, 0.3, 0.14, energy=0.7)
     for choices in ([window, hold], [hold, window]):
-        point = char.slower_phase(None, "ocftl_inv_1", choices, "fall", 0.1, 0.01)
-        assert point["fall"]["delay"] == 0.3 and point["fall"]["state"] == {"CLKB": 1}
-        assert point["fall"]["phases"]["0"]["slew"] == 1.0 and point["fall"]["phases"]["1"]["slew"] == 2.0
-    assert "state" not in char.slower_phase(None, "ocftl_inv_1", [window], "fall", 0.1, 0.01)["fall"]
+        point = char.worst_of(None, "ocftl_carryb_1", choices, 0.1, 0.01)["fall"]
+        assert point["delay"] == 0.3 and point["slew"] == 0.16 and point["energy"] == 0.7
+        assert point["state"] == {"CLKB": 1} and point["slew_state"] == {"CLKB": 0}
+
+
+def test_worst_of_one_way_is_that_run():
+    point = char.worst_of(None, "ocftl_inv_1", [Made(0, 0.2, 0.16)], 0.1, 0.01)["fall"]
+    assert point == {"delay": 0.2, "slew": 0.16, "energy": 0.1}
+
+
+def test_worst_of_takes_each_edge_apart():
+    first, second = Made(0, 0.2, 0.1, edges=("rise", "fall")), Made(1, 0.1, 0.2, edges=("rise", "fall"))
+    entry = char.worst_of(None, "ocftl_inv_1", [first, second], 0.1, 0.01)
+    assert set(entry) == {"rise", "fall"}
+    assert entry["rise"]["delay"] == 0.2 and entry["rise"]["slew"] == 0.2
+
+
+def test_worst_of_refuses_no_way_and_mixed_edges():
+    with pytest.raises(CharError):
+        char.worst_of(None, "ocftl_inv_1", [], 0.1, 0.01)
+    with pytest.raises(CharError):
+        char.worst_of(None, "ocftl_inv_1", [Made(0, 0.2, 0.1), Made(1, 0.2, 0.1, edges=("rise",))], 0.1, 0.01)
+
+
+# ===========================================================================
+# max_capacitance against max_transition
+# ===========================================================================
+class Loads:
+    def largest_load(self, figure, limit, highest=0.2):
+        return char.largest_within(figure, limit, 0.0005, highest, 0.0005)
+
+
+def straight(slope_ns_per_pf, base_ns=0.1):
+    return lambda load: base_ns + slope_ns_per_pf * load
+
+
+def test_grid_top_is_the_grids_largest_load():
+    assert char.grid_top(0.03379) == cells.loads(0.0335)[-1]
+
+
+def test_transition_limit_keeps_a_first_guess_that_passes():
+    slews = {"a": straight(30), "b": straight(34.9)}
+    load, checks = char.transition_limit(Loads(), list(slews), lambda key, load: slews[key](load), 0.04)
+    assert load == cells.loads(0.04)[-1] and checks == 1
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_transition_limit_lowers_to_the_slowest_key_in_both_orders(order):
+    # b crosses 1.5 ns at 40.1 fF, a at 46.7 fF
+    slews = {"a": straight(30), "b": straight(34.9)}
+    load, checks = char.transition_limit(Loads(), list(order), lambda key, load: slews[key](load), 0.05)
+    assert load == cells.loads(0.04)[-1] and checks == 2
+
+
+def test_transition_limit_just_past_the_limit():
+    # 1.496 ns at 40 fF passes, and 1.513 ns at the next half femtofarad does not
+    slews = {"a": straight(34.9)}
+    assert char.transition_limit(Loads(), ["a"], lambda key, load: slews[key](load), 0.0405)[0] == \
+        cells.loads(0.04)[-1]
+
+
+def test_transition_limit_gives_up_after_its_rounds():
+    # b passes in every search and fails in every check, which runs a first
+    checked = []
+
+    def slew_of(key, load):
+        if key == "a":
+            checked.append(load)
+            return 0.1
+        return 1.6 if checked and checked[-1] == load else 0.1 + 30 * load
+    with pytest.raises(CharError, match="after"):
+        char.transition_limit(Loads(), ["a", "b"], slew_of, 0.05)
+    assert len(checked) == char.LIMIT_ROUNDS
 
 
 # ===========================================================================

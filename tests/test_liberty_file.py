@@ -54,9 +54,9 @@ def eeftl_entry(spec, scale, area):
     return {
         "area": area, "slews": SLEWS, "loads": loads,
         "max_capacitance": {pin: found[-1] for pin, found in loads.items()},
-        "limits": {out.pin: ({"load_by_transition_pf": 0.31} if out.reset else
+        "limits": {out.pin: ({"load_by_slew_pf": 0.31} if out.reset else
                              {"window_ns": 0.971, "window_measured": True, "load_by_window_pf": 0.031,
-                              "load_by_transition_pf": 0.05}) for out in spec.outputs},
+                              "load_by_slew_pf": 0.05}) for out in spec.outputs},
         "arcs": arcs, "setup": setup, "inputs": inputs,
         "leakage": {"A&CLK&!CLKB": 0.12, "!A&CLK&!CLKB": 0.12, "A&!CLK&CLKB": 0.21, "!A&!CLK&CLKB": 0.009},
         "contention_nw": {"A&!CLK&!CLKB": 72000.0},
@@ -69,7 +69,7 @@ def made_up(scale=1.0, corner="tt_025C_1v80"):
     spec = cells.CORNERS[corner]
     inverter = {
         "area": 5.0048, "max_capacitance": {"Y": 0.3}, "slews": SLEWS, "loads": {"Y": inverter_loads},
-        "limits": {"Y": {"load_by_transition_pf": 0.31}},
+        "limits": {"Y": {"load_by_slew_pf": 0.31}},
         "arcs": [{"related": "A", "output": "Y", "when": None, "state": {}, "sense": "negative_unate",
                   "edges": {edge: grid(("rise", "fall"), 0.02 * scale, inverter_loads) for edge in ("rise", "fall")}}],
         "setup": {},

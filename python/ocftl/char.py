@@ -267,11 +267,11 @@ LEAD = 0.1e-9
 # therefore all 50 ps, the slew of signoff's own sequences.
 PATH_SLEW_NS = 0.05
 
-# Side states are ranked by one run each at this slew and grid load, and
-# only the slowest gets the whole table.
+# The data edge of a window setup is ranked by one run of each side state
+# at this slew and grid load, and the slowest is searched.
 PROBE_SLEW_NS = library.SLEWS_NS[3]
 PROBE_LOAD = 3
-CQ_PROBE_PF = 0.005
+LIMIT_ROUNDS = 4        # checks of max_capacitance against every arc and slew
 
 
 def edge_figures(waves, pin, pin_edge, output, output_edge, at, load_pf, end=None):
@@ -488,26 +488,26 @@ class Candidate:
         return found
 
 
-def slowest_candidate(work, cell, candidates, edge, load_pf):
-    """The candidate whose output edge is slowest at the probe point."""
-    found = []
-    for candidate in candidates:
-        figures = candidate.run(work, cell, PROBE_SLEW_NS, load_pf)[edge]
-        found.append((candidate, figures["delay"], figures))
-    return slowest_state(found)[0]
-
-
-def slower_phase(work, cell, choices, edge, slew_ns, load_pf):
-    found = []
-    for candidate in choices:
-        figures = candidate.run(work, cell, slew_ns, load_pf)[edge]
-        found.append((candidate, figures["delay"], figures))
-    candidate, _, figures = slowest_state(found)
-    if len(choices) > 1:
-        # both phases are kept, so that a comparison can follow a tie
-        phases = {str(choice.clkb): {key: each[key] for key in ("delay", "slew", "energy")} for choice, _, each in found}
-        figures = figures | {"state": {"CLKB": candidate.clkb}, "phases": phases}
-    return {edge: figures}
+def worst_of(work, cell, choices, slew_ns, load_pf):
+    """One grid entry of a timing group from every way (side state and
+    phase) that its when allows: for each edge the slowest delay, the
+    largest slew, and the energy of the run with the slowest delay."""
+    runs = [(choice, choice.run(work, cell, slew_ns, load_pf)) for choice in choices]
+    if not runs:
+        raise CharError(f"{cell}: no side state to run")
+    edges = set(runs[0][1])
+    if any(set(figures) != edges for _, figures in runs):
+        raise CharError(f"{cell}: the side states of a group give different edges")
+    entry = {}
+    for edge in sorted(edges):
+        slowest, _, figures = slowest_state([(choice, found[edge]["delay"], found[edge]) for choice, found in runs])
+        widest, _, _ = slowest_state([(choice, found[edge]["slew"], found[edge]) for choice, found in runs])
+        point = dict(figures, slew=max(found[edge]["slew"] for _, found in runs))
+        if len(runs) > 1:
+            point["state"] = slowest.state()
+            point["slew_state"] = widest.state()
+        entry[edge] = point
+    return entry
 
 
 def evaluated_states(spec, output):
@@ -515,6 +515,20 @@ def evaluated_states(spec, output):
     out = spec.output(output)
     return [data for data in data_states(spec)
             if int(library.evaluate(out.evaluate, data)) != out.reset]
+
+
+def clock_candidates(spec, output):
+    """The C-Q and reset runs of an output: one for each evaluated state."""
+    return [Candidate(output, data) for data in evaluated_states(spec, output)]
+
+
+def output_candidates(spec, output):
+    """Every run of every timing group of an EE-FTL output."""
+    found = clock_candidates(spec, output)
+    for pin in spec.data:
+        for *_, candidates in data_arc_plans(spec, output, pin):
+            found += candidates
+    return found
 
 
 def side_condition(sides):
@@ -569,27 +583,23 @@ def eeftl_arcs(work, spec, slews, loads, outputs):
     for output in outputs:
         out = spec.output(output)
         grid_loads = loads[output]
-        probe_load = grid_loads[PROBE_LOAD]
 
-        # C-Q and reset, in the slowest state that evaluates the stage high
-        evaluated = FALL if out.reset else RISE
-        candidates = [Candidate(output, data) for data in evaluated_states(spec, output)]
-        chosen = slowest_candidate(work, cell, candidates, evaluated, probe_load)
-        table = work.grid(slews, grid_loads, lambda slew, load: chosen.run(work, cell, slew, load))
-        arcs.append({"related": "CLK", "output": output, "when": None, "state": chosen.state(),
+        # C-Q and reset: every entry from every state that evaluates the
+        # stage high, since the group has no when
+        candidates = clock_candidates(spec, output)
+        table = work.grid(slews, grid_loads, lambda slew, load: worst_of(work, cell, candidates, slew, load))
+        arcs.append({"related": "CLK", "output": output, "when": None,
+                     "states": [candidate.state() for candidate in candidates],
                      "sense": "positive_unate" if out.reset else "negative_unate",
                      "edges": {RISE: table, FALL: table}})
 
-        # data pins
+        # data pins: every entry from every side state and phase of the group
         for pin in spec.data:
             for sense, when, edge, before, candidates in data_arc_plans(spec, output, pin):
-                chosen = slowest_candidate(work, cell, candidates, edge, probe_load)
-                # A fall that the hold phase allows takes the slower phase point by point.
-                modes = sorted({candidate.clkb for candidate in candidates})
-                choices = [dataclasses.replace(chosen, clkb=clkb) for clkb in modes]
                 table = work.grid(slews, grid_loads,
-                                  lambda slew, load: slower_phase(work, cell, choices, edge, slew, load))
-                arcs.append({"related": pin, "output": output, "when": when, "state": chosen.state(),
+                                  lambda slew, load: worst_of(work, cell, candidates, slew, load))
+                arcs.append({"related": pin, "output": output, "when": when,
+                             "states": [candidate.state() for candidate in candidates],
                              "sense": sense, "edges": {edge: table}})
 
     return arcs
@@ -730,7 +740,8 @@ def parts(spec):
     return list(spec.pins) + ["pins"]
 
 
-def characterise(corner_name, netlist_folder, folder, program="ngspice", kit="sky130A", names=None, part=None):
+def characterise(corner_name, netlist_folder, folder, program="ngspice", kit="sky130A", names=None, part=None,
+                 known=None):
     """Results of some cells (all by default) at one corner, in one session."""
     corner = library.corner(corner_name)
     names = list(names or library.CELLS)
@@ -740,7 +751,7 @@ def characterise(corner_name, netlist_folder, folder, program="ngspice", kit="sk
         work = Corner(bench)
         result = {"corner": dataclass_dict(corner), "cells": {}}
         for name in names:
-            result["cells"][name] = characterise_cell(work, library.cell(name), corner, part)
+            result["cells"][name] = characterise_cell(work, library.cell(name), corner, part, known)
         result["trials"] = bench.count
         result["simulated_ns"] = round(bench.simulated * 1e9, 1)
     finally:
@@ -775,49 +786,89 @@ def merge(spec, pieces):
 
 
 def output_limit(work, spec, output, corner):
-    """Largest load of an output, and the figures that set it."""
+    """Largest load of an output, and the figures that set it: within the
+    window limit, and with every arc of the output within max_transition at
+    every input slew of the grid."""
     name, slews = spec.name, library.SLEWS_NS
     if spec.kind != "eeftl":
-        def worst_slew(load):
-            figures = work.static_arcs(name, (slews[0],), (load,))[spec.data[0]][0][0]
-            return max(figures[RISE]["slew"], figures[FALL]["slew"])
-        limit = work.largest_load(worst_slew, library.MAX_TRANSITION_NS, highest=0.5)
-        return limit, {"load_by_transition_pf": limit}
+        def slew_of(slew, load):
+            point = work.static_arcs(name, (slew,), (load,))[spec.data[0]][0][0]
+            return max(point[RISE]["slew"], point[FALL]["slew"])
+        first = work.largest_load(lambda load: slew_of(slews[0], load), library.MAX_TRANSITION_NS, highest=0.5)
+        limit, checked = transition_limit(work, list(slews), slew_of, first)
+        return limit, {"load_by_slew_pf": first, "transition_checks": checked}
 
     out = spec.output(output)
-    evaluated = FALL if out.reset else RISE
-    candidates = [Candidate(output, data) for data in evaluated_states(spec, output)]
-    chosen = slowest_candidate(work, name, candidates, evaluated, CQ_PROBE_PF)
+    clocks = clock_candidates(spec, output)
+    everything = output_candidates(spec, output)
 
     def clock(slew, load):
-        return chosen.run(work, name, slew, load)
+        return [candidate.run(work, name, slew, load) for candidate in clocks]
 
+    def slew_of(key, load):
+        index, slew = key
+        return max(point["slew"] for point in everything[index].run(work, name, slew, load).values())
+
+    keys = [(index, slew) for index in range(len(everything)) for slew in slews]
+    # a first guess from the C-Q edges at the fastest slew (load_by_slew_pf),
+    # then the check of every arc at every slew (transition_limit)
+    by_slew = work.largest_load(
+        lambda load: max(point[edge]["slew"] for point in clock(slews[0], load) for edge in point),
+        library.MAX_TRANSITION_NS, highest=0.5 if out.reset else 0.2)
     if out.reset:
         # An output behind an inverter: its load leaves the stage's window alone.
-        def worst_slew(load):
-            figures = clock(slews[0], load)
-            return max(figures[RISE]["slew"], figures[FALL]["slew"])
-        limit = work.largest_load(worst_slew, library.MAX_TRANSITION_NS, highest=0.5)
-        return limit, {"load_by_transition_pf": limit, "state": chosen.state()}
+        limit, checked = transition_limit(work, keys, slew_of, by_slew)
+        return limit, {"load_by_slew_pf": by_slew, "transition_checks": checked}
 
     window = corner.window_ns or library.CORNERS["tt_025C_1v80"].window_ns
     by_window = work.largest_load(
-        lambda load: library.WINDOW_MARGIN * clock(library.WINDOW_CLK_SLEW_NS, load)[RISE]["delay"], window)
-    by_slew = work.largest_load(lambda load: clock(slews[0], load)[RISE]["slew"], library.MAX_TRANSITION_NS)
-    return min(by_window, by_slew), {
+        lambda load: library.WINDOW_MARGIN * max(point[RISE]["delay"]
+                                                 for point in clock(library.WINDOW_CLK_SLEW_NS, load)),
+        window)
+    limit, checked = transition_limit(work, keys, slew_of, min(by_window, by_slew))
+    return limit, {
         "window_ns": window, "window_measured": corner.window_ns is not None,
-        "load_by_window_pf": by_window, "load_by_transition_pf": by_slew, "state": chosen.state()}
+        "load_by_window_pf": by_window, "load_by_slew_pf": by_slew, "transition_checks": checked}
 
 
-def characterise_cell(work, spec, corner, part=None):
-    """A cell's results, or one part of them (see parts)."""
+def grid_top(limit_pf):
+    """The largest load of the grid that a limit gives, as the grid has it."""
+    return library.loads(round(floor_to(limit_pf, library.LIGHTEST_PF), 4))[-1]
+
+
+def transition_limit(work, keys, slew_of, first_pf):
+    """The largest load at or below a first guess at which every run of the
+    output (each way of each arc at each input slew, a key) has its output
+    slew within max_transition, and the number of loads checked. When a
+    load fails, the search runs only the key furthest over the limit, and
+    every key is run again at the load it finds."""
+    load = grid_top(first_pf)
+    for round_ in range(LIMIT_ROUNDS):
+        found = {key: slew_of(key, load) for key in keys}
+        worst = max(keys, key=lambda key: found[key])
+        if found[worst] <= library.MAX_TRANSITION_NS:
+            return load, round_ + 1
+        lower = work.largest_load(lambda each: slew_of(worst, each), library.MAX_TRANSITION_NS,
+                                  highest=load - library.LIGHTEST_PF)
+        load = grid_top(lower)
+    raise CharError(f"max_transition still exceeded after {LIMIT_ROUNDS} checks of max_capacitance")
+
+
+def characterise_cell(work, spec, corner, part=None, known=None):
+    """A cell's results, or one part of them (see parts). The pins part
+    takes the load limits that the parts of the outputs found (known)."""
     name = spec.name
     slews = library.SLEWS_NS
     entry = {"area": library.area_um2(name), "slews": list(slews), "arcs": [],
              "limits": {}, "max_capacitance": {}, "loads": {}}
+    if part == "pins":
+        if known is None or set(known["max_capacitance"]) != set(spec.pins):
+            raise CharError(f"{name}: the pins part needs the load limits of every output")
+        for key in ("limits", "max_capacitance", "loads"):
+            entry[key] = {output: known[key][output] for output in spec.pins}
 
     # max_capacitance of each output, and its grid of loads
-    for output in ([part] if part in spec.pins else spec.pins):
+    for output in ([part] if part in spec.pins else [] if part == "pins" else spec.pins):
         limit, figures = output_limit(work, spec, output, corner)
         max_capacitance = round(floor_to(limit, 0.0005), 4)
         if max_capacitance <= library.LIGHTEST_PF:
@@ -906,9 +957,9 @@ def dataclass_dict(corner):
 # ===========================================================================
 # Command line
 # ===========================================================================
-def run_part(corner_name, name, part, netlists, out, kit):
+def run_part(corner_name, name, part, netlists, out, kit, known=None):
     folder = pathlib.Path(out) / corner_name / "run" / (name if part is None else f"{name}.{part}")
-    result = characterise(corner_name, netlists, folder, kit=kit, names=[name], part=part)
+    result = characterise(corner_name, netlists, folder, kit=kit, names=[name], part=part, known=known)
     (folder / "result.json").write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
     return result
 
@@ -932,7 +983,9 @@ def main(argv=None):
     for name in names:
         library.cell(name)
 
-    # One session for each part of a cell at each corner, the largest first
+    # One session for each part of a cell at each corner, the largest first.
+    # A pins part starts once the parts of its cell's outputs have ended,
+    # with the load limits that they found.
     def size(name):
         spec = library.cell(name)
         return len(spec.data) * (2 if len(spec.pins) > 1 else 1)
@@ -941,20 +994,33 @@ def main(argv=None):
     found = {corner: {} for corner in args.corner}
     failed = False
     with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, min(len(work), args.jobs))) as pool:
-        jobs = {pool.submit(run_part, corner, name, part, args.netlists, args.out, args.kit): (corner, name, part)
-                for corner, name, part in work}
-        for job in concurrent.futures.as_completed(jobs):
-            corner, name, part = jobs[job]
-            label = name if part is None else f"{name} ({part})"
-            try:
-                result = job.result()
-                found[corner].setdefault(name, []).append((part, result))
-                print(f"characterised {label} at {corner}: {result['trials']} transients, "
-                      f"{result['simulated_ns']:.0f} ns simulated, {result['cpu_ngspice']} s of ngspice, "
-                      f"{result['seconds']} s")
-            except Exception as error:  # every failure of a part is reported, and fails the run
-                print(f"characterisation of {label} at {corner} failed: {error}", file=sys.stderr)
-                failed = True
+        def submit(corner, name, part, known=None):
+            return pool.submit(run_part, corner, name, part, args.netlists, args.out, args.kit, known)
+        jobs = {submit(corner, name, part): (corner, name, part) for corner, name, part in work if part != "pins"}
+        waiting = [(corner, name) for corner, name, part in work if part == "pins"]
+        while jobs:
+            done, _ = concurrent.futures.wait(jobs, return_when=concurrent.futures.FIRST_COMPLETED)
+            for job in done:
+                corner, name, part = jobs.pop(job)
+                label = name if part is None else f"{name} ({part})"
+                try:
+                    result = job.result()
+                    found[corner].setdefault(name, []).append((part, result))
+                    print(f"characterised {label} at {corner}: {result['trials']} transients, "
+                          f"{result['simulated_ns']:.0f} ns simulated, {result['cpu_ngspice']} s of ngspice, "
+                          f"{result['seconds']} s", flush=True)
+                except Exception as error:  # every failure of a part is reported, and fails the run
+                    print(f"characterisation of {label} at {corner} failed: {error}", file=sys.stderr)
+                    failed = True
+            for corner, name in list(waiting):
+                spec = library.cell(name)
+                ended = {part: result for part, result in found[corner].get(name, [])}
+                if failed or set(spec.pins) <= set(ended):
+                    waiting.remove((corner, name))
+                    if not failed:
+                        known = {key: {output: ended[output]["cells"][name][key][output] for output in spec.pins}
+                                 for key in ("limits", "max_capacitance", "loads")}
+                        jobs[submit(corner, name, "pins", known)] = (corner, name, "pins")
     if failed:
         return 1
 

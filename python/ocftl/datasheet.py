@@ -190,9 +190,11 @@ def sheet(name, data, corners, values, values_path):
     stages = [out.pin for out in spec.outputs if spec.kind == "eeftl" and not out.reset]
     if stages:
         lines += [f"max_capacitance of a stage output keeps the window {library.WINDOW_MARGIN:g} times the C-Q rise "
-                  "at the benches' 30 ps CLK slew, and the rise slew below 1.5 ns. The window is the window bench's "
-                  "(doc/window_driver.md, section 2).", "",
-                  "| Output | Corner | Window (ps) | Load by window (fF) | Load by transition (fF) | max_capacitance (fF) "
+                  "at the benches' 30 ps CLK slew, and every arc's output slew within 1.5 ns at every input slew up to "
+                  "1.5 ns. The window is the window bench's (doc/window_driver.md, section 2). The load by C-Q slew is "
+                  "the first guess of the transition check, from the C-Q slews at the 10 ps input slew alone "
+                  "(doc/characterisation.md, section 4).", "",
+                  "| Output | Corner | Window (ps) | Load by window (fF) | Load by C-Q slew (fF) | max_capacitance (fF) "
                   "| C-Q rise at max_capacitance (ps) | Margin (%) |", "|---|---|---|---|---|---|---|---|"]
         for output in stages:
             for corner in corners:
@@ -201,13 +203,13 @@ def sheet(name, data, corners, values, values_path):
                 rise = tables.table(cells[corner], (output, "CLK", "", "cell_rise")).at(library.WINDOW_CLK_SLEW_NS, cap)
                 window = limits["window_ns"]
                 lines.append(f"| {output} | {corner} | {window * 1e3:.0f} | {limits['load_by_window_pf'] * 1e3:.1f} | "
-                             f"{limits['load_by_transition_pf'] * 1e3:.1f} | {cap * 1e3:g} | {rise * 1e3:.0f} | "
+                             f"{limits['load_by_slew_pf'] * 1e3:.1f} | {cap * 1e3:g} | {rise * 1e3:.0f} | "
                              f"{(window - rise) / rise * 100:.1f} |")
     others = [pin for pin in spec.pins if pin not in stages]
     if others:
         lines += ["" if stages else None, "max_capacitance of " + (
                   "a static output" if spec.kind != "eeftl" else "an output behind an inverter")
-                  + " keeps its slews at the 10 ps input slew below 1.5 ns.", "",
+                  + " keeps every arc's output slew within 1.5 ns at every input slew up to 1.5 ns.", "",
                   "| Output | Corner | max_capacitance (fF) |", "|---|---|---|"]
         lines = [line for line in lines if line is not None]
         for output in others:

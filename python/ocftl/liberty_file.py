@@ -79,7 +79,11 @@ def header(corner, result):
  * (CLK high), an output behind an inverter 1, and each follows the evaluate
  * function while CLK is low. CLK and CLKB are never high together.
  * {window} The max_capacitance of an
- * output behind an inverter comes from max_transition alone.
+ * output behind an inverter comes from max_transition alone. At every
+ * max_capacitance each arc of the output, in every state and phase that
+ * its when allows, stays within max_transition at every input slew.
+ * Each delay entry is the slowest of those states and phases at that
+ * entry, and each slew entry the largest.
  */
 library ("{LIBRARY}__{name}") {{
     technology ("cmos");
