@@ -33,20 +33,20 @@ Xload_short  CLK_SHORT  CLKB_SHORT  VGND VLOAD clkb_load
 * ===========================================================================
 * CLKB is tied low so that the hold phase never cuts the rise short. The
 * load is ocftl_inv_1's max_capacitance in the Liberty of the corner, picked
-* by the supply: 33.5 fF at tt_025C_1v80, 38.5 fF at ss_100C_1v60.
-.param cmax = {vdd > 1.7 ? 33.5e-15 : 38.5e-15}
+* by the supply: 33.5 fF at tt_025C_1v80, 34 fF at ss_100C_1v60.
+.param cmax = {vdd > 1.7 ? 33.5e-15 : 34e-15}
 Xcq    VGND CLK VGND VGND VGND VDUT VDUT Ycq ocftl_inv_1
 Ccq    Ycq  0   {cmax}
 
-* The adder stages in the data state whose C-Q rise the characteriser
-* found slowest (A = B = 0 and C = 1 for the carry, A = B = 1 with C and
-* K_N low for the sum), each at its own max_capacitance. ocftl_fa_1 with
+* The adder stages in the data state whose C-Q rise is the slowest of the
+* characteriser's at max_capacitance (A = B = 0 and C = 1 for the carry,
+* A = B = 1 with C and K_N low for the sum), each at its own max_capacitance. ocftl_fa_1 with
 * every input low raises both inner nodes, whose loads are inside the cell;
 * its outputs carry max_capacitance of COUT and SUM.
-.param cmax_carryb = {vdd > 1.7 ? 30e-15 : 36e-15}
-.param cmax_sumb = {vdd > 1.7 ? 18.5e-15 : 22e-15}
-.param cmax_fa_cout = {vdd > 1.7 ? 119.5e-15 : 90e-15}
-.param cmax_fa_sum  = {vdd > 1.7 ? 120e-15 : 90e-15}
+.param cmax_carryb = {vdd > 1.7 ? 30e-15 : 31.5e-15}
+.param cmax_sumb = {vdd > 1.7 ? 18.5e-15 : 19e-15}
+.param cmax_fa_cout = {vdd > 1.7 ? 98e-15 : 67.5e-15}
+.param cmax_fa_sum  = {vdd > 1.7 ? 98e-15 : 68e-15}
 Xcq_carryb  VGND VGND VDUT CLK VGND VGND VGND VDUT VDUT Ycq_carryb ocftl_carryb_1
 Ccq_carryb  Ycq_carryb 0 {cmax_carryb}
 Xcq_sumb    VDUT VDUT VGND VGND CLK VGND VGND VGND VDUT VDUT Ycq_sumb ocftl_sumb_1

@@ -12,7 +12,7 @@ module ocftl_clkinv_2 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.1747, 0.0963);
+    (A => Y) = (0.1726, 0.0954);
   endspecify
 endmodule
 `endcelldefine

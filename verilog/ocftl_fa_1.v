@@ -19,14 +19,14 @@ module ocftl_fa_1 (A, B, CIN, CLK, CLKB, COUT, SUM);
   assign SUM = CLK ? 1'b1 : A ^ B ^ CIN;
 
   specify
-    (CLK => COUT) = (0.3051, 0.4844);
-    (A => COUT) = (0.3580, 0.3908);
-    (B => COUT) = (0.3523, 0.3795);
-    (CIN => COUT) = (0.3566, 0.3523);
-    (CLK => SUM) = (0.2903, 0.5612);
-    (A => SUM) = (0.5415, 0.5506);
-    (B => SUM) = (0.5305, 0.5450);
-    (CIN => SUM) = (0.5138, 0.5275);
+    (CLK => COUT) = (0.2853, 0.4683);
+    (A => COUT) = (0.3332, 0.3748);
+    (B => COUT) = (0.3277, 0.3634);
+    (CIN => COUT) = (0.3322, 0.3367);
+    (CLK => SUM) = (0.2699, 0.5442);
+    (A => SUM) = (0.5184, 0.5336);
+    (B => SUM) = (0.5072, 0.5281);
+    (CIN => SUM) = (0.4906, 0.5109);
     $setup(posedge A, posedge CLKB, 0.1613);
     $setup(negedge A, posedge CLKB, -0.0023);
     $setup(posedge B, posedge CLKB, 0.1573);

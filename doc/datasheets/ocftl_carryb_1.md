@@ -40,34 +40,34 @@ The arcs below are read from the Liberty at an input slew of 53 ps and a load of
 
 | Arc | Edge | Condition | Delay tt_025C_1v80 (ps) | Slew tt_025C_1v80 (ps) | Energy tt_025C_1v80 (fJ) | Delay ss_100C_1v60 (ps) | Slew ss_100C_1v60 (ps) | Energy ss_100C_1v60 (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| C-Q | CLK falls, COUT_N rises | any | 227.8 | 253.6 | 20.8 | 308.8 | 347.9 | 17.4 |
-| Reset | CLK rises, COUT_N falls | any | 62.4 | 62.7 | -3.11 | 115.5 | 130.2 | -2.78 |
-| A to COUT_N, D-Q | COUT_N falls | !CLK | 68.4 | 70.3 | -0.473 | 120.4 | 144.0 | 0.458 |
-| A to COUT_N, window | COUT_N rises | !CLK&!CLKB | 175.3 | 249.8 | 21.4 | 229.7 | 342.6 | 16.3 |
-| B to COUT_N, D-Q | COUT_N falls | !CLK | 73.0 | 70.7 | 0.241 | 121.5 | 134.0 | 1.05 |
-| B to COUT_N, window | COUT_N rises | !CLK&!CLKB | 161.6 | 253.4 | 19.2 | 211.4 | 347.0 | 14.7 |
-| C to COUT_N, D-Q | COUT_N falls | !CLK | 67.7 | 78.4 | 0.163 | 110.2 | 145.8 | 0.878 |
-| C to COUT_N, window | COUT_N rises | !CLK&!CLKB | 142.2 | 231.4 | 18 | 185.1 | 318.1 | 13.6 |
+| C-Q | CLK falls, COUT_N rises | any | 227.8 | 253.6 | 20.8 | 301.5 | 337.0 | 17 |
+| Reset | CLK rises, COUT_N falls | any | 62.4 | 62.7 | -3.13 | 112.8 | 126.6 | -2.46 |
+| A to COUT_N, D-Q | COUT_N falls | !CLK | 72.8 | 79.8 | -0.501 | 117.4 | 154.0 | 0.7 |
+| A to COUT_N, window | COUT_N rises | !CLK&!CLKB | 175.3 | 249.8 | 21.4 | 223.8 | 331.9 | 16.1 |
+| B to COUT_N, D-Q | COUT_N falls | !CLK | 73.0 | 72.4 | 0.241 | 118.5 | 139.7 | 1.29 |
+| B to COUT_N, window | COUT_N rises | !CLK&!CLKB | 161.6 | 253.4 | 19.2 | 205.5 | 336.1 | 14.4 |
+| C to COUT_N, D-Q | COUT_N falls | !CLK | 67.7 | 81.3 | 0.163 | 107.2 | 155.1 | 1.13 |
+| C to COUT_N, window | COUT_N rises | !CLK&!CLKB | 142.2 | 231.4 | 18 | 179.5 | 307.7 | 13.3 |
 
 The window setup of each data input is listed below: the least time from the input's edge to the rise of CLKB, at max_capacitance, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input slew of 122 ps. An edge that the hold phase can still take has no setup.
 
 | Input | Edge | Corner | CLKB 10 ps (ps) | CLKB 122 ps (ps) | CLKB 1.5 ns (ps) |
 |---|---|---|---|---|---|
 | A | fall | tt_025C_1v80 | 557 | 477 | -177 |
-| A | fall | ss_100C_1v60 | 819 | 739 | -77 |
+| A | fall | ss_100C_1v60 | 709 | 631 | -143 |
 | B | fall | tt_025C_1v80 | 551 | 471 | -195 |
-| B | fall | ss_100C_1v60 | 811 | 731 | -93 |
+| B | fall | ss_100C_1v60 | 699 | 621 | -159 |
 | C | fall | tt_025C_1v80 | 501 | 421 | -215 |
-| C | fall | ss_100C_1v60 | 739 | 659 | -139 |
+| C | fall | ss_100C_1v60 | 635 | 555 | -197 |
 
 ## 4 Load limit
 
-max_capacitance of a stage output keeps the window 1.3 times the C-Q rise at the benches' 30 ps CLK slew, and the rise slew below 1.5 ns. The window is the window bench's (doc/window_driver.md, section 2).
+max_capacitance of a stage output keeps the window 1.3 times the C-Q rise at the benches' 30 ps CLK slew, and every arc's output slew within 1.5 ns at every input slew up to 1.5 ns. The window is the window bench's (doc/window_driver.md, section 2). The load by C-Q slew is the first guess of the transition check, from the C-Q slews at the 10 ps input slew alone (doc/characterisation.md, section 4).
 
-| Output | Corner | Window (ps) | Load by window (fF) | Load by transition (fF) | max_capacitance (fF) | C-Q rise at max_capacitance (ps) | Margin (%) |
+| Output | Corner | Window (ps) | Load by window (fF) | Load by C-Q slew (fF) | max_capacitance (fF) | C-Q rise at max_capacitance (ps) | Margin (%) |
 |---|---|---|---|---|---|---|---|
 | COUT_N | tt_025C_1v80 | 971 | 30.0 | 48.5 | 30 | 734 | 32.2 |
-| COUT_N | ss_100C_1v60 | 1611 | 41.0 | 36.0 | 36 | 1103 | 46.1 |
+| COUT_N | ss_100C_1v60 | 1611 | 41.0 | 36.0 | 31.5 | 988 | 63.1 |
 
 ## 5 Leakage and contention
 
@@ -103,7 +103,7 @@ In the window a stage whose pull-down is on draws a contention current until CLK
 
 ## 6 Bench figures
 
-The figures below come from the benches of the signoff run of 2026-12-20 (build/signoff/ocftl/spec/values.csv), on the extracted cells.
+The figures below come from the benches of the signoff run of 2026-12-21 (build/signoff/ocftl/spec/values.csv), on the extracted cells.
 
 | Row | tt_025C_1v80 | ss_100C_1v60 | Unit |
 |---|---|---|---|
@@ -118,5 +118,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 3921 | 37 | 2026-12-20 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 3918 | 38 | 2026-12-20 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 7917 | 80 | 2026-12-20 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 8400 | 84 | 2026-12-20 |

@@ -22,21 +22,21 @@ The pins are listed below with their capacitance, the larger of the rise and fal
 
 ## 3 Timing
 
-The arcs below are read from the Liberty at an input slew of 53 ps and a load of 13.44 fF (the third slew and fourth load of the tables). Delays are 50% to 50%, slews 20% to 80%, and energies are internal energies as defined in doc/characterisation.md.
+The arcs below are read from the Liberty at an input slew of 53 ps and a load of 13.25 fF (the third slew and fourth load of the tables). Delays are 50% to 50%, slews 20% to 80%, and energies are internal energies as defined in doc/characterisation.md.
 
 | Arc | Edge | Condition | Delay tt_025C_1v80 (ps) | Slew tt_025C_1v80 (ps) | Energy tt_025C_1v80 (fJ) | Delay ss_100C_1v60 (ps) | Slew ss_100C_1v60 (ps) | Energy ss_100C_1v60 (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A to Y | Y rises | any | 72.1 | 67.2 | 36.9 | 84.8 | 80.4 | 27.4 |
-| A to Y | Y falls | any | 40.7 | 27.2 | -24.1 | 51.5 | 33.3 | -16.5 |
+| A to Y | Y rises | any | 71.6 | 66.4 | 36.6 | 84.3 | 79.7 | 27.2 |
+| A to Y | Y falls | any | 40.5 | 27.0 | -23.8 | 51.2 | 33.0 | -16.3 |
 
 ## 4 Load limit
 
-max_capacitance of a static output keeps its slews at the 10 ps input slew below 1.5 ns.
+max_capacitance of a static output keeps every arc's output slew within 1.5 ns at every input slew up to 1.5 ns.
 
 | Output | Corner | max_capacitance (fF) |
 |---|---|---|
-| Y | tt_025C_1v80 | 361 |
-| Y | ss_100C_1v60 | 271.5 |
+| Y | tt_025C_1v80 | 351 |
+| Y | ss_100C_1v60 | 265 |
 
 ## 5 Leakage and contention
 
@@ -49,13 +49,13 @@ Leakage is the power from every source at the DC operating point of each resting
 
 ## 6 Bench figures
 
-The figures below come from the benches of the signoff run of 2026-12-20 (build/signoff/ocftl/spec/values.csv), on the extracted cells.
+The figures below come from the benches of the signoff run of 2026-12-21 (build/signoff/ocftl/spec/values.csv), on the extracted cells.
 
 | Row | tt_025C_1v80 | ss_100C_1v60 | Unit |
 |---|---|---|---|
 | swing_clkinv_2 | 99.42 | 97.05 | % of vdd |
 | clock_overlap | 69.5 | 106.2 | ps |
-| window_margin | 30.92 | 42.96 | % |
+| window_margin | 30.92 | 59.24 | % |
 | window_after_short_reset | 100 | 99.98 | % of the window after a long reset |
 
 ## 7 Runs
@@ -64,5 +64,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 3921 | 3 | 2026-12-20 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 3918 | 4 | 2026-12-20 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 7917 | 5 | 2026-12-20 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 8400 | 5 | 2026-12-20 |

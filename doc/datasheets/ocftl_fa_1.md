@@ -37,32 +37,32 @@ The pins are listed below with their capacitance, the larger of the rise and fal
 
 ## 3 Timing
 
-The arcs below are read from the Liberty at an input slew of 53 ps and a load of 7.73 fF (the third slew and fourth load of the tables). Delays are 50% to 50%, slews 20% to 80%, and energies are internal energies as defined in doc/characterisation.md.
+The arcs below are read from the Liberty at an input slew of 53 ps and a load of 7.00 fF (the third slew and fourth load of the tables). Delays are 50% to 50%, slews 20% to 80%, and energies are internal energies as defined in doc/characterisation.md.
 
 | Arc | Edge | Condition | Delay tt_025C_1v80 (ps) | Slew tt_025C_1v80 (ps) | Energy tt_025C_1v80 (fJ) | Delay ss_100C_1v60 (ps) | Slew ss_100C_1v60 (ps) | Energy ss_100C_1v60 (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Reset | CLK rises, COUT rises | any | 183.8 | 114.4 | 22 | 292.9 | 151.4 | 16 |
-| C-Q | CLK falls, COUT falls | any | 377.0 | 110.1 | 16.7 | 531.7 | 155.6 | 14.3 |
-| A to COUT, D-Q | COUT rises | !CLK | 214.5 | 139.2 | 34.5 | 322.5 | 188.7 | 25.8 |
-| A to COUT, window | COUT falls | !CLK&!CLKB | 316.3 | 111.1 | 12.2 | 441.2 | 156.9 | 9.9 |
-| B to COUT, D-Q | COUT rises | !CLK | 209.2 | 137.5 | 33.5 | 314.7 | 184.2 | 25.1 |
-| B to COUT, window | COUT falls | !CLK&!CLKB | 302.9 | 111.1 | 10.4 | 424.2 | 157.0 | 8.48 |
-| CIN to COUT, D-Q | COUT rises | !CLK | 210.4 | 137.6 | 36.6 | 314.6 | 185.8 | 27.4 |
-| CIN to COUT, window | COUT falls | !CLK&!CLKB | 280.1 | 106.3 | 9.92 | 395.9 | 151.4 | 8.14 |
-| Reset | CLK rises, SUM rises | any | 169.2 | 113.1 | 23.8 | 264.7 | 145.8 | 17.3 |
-| C-Q | CLK falls, SUM falls | any | 445.5 | 117.1 | 6.99 | 651.0 | 168.4 | 8.32 |
-| A to SUM, D-Q | SUM rises | !CLK&(!B&!CIN\|B&CIN) | 214.9 | 140.6 | 13.9 | 327.5 | 189.1 | 9.87 |
-| A to SUM, window | SUM falls | !CLK&!CLKB&(!B&!CIN\|B&CIN) | 400.5 | 119.2 | 11.4 | 585.1 | 170.5 | 10 |
-| A to SUM, window | SUM falls | !CLK&!CLKB&(!B&CIN\|B&!CIN) | 438.9 | 117.5 | 13.2 | 638.9 | 168.8 | 11.6 |
-| A to SUM, window | SUM rises | !CLK&!CLKB&(!B&CIN\|B&!CIN) | 442.7 | 130.0 | 35.5 | 620.1 | 167.2 | 25.6 |
-| B to SUM, D-Q | SUM rises | !CLK&(!A&!CIN\|A&CIN) | 221.5 | 140.6 | 14.4 | 340.5 | 189.3 | 10.2 |
-| B to SUM, window | SUM falls | !CLK&!CLKB&(!A&!CIN\|A&CIN) | 389.0 | 120.1 | 9.18 | 564.3 | 171.5 | 8.09 |
-| B to SUM, window | SUM falls | !CLK&!CLKB&(!A&CIN\|A&!CIN) | 438.6 | 117.4 | 13.9 | 640.0 | 168.6 | 12.1 |
-| B to SUM, window | SUM rises | !CLK&!CLKB&(!A&CIN\|A&!CIN) | 429.5 | 129.9 | 33.7 | 603.4 | 167.1 | 24.2 |
-| CIN to SUM, D-Q | SUM rises | !CLK&(!A&!B\|A&B) | 222.1 | 140.8 | 14.8 | 343.2 | 189.6 | 10.4 |
-| CIN to SUM, window | SUM falls | !CLK&!CLKB&(!A&!B\|A&B) | 377.1 | 119.4 | 10.2 | 552.8 | 170.8 | 9.14 |
-| CIN to SUM, window | SUM falls | !CLK&!CLKB&(!A&B\|A&!B) | 414.8 | 114.5 | 12.7 | 608.2 | 165.5 | 11.2 |
-| CIN to SUM, window | SUM rises | !CLK&!CLKB&(!A&B\|A&!B) | 413.9 | 132.0 | 33.2 | 586.5 | 171.8 | 23.9 |
+| Reset | CLK rises, COUT rises | any | 177.5 | 106.0 | 20.8 | 281.3 | 138.5 | 14.9 |
+| C-Q | CLK falls, COUT falls | any | 370.4 | 104.8 | 17.9 | 518.7 | 144.7 | 15.4 |
+| A to COUT, D-Q | COUT rises | !CLK | 206.6 | 128.9 | 33.3 | 307.4 | 170.8 | 24.6 |
+| A to COUT, window | COUT falls | !CLK&!CLKB | 309.7 | 105.8 | 13.4 | 428.1 | 146.1 | 11 |
+| B to COUT, D-Q | COUT rises | !CLK | 201.4 | 126.9 | 32.3 | 300.0 | 165.9 | 23.9 |
+| B to COUT, window | COUT falls | !CLK&!CLKB | 296.3 | 105.9 | 11.6 | 411.1 | 146.1 | 9.59 |
+| CIN to COUT, D-Q | COUT rises | !CLK | 202.6 | 127.4 | 35.4 | 299.8 | 168.2 | 26.2 |
+| CIN to COUT, window | COUT falls | !CLK&!CLKB | 273.7 | 101.0 | 11.1 | 383.3 | 140.7 | 9.27 |
+| Reset | CLK rises, SUM rises | any | 162.8 | 104.3 | 22.5 | 253.6 | 132.9 | 16.1 |
+| C-Q | CLK falls, SUM falls | any | 438.4 | 118.1 | 8.18 | 637.5 | 168.6 | 9.43 |
+| A to SUM, D-Q | SUM rises | !CLK&(!B&!CIN\|B&CIN) | 206.8 | 130.1 | 12.7 | 312.9 | 172.0 | 8.73 |
+| A to SUM, window | SUM falls | !CLK&!CLKB&(!B&!CIN\|B&CIN) | 393.4 | 113.8 | 12.6 | 571.4 | 159.8 | 11.1 |
+| A to SUM, window | SUM falls | !CLK&!CLKB&(!B&CIN\|B&!CIN) | 431.8 | 112.1 | 14.4 | 625.4 | 158.3 | 12.7 |
+| A to SUM, window | SUM rises | !CLK&!CLKB&(!B&CIN\|B&!CIN) | 435.3 | 120.3 | 34.3 | 607.3 | 151.7 | 24.5 |
+| B to SUM, D-Q | SUM rises | !CLK&(!A&!CIN\|A&CIN) | 213.4 | 130.1 | 13.2 | 325.8 | 172.1 | 9.03 |
+| B to SUM, window | SUM falls | !CLK&!CLKB&(!A&!CIN\|A&CIN) | 381.7 | 114.7 | 10.4 | 550.6 | 161.0 | 9.2 |
+| B to SUM, window | SUM falls | !CLK&!CLKB&(!A&CIN\|A&!CIN) | 431.5 | 112.0 | 15.1 | 626.4 | 158.1 | 13.3 |
+| B to SUM, window | SUM rises | !CLK&!CLKB&(!A&CIN\|A&!CIN) | 422.1 | 122.9 | 32.5 | 590.6 | 157.3 | 23 |
+| CIN to SUM, D-Q | SUM rises | !CLK&(!A&!B\|A&B) | 214.0 | 130.2 | 13.5 | 328.5 | 172.4 | 9.22 |
+| CIN to SUM, window | SUM falls | !CLK&!CLKB&(!A&!B\|A&B) | 370.0 | 114.0 | 11.4 | 539.1 | 160.3 | 10.3 |
+| CIN to SUM, window | SUM falls | !CLK&!CLKB&(!A&B\|A&!B) | 407.8 | 109.1 | 13.9 | 594.9 | 154.9 | 12.4 |
+| CIN to SUM, window | SUM rises | !CLK&!CLKB&(!A&B\|A&!B) | 406.4 | 122.5 | 32 | 573.4 | 156.8 | 22.7 |
 
 The window setup of each data input is listed below: the least time from the input's edge to the rise of CLKB, with the outputs at their lightest load, since CLKB freezes the stage nodes inside the cell, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input slew of 122 ps. An edge that the hold phase can still take has no setup.
 
@@ -83,14 +83,14 @@ The window setup of each data input is listed below: the least time from the inp
 
 ## 4 Load limit
 
-max_capacitance of an output behind an inverter keeps its slews at the 10 ps input slew below 1.5 ns.
+max_capacitance of an output behind an inverter keeps every arc's output slew within 1.5 ns at every input slew up to 1.5 ns.
 
 | Output | Corner | max_capacitance (fF) |
 |---|---|---|
-| COUT | tt_025C_1v80 | 119.5 |
-| COUT | ss_100C_1v60 | 90 |
-| SUM | tt_025C_1v80 | 120 |
-| SUM | ss_100C_1v60 | 90 |
+| COUT | tt_025C_1v80 | 98 |
+| COUT | ss_100C_1v60 | 67.5 |
+| SUM | tt_025C_1v80 | 98 |
+| SUM | ss_100C_1v60 | 68 |
 
 ## 5 Leakage and contention
 
@@ -129,7 +129,7 @@ In the window a stage whose pull-down is on draws a contention current until CLK
 
 ## 6 Bench figures
 
-The figures below come from the benches of the signoff run of 2026-12-20 (build/signoff/ocftl/spec/values.csv), on the extracted cells.
+The figures below come from the benches of the signoff run of 2026-12-21 (build/signoff/ocftl/spec/values.csv), on the extracted cells.
 
 | Row | tt_025C_1v80 | ss_100C_1v60 | Unit |
 |---|---|---|---|
@@ -144,5 +144,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 3921 | 141 | 2026-12-20 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 3918 | 139 | 2026-12-20 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 7917 | 360 | 2026-12-20 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 8400 | 350 | 2026-12-20 |

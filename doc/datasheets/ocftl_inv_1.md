@@ -38,26 +38,26 @@ The arcs below are read from the Liberty at an input slew of 53 ps and a load of
 
 | Arc | Edge | Condition | Delay tt_025C_1v80 (ps) | Slew tt_025C_1v80 (ps) | Energy tt_025C_1v80 (fJ) | Delay ss_100C_1v60 (ps) | Slew ss_100C_1v60 (ps) | Energy ss_100C_1v60 (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| C-Q | CLK falls, Y rises | any | 165.6 | 193.0 | 14.5 | 224.0 | 266.1 | 12.2 |
-| Reset | CLK rises, Y falls | any | 57.8 | 47.8 | -4.66 | 105.7 | 97.6 | -3.91 |
-| A to Y, D-Q | Y falls | !CLK | 45.8 | 36.0 | -2.89 | 63.5 | 55.0 | -2.27 |
-| A to Y, window | Y rises | !CLK&!CLKB | 111.8 | 185.8 | 14.4 | 151.2 | 255.3 | 11 |
+| C-Q | CLK falls, Y rises | any | 165.6 | 193.0 | 14.5 | 217.1 | 255.6 | 11.9 |
+| Reset | CLK rises, Y falls | any | 57.8 | 47.8 | -4.66 | 103.0 | 94.0 | -3.57 |
+| A to Y, D-Q | Y falls | !CLK | 45.8 | 36.0 | -2.89 | 62.1 | 53.1 | -1.99 |
+| A to Y, window | Y rises | !CLK&!CLKB | 111.8 | 185.8 | 14.4 | 145.2 | 245.3 | 10.7 |
 
 The window setup of each data input is listed below: the least time from the input's edge to the rise of CLKB, at max_capacitance, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input slew of 122 ps. An edge that the hold phase can still take has no setup.
 
 | Input | Edge | Corner | CLKB 10 ps (ps) | CLKB 122 ps (ps) | CLKB 1.5 ns (ps) |
 |---|---|---|---|---|---|
 | A | fall | tt_025C_1v80 | 568 | 488 | -128 |
-| A | fall | ss_100C_1v60 | 836 | 756 | -26 |
+| A | fall | ss_100C_1v60 | 720 | 642 | -90 |
 
 ## 4 Load limit
 
-max_capacitance of a stage output keeps the window 1.3 times the C-Q rise at the benches' 30 ps CLK slew, and the rise slew below 1.5 ns. The window is the window bench's (doc/window_driver.md, section 2).
+max_capacitance of a stage output keeps the window 1.3 times the C-Q rise at the benches' 30 ps CLK slew, and every arc's output slew within 1.5 ns at every input slew up to 1.5 ns. The window is the window bench's (doc/window_driver.md, section 2). The load by C-Q slew is the first guess of the transition check, from the C-Q slews at the 10 ps input slew alone (doc/characterisation.md, section 4).
 
-| Output | Corner | Window (ps) | Load by window (fF) | Load by transition (fF) | max_capacitance (fF) | C-Q rise at max_capacitance (ps) | Margin (%) |
+| Output | Corner | Window (ps) | Load by window (fF) | Load by C-Q slew (fF) | max_capacitance (fF) | C-Q rise at max_capacitance (ps) | Margin (%) |
 |---|---|---|---|---|---|---|---|
 | Y | tt_025C_1v80 | 971 | 33.5 | 50.5 | 33.5 | 739 | 31.5 |
-| Y | ss_100C_1v60 | 1611 | 44.5 | 38.5 | 38.5 | 1079 | 49.4 |
+| Y | ss_100C_1v60 | 1611 | 44.5 | 38.5 | 34 | 964 | 67.1 |
 
 ## 5 Leakage and contention
 
@@ -78,14 +78,14 @@ In the window a stage whose pull-down is on draws a contention current until CLK
 
 ## 6 Bench figures
 
-The figures below come from the benches of the signoff run of 2026-12-20 (build/signoff/ocftl/spec/values.csv), on the extracted cells.
+The figures below come from the benches of the signoff run of 2026-12-21 (build/signoff/ocftl/spec/values.csv), on the extracted cells.
 
 | Row | tt_025C_1v80 | ss_100C_1v60 | Unit |
 |---|---|---|---|
 | vol_inv_1 | 82.24 | 91.64 | mV |
 | swing_inv_1 | 100 | 100 | % of vdd |
 | late_current_inv_1 | 0.005397 | 0.007916 | uA |
-| window_margin | 30.92 | 42.96 | % |
+| window_margin | 30.92 | 59.24 | % |
 | chain20_even_stages | 0 | 0 | stages |
 | chain20_all_stages | 0 | 0 | stages |
 
@@ -95,5 +95,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 3921 | 10 | 2026-12-20 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 3918 | 11 | 2026-12-20 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 7917 | 12 | 2026-12-20 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 8400 | 13 | 2026-12-20 |

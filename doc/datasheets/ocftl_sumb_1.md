@@ -41,38 +41,38 @@ The arcs below are read from the Liberty at an input slew of 53 ps and a load of
 
 | Arc | Edge | Condition | Delay tt_025C_1v80 (ps) | Slew tt_025C_1v80 (ps) | Energy tt_025C_1v80 (fJ) | Delay ss_100C_1v60 (ps) | Slew ss_100C_1v60 (ps) | Energy ss_100C_1v60 (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| C-Q | CLK falls, SUM_N rises | any | 305.5 | 339.7 | 19.6 | 427.1 | 478.5 | 16.2 |
-| Reset | CLK rises, SUM_N falls | any | 56.2 | 56.8 | -1.84 | 101.8 | 115.1 | -1.73 |
-| A to SUM_N, D-Q | SUM_N falls | !CLK | 77.9 | 89.1 | -0.523 | 133.1 | 169.8 | 0.113 |
-| A to SUM_N, window | SUM_N rises | !CLK&!CLKB | 260.7 | 334.0 | 21.1 | 365.0 | 473.5 | 16.5 |
-| B to SUM_N, D-Q | SUM_N falls | !CLK | 83.3 | 89.5 | 0.189 | 144.1 | 170.0 | 0.702 |
-| B to SUM_N, window | SUM_N rises | !CLK&!CLKB | 244.0 | 341.0 | 19.4 | 336.1 | 480.7 | 15 |
-| C to SUM_N, D-Q | SUM_N falls | !CLK | 84.9 | 89.5 | 0.471 | 148.6 | 170.2 | 0.946 |
-| C to SUM_N, window | SUM_N rises | !CLK&!CLKB | 237.7 | 336.0 | 18.5 | 332.2 | 476.4 | 14.5 |
-| K_N to SUM_N, D-Q | SUM_N falls | !CLK | 59.6 | 66.6 | -0.329 | 92.8 | 118.5 | -0.129 |
-| K_N to SUM_N, window | SUM_N rises | !CLK&!CLKB | 236.7 | 325.4 | 19.2 | 329.4 | 459.1 | 15 |
+| C-Q | CLK falls, SUM_N rises | any | 305.5 | 339.7 | 19.6 | 417.6 | 464.5 | 15.9 |
+| Reset | CLK rises, SUM_N falls | any | 56.2 | 57.4 | -1.84 | 99.6 | 113.6 | -1.43 |
+| A to SUM_N, D-Q | SUM_N falls | !CLK | 77.9 | 92.5 | -0.523 | 129.4 | 180.5 | 0.328 |
+| A to SUM_N, window | SUM_N rises | !CLK&!CLKB | 260.7 | 334.0 | 21.1 | 356.6 | 459.6 | 16.3 |
+| B to SUM_N, D-Q | SUM_N falls | !CLK | 83.3 | 93.1 | 0.189 | 140.4 | 180.7 | 0.917 |
+| B to SUM_N, window | SUM_N rises | !CLK&!CLKB | 244.0 | 341.0 | 19.4 | 327.8 | 466.7 | 14.7 |
+| C to SUM_N, D-Q | SUM_N falls | !CLK | 84.9 | 93.2 | 0.471 | 144.9 | 181.3 | 1.16 |
+| C to SUM_N, window | SUM_N rises | !CLK&!CLKB | 237.7 | 338.9 | 18.5 | 324.0 | 463.0 | 14.2 |
+| K_N to SUM_N, D-Q | SUM_N falls | !CLK | 59.6 | 66.6 | -0.329 | 90.5 | 117.6 | 0.116 |
+| K_N to SUM_N, window | SUM_N rises | !CLK&!CLKB | 236.7 | 325.4 | 19.2 | 321.2 | 445.7 | 14.7 |
 
 The window setup of each data input is listed below: the least time from the input's edge to the rise of CLKB, at max_capacitance, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input slew of 122 ps. An edge that the hold phase can still take has no setup.
 
 | Input | Edge | Corner | CLKB 10 ps (ps) | CLKB 122 ps (ps) | CLKB 1.5 ns (ps) |
 |---|---|---|---|---|---|
 | A | fall | tt_025C_1v80 | 607 | 527 | -97 |
-| A | fall | ss_100C_1v60 | 945 | 867 | 53 |
+| A | fall | ss_100C_1v60 | 826 | 746 | -16 |
 | B | fall | tt_025C_1v80 | 593 | 513 | -121 |
-| B | fall | ss_100C_1v60 | 919 | 841 | 21 |
+| B | fall | ss_100C_1v60 | 800 | 720 | -50 |
 | C | fall | tt_025C_1v80 | 587 | 507 | -125 |
-| C | fall | ss_100C_1v60 | 915 | 835 | 19 |
+| C | fall | ss_100C_1v60 | 794 | 716 | -52 |
 | K_N | fall | tt_025C_1v80 | 569 | 489 | -109 |
-| K_N | fall | ss_100C_1v60 | 893 | 813 | 21 |
+| K_N | fall | ss_100C_1v60 | 776 | 696 | -44 |
 
 ## 4 Load limit
 
-max_capacitance of a stage output keeps the window 1.3 times the C-Q rise at the benches' 30 ps CLK slew, and the rise slew below 1.5 ns. The window is the window bench's (doc/window_driver.md, section 2).
+max_capacitance of a stage output keeps the window 1.3 times the C-Q rise at the benches' 30 ps CLK slew, and every arc's output slew within 1.5 ns at every input slew up to 1.5 ns. The window is the window bench's (doc/window_driver.md, section 2). The load by C-Q slew is the first guess of the transition check, from the C-Q slews at the 10 ps input slew alone (doc/characterisation.md, section 4).
 
-| Output | Corner | Window (ps) | Load by window (fF) | Load by transition (fF) | max_capacitance (fF) | C-Q rise at max_capacitance (ps) | Margin (%) |
+| Output | Corner | Window (ps) | Load by window (fF) | Load by C-Q slew (fF) | max_capacitance (fF) | C-Q rise at max_capacitance (ps) | Margin (%) |
 |---|---|---|---|---|---|---|---|
 | SUM_N | tt_025C_1v80 | 971 | 18.5 | 32.0 | 18.5 | 733 | 32.5 |
-| SUM_N | ss_100C_1v60 | 1611 | 24.5 | 22.0 | 22 | 1122 | 43.6 |
+| SUM_N | ss_100C_1v60 | 1611 | 24.5 | 22.0 | 19 | 1007 | 59.9 |
 
 ## 5 Leakage and contention
 
@@ -128,7 +128,7 @@ In the window a stage whose pull-down is on draws a contention current until CLK
 
 ## 6 Bench figures
 
-The figures below come from the benches of the signoff run of 2026-12-20 (build/signoff/ocftl/spec/values.csv), on the extracted cells.
+The figures below come from the benches of the signoff run of 2026-12-21 (build/signoff/ocftl/spec/values.csv), on the extracted cells.
 
 | Row | tt_025C_1v80 | ss_100C_1v60 | Unit |
 |---|---|---|---|
@@ -143,5 +143,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 3921 | 67 | 2026-12-20 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 3918 | 63 | 2026-12-20 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 7917 | 170 | 2026-12-20 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 8400 | 180 | 2026-12-20 |
