@@ -143,7 +143,7 @@ The plan's section 11 was reviewed once (Design review of the architecture, find
      - Release 1 characterisation took about 36 minutes on two cores, and four adders of the size of ocftl_fa_1 would take it to 102 to 130 minutes, where batching grid points as instances of one transient gains only 1.06 times.
      - high
      - The method was measured and cut where the time goes (doc/characterisation.md, section 3.1): no fixed step cap, models cut to the devices used, setup searches from a guess to a 2 ps bracket, max_capacitance searched on its 0.5 fF grid, runs shared by probe and grid, charge meters for every charge and energy, and only the measured vectors written, in binary. The grid, the definitions, the corners and the Liberty's content stay as they were.
-     - reports/characterisation_time.md (`make bench-char`): 7839 transients against 9924, 150 s on 8 cores and 6 min 19 s under taskset -c 0,1, 19 s over the 6 minute target, and 7 min 33 s within the .ci/run of commit 4b00975 under taskset -c 0,1 (the same transients with 19% more CPU that day), which ocftl-project:budget:characterisation_two_cores holds with the breakdown. The whole .ci/run took 19 min 44 s under taskset -c 0,1, within its 25 minute target. reports/characterisation_accuracy.md (`make char-accuracy`): every delay and slew entry of every cell at tt and ss within 1% or 1 ps of a reference run with a 2 ps step, every constraint within 5 ps and every energy, capacitance and leakage within 3% (energies also within 0.1 fJ). signoff's arcs check passes as before on the new Liberty.
+     - reports/characterisation_time.md (`make bench-char`): 7839 transients against 9924, 150 s on 8 cores and 6 min 19 s under taskset -c 0,1, 19 s over the 6 minute target, and 7 min 33 s within the .ci/run of commit 4b00975 under taskset -c 0,1 (the same transients with 19% more CPU that day), which ocftl-project:budget:characterisation_two_cores holds with the breakdown. The whole .ci/run took 19 min 44 s under taskset -c 0,1, within its 25 minute target. reports/characterisation_accuracy.md (`make char-accuracy`): every delay and slew entry of every cell at tt and ss within 1% or 1 ps of a reference run with a 2 ps step, every constraint within 5 ps and every energy, capacitance and leakage within 3% (energies also within 0.1 fJ). signoff's arcs check passes as before on the new Liberty. Commit a666ece then made every entry the worst of every side state and phase and checked max_capacitance against max_transition for every arc and input slew, which took the transients to 16317 and the time to 6 min 47 s on 8 cores and 15 min 6 s under taskset -c 0,1 (the report's sections 3 and 4); ocftl-project:budget:characterisation_two_cores holds the miss with its breakdown.
    * - 14
      - With four evenly spaced window taps the mean contention time is 66% of the window, not half, and a first tap early enough to reach half would sit 0.4% over the C-Q rise at max_capacitance, which no bench checks: rca16 loads its outputs with 1.7 fF and the window bench times only ocftl_window_driver.
      - medium

@@ -53,7 +53,7 @@ make check
 
 The committed views (lef/, lib/, verilog/) are refreshed from build/ only on request, by `make lef` and `make lib`, and signoff's rebuilt check compares them with each fresh build. `make corners` characterises ff_n40C_1v95, sf_025C_1v80 and fs_025C_1v80 into build/corners, `make datasheets` writes doc/datasheets from the committed Liberty, the characterisation results and the bench figures of the last signoff run, and `make bound` writes reports/cell_area.md, each cell's width against its one-row nfet bound. CI runs none of the three, and a test keeps reports/cell_area.md current.
 
-Two targets measure the characteriser itself, and CI runs neither. `make bench-char` characterises every cell at tt and ss again from scratch in build/bench-char and prints the transients, simulated time and CPU and wall time of each session, which reports/characterisation_time.md keeps for one run on 8 cores and one on 2. `make char-accuracy` runs the characteriser of commit 8d21e67 with a 2 ps step cap and finer setup searches (the patch reports/characterisation_reference.patch) as a reference, about an hour on 8 cores, and writes reports/characterisation_accuracy.md, every table of today's characteriser against it.
+Two targets measure the characteriser itself, and CI runs neither. `make bench-char` characterises every cell at tt and ss again from scratch in build/bench-char and prints the transients, simulated time and CPU and wall time of each session, which reports/characterisation_time.md keeps for one run on 8 cores and one on 2. `make char-accuracy` runs the characteriser of commit 8d21e67 with a 2 ps step cap and finer setup searches (the patch reports/characterisation_reference.patch) as a reference, about an hour on 8 cores, and writes reports/characterisation_accuracy.md, every table of today's characteriser against it. That report compares the method of commit 4283969, which filled each timing group from the side state that was slowest at one probe point, as the reference does. Since every entry became the worst of every side state and phase (doc/characterisation.md, section 1), the tables differ from that reference by design wherever another state is slower, and `make char-accuracy` has not been run on the new method.
 
 The build needs the tools of the chip machine on PATH (Magic, Netgen, xschem, ngspice, KLayout, python3), the sky130A process kit under $PDK_ROOT, and the sign-off command `signoff`, a tool of the machine that is not part of this repository. The first target that runs the project's Python (`make check` on a new clone) makes a virtual environment in .venv at the root of the repository with `python3 -m venv` and installs the pinned packages of requirements.txt into it from PyPI. It is made again whenever requirements.txt changes, and `make venv` makes it alone. Nothing is installed outside the repository. pip keeps its download cache in $HOME/.cache/pip, and the netlister creates $HOME/.xschem, without which some xschem runs write no netlist. Only a last line of SIGNOFF PASS from `signoff run signoff/ocftl.toml` is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and no release is cut while that list holds a row.
 

@@ -14,15 +14,15 @@ Every EE-FTL output carries the arcs below. A data pin's timing groups follow fr
 
 | Arc | Related pin | Edge | when | Measured from |
 |---|---|---|---|---|
-| C-Q | CLK | CLK falls, stage output rises | none | reset, CLKB low, in the slowest data state that evaluates the stage high |
-| Reset | CLK | CLK rises, stage output falls | none | the window, in the same state |
-| D-Q | data pin | the stage output falls | !CLK | the slower of the window and the hold phase, point by point |
-| Window | data pin | the stage output rises | !CLK&!CLKB | the window, the stage at its ratioed low |
+| C-Q | CLK | CLK falls, stage output rises | none | reset, CLKB low, every data state that evaluates the stage high, the worst at each entry |
+| Reset | CLK | CLK rises, stage output falls | none | the window, in the same states, the worst at each entry |
+| D-Q | data pin | the stage output falls | !CLK | every side state of the group in the window and in the hold phase, the worst at each entry |
+| Window | data pin | the stage output rises | !CLK&!CLKB | every side state of the group in the window, the stage at its ratioed low, the worst at each entry |
 | Window setup | CLKB | setup_rising, a constraint for each data edge that needs a stage to rise | !CLK | the window, at max_capacitance |
 
 Behind an inverter the output edge is the opposite of the stage edge, so the C-Q arc of ocftl_fa_1 is a falling COUT or SUM. SUM is positive unate in A where B and CIN are equal and negative where they differ, so each of its data pins has two pairs of timing groups, each with a condition on the other two inputs (when "!CLK&(!B&!CIN|B&CIN)" and the like). A rising A of ocftl_fa_1 can pull the carry stage low, which must then raise the sum stage, so A, B and CIN carry both a rise_constraint and a fall_constraint to CLKB (second review of the plan, case 2). The other cells have only the fall_constraint.
 
-Where several data states give the same arc, the characteriser runs each once at a probe point (122 ps input slew, the fourth load of the grid) and fills the table from the slowest. OpenSTA times the C-Q arc as an arc of its own, and in a cascade the window arc carries every other ripple edge (design review, finding 1). A three-stage chain of ocftl_inv_1 timed in OpenSTA (tests/test_sta.py) shows C-Q, D-Q and the window arc on one path. CLK propagates through the cells as a clock, so such a path is printed in full only with report_checks -format full_clock_expanded.
+Where several data states or phases give the same timing group, the characteriser runs every one of them at every entry of the grid. Each delay entry is the slowest of them at that entry, each slew entry the largest slew of them at that entry (which may come from another state or phase than the delay), and each energy entry that of the run with the slowest delay. This is the rule signoff applies to the arcs that it simulates, and a tool that reads the table gets no entry faster than some state its when allows. The groups were not split into one group for each state: that gives the same runs, and a longer Liberty whose conditions OpenSTA would have to match. The rule and the max_transition check of section 4 together took the transients of a characterisation at tt and ss from 7839 to 16317 (2.1 times): ocftl_sumb_1, with 8 evaluated states and up to 44 runs an entry, went from 1963 to 5322, ocftl_fa_1 from 3545 to 7220, ocftl_carryb_1 from 1480 to 2824, and ocftl_inv_1 and ocftl_clkinv_2 moved little. On two cores that is 15 min 6 s against 6 min 19 s (reports/characterisation_time.md). Before commit a666ece the characteriser ranked the states once at a probe point (122 ps input slew, the fourth load of the grid) and filled the table from the slowest there, which left entries up to 10.7% fast elsewhere (ocftl_carryb_1, A falling, at ss) and took each slew from the slower phase's run. OpenSTA times the C-Q arc as an arc of its own, and in a cascade the window arc carries every other ripple edge (design review, finding 1). A three-stage chain of ocftl_inv_1 timed in OpenSTA (tests/test_sta.py) shows C-Q, D-Q and the window arc on one path. CLK propagates through the cells as a clock, so such a path is printed in full only with report_checks -format full_clock_expanded.
 
 ## 2 CLK and CLKB in signoff's model checks
 
@@ -65,27 +65,30 @@ The grids are 7 slews (10 ps to 1.5 ns, the kit's) by 7 loads, from 0.5 fF to ma
 
 A transient has no fixed step. The corners of every input ramp are breakpoints, and between them ngspice's own truncation error control sets the step (gear, reltol 1e-4, chgtol 1.5e-16, trtol 1, at most 4 ns). A fixed 10 ps step, the earlier method's, set about 89% of the time points while nothing moved. The limits are tighter than ngspice's defaults (chgtol 1e-14, trtol 7), with which a delay of ocftl_fa_1 moved by 12%. ocftl_clkinv_2 runs its arcs with chgtol 1e-17, because a static inverter's crowbar current follows a slow input ramp while its output hardly moves, and with the deck's limit its energy at a 0.65 ns ramp came out 4% high. The supply and every input source also drive a charge meter, a capacitor of 1 uF fed by a current-controlled source with the source's current and held at its operating point by 1 MOhm, so that every charge and energy comes from ngspice's own integration. Summed from the sampled currents instead, a charge on a 10 ps ramp loses up to 5% where the steps are long. Each run writes a binary raw file of the cell's pins, stage nodes, supply current and meters, and the input currents only where a pin capacitance is measured.
 
-A run that serves more than one purpose is simulated once: the probe of a side state is also the grid's entry at the probe point, and a setup's probe is the window arc's entry where the two fall in the same process.
+A run that serves more than one purpose is simulated once: a run of the max_capacitance check at the grid's largest load is also the grid's entry there, and a setup's probe is the window arc's entry where the two fall in the same process. The pins process of ocftl_fa_1 starts once the processes of its outputs have ended, and takes their load limits rather than searching them again.
 
 The window setup search starts from a guess. The table of the same edge that the cell measured last gives the shape, moved by how far the entries already found beside the one sought lie from it, and a cell's first table takes the same additive model of the two slews from its own neighbours. A bracket of the guess less and more a half-width (4 ps where both neighbours are known, up to 100 ps for a cell's first entry) is widened by doubling until it holds a failing and a passing lead, and is then halved until it is 2 ps wide. The passing end is the entry, so an entry lies at most 2 ps above the least passing lead. A search that has not ended after 24 runs fails. In each run the earlier of the two edges starts once the window has settled, and the output is judged over the last 0.2 ns of a run that ends a fixed time after CLKB starts (the load's settling time and three ramps), because near the boundary the output settles slowly and a later look passes more leads.
 
 max_capacitance (section 4) is searched on its own 0.5 fF grid. The figure that limits the load, the C-Q rise against the window or a slew against max_transition, is interpolated between the ends of a bracket for the next load to run, the bracket narrows by at least one step each run and is halved where the same end has moved twice running. A search takes four to eight runs, where the log bisection of the earlier method took 14.
 
-The method was compared once, entry by entry, with a reference run of the earlier method with a step of at most 2 ps and setup searches of 14 halvings (reports/characterisation_accuracy.md, written by `make char-accuracy`). The transients and times of each process, on 8 cores and on 2, are in reports/characterisation_time.md (`make bench-char`).
+The method of commit 4283969 was compared once, entry by entry, with a reference run of the earlier method with a step of at most 2 ps and setup searches of 14 halvings (reports/characterisation_accuracy.md, written by `make char-accuracy`). Both filled a timing group from one side state; the worst-state rule of section 1 came after that comparison and was not compared with a reference of its own. The transients and times of each process, on 8 cores and on 2, are in reports/characterisation_time.md (`make bench-char`).
 
 ## 4 max_capacitance
 
-The window must exceed the C-Q rise of every stage on its CLKB net at that stage's largest load (architecture, section 1.3). max_capacitance of an EE-FTL stage output is therefore the largest load whose C-Q rise, at the benches' 30 ps CLK slew, is at most the window divided by 1.30. The specification asks for a margin of 25%, and the further 5 points cover the difference between the characteriser's runs and the window bench. A load whose C-Q rise slew at the 10 ps CLK slew exceeds 1.5 ns (the library's max_transition) is also excluded. The windows are those of the window bench (971 ps at tt, 1611 ps at ss, doc/window_driver.md, section 2). The corners of `make corners` have no window bench, so they take tt's window and say so in their Liberty header. The result is rounded down to 0.5 fF. The C-Q rise is taken in the slowest data state that evaluates the stage high, found at a 5 fF probe load. The outputs of ocftl_fa_1 and ocftl_clkinv_2 are limited by max_transition alone, because the load behind an inverter leaves the stage's own C-Q rise where it is.
+The window must exceed the C-Q rise of every stage on its CLKB net at that stage's largest load (architecture, section 1.3). max_capacitance of an EE-FTL stage output is therefore at most the largest load whose C-Q rise, at the benches' 30 ps CLK slew and in the slowest data state at that load, is at most the window divided by 1.30. The specification asks for a margin of 25%, and the further 5 points cover the difference between the characteriser's runs and the window bench. The windows are those of the window bench (971 ps at tt, 1611 ps at ss, doc/window_driver.md, section 2). The corners of `make corners` have no window bench, so they take tt's window and say so in their Liberty header.
 
-The window bench loads the C-Q stage of each EE-FTL cell with its max_capacitance at the corner, and a test keeps the two equal. The values of the characterisation of 2026-12-20 at commit 4283969 are listed below. The slew of COUT at 120 fF and tt lies within 0.2% of max_transition, so the 0.5 fF grid step there follows the method's accuracy (120 fF by the method before).
+Every output also keeps each of its arcs (C-Q, reset, D-Q and window, every state and phase) within the library's max_transition of 1.5 ns at every input slew of the grid, up to max_transition, as the kit's cells do at their max_capacitance. A first guess is the largest load whose C-Q slews at the 10 ps input slew stay within 1.5 ns (for an output behind an inverter or a static output, alone; for a stage output, the smaller of that and the window's load). At that load, which is the grid's largest, every run of every timing group is made at each of the 7 input slews. Where some runs exceed 1.5 ns, the largest load at which the run furthest over stays within it is searched, and every run is made again there, at most four times. The runs of the load that passes are the last column of the grid. The result is rounded down to 0.5 fF. Before commit a666ece only the C-Q slews at the 10 ps input slew were checked, and 202 entries of the two Liberty files went past 1.5 ns within max_capacitance (the D-Q rise of COUT and SUM of ocftl_fa_1 reached 1.82 ns at tt and 1.97 ns at ss).
 
-| Output | tt_025C_1v80 | ss_100C_1v60 | Set by |
-|---|---|---|---|
-| ocftl_inv_1 Y | 33.5 fF | 38.5 fF | window at tt, transition at ss |
-| ocftl_carryb_1 COUT_N | 30 fF | 36 fF | window at tt, transition at ss |
-| ocftl_sumb_1 SUM_N | 18.5 fF | 22 fF | window at tt, transition at ss |
-| ocftl_fa_1 COUT | 119.5 fF | 90 fF | transition |
-| ocftl_fa_1 SUM | 120 fF | 90 fF | transition |
+The window bench loads the C-Q stage of each EE-FTL cell with its max_capacitance at the corner, and a test keeps the two equal. The values of the characterisation of 2026-12-20 by `make library` at commit a666ece (the Liberty of commit 0470dc6) are listed below, with those of commit 4283969 before it. At ss every stage output is now set by a C-Q rise or a window arc at an input slew above 10 ps, the outputs of ocftl_fa_1 by the D-Q rise (a rising input pulling a stage low) at the 1.5 ns input slew, and ocftl_clkinv_2 by its rise at the 1.5 ns input slew.
+
+| Output | tt_025C_1v80 | ss_100C_1v60 | Set by | Before (tt, ss) |
+|---|---|---|---|---|
+| ocftl_inv_1 Y | 33.5 fF | 34 fF | window at tt, transition at ss | 33.5, 38.5 fF |
+| ocftl_carryb_1 COUT_N | 30 fF | 31.5 fF | window at tt, transition at ss | 30, 36 fF |
+| ocftl_sumb_1 SUM_N | 18.5 fF | 19 fF | window at tt, transition at ss | 18.5, 22 fF |
+| ocftl_fa_1 COUT | 98 fF | 67.5 fF | transition | 119.5, 90 fF |
+| ocftl_fa_1 SUM | 98 fF | 68 fF | transition | 120, 90 fF |
+| ocftl_clkinv_2 Y | 351 fF | 265 fF | transition | 361, 271.5 fF |
 
 ## 5 Checks of the characteriser
 

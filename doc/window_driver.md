@@ -55,12 +55,12 @@ The figures below come from `signoff run signoff/ocftl.toml` on the extracted ce
 | Figure | tt_025C_1v80 | ss_100C_1v60 | Limit |
 |---|---|---|---|
 | Window W | 971 ps | 1611 ps | |
-| Slowest C-Q rise of any EE-FTL stage at its max_capacitance | 742 ps | 1127 ps | |
-| Window margin over the C-Q rise | 30.9% | 43.0% | at least 25% |
+| Slowest C-Q rise of any EE-FTL stage at its max_capacitance | 742 ps | 1012 ps | |
+| Window margin over the C-Q rise | 30.9% | 59.2% | at least 25% |
 | CLK and CLKB both high at the start of reset | 70 ps | 106 ps | at most 150 ps |
 | Window after a 0.35 ns reset, against a long reset | 100.0% | 100.0% | at least 95% |
 
-The window bench raises ocftl_inv_1, ocftl_carryb_1 and ocftl_sumb_1 from reset, each in the data state whose C-Q rise the characteriser found slowest and loaded with its max_capacitance in the Liberty of the corner, which the characteriser sets from the window (doc/characterisation.md, section 4). It also raises both inner nodes of ocftl_fa_1, with COUT and SUM at their max_capacitance. The C-Q rise of the table is the slowest of these. The window figures of this table are from the signoff run of 2026-12-20 with that load, and `signoff sim signoff/ocftl.toml window` printed the same window and C-Q figures at each corner that day.
+The window bench raises ocftl_inv_1, ocftl_carryb_1 and ocftl_sumb_1 from reset, each in the data state whose C-Q rise is the slowest at max_capacitance in the characterisation and loaded with its max_capacitance in the Liberty of the corner, which the characteriser sets from the window (doc/characterisation.md, section 4). It also raises both inner nodes of ocftl_fa_1, with COUT and SUM at their max_capacitance. The C-Q rise of the table is the slowest of these. The window figures of this table are from the signoff run of 2026-12-20 with that load, and `signoff sim signoff/ocftl.toml window` printed the same window and C-Q figures at each corner that day. The C-Q rise and margin at ss are from the signoff run of `make check` on 2026-12-20 after max_capacitance came to keep every arc within max_transition (doc/characterisation.md, section 4), which lowered the loads at ss (34 fF for ocftl_inv_1 against 38.5 fF before, 67.5 and 68 fF for COUT and SUM of ocftl_fa_1 against 90 fF); with the loads before, they were 1127 ps and 43.0%.
 
 The 16-bit adder of the rca16 bench needs a longer window than ocftl_window_driver gives. Its least passing window was found by sweeping the window of the rca16 deck on the extracted ocftl_carryb_1 and ocftl_sumb_1, first with an ideal CLKB with 50 ps edges and then with CLKB made by the last stage of the driver (nor2_4, inv_4 and ocftl_clkinv_2) from an ideal CLKD. The window is CLK falling to CLKB rising, both through vdd/2, and the sweep steps were 0.05 to 0.25 ns. The results are listed below.
 
