@@ -9,7 +9,7 @@ import subprocess
 
 import pytest
 
-from ocftl import benchpost, waves
+from ocftl import benchpost, cells, waves
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -27,23 +27,24 @@ def adder_netlist(cell):
     return extracted if extracted.is_file() else ROOT / "build/xschem" / f"{cell}.spice"
 
 
-def header():
+def header(corner="tt_025C_1v80"):
     netlists = [KIT_CELLS, *EXTRACTED, *(adder_netlist(cell) for cell in ADDER_CELLS)]
     missing = [str(path) for path in [MODELS, *netlists] if not path.is_file()]
     if missing:
         pytest.fail(f"missing inputs (run make library first): {missing}")
-    lines = ["* cross-check", f".lib {MODELS} tt", ".temp 25", f".param vdd={VDD}",
+    found = cells.corner(corner)
+    lines = ["* cross-check", f".lib {MODELS} {found.process}", f".temp {found.temp:g}", f".param vdd={found.vdd:g}",
              ".option seed=1"]
     lines += [f".include {path}" for path in netlists]
     return "\n".join(lines) + "\n"
 
 
-def start(folder, body):
+def start(folder, body, corner="tt_025C_1v80"):
     """An ngspice batch run of the header and a body, in its own folder, one thread."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(header() + body)
+    (folder / "run.sp").write_text(header(corner) + body)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)

@@ -14,13 +14,11 @@
 import importlib.util
 import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from ocftl import benchpost, tables, waves
-from test_crosscheck import ADDER_CELLS, EXTRACTED, KIT_CELLS, MODELS, adder_netlist, finish
+from ocftl import benchpost, cells, tables, waves
+from test_crosscheck import finish, start
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("gen_rca16", ROOT / "benches" / "gen_rca16.py")
@@ -30,30 +28,11 @@ spec.loader.exec_module(gen_rca16)
 # the first two adds: every bit propagates, with carry in 0 and 1
 ADDS = gen_rca16.vectors()[:2]
 STAGES = {"ocftl_carryb_1": 16, "ocftl_sumb_1": 16}
-# corner: (process, temperature, vdd), as in signoff/ocftl.limits.toml
-CORNERS = {"tt_025C_1v80": ("tt", 25, 1.8), "ss_100C_1v60": ("ss", 100, 1.6)}
+CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
 
 
 def body(text):
     return text.split("\n", 1)[1].replace(".include benches/", f".include {ROOT}/benches/")
-
-
-def start(folder, corner, text):
-    """An ngspice batch run of a deck at a corner, in its own folder, one thread."""
-    process, temperature, vdd = CORNERS[corner]
-    netlists = [KIT_CELLS, *EXTRACTED, *(adder_netlist(cell) for cell in ADDER_CELLS)]
-    missing = [str(path) for path in [MODELS, *netlists] if not path.is_file()]
-    if missing:
-        pytest.fail(f"missing inputs (run make library first): {missing}")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    lines = [f"* {corner}", f".lib {MODELS} {process}", f".temp {temperature}", f".param vdd={vdd}",
-             ".option seed=1", *(f".include {path}" for path in netlists)]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text("\n".join(lines) + "\n" + body(text))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
 
 
 def driver_alone(deck):
@@ -65,13 +44,13 @@ def driver_alone(deck):
                              "quit", ".endc", ".end"]) + "\n"
 
 
-@pytest.fixture(scope="module", params=list(CORNERS))
+@pytest.fixture(scope="module", params=CORNERS)
 def figures(request, tmp_path_factory):
     corner = request.param
-    vdd = CORNERS[corner][2]
+    vdd = cells.corner(corner).vdd
     root = tmp_path_factory.mktemp(f"rca16_clock_{corner}")
     deck = gen_rca16.deck(adds=ADDS)
-    runs = [start(root / "adder", corner, deck), start(root / "alone", corner, driver_alone(deck))]
+    runs = [start(root / "adder", body(deck), corner), start(root / "alone", body(driver_alone(deck)), corner)]
     for process in runs:
         finish(process)
     bench = benchpost.rca16(waves.read_table(root / "adder" / "rca16.dat"), vdd, adds=len(ADDS))
