@@ -21,7 +21,7 @@ LIBERTY    := $(CORNERS:%=build/lib/ocftl__%.lib)
 MODELS     := $(CELLS:%=build/verilog/%.v)
 CHAR_CODE  := $(addprefix python/ocftl/,char.py cells.py measure.py models.py session.py templates/corner.sp.j2)
 
-.PHONY: library venv schematics layouts extract characterise lef lib rules corners blocks \
+.PHONY: library venv schematics layouts extract characterise lef lib rules corners blocks block-views compare \
         datasheets bound bench-char char-accuracy test hvtp4 signoff check pending clean
 .DELETE_ON_ERROR:
 
@@ -124,27 +124,92 @@ bound: $(SCHEMATICS) venv
 # ===========================================================================
 # Later views
 # ===========================================================================
-blocks:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2
-	@exit 1
+# Routed blocks of ORFS, each in its own run folder under build/block, from
+# the committed LEF and typical Liberty and the GDS just drawn. Each flow
+# runs on one thread, and make runs the flows side by side. The flow's make
+# gets none of this make's flags, with which it finds no rule for its
+# floorplan's SDC.
+FLOW_HOME   ?= /opt/orfs/flow
+BLOCKS      := rca16_ocftl rca16_hd ocftl_rows
+BLOCK_FLOWS := $(BLOCKS:%=build/block/%/flow.done)
+BLOCK_CODE  := block/gen_netlist.py block/common.mk $(wildcard block/hooks/*.tcl)
+KIT_LIB     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__
+BLOCK_STA   := $(BLOCKS:%=build/block/%/sta.done) build/block/rca16_ocftl_short/sta.done
+BLOCK_CHECKS := $(BLOCKS:%=build/block/%/check.txt)
+
+blocks: venv
+	$(MAKE) -j3 block-views
+
+block-views: $(BLOCK_FLOWS) $(BLOCK_STA) $(BLOCK_CHECKS)
+
+# rca16_ocftl against rca16_hd, with the rca16 bench of the last signoff run;
+# run by hand after make check, and the report is committed
+compare: venv
+	$(CHAR) ocftl.blockcompare --blocks build/block --bench build/signoff/ocftl/spec/rca16 \
+	    --lib $(KIT_LIB)tt_025C_1v80.lib --lib lib/ocftl__tt_025C_1v80.lib \
+	    --run "$(RUN)" --out reports/rca16_compare.md
+
+build/block/%/flow.done: block/%/config.mk block/%/constraint.sdc $(BLOCK_CODE) $(LAYOUTS) \
+                         $(CELLS:%=lef/%.lef) lib/ocftl__tt_025C_1v80.lib $(VENV)/installed
+	rm -rf build/block/$*
+	$(PYTHON) block/gen_netlist.py $* --out build/block/$*/$*.v
+	@start=$$(date +%s); \
+	cd build/block/$* && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/$*/config.mk \
+	    OCFTL=$(CURDIR) BLOCK_BUILD=$(CURDIR)/build/block/$* WORK_HOME=$(CURDIR)/build/block/$* \
+	    NUM_CORES=1 > flow.log 2>&1 || { tail -30 flow.log; exit 1; }; \
+	echo "block $*: ORFS flow $$(( $$(date +%s) - start )) s"
+	touch $@
+
+# The rca16_ocftl netlist with a two-stage window driver, timed before
+# placement; its window is shorter than the least passing one
+build/block/rca16_ocftl_short/rca16_ocftl.v: $(BLOCK_CODE) $(VENV)/installed
+	$(PYTHON) block/gen_netlist.py rca16_ocftl --stages 2 --out $@
+
+build/block/rca16_ocftl_short/sta.done: build/block/rca16_ocftl_short/rca16_ocftl.v block/sta.tcl \
+                                        block/rca16_ocftl/constraint.sdc $(CORNERS:%=lib/ocftl__%.lib) \
+                                        python/ocftl/blocksta.py
+	for corner in $(CORNERS); do \
+	    BLOCK_VERILOG=$< BLOCK_TOP=rca16_ocftl BLOCK_SDC=block/rca16_ocftl/constraint.sdc BLOCK_SPEF= \
+	    BLOCK_LIBS="$(KIT_LIB)$$corner.lib lib/ocftl__$$corner.lib" BLOCK_LAUNCH=fall \
+	        sta -no_init -no_splash -exit block/sta.tcl > $(@D)/sta_$$corner.txt 2>&1 || exit 1; \
+	    $(CHAR) ocftl.blocksta $(@D)/sta_$$corner.txt --out $(@D)/sta_$$corner.json || exit 1; \
+	done
+	touch $@
+
+# OpenSTA of each routed block with its parasitics, at tt and ss
+FINAL = build/block/$(1)/results/sky130hd/$(1)/base/6_final
+build/block/%/sta.done: build/block/%/flow.done block/%/constraint.sdc block/sta.tcl python/ocftl/blocksta.py
+	for corner in $(CORNERS); do \
+	    BLOCK_VERILOG=$(call FINAL,$*).v BLOCK_TOP=$* BLOCK_SDC=block/$*/constraint.sdc \
+	    BLOCK_SPEF=$(call FINAL,$*).spef BLOCK_LIBS="$(KIT_LIB)$$corner.lib lib/ocftl__$$corner.lib" \
+	    BLOCK_LAUNCH=$(if $(filter rca16_hd,$*),rise,fall) \
+	        sta -no_init -no_splash -exit block/sta.tcl > $(@D)/sta_$$corner.txt 2>&1 || exit 1; \
+	    $(CHAR) ocftl.blocksta $(@D)/sta_$$corner.txt --out $(@D)/sta_$$corner.json || exit 1; \
+	done
+	touch $@
+
+# the routed netlist against the block's own
+build/block/%/check.txt: build/block/%/flow.done python/ocftl/blockcheck.py $(VENV)/installed
+	$(CHAR) ocftl.blockcheck --own build/block/$*/$*.v --final $(call FINAL,$*).v --out $@
 
 # ===========================================================================
 # Checks
 # ===========================================================================
 # One test file to a worker, so that a file's module fixtures run once
-test: library venv
+test: library blocks venv
 	$(PYTHON) -m pytest -q -n auto --dist loadfile tests
 
 # hvtp.4 is not in signoff's DRC deck, so the project's one-rule check runs
 # on every cell alone and beside the kit's inv_1 on every side and flip.
-hvtp4: layouts venv
+hvtp4: layouts blocks venv
 	$(PYTHON) python/ocftl/hvtp4.py --out build/hvtp4 $(LAYOUTS)
+	$(PYTHON) python/ocftl/hvtp4.py --out build/hvtp4-blocks --alone $(call FINAL,ocftl_rows).gds
 
 pending:
 	@echo "signoff/pending (open items):"
 	@grep -v -E '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 
-signoff: library venv
+signoff: library blocks venv
 	signoff run $(CONFIG)
 
 check: test pending hvtp4 signoff

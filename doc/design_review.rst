@@ -24,7 +24,7 @@ The plan of the library was reviewed once before any design work (Design review 
      - The 16-bit alternating adder ripples through "input falls, output rises" edges inside the window, which a Liberty with only the rising-input D-Q arc does not time.
      - high
      - An A-fall to Y-rise arc with when "!CLK & !CLKB" on every EE-FTL data pin.
-     - The window arc (when "!CLK&!CLKB") on every data pin of ocftl_inv_1, ocftl_carryb_1, ocftl_sumb_1 (K_N included) and ocftl_fa_1 in the Liberty at tt and ss, compared with ngspice by signoff's arcs check, and tests/test_sta.py (a three-stage chain in OpenSTA times C-Q, D-Q and the window arc on one path). The block part is open: ocftl-project:block:rca16_ocftl (STA delay of rca16_ocftl within 20% of the rca16 bench, and negative slack with a 1 ns window at tt).
+     - The window arc (when "!CLK&!CLKB") on every data pin of ocftl_inv_1, ocftl_carryb_1, ocftl_sumb_1 (K_N included) and ocftl_fa_1 in the Liberty at tt and ss, compared with ngspice by signoff's arcs check, and tests/test_sta.py (a three-stage chain in OpenSTA times C-Q, D-Q and the window arc on one path). The block part (doc/blocks.md): OpenSTA on the routed rca16_ocftl (make blocks, block/sta.tcl) gives 3.369 ns from the CLK fall to the last sum at tt and 4.620 ns at ss, 1.56 times the settle time that the rca16 bench measures on the extracted cells (2.166 and 2.958 ns, reports/rca16_compare.md), outside the 20%; ocftl-project:block:rca16_sta_delay holds the miss. The copy with the two-stage driver (a 1.072 ns window by STA at tt) reports -1.570 ns of window slack at tt and -1.467 ns at ss, which tests/test_blocks.py checks.
    * - 2
      - A delay line ahead of an inverter keeps CLKB high for the whole window at the start of reset, so CLKB fights T4 through T2 (74 uA per stage at tt).
      - high
@@ -34,12 +34,12 @@ The plan of the library was reviewed once before any design work (Design review 
      - ORFS's remove_buffers deletes the window delay cells during global placement.
      - high
      - set_dont_touch on the window driver, the adder cells and the carry nets before global placement.
-     - Open: ocftl-project:block:rca16_ocftl and ocftl:routed (each window cell in 6_final.v, and STA's CLK-fall to CLKB-rise delay at least the least passing window).
+     - block/hooks/keep.tcl sets dont_touch before the floorplan on every window driver, EE-FTL cell, adder bit and the nets they drive, and python/ocftl/blockcheck.py finds every one of them in 6_final.v of rca16_ocftl, rca16_hd and ocftl_rows in make blocks and in tests/test_blocks.py (tests/test_blockcheck.py plants a removed and a resized delay cell). STA's CLK-fall to CLKB-rise delay of the routed rca16_ocftl is 3.126 ns at tt and 6.544 ns at ss, against least passing windows of 2.05 and 2.80 ns (tests/test_blocks.py).
    * - 4
      - OpenSTA pairs the window setup check with the next cycle's CLKB rise, so any window passes.
      - high
      - A zero-cycle multicycle path on the pins checked against CLKB in every block SDC.
-     - A setup_rising constraint against CLKB on every data pin of the EE-FTL cells, and tests/test_char_crosscheck.py (a falling A of ocftl_inv_1) and tests/test_adder_crosscheck.py (a rising A of ocftl_fa_1) check one entry each by a second simulation (signoff lists them as not simulated under the configured legal and precharge). The SDC part is open: ocftl-project:block:rca16_ocftl (a copy with a window below the least passing one reports negative slack).
+     - A setup_rising constraint against CLKB on every data pin of the EE-FTL cells, and tests/test_char_crosscheck.py (a falling A of ocftl_inv_1) and tests/test_adder_crosscheck.py (a rising A of ocftl_fa_1) check one entry each by a second simulation (signoff lists them as not simulated under the configured legal and precharge). Each block SDC sets the zero-cycle multicycle path from the falling edge of clk on every EE-FTL data pin (doc/blocks.md, section 3), and the copy of rca16_ocftl with the two-stage driver reports negative window slack at tt and ss (tests/test_blocks.py). The routed block itself reports -0.361 ns at tt, where the bench passes, and +1.794 ns at ss; ocftl-project:block:rca16_window_slack_tt holds the tt miss.
    * - 5
      - The ratioed low of ocftl_sumb_1 (199 mV at tt, 236 mV at ss 100 C) lies outside the 10% band of signoff's logic check.
      - medium
@@ -133,7 +133,7 @@ The plan's section 11 was reviewed once (Design review of the architecture, find
      - OpenSTA takes CLK and CLKB as independent inputs, so a window state (CLK and CLKB both low) in a leakage group is charged two to three times its true share: a copy of the tt Liberty with ocftl_inv_1's contention state at 72 uW gave 24.0 uW in report_power where the true contention power was 7.2 uW.
      - high
      - The Liberty keeps leakage states for the reset and the hold only, the datasheets give the contention current of each window state, and the README tells how to add it to a block's power (the current of each contended stage times vdd times the window, once per cycle). Energy per add is taken from the benches.
-     - tests/test_leakage_states.py reads the committed Liberty at tt and ss and fails on any leakage group of an EE-FTL cell that holds with CLK and CLKB low, with planted groups just inside and just outside the window and garbled files. The README's section 3 gives the way to add the contention. The comparison of OpenSTA's power of rca16_ocftl with the bench's energy per add is open with the routed block (ocftl-project:block:rca16_compare).
+     - tests/test_leakage_states.py reads the committed Liberty at tt and ss and fails on any leakage group of an EE-FTL cell that holds with CLK and CLKB low, with planted groups just inside and just outside the window and garbled files. The README's section 3 gives the way to add the contention. reports/rca16_compare.md, section 3, lists the flow's report_power of rca16_ocftl over one 8 ns cycle beside the bench's energy per add and states the difference.
    * - 12
      - The plain-FTL adder's single clocked pull-up over three series nfets sits at 363 mV at tt and 406 mV at ss on schematic devices, against the locked VOL row of 300 mV.
      - high
@@ -158,4 +158,4 @@ The plan's section 11 was reviewed once (Design review of the architecture, find
      - TritonCTS takes every net that the clock reaches through a C-Q arc for a clock net, puts buffer trees on the carry nets and clones ocftl_clkinv_2 once for each EE-FTL cell.
      - high
      - CTS_ARGS with -clk_nets naming the root clock net only, set_dont_touch on the CLKB driver in a PRE_CTS_TCL hook, and a check of each routed block's final netlist against its own.
-     - Open: the routed blocks are not built yet (ocftl-project:block:rca16_ocftl, rca16_hd and ocftl_rows).
+     - The recipe is in block/rca16_ocftl/config.mk, block/ocftl_rows/config.mk and block/hooks (doc/blocks.md, section 2). python/ocftl/blockcheck.py compares each routed block's 6_final.v with its own netlist in make blocks, and tests/test_blockcheck.py plants a cloned ocftl_clkinv_2, a clock buffer on a carry net, a buffer on a sum net and a resized delay cell, each of which fails, while the block's own netlist passes. On its first run the check found four more ocftl_clkinv_2 in rca16_ocftl, the dummy loads clkload1 to clkload4 that CTS had taken from the library, so block/common.mk puts every ocftl_* cell in DONT_USE_CELLS. 6_final.v of rca16_ocftl now holds 16 ocftl_carryb_1, 16 ocftl_sumb_1, one ocftl_clkinv_2 and the 13 kit cells of the window driver, exactly those of its netlist.

@@ -512,6 +512,45 @@ def test_rca16_least_window_in_both_orders():
     assert adds(data, VDD)["window_ps"] == pytest.approx(1000, abs=1)
 
 
+def test_rca16_settle_by_hand():
+    # every output that moves ramps from 0 at 3.6 ns to its level at 4.5 ns,
+    # through vdd/2 at 4.05 ns, and CLK passes vdd/2 at 4.025 ns
+    assert adds(adder_table(), VDD)["settle_ps"] == pytest.approx(25, abs=2)
+
+
+def late_sum(data, rise_ns, add):
+    """s3 rises through vdd/2 at rise_ns in the given add and stays low in the other."""
+    start = 4.0 if add == 0 else 7.0
+    points = [(0, 0), (start, 0), (rise_ns - 0.05, 0), (rise_ns + 0.05, VDD), (start + 2.4, VDD),
+              (start + 2.5, 0), (10, 0)]
+    data["v(s3)"] = wave(points, ADDER_END)[1]
+    return data
+
+
+def test_rca16_settle_is_the_latest_add_in_both_orders():
+    first = late_sum(adder_table(), 4.8, add=0)
+    assert adds(first, VDD)["settle_ps"] == pytest.approx(775, abs=2)
+    second = late_sum(adder_table(), 7.3, add=1)
+    assert adds(second, VDD)["settle_ps"] == pytest.approx(275, abs=2)
+    # a sum of the first add rising late while one of the second rises later
+    both = late_sum(adder_table(), 4.3, add=0)
+    both["v(s5)"] = wave([(0, 0), (7.5, 0), (7.6, VDD), (9.4, VDD), (9.5, 0), (10, 0)], ADDER_END)[1]
+    assert adds(both, VDD)["settle_ps"] == pytest.approx(525, abs=2)
+
+
+def test_rca16_settle_takes_the_fall_after_a_glitch():
+    # an even sum that pre-evaluates high and falls back at 4.6 ns, past vdd/2 at 4.6
+    data = adder_table()
+    data["v(s2_n)"] = wave([(0, 0), (4.05, 0), (4.25, VDD), (4.55, VDD), (4.65, 0), (10, 0)], ADDER_END)[1]
+    assert adds(data, VDD)["settle_ps"] == pytest.approx(575, abs=2)
+
+
+def test_rca16_settle_leaves_the_reset_out():
+    # the outputs fall at 6.5 to 6.6 ns, after the CLK rise at 6 ns
+    figures = adds(adder_table(), VDD)
+    assert figures["settle_ps"] < 100
+
+
 def test_rca16_needs_every_add_and_the_first_evaluate():
     with pytest.raises(MeasureError):
         benchpost.rca16(adder_table(), VDD)

@@ -265,6 +265,31 @@ def clock_energy(time, clk, current, vdd, delivered):
     return energies
 
 
+def adder_outputs():
+    """Sum and carry waveforms of every bit, even bits inverted."""
+    names = []
+    for bit in range(BITS):
+        suffix = "" if bit % 2 else "_n"
+        names += [f"v(s{bit}{suffix})", f"v(c{bit + 1}{suffix})"]
+    return names
+
+
+def last_output_edge(table, time, vdd, fall, end):
+    """Last vdd/2 crossing, in either sense, of any sum or carry between a
+    CLK fall and the start of the next reset; the fall itself if none moves."""
+    last = fall
+    for name in adder_outputs():
+        values = column(table, name)
+        for edge in ("rise", "fall"):
+            try:
+                at = last_crossing(time, values, vdd / 2, edge, end)
+            except MeasureError:
+                continue
+            if at > fall:
+                last = max(last, at)
+    return last
+
+
 def rca16(table, vdd, adds=ADDS):
     """Figures of the rca16 deck. Its first evaluate only sets the adder up;
     each add after it has the whole cycle from the CLK rise before its reset
@@ -278,8 +303,10 @@ def rca16(table, vdd, adds=ADDS):
 
     errors = 0
     propagating = set()
-    for _, rise in measured:
+    settle = 0.0
+    for fall, rise in measured:
         at = reset_starts(time, clk, vdd, rise)
+        settle = max(settle, last_output_edge(table, time, vdd, fall, at) - fall)
 
         # operands, odd bits inverted at their pins
         first = second = 0
@@ -325,6 +352,7 @@ def rca16(table, vdd, adds=ADDS):
         "energy_clk_cells_fj": mean(into_cells) * 1e15,
         "energy_clk_driver_fj": (mean(into_all) - mean(into_cells)) * 1e15,
         "window_ps": window * 1e12,
+        "settle_ps": settle * 1e12,
     }
 
 

@@ -33,7 +33,7 @@ export ADDITIONAL_LIBS = $(OCFTL)/lib/ocftl__tt_025C_1v80.lib
 export ADDITIONAL_GDS  = $(foreach cell,$(OCFTL_CELLS),$(OCFTL)/build/gds/$(cell).gds)
 ```
 
-The Liberty describes an EE-FTL cell as a clocked combinational cell whose stage outputs are 0 while CLK is high (the outputs of ocftl_fa_1, behind inverters, are 1), with a C-Q arc from CLK, a reset arc, a D-Q arc and a window arc from each data input, and a setup against the rise of CLKB for every data edge that needs a stage to rise (doc/characterisation.md). CLK reaches the outputs through the C-Q arc, so OpenSTA counts them as part of the clock network and prints such paths in full only with `report_checks -format full_clock_expanded`. The Verilog models in verilog/ hold the same function and specify delays from the typical Liberty. Every cell of the window driver, the EE-FTL cells and their nets must be set_dont_touch before global placement, because the resizer removes delay cells whose function is a buffer.
+The Liberty describes an EE-FTL cell as a clocked combinational cell whose stage outputs are 0 while CLK is high (the outputs of ocftl_fa_1, behind inverters, are 1), with a C-Q arc from CLK, a reset arc, a D-Q arc and a window arc from each data input, and a setup against the rise of CLKB for every data edge that needs a stage to rise (doc/characterisation.md). CLK reaches the outputs through the C-Q arc, so OpenSTA counts them as part of the clock network and prints such paths in full only with `report_checks -format full_clock_expanded`. The Verilog models in verilog/ hold the same function and specify delays from the typical Liberty. Every cell of the window driver, the EE-FTL cells and their nets must be set_dont_touch before global placement, because the resizer removes delay cells whose function is a buffer. Clock tree synthesis needs more than that: it must be given the root clock net alone (CTS_ARGS with -clk_nets), ocftl_clkinv_2 must stay dont_touch through it, and the OCFTL cells must be in DONT_USE_CELLS, or CTS buffers the carry nets, clones the CLKB driver and takes ocftl_clkinv_2 for its dummy loads. The routed blocks in block/ (doc/blocks.md) carry the whole recipe in their config.mk and hook files, and `make blocks` builds them.
 
 A block's report_power leaves out the contention current of the window. In the window (CLK and CLKB both low) every stage whose pull-down is on draws current through its clocked pull-up until CLKB rises. OpenSTA takes CLK and CLKB as independent inputs, so a window state in a leakage group would be charged two to three times its true share of the cycle (Design review of the architecture, finding 11). The Liberty therefore holds leakage states for the reset and the hold only, and tests/test_leakage_states.py keeps every window state out of the leakage groups of every EE-FTL cell at every corner. In an adder this current is most of the energy: about 2700 fJ of the 4155 fJ that the cells of the 16-bit adder draw per add at tt (doc/window_driver.md, section 4). To add it to a block's power, take for each stage that is contended in a cycle its contention current from section 5 of its datasheet, times vdd, times the window W, once per cycle. The datasheet also gives each state's charge per ns of window, so the energy of one contended stage in one cycle is that charge times W times vdd (for ocftl_carryb_1 at tt, 37.3 fC per ns times 2.98 ns times 1.8 V, about 200 fJ), and the power is the sum over the contended stages times the clock frequency.
 
@@ -45,7 +45,7 @@ The main job builds every view of every cell (schematic netlists, layouts, LEF, 
 make library
 ```
 
-The test command runs the project's tests and then the sign-off:
+The test command builds the routed blocks with OpenROAD-flow-scripts ($FLOW_HOME, /opt/orfs/flow by default), then runs the project's tests and the sign-off:
 
 ```sh
 make check
@@ -55,7 +55,7 @@ The committed views (lef/, lib/, verilog/) are refreshed from build/ only on req
 
 Two targets measure the characteriser itself, and CI runs neither. `make bench-char` characterises every cell at tt and ss again from scratch in build/bench-char and prints the transients, simulated time and CPU and wall time of each session, which reports/characterisation_time.md keeps for one run on 8 cores and one on 2. `make char-accuracy` runs the characteriser of commit 8d21e67 with a 2 ps step cap and finer setup searches (the patch reports/characterisation_reference.patch) as a reference, about an hour on 8 cores, and writes reports/characterisation_accuracy.md, every table of today's characteriser against it. That report compares the method of commit 4283969, which filled each timing group from the side state that was slowest at one probe point, as the reference does. Since every entry became the worst of every side state and phase (doc/characterisation.md, section 1), the tables differ from that reference by design wherever another state is slower, and `make char-accuracy` has not been run on the new method.
 
-The build needs the tools of the chip machine on PATH (Magic, Netgen, xschem, ngspice, KLayout, python3), the sky130A process kit under $PDK_ROOT, and the sign-off command `signoff`, a tool of the machine that is not part of this repository. The first target that runs the project's Python (`make check` on a new clone) makes a virtual environment in .venv at the root of the repository with `python3 -m venv` and installs the pinned packages of requirements.txt into it from PyPI. It is made again whenever requirements.txt changes, and `make venv` makes it alone. Nothing is installed outside the repository. pip keeps its download cache in $HOME/.cache/pip, and the netlister creates $HOME/.xschem, without which some xschem runs write no netlist. Only a last line of SIGNOFF PASS from `signoff run signoff/ocftl.toml` is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and no release is cut while that list holds a row.
+The build needs the tools of the chip machine on PATH (Magic, Netgen, xschem, ngspice, KLayout, OpenROAD, OpenSTA, python3) and OpenROAD-flow-scripts, the sky130A process kit under $PDK_ROOT, and the sign-off command `signoff`, a tool of the machine that is not part of this repository. The first target that runs the project's Python (`make check` on a new clone) makes a virtual environment in .venv at the root of the repository with `python3 -m venv` and installs the pinned packages of requirements.txt into it from PyPI. It is made again whenever requirements.txt changes, and `make venv` makes it alone. Nothing is installed outside the repository. pip keeps its download cache in $HOME/.cache/pip, and the netlister creates $HOME/.xschem, without which some xschem runs write no netlist. Only a last line of SIGNOFF PASS from `signoff run signoff/ocftl.toml` is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and no release is cut while that list holds a row.
 
 ## 5 Repository
 
@@ -66,10 +66,11 @@ The repository is laid out by stage of the flow, as in the table below.
 | cells/NAME/ | xschem schematic and symbol, and cells/netlist.sh |
 | layout/ | rule table and its generator, Magic template, layout/cells/NAME.tcl, hvtp.4 deck |
 | benches/ | ngspice decks of the sign-off benches, the window drivers and the rca16 deck's generator |
-| python/ocftl/ | characteriser and its accuracy comparison, Liberty, Verilog and datasheet writers, bench post-processing, hvtp.4 check, one-row bound |
+| python/ocftl/ | characteriser and its accuracy comparison, Liberty, Verilog and datasheet writers, bench post-processing, hvtp.4 check, one-row bound, routed netlist check, STA figures and adder comparison |
 | lef/ | committed LEF, written by Magic |
 | lib/, verilog/ | committed Liberty and Verilog models, written by the characteriser |
 | signoff/ | locked limits, configuration, pending list |
-| doc/ | window driver and benches, characterisation, datasheets, design review table |
-| reports/ | cell widths against the one-row bound, the characteriser's accuracy against its reference run and its time |
+| doc/ | window driver and benches, characterisation, routed blocks, datasheets, design review table |
+| block/ | ORFS designs of the routed blocks: netlist generator, config.mk, SDC, flow hooks and OpenSTA script |
+| reports/ | cell widths against the one-row bound, the characteriser's accuracy against its reference run and its time, the routed adders side by side |
 | tests/ | pytest tests, their inputs in tests/cases, and the planted faults in tests/faults |

@@ -1,0 +1,56 @@
+<!--
+---------------------------------------------------------------------------
+blocks.md  routed blocks of the library
+---------------------------------------------------------------------------
+-->
+
+# Routed blocks
+
+## 1 Blocks
+
+Three blocks are placed and routed by OpenROAD-flow-scripts on the sky130hd platform, with the library added through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS as the README tells a user to do. They are listed below.
+
+| Block | Content | Purpose |
+|---|---|---|
+| rca16_ocftl | The 16-bit alternating adder of ocftl_carryb_1 and ocftl_sumb_1 on ocftl_adder_window_driver, a sky130_fd_sc_hd__dfxtp_1 on every port | Area and delay against the kit |
+| rca16_hd | The same ports and flops with sixteen sky130_fd_sc_hd__fa_1, COUT to CIN | Kit reference |
+| ocftl_rows | rca16_ocftl, the 20-stage ocftl_inv_1 chain and one ocftl_fa_1 bit, the chain and the bit on ocftl_window_driver | signoff's routed check, the hvtp.4 check of a block |
+
+block/gen_netlist.py writes the gate netlist of each block, which enters the flow as SYNTH_NETLIST_FILES without synthesis. The odd bits of the alternating adder take their operands through a sky130_fd_sc_hd__inv_1 ahead of the input flop, and the even bits give SUM_N, which an inverter behind the output flop turns back into SUM. The window drivers are those of the benches (Window driver and benches, section 1), cell for cell. `make blocks` runs each flow in its own folder under build/block, one thread each and three at a time, then OpenSTA and the netlist check below. Every block shares block/common.mk: an 8 ns clock high for 1 ns, 40% core utilisation, a placement density of 0.50 and OR_SEED 1.
+
+## 2 Flow settings
+
+The flow must leave the window drivers and the EE-FTL cells as drawn. The settings below do that, each for the reason given.
+
+| Setting | Reason |
+|---|---|
+| PRE_FLOORPLAN_TCL and POST_CTS_TCL: block/hooks/keep.tcl | dont_touch on every ocftl_* instance, the window drivers, the adder and chain bits (the kit fa_1 of rca16_hd too) and every net they drive, before the floorplan's and global placement's remove_buffers (design review, finding 3) |
+| PRE_PDN_TCL: block/hooks/release.tcl, POST_PDN_TCL: keep.tcl | global_connect skips dont_touch instances (ODB-0383) and would leave them off VPWR and VGND |
+| PRE_CTS_TCL: block/hooks/pre_cts.tcl | dont_touch lifted from the cells on the root clock net, which CTS must reconnect (ODB-0370), and kept on ocftl_clkinv_2, so that repair_clock_inverters does not clone it (finding 16) |
+| CTS_ARGS = -clk_nets clk -sink_clustering_enable -repair_clock_nets | CTS builds a tree on the root net alone, not on the carry nets that the clock reaches through the C-Q arcs (finding 16) |
+| SKIP_CTS_REPAIR_TIMING = 1 | the repair of the CTS step would run while the cells on the root net are unprotected |
+| DONT_USE_CELLS = ocftl_* | CTS took ocftl_clkinv_2 for four dummy loads (clkload1 to clkload4), which the netlist check found |
+| POST_GLOBAL_ROUTE_TCL: block/hooks/clock.tcl | ORFS's write_ref_sdc.tcl re-creates the clock from its period alone, so every later step timed a 50% duty; the hook restores the design SDC's clock |
+| SKIP_INCREMENTAL_REPAIR = 1 (rca16_ocftl, ocftl_rows) | repair_timing after global routing stopped with ODB-0445 (no undo for a non-default rule) while working on the negative window slack of section 3, on nets that are all dont_touch |
+
+## 3 Timing
+
+The clock is high for the 1 ns reset and low for the evaluate. The input flops launch on the rising edge, so the operands settle during the reset, and the output flops capture on the next rising edge. Each block's SDC (block/NAME/constraint.sdc) makes the following exceptions.
+
+| Exception | Reason |
+|---|---|
+| set_propagated_clock from the start | CLKB comes from clk through the window driver, and an ideal clock would give it no delay |
+| set_disable_timing from B of every OR and NOR of a window driver | CLKB rises only when the last delay stage has fallen, but STA would take the early rise through the CLK input of each OR; with the arcs cut, CLKB rises through the delay chain alone, and its fall at the start of reset, which no check uses, is timed late |
+| set_multicycle_path 0 -setup -fall_from clk to every EE-FTL data pin | the CLKB rise that ends a window comes from the CLK fall that starts it, and OpenSTA would pair the setup check with the next cycle's CLKB (finding 4) |
+
+block/sta.tcl runs OpenSTA on the routed netlist with its SPEF, the block's own SDC and the Liberty of the kit and of the library at each corner, and python/ocftl/blocksta.py reads its report. The delay of rca16_ocftl runs from the CLK fall at its first EE-FTL stage to the last sum or carry at an output flop. The window is the CLK fall at that stage to the CLKB rise at the stage whose setup check is the worst. A copy of rca16_ocftl with the two-stage ocftl_window_driver is timed before placement and must show negative window slack at both corners.
+
+## 4 Checks
+
+python/ocftl/blockcheck.py compares 6_final.v with the block's own netlist. Every kept instance (the names of keep.tcl) must be there exactly once with its own cell, no other instance of an ocftl_* cell may appear, and every net that a kept cell drives must connect exactly the pins that it connects in the block's own netlist. A missing or unreadable 6_final.v fails. The check runs in `make blocks`, and tests/test_blocks.py runs it again on every block with the STA figures of section 3.
+
+signoff's routed check takes the GDS and database of ocftl_rows, and `make hvtp4` runs the project's hvtp.4 check on the same GDS.
+
+## 5 Figures
+
+The figures of the last run are in reports/rca16_compare.md, written by `make compare` from the flows' reports, the OpenSTA reports and the rca16 bench of the signoff run.
