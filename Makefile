@@ -132,7 +132,7 @@ bound: $(SCHEMATICS) venv
 FLOW_HOME   ?= /opt/orfs/flow
 BLOCKS      := rca16_ocftl rca16_hd ocftl_rows
 BLOCK_FLOWS := $(BLOCKS:%=build/block/%/flow.done)
-BLOCK_CODE  := block/gen_netlist.py block/common.mk $(wildcard block/hooks/*.tcl)
+BLOCK_CODE  := block/gen_netlist.py block/common.mk block/eeftl.mk $(wildcard block/hooks/*.tcl)
 KIT_LIB     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__
 BLOCK_STA   := $(BLOCKS:%=build/block/%/sta.done) build/block/rca16_ocftl_short/sta.done
 BLOCK_CHECKS := $(BLOCKS:%=build/block/%/check.txt)

@@ -20,6 +20,16 @@ export CORE_UTILIZATION    = 40
 export PLACE_DENSITY       = 0.50
 export OR_SEED             = 1
 
+# ===========================================================================
+# Kept cells
+# ===========================================================================
+# The window drivers, the adder and chain bits and the nets they drive stay
+# as drawn (block/hooks/keep.tcl), with dont_touch lifted while the power
+# grid connects them
+export PRE_FLOORPLAN_TCL = $(OCFTL)/block/hooks/keep.tcl
+export PRE_PDN_TCL       = $(OCFTL)/block/hooks/release.tcl
+export POST_PDN_TCL      = $(OCFTL)/block/hooks/keep.tcl
+
 # write_ref_sdc.tcl drops the clock's waveform after global routing; the
 # flow erases SDC_FILE by then, so the hook reads BLOCK_SDC
 export POST_GLOBAL_ROUTE_TCL = $(OCFTL)/block/hooks/clock.tcl

@@ -16,7 +16,7 @@ Three blocks are placed and routed by OpenROAD-flow-scripts on the sky130hd plat
 | rca16_hd | The same ports and flops with sixteen sky130_fd_sc_hd__fa_1, COUT to CIN | Kit reference |
 | ocftl_rows | rca16_ocftl, the 20-stage ocftl_inv_1 chain and one ocftl_fa_1 bit, the chain and the bit on ocftl_window_driver | signoff's routed check, the hvtp.4 check of a block |
 
-block/gen_netlist.py writes the gate netlist of each block, which enters the flow as SYNTH_NETLIST_FILES without synthesis. The odd bits of the alternating adder take their operands through a sky130_fd_sc_hd__inv_1 ahead of the input flop, and the even bits give SUM_N, which an inverter behind the output flop turns back into SUM. The window drivers are those of the benches (Window driver and benches, section 1), cell for cell. `make blocks` runs each flow in its own folder under build/block, one thread each and three at a time, then OpenSTA and the netlist check below. Every block shares block/common.mk: an 8 ns clock high for 1 ns, 40% core utilisation, a placement density of 0.50 and OR_SEED 1.
+block/gen_netlist.py writes the gate netlist of each block, which enters the flow as SYNTH_NETLIST_FILES without synthesis. The odd bits of the alternating adder take their operands through a sky130_fd_sc_hd__inv_1 ahead of the input flop, and the even bits give SUM_N, which an inverter behind the output flop turns back into SUM. The window drivers are those of the benches (Window driver and benches, section 1), cell for cell. `make blocks` runs each flow in its own folder under build/block, one thread each and three at a time, then OpenSTA and the netlist check below. Every block shares block/common.mk (40% core utilisation, a placement density of 0.50, OR_SEED 1 and the first rows of the table below), and the blocks with EE-FTL cells add block/eeftl.mk. Every SDC gives an 8 ns clock high for 1 ns.
 
 ## 2 Flow settings
 
