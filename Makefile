@@ -41,7 +41,10 @@ $(VENV)/installed: requirements.txt
 # ===========================================================================
 # Views
 # ===========================================================================
-library: schematics layouts extract characterise
+# The routed blocks take the layouts and the committed LEF and Liberty, so
+# they run beside the characterisation
+library: schematics layouts extract
+	$(MAKE) -j2 characterise blocks
 
 schematics: $(SCHEMATICS)
 layouts: $(LAYOUTS)
@@ -143,7 +146,8 @@ blocks: venv
 block-views: $(BLOCK_FLOWS) $(BLOCK_STA) $(BLOCK_CHECKS)
 
 # rca16_ocftl against rca16_hd, with the rca16 bench of the last signoff run;
-# run by hand after make check, and the report is committed
+# run by hand after make check with RUN naming that run, and the report is
+# committed
 compare: venv
 	$(CHAR) ocftl.blockcompare --blocks build/block --bench build/signoff/ocftl/spec/rca16 \
 	    --lib $(KIT_LIB)tt_025C_1v80.lib --lib lib/ocftl__tt_025C_1v80.lib \

@@ -101,7 +101,7 @@ def report(ocftl, hd, bench, run):
              "Written by python/ocftl/blockcompare.py (make compare); do not edit.",
              "-->", "",
              "# rca16_ocftl against rca16_hd", "",
-             f"Both blocks were placed and routed by ORFS on sky130hd from {run}. Each has 33 input and "
+             f"Both blocks were placed and routed by ORFS on sky130hd in {run}. Each has 33 input and "
              "17 output sky130_fd_sc_hd__dfxtp_1 flops, an 8 ns clock high for 1 ns, 40% core utilisation "
              "and a placement density of 0.50. The areas are the flow's own (6_report.json), and the "
              "adder's area is that of its cells in 6_final.v by their Liberty areas.", "",
@@ -168,6 +168,8 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run that made the figures")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
+    if not args.run.strip():
+        parser.error("--run must name the run that made the figures")
     try:
         areas = liberty_areas(args.lib)
         ocftl = block(pathlib.Path(args.blocks) / "rca16_ocftl", "rca16_ocftl", areas)

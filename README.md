@@ -39,13 +39,13 @@ A block's report_power leaves out the contention current of the window. In the w
 
 ## 4 Building and testing
 
-The main job builds every view of every cell (schematic netlists, layouts, LEF, extracted netlists, and Liberty and Verilog from the characteriser at tt_025C_1v80 and ss_100C_1v60, with one ngspice process for each cell and corner, as many at once as the machine has cores):
+The main job builds every view of every cell (schematic netlists, layouts, LEF, extracted netlists, and Liberty and Verilog from the characteriser at tt_025C_1v80 and ss_100C_1v60, with one ngspice process for each cell and corner, as many at once as the machine has cores), and beside the characterisation the routed blocks of doc/blocks.md with OpenROAD-flow-scripts ($FLOW_HOME, /opt/orfs/flow by default):
 
 ```sh
 make library
 ```
 
-The test command builds the routed blocks with OpenROAD-flow-scripts ($FLOW_HOME, /opt/orfs/flow by default), then runs the project's tests and the sign-off:
+The test command runs the project's tests and then the sign-off:
 
 ```sh
 make check

@@ -16,7 +16,7 @@ Three blocks are placed and routed by OpenROAD-flow-scripts on the sky130hd plat
 | rca16_hd | The same ports and flops with sixteen sky130_fd_sc_hd__fa_1, COUT to CIN | Kit reference |
 | ocftl_rows | rca16_ocftl, the 20-stage ocftl_inv_1 chain and one ocftl_fa_1 bit, the chain and the bit on ocftl_window_driver | signoff's routed check, the hvtp.4 check of a block |
 
-block/gen_netlist.py writes the gate netlist of each block, which enters the flow as SYNTH_NETLIST_FILES without synthesis. The odd bits of the alternating adder take their operands through a sky130_fd_sc_hd__inv_1 ahead of the input flop, and the even bits give SUM_N, which an inverter behind the output flop turns back into SUM. The window drivers are those of the benches (Window driver and benches, section 1), cell for cell. `make blocks` runs each flow in its own folder under build/block, one thread each and three at a time, then OpenSTA and the netlist check below. Every block shares block/common.mk (40% core utilisation, a placement density of 0.50, OR_SEED 1 and the first rows of the table below), and the blocks with EE-FTL cells add block/eeftl.mk. Every SDC gives an 8 ns clock high for 1 ns.
+block/gen_netlist.py writes the gate netlist of each block, which enters the flow as SYNTH_NETLIST_FILES without synthesis. The odd bits of the alternating adder take their operands through a sky130_fd_sc_hd__inv_1 ahead of the input flop, and the even bits give SUM_N, which an inverter behind the output flop turns back into SUM. The window drivers are those of the benches (Window driver and benches, section 1), cell for cell. `make blocks` runs each flow in its own folder under build/block, one thread each and three at a time, then OpenSTA and the netlist check below, and `make library` runs it beside the characterisation. Every block shares block/common.mk (40% core utilisation, a placement density of 0.50, OR_SEED 1 and the first rows of the table below), and the blocks with EE-FTL cells add block/eeftl.mk. Every SDC gives an 8 ns clock high for 1 ns.
 
 ## 2 Flow settings
 
@@ -45,6 +45,8 @@ The clock is high for the 1 ns reset and low for the evaluate. The input flops l
 
 block/sta.tcl runs OpenSTA on the routed netlist with its SPEF, the block's own SDC and the Liberty of the kit and of the library at each corner, and python/ocftl/blocksta.py reads its report. The delay of rca16_ocftl runs from the CLK fall at its first EE-FTL stage to the last sum or carry at an output flop. The window is the CLK fall at that stage to the CLKB rise at the stage whose setup check is the worst. A copy of rca16_ocftl with the two-stage ocftl_window_driver is timed before placement and must show negative window slack at both corners.
 
+The adder keeps the six-stage ocftl_adder_window_driver of the rca16 bench. In the bench of the .ci/run of commit fce0f74 it gives a window of 2.979 ns at tt and 5.046 ns at ss, against a last sum or carry edge 2.166 and 2.958 ns after the CLK fall (settle_ps) and least passing windows of 2.05 and 2.80 ns (Window driver and benches, section 2). That is 1.45 and 1.80 times the least passing window, above the 1.25 of the window bench, so the driver was not lengthened. OpenSTA on the routed block gives a window of 3.126 ns at tt and 6.544 ns at ss, but it also times the carry 1.56 times slower than the bench, and its window setup slack is -0.361 ns at tt and +1.794 ns at ss (signoff/pending, ocftl-project:block:rca16_window_slack_tt and rca16_sta_delay). The hold of the output flops against the reset arc has 0.120 ns of slack at tt and 0.240 ns at ss.
+
 ## 4 Checks
 
 python/ocftl/blockcheck.py compares 6_final.v with the block's own netlist. Every kept instance (the names of keep.tcl) must be there exactly once with its own cell, no other instance of an ocftl_* cell may appear, and every net that a kept cell drives must connect exactly the pins that it connects in the block's own netlist. A missing or unreadable 6_final.v fails. The check runs in `make blocks`, and tests/test_blocks.py runs it again on every block with the STA figures of section 3.
@@ -53,4 +55,16 @@ signoff's routed check takes the GDS and database of ocftl_rows, and `make hvtp4
 
 ## 5 Figures
 
-The figures of the last run are in reports/rca16_compare.md, written by `make compare` from the flows' reports, the OpenSTA reports and the rca16 bench of the signoff run.
+The flows of `make blocks` on the tree of commit fce0f74, three at a time on the 8 cores of this machine, gave the figures below. Each routed with no detailed-routing violation.
+
+| Block | Standard cells | Cell area | Core area | Flow time | Detailed routing |
+|---|---|---|---|---|---|
+| rca16_ocftl | 249 | 2645.04 um2 | 3798.64 um2 | 211 s | 115 s |
+| rca16_hd | 168 | 1936.86 um2 | 3102.98 um2 | 179 s | 58 s |
+| ocftl_rows | 329 | 3479.59 um2 | 4754.56 um2 | 897 s | 789 s |
+
+The detailed routing of ocftl_rows spends about 10 minutes in its third guides-tiles iteration, on metal1 notches at the CLK pins of ocftl_carryb_1 and ocftl_sumb_1. The output's metal1 strip of those cells runs 0.08 um to the right of the CLK pad, so a via on the pad cannot sit on the met2 track above it, and every route to CLK needs a metal1 jog. The router clears the notches in the end, and the pin is left for the compact stage core (signoff/pending, ocftl-project:budget:blocks). With a placement density of 0.60 the same iteration of rca16_ocftl had not ended after 12 minutes, which is why every block runs at 0.50.
+
+signoff's routed check passed on ocftl_rows (every row cell as now drawn, LVS with 3848 devices matched, no violation in Magic's or KLayout's DRC), and the hvtp.4 check found no marker in its GDS.
+
+The comparison of rca16_ocftl with rca16_hd is in reports/rca16_compare.md, written by `make compare` from the flows' reports, the OpenSTA reports and the rca16 bench of the signoff run.
