@@ -63,7 +63,7 @@ The flows of `make blocks` on the tree of commit fce0f74, three at a time on the
 | rca16_hd | 168 | 1936.86 um2 | 3102.98 um2 | 179 s | 58 s |
 | ocftl_rows | 329 | 3479.59 um2 | 4754.56 um2 | 897 s | 789 s |
 
-The detailed routing of ocftl_rows spends about 10 minutes in its third guides-tiles iteration, on metal1 notches at the CLK pins of ocftl_carryb_1 and ocftl_sumb_1. The output's metal1 strip of those cells runs 0.08 um to the right of the CLK pad, so a via on the pad cannot sit on the met2 track above it, and every route to CLK needs a metal1 jog. The router clears the notches in the end, and the pin is left for the compact stage core (signoff/pending, ocftl-project:budget:blocks). With a placement density of 0.60 the same iteration of rca16_ocftl had not ended after 12 minutes, which is why every block runs at 0.50.
+In .ci/run the flow of ocftl_rows took 736 s on 8 cores (commit fce0f74, blocks in make check), and 1149 s on six cores and 1724 s under taskset -c 0,1 beside the characterisation (commit 1e7bc28). The detailed routing of ocftl_rows spends about 10 minutes in its third guides-tiles iteration, on metal1 notches at the CLK pins of ocftl_carryb_1 and ocftl_sumb_1. The output's metal1 strip of those cells runs 0.08 um to the right of the CLK pad, so a via on the pad cannot sit on the met2 track above it, and every route to CLK needs a metal1 jog. The router clears the notches in the end, and the pin is left for the compact stage core (signoff/pending, ocftl-project:budget:blocks). With a placement density of 0.60 the same iteration of rca16_ocftl had not ended after 12 minutes, which is why every block runs at 0.50.
 
 signoff's routed check passed on ocftl_rows (every row cell as now drawn, LVS with 3848 devices matched, no violation in Magic's or KLayout's DRC), and the hvtp.4 check found no marker in its GDS. The same check pointed at the two adders (`signoff run signoff/ocftl.toml --only routed -D routed=rca16_ocftl`, and rca16_hd) matched 2793 and 2127 devices in LVS and found no DRC violation in either deck. Its items for the row cells that those blocks do not hold fail there, so these runs are not part of make check.
 
