@@ -1,16 +1,13 @@
 # ---------------------------------------------------------------------------
 # test_block_function.py  the block netlists add, evaluated gate by gate
 # ---------------------------------------------------------------------------
-import pathlib
 import random
-import re
 
 import pytest
 
-from ocftl import blockcheck
+from ocftl import blockcheck, cells
 from test_blockcheck import own_text
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 BITS = 16
 ADDS = 200
 SEED = 9
@@ -30,17 +27,11 @@ KIT = {
 }
 
 
-def evaluate_model(cell):
-    """Output functions in evaluate (CLK low) from the cell's committed
-    Verilog model, assign OUT = CLK ? reset : function."""
-    path = ROOT / "verilog" / f"{cell}.v"
-    assert path.is_file(), f"no Verilog model of {cell}"
-    text = path.read_text()
-    functions = {}
-    for output, expression in re.findall(r"assign\s+(\w+)\s*=\s*CLK\s*\?\s*1'b[01]\s*:\s*(.+?);", text):
-        functions[output] = compile(expression, cell, "eval")
-    assert functions, f"no evaluate function in the model of {cell}"
-    return lambda pins: {name: eval(code, {}, dict(pins)) & 1 for name, code in functions.items()}
+def evaluate_model(name):
+    """Output functions in evaluate (CLK low) of an OCFTL cell, from the
+    characteriser's cell table."""
+    outputs = cells.cell(name).outputs
+    return lambda pins: {output.pin: int(cells.evaluate(output.evaluate, pins)) for output in outputs}
 
 
 def simulate(instances, inputs):
@@ -118,5 +109,5 @@ def test_swapped_inversion_is_caught():
 
 def test_missing_model_fails():
     instances = blockcheck.parse(own_text().replace("ocftl_sumb_1 bit4_sum ", "ocftl_nokit_1 bit4_sum "))
-    with pytest.raises(AssertionError):
+    with pytest.raises(cells.CellError):
         simulate(instances, ports(1, 2, 0))

@@ -8,7 +8,7 @@ import pathlib
 import re
 import sys
 
-from ocftl import blockcheck
+from ocftl import blockcheck, tables
 
 BITS = 16
 PERIOD_NS = 8.0
@@ -24,14 +24,12 @@ class CompareError(ValueError):
 
 
 def liberty_areas(paths):
-    """{cell: area} of Liberty files."""
+    """{cell: area} of Liberty files, read by the project's Liberty reader."""
     areas = {}
     for path in paths:
-        text = pathlib.Path(path).read_text()
-        for match in re.finditer(r'\bcell\s*\(\s*"?([\w]+)"?\s*\)\s*\{(.*?)\barea\s*:\s*([\d.]+)', text, re.S):
-            if "cell (" in match.group(2) or "cell(" in match.group(2):
-                continue
-            areas[match.group(1)] = float(match.group(3))
+        for group in tables.read(path).get_groups("cell"):
+            if "area" in group:
+                areas[tables.text(group.args[0])] = float(group["area"])
     if not areas:
         raise CompareError("no cell areas in the Liberty files")
     return areas
@@ -175,7 +173,7 @@ def main(argv=None):
         ocftl = block(pathlib.Path(args.blocks) / "rca16_ocftl", "rca16_ocftl", areas)
         hd = block(pathlib.Path(args.blocks) / "rca16_hd", "rca16_hd", areas)
         bench = {corner: bench_figures(pathlib.Path(args.bench) / corner / "post.log") for corner in CORNERS}
-    except (OSError, ValueError, KeyError) as error:
+    except (OSError, ValueError, KeyError, tables.TableError) as error:
         print(f"blockcompare: {error}", file=sys.stderr)
         return 1
     text = report(ocftl, hd, bench, args.run)

@@ -51,7 +51,7 @@ The adder keeps the six-stage ocftl_adder_window_driver of the rca16 bench. In t
 
 python/ocftl/blockcheck.py compares 6_final.v with the block's own netlist. Every kept instance (the names of keep.tcl) must be there exactly once with its own cell, no other instance of an ocftl_* cell may appear, and every net that a kept cell drives must connect exactly the pins that it connects in the block's own netlist. A missing or unreadable 6_final.v fails. The check runs in `make blocks`, and tests/test_blocks.py runs it again on every block with the STA figures of section 3.
 
-tests/test_block_function.py evaluates each block's own netlist gate by gate, the OCFTL cells by the evaluate functions of their Verilog models and the kit's flops, inverters and fa_1 by their functions, and checks 206 adds (six fixed, 200 drawn with seed 9) of every adder, the chain and the ocftl_fa_1 bit of ocftl_rows. An odd bit given its operand without its inverter fails there.
+tests/test_block_function.py evaluates each block's own netlist gate by gate, the OCFTL cells by the evaluate functions of the characteriser's cell table (python/ocftl/cells.py) and the kit's flops, inverters and fa_1 by their functions, and checks 206 adds (six fixed, 200 drawn with seed 9) of every adder, the chain and the ocftl_fa_1 bit of ocftl_rows. An odd bit given its operand without its inverter fails there.
 
 signoff's routed check takes the GDS and database of ocftl_rows, and `make hvtp4` runs the project's hvtp.4 check on the same GDS.
 
