@@ -44,9 +44,9 @@ Ccq    Ycq  0   {cmax}
 * every input low raises both inner nodes, whose loads are inside the cell;
 * its outputs carry max_capacitance of COUT and SUM.
 .param cmax_carryb = {vdd > 1.7 ? 30e-15 : 31.5e-15}
-.param cmax_sumb = {vdd > 1.7 ? 18.5e-15 : 19e-15}
-.param cmax_fa_cout = {vdd > 1.7 ? 98e-15 : 67.5e-15}
-.param cmax_fa_sum  = {vdd > 1.7 ? 98e-15 : 68e-15}
+.param cmax_sumb = {vdd > 1.7 ? 17.5e-15 : 18e-15}
+.param cmax_fa_cout = {vdd > 1.7 ? 99.5e-15 : 68.5e-15}
+.param cmax_fa_sum  = {vdd > 1.7 ? 99.5e-15 : 69.5e-15}
 Xcq_carryb  VGND VGND VDUT CLK VGND VGND VGND VDUT VDUT Ycq_carryb ocftl_carryb_1
 Ccq_carryb  Ycq_carryb 0 {cmax_carryb}
 Xcq_sumb    VDUT VDUT VGND VGND CLK VGND VGND VGND VDUT VDUT Ycq_sumb ocftl_sumb_1

@@ -127,3 +127,197 @@ proc template_end {} {
     gds write build/gds/$name.gds
     lef write build/lef/$name.lef
 }
+
+# ===========================================================================
+# Compact EE-FTL stage core
+# ===========================================================================
+# One EE-FTL stage without its pull-downs and without T2: nfets X T4 VGND T6
+# Y in a 0.36 um strip from the cell edge, and pfets Y T3 P T1 VPWR of
+# 0.42 um above them. T1 shares the T6 column; T4 joins it through a strap
+# that carries the CLK pad. T3 sits over the T4 column with its X pad above
+# the CLK pad, where X runs straight up from the T4 drain. The stage output
+# Y leaves the nfet by metal 1 along the bottom and up the cell edge to the
+# pfet drain, so no li column stands beside the Y contact: the first
+# pull-down gate follows T6 with its pad right over the Y contact, and T2
+# goes over the pull-downs, where the caller (sum_stage) places it.
+#
+# The first pull-down gate starts 1.305 um from the edge, 0.045 um beyond
+# the contacted pitch of the row: the 0.36 um strip must widen to 0.65 um
+# at least 0.075 um from T6's endcap (poly.4) and 0.25 um before that gate
+# (poly.7).
+#
+# The core needs pull-ups of 0.42 um. With 0.65 um pfets the X pad's
+# contact must stay 0.235 um under them (licon.9), level with the CLK pad,
+# and the two pads no longer fit side by side over T4; the CLK pad cannot
+# move onto the T6 column either, since the 0.65 um strip must then stand
+# 0.19 um from its contact (licon.14) and 0.25 um from the first pull-down
+# gate (poly.7) at once. The carry stages, with pull-ups of 0.65 um, keep
+# the core of ocftl_inv_1.
+#
+#   edge   the x of the cell edge at the core's outer side
+#   dir    1 when the core runs to the right of edge, -1 when to the left
+#
+# Fixed points, as distances from edge: X 0.26, T4 and T3 0.40-0.55,
+# VGND 0.69, T6 and T1 0.83-0.98, Y 1.12, VPWR 1.115, 0.65 um strip from
+# 1.055, first pull-down gate from 1.305, CLK pad (0.69, 0.87), X pad
+# (0.475, 1.39), X metal 1 landing (0.63, 1.39), Y pfet contact
+# (0.26, 1.925), VPWR contact (1.115, 1.925).
+proc core_x {edge dir d} {
+    return [expr {$edge + $dir * $d}]
+}
+
+proc core_rect {layer edge dir d1 y1 d2 y2} {
+    set a [core_x $edge $dir $d1]
+    set b [core_x $edge $dir $d2]
+    rect $layer [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
+}
+
+proc stage_core {edge dir} {
+    # nfets: X T4 VGND T6 Y, 0.36 um up to the step
+    core_rect ndiff $edge $dir 0.135 0.235 1.055 0.595
+    foreach d {0.26 0.69 1.12} { cut ndiffc [core_x $edge $dir $d] 0.42 }
+
+    # CLK: T4, the strap with its pad, and the T6 column on up as T1
+    core_rect poly $edge $dir 0.40 0.105 0.55 0.82
+    core_rect poly $edge $dir 0.40 0.67  0.98 0.82
+    core_rect poly $edge $dir 0.83 0.105 0.98 2.265
+    poly_contact [core_x $edge $dir 0.69] 0.87 x
+
+    # pfets: Y T3 P T1 VPWR, top edge fixed under the hvtp band
+    core_rect pdiff $edge $dir 0.135 1.715 1.24 2.135
+    cut pdiffc [core_x $edge $dir 0.26]  1.925
+    cut pdiffc [core_x $edge $dir 1.115] 1.925
+
+    # T3 over the T4 column, its X pad 0.22 um over the CLK pad and its
+    # contact 0.235 um under the pfets (licon.9)
+    core_rect poly $edge $dir 0.40 1.225 0.55 2.265
+    poly_contact [core_x $edge $dir 0.475] 1.39 y
+
+    # X: T4 drain up to the T3 pad and on to the metal 1 landing
+    core_rect locali $edge $dir 0.175 0.255 0.345 1.475
+    core_rect locali $edge $dir 0.175 1.305 0.715 1.475
+
+    # CLK pad, VGND, and the Y nfet contact kept low
+    core_rect locali $edge $dir 0.525 0.785 0.855 0.955
+    core_rect locali $edge $dir 0.605 0     0.775 0.585
+    core_rect locali $edge $dir 1.035 0.255 1.205 0.585
+
+    # Y: metal 1 from the nfet drain along the bottom and up the edge to
+    # the pfet drain, 0.14 um high under the CLK pad so that a via stack
+    # on the pad clears it
+    cut viali [core_x $edge $dir 1.12] 0.495
+    core_rect metal1 $edge $dir 0.975 0.38 1.265 0.61
+    core_rect metal1 $edge $dir 0.145 0.38 1.265 0.52
+    core_rect metal1 $edge $dir 0.145 0.38 0.375 2.07
+    cut viali [core_x $edge $dir 0.26] 1.925
+
+    # pfet drain and VPWR contacts; the cell runs them on to where they go
+    core_rect locali $edge $dir 0.175 1.76 0.345 2.09
+    core_rect locali $edge $dir 0.95  1.84 1.28  2.01
+}
+
+# ===========================================================================
+# EE-FTL sum stage on the compact core
+# ===========================================================================
+# SUM_N = !(K_N & (A | B | C) | A & B & C), the stage of ocftl_sumb_1 and
+# the sum stage of ocftl_fa_1, drawn from the cell edge at edge inward:
+#   nfets  X T4 VGND T6 SUM_N MK M MA1 VGND MB1 M MC1 VGND MC2 S2 MB2 S1 MA2 SUM_N
+#   pfets  SUM_N T3 P T1 VPWR (the core), then T2 over MA1
+# MK follows T6 0.045 um off the contacted pitch: T6's endcap must stand
+# 0.075 um from the 0.65 um strip (poly.4) and the strip 0.25 um beyond MK
+# (poly.7). T2 starts 0.27 um from the core's pfets; MA1 pads toward MB1,
+# which stands 0.075 um beyond the end of T2 so that it can rise to the B
+# strap. The cell adds the pins and joins the
+# pads to its nets:
+#   K_N pad (1.38, 1.16), A run at y 1.42-1.59 from 1.89 to 4.075,
+#   C pad (2.97, 1.16), B pad (3.54, 2.00), CLK pad (0.69, 0.87),
+#   CLKB at the T2 source (2.055, 1.845), T2 gate pad (1.845, 2.375) on the
+#   SUM_N run along the top from the core's pfet drain,
+#   SUM_N metal 1 along the bottom to the last contact (4.11, 0.42).
+proc sum_stage {edge dir} {
+    stage_core $edge $dir
+    core_rect ndiff $edge $dir 1.055 0.235 4.235 0.885
+
+    # MK, MA1 and their pads
+    core_rect poly $edge $dir 1.305 0.105 1.455 1.16
+    core_rect poly $edge $dir 1.725 0.105 1.875 1.16
+    poly_contact [core_x $edge $dir 1.38] 1.16 y
+    poly_contact [core_x $edge $dir 1.89] 1.16 x
+
+    # MC1 and MC2 bridged over their VGND; MB1 and MB2 strapped above,
+    # with the B pad on top of MB2; MA2 pads over the last SUM_N contact
+    core_rect poly $edge $dir 2.265 0.105 2.415 1.655
+    core_rect poly $edge $dir 2.685 0.105 2.835 1.11
+    core_rect poly $edge $dir 3.105 0.105 3.255 1.11
+    core_rect poly $edge $dir 3.465 0.105 3.615 2.00
+    core_rect poly $edge $dir 3.405 1.505 3.615 2.00
+    core_rect poly $edge $dir 3.825 0.105 3.975 1.16
+    core_rect poly $edge $dir 2.685 0.96  3.255 1.11
+    core_rect poly $edge $dir 2.265 1.505 3.615 1.655
+    poly_contact [core_x $edge $dir 2.97] 1.16 x
+    poly_contact [core_x $edge $dir 3.54] 2.00 y
+    poly_contact [core_x $edge $dir 3.99] 1.16 x
+
+    # M contacts high and VGND contacts low, so that the M strap passes
+    # above them
+    foreach d {1.59 2.55} { cut ndiffc [core_x $edge $dir $d] 0.57 }
+    foreach d {2.01 2.97} { cut ndiffc [core_x $edge $dir $d] 0.40 }
+    cut ndiffc [core_x $edge $dir 4.11] 0.42
+
+    # T2 over MA1, raised so that its endcap clears the MA1 pad and its
+    # gate contact fits above it
+    core_rect pdiff $edge $dir 1.51 1.635 2.19 2.055
+    core_rect poly  $edge $dir 1.77 1.505 1.92 2.375
+    cut pdiffc [core_x $edge $dir 1.635] 1.845
+    cut pdiffc [core_x $edge $dir 2.055] 1.845
+    poly_contact [core_x $edge $dir 1.845] 2.375 x
+
+    # K_N, A, C, B and A pads
+    core_rect locali $edge $dir 1.215 1.075 1.545 1.245
+    core_rect locali $edge $dir 1.725 1.075 2.055 1.245
+    core_rect locali $edge $dir 2.805 1.075 3.135 1.245
+    core_rect locali $edge $dir 3.375 1.915 3.705 2.085
+    core_rect locali $edge $dir 3.825 1.075 4.155 1.245
+
+    # A: MA1 pad up beside the T2 drain, across over the B strap and the C
+    # pad, and down to the MA2 pad
+    core_rect locali $edge $dir 1.89  1.075 2.06  1.59
+    core_rect locali $edge $dir 1.89  1.42  4.075 1.59
+    core_rect locali $edge $dir 3.905 1.075 4.075 1.59
+
+    # M strap over the VGND contact between its two contacts
+    foreach d {1.59 2.55} {
+        core_rect locali $edge $dir [expr {$d - 0.085}] 0.405 [expr {$d + 0.085}] 0.825
+    }
+    core_rect locali $edge $dir 1.505 0.655 2.635 0.825
+    foreach d {2.01 2.97} {
+        core_rect locali $edge $dir [expr {$d - 0.085}] 0     [expr {$d + 0.085}] 0.485
+        core_rect locali $edge $dir [expr {$d - 0.165}] 0.315 [expr {$d + 0.165}] 0.485
+    }
+
+    # SUM_N: the last contact low, joined to the core by metal 1 along the
+    # bottom; the core's pfet drain up to the top and along it to the T2
+    # gate
+    core_rect locali $edge $dir 4.025 0.255 4.195 0.585
+    core_rect locali $edge $dir 0.175 2.09  0.345 2.46
+    core_rect locali $edge $dir 0.175 2.29  2.01  2.46
+    cut viali [core_x $edge $dir 4.11] 0.495
+    core_rect metal1 $edge $dir 0.975 0.38 4.255 0.61
+
+    # X at the T2 drain, CLKB at its source
+    core_rect locali $edge $dir 1.55 1.475 1.72 2.01
+    core_rect locali $edge $dir 1.89 1.76  2.22 1.93
+
+    # X in metal 1 from the core's landing to the T2 drain, high enough
+    # that a via on the K_N pad clears it
+    cut viali [core_x $edge $dir 0.63]  1.39
+    cut viali [core_x $edge $dir 1.635] 1.56
+    core_rect metal1 $edge $dir 0.515 1.245 0.745 1.585
+    core_rect metal1 $edge $dir 0.515 1.445 1.78  1.585
+    core_rect metal1 $edge $dir 1.49  1.445 1.78  1.675
+
+    # VPWR: the core's contact up to a metal 1 strap from its rail
+    core_rect locali $edge $dir 0.95 1.84 1.28 2.12
+    cut viali [core_x $edge $dir 1.115] 2.035
+    core_rect metal1 $edge $dir 0.97 1.92 1.26 2.48
+}

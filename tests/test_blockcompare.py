@@ -21,10 +21,10 @@ def areas():
 
 
 def test_adder_area_of_the_alternating_adder_by_hand(areas):
-    # 16 ocftl_carryb_1 (10 sites) and 16 ocftl_sumb_1 (11 sites), six
+    # 16 ocftl_carryb_1 (10 sites) and 16 ocftl_sumb_1 (10 sites), six
     # dlymetal6s4s_1 (10 sites), five or2_1 (5), nor2_4 (9), inv_4 (5),
     # ocftl_clkinv_2 (4) and 24 inv_1 (3), at 1.2512 um2 a site
-    sites = 16 * (10 + 11) + 6 * 10 + 5 * 5 + 9 + 5 + 4 + 24 * 3
+    sites = 16 * (10 + 10) + 6 * 10 + 5 * 5 + 9 + 5 + 4 + 24 * 3
     area, count = blockcompare.adder_area(blockcheck.parse(own_text()), areas)
     assert area == pytest.approx(sites * 0.46 * 2.72, abs=0.01)
     assert count == 32 + 14 + 24

@@ -19,20 +19,20 @@ module ocftl_fa_1 (A, B, CIN, CLK, CLKB, COUT, SUM);
   assign SUM = CLK ? 1'b1 : A ^ B ^ CIN;
 
   specify
-    (CLK => COUT) = (0.2853, 0.4683);
-    (A => COUT) = (0.3332, 0.3748);
-    (B => COUT) = (0.3277, 0.3634);
-    (CIN => COUT) = (0.3322, 0.3367);
-    (CLK => SUM) = (0.2699, 0.5442);
-    (A => SUM) = (0.5184, 0.5336);
-    (B => SUM) = (0.5072, 0.5281);
-    (CIN => SUM) = (0.4906, 0.5109);
-    $setup(posedge A, posedge CLKB, 0.1613);
-    $setup(negedge A, posedge CLKB, -0.0023);
-    $setup(posedge B, posedge CLKB, 0.1573);
-    $setup(negedge B, posedge CLKB, -0.0123);
-    $setup(posedge CIN, posedge CLKB, 0.1473);
-    $setup(negedge CIN, posedge CLKB, -0.0263);
+    (CLK => COUT) = (0.2898, 0.4915);
+    (A => COUT) = (0.3338, 0.3970);
+    (B => COUT) = (0.3281, 0.3839);
+    (CIN => COUT) = (0.3325, 0.3546);
+    (CLK => SUM) = (0.2710, 0.5608);
+    (A => SUM) = (0.5354, 0.5597);
+    (B => SUM) = (0.5213, 0.5466);
+    (CIN => SUM) = (0.5028, 0.5272);
+    $setup(posedge A, posedge CLKB, 0.1874);
+    $setup(negedge A, posedge CLKB, 0.0156);
+    $setup(posedge B, posedge CLKB, 0.1754);
+    $setup(negedge B, posedge CLKB, 0.0036);
+    $setup(posedge CIN, posedge CLKB, 0.1634);
+    $setup(negedge CIN, posedge CLKB, -0.0124);
   endspecify
 endmodule
 `endcelldefine

@@ -17,15 +17,15 @@ module ocftl_sumb_1 (A, B, C, K_N, CLK, CLKB, SUM_N);
   assign SUM_N = CLK ? 1'b0 : ~((A | B | C) & K_N | A & B & C);
 
   specify
-    (CLK => SUM_N) = (0.4062, 0.0945);
-    (A => SUM_N) = (0.3150, 0.1253);
-    (B => SUM_N) = (0.3015, 0.1279);
-    (C => SUM_N) = (0.2949, 0.1246);
-    (K_N => SUM_N) = (0.2918, 0.1012);
-    $setup(negedge A, posedge CLKB, 0.5268);
-    $setup(negedge B, posedge CLKB, 0.5128);
-    $setup(negedge C, posedge CLKB, 0.5068);
-    $setup(negedge K_N, posedge CLKB, 0.4888);
+    (CLK => SUM_N) = (0.4138, 0.0938);
+    (A => SUM_N) = (0.3081, 0.1227);
+    (B => SUM_N) = (0.3008, 0.1259);
+    (C => SUM_N) = (0.2953, 0.1227);
+    (K_N => SUM_N) = (0.3063, 0.1002);
+    $setup(negedge A, posedge CLKB, 0.5038);
+    $setup(negedge B, posedge CLKB, 0.5058);
+    $setup(negedge C, posedge CLKB, 0.5018);
+    $setup(negedge K_N, posedge CLKB, 0.5098);
   endspecify
 endmodule
 `endcelldefine

@@ -3,285 +3,216 @@
 # ---------------------------------------------------------------------------
 source layout/template.tcl
 
-# ===========================================================================
-# Mirrored drawing
-# ===========================================================================
-# The sum stage is the carry stage turned about the cell's vertical axis:
-# with frame set to the cell width, x runs from the right edge.
-set frame 0
-
-proc frame_x {x} {
-    global frame
-    if {$frame == 0} { return $x }
-    return [expr {$frame - $x}]
-}
-
-proc frame_rect {layer x1 y1 x2 y2} {
-    set a [frame_x $x1]
-    set b [frame_x $x2]
-    rect $layer [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
-}
-
-proc frame_cut {layer x y} {
-    cut $layer [frame_x $x] $y
-}
-
-proc frame_poly_contact {x y {axis x}} {
-    poly_contact [frame_x $x] $y $axis
-}
-
-# one stage: X T4 V T6 Y, pfets VPWR T1 P T3 Y and X T2 CLKB, and the first
-# pull-down column with its gate contact
-proc draw_stage {pullup} {
-    # nfets, 0.36 um up to the step
-    frame_rect ndiff 0.135 0.235 1.40  0.595
-    frame_rect ndiff 1.40  0.235 2.25  0.885
-    foreach x {0.26 0.69 1.12 1.57} { frame_cut ndiffc $x 0.42 }
-
-    # T4 and T1 share the CLK column, T6 joins it through the strap
-    frame_rect poly  0.40  0.105 0.55  2.265
-    frame_rect poly  0.83  0.105 0.98  0.82
-    frame_rect poly  0.40  0.67  0.98  0.82
-    frame_poly_contact 0.69 0.87 x
-
-    # pull-down column under T2
-    frame_rect poly  1.835 0.105 1.985 1.16
-    frame_poly_contact 2.02 1.16 x
-
-    # pfets VPWR T1 P T3 Y, their top edge fixed under the hvtp band
-    frame_rect pdiff 0.135 [expr {2.135 - $pullup}] 1.245 2.135
-    set rows [expr {$pullup > 0.6 ? {1.63 1.97} : [list [expr {2.135 - $pullup / 2}]]}]
-    foreach y $rows {
-        frame_cut pdiffc 0.26 $y
-        frame_cut pdiffc 1.12 $y
-    }
-    frame_rect poly  0.76  1.215 0.91  2.265
-    frame_rect poly  0.76  1.215 1.46  1.365
-    frame_poly_contact 1.46 1.16 x
-
-    # T2, raised so that its gate contact fits under the hvtp band
-    frame_rect pdiff 1.515 1.635 2.195 2.055
-    frame_rect poly  1.78  1.505 1.93  2.375
-    frame_cut pdiffc 1.64 1.845
-    frame_cut pdiffc 2.07 1.845
-    frame_poly_contact 1.855 2.375 x
-
-    # X: nfet drain to the T3 gate, over Y on met1, then to the T2 drain.
-    # Its vias sit low, at y 1.22, so that COUT_N can pass over the XC strap
-    # and still clear a via on the CLKB pin at y 1.87.
-    frame_rect locali 0.175 0.255 0.345 1.335
-    frame_rect locali 0.175 1.135 0.785 1.335
-    frame_rect locali 1.375 0.995 1.545 1.335
-    frame_rect locali 1.375 1.165 1.725 1.335
-    frame_rect locali 1.555 1.165 1.725 2.01
-    frame_cut viali 0.70 1.22
-    frame_cut viali 1.46 1.22
-    frame_rect metal1 0.555 1.105 1.605 1.335
-
-    # Y: nfet drains, pfet drain and the run to the T2 gate
-    frame_rect locali 1.035 0.255 1.655 0.585
-    frame_rect locali 1.035 0.255 1.205 2.46
-    frame_rect locali 1.035 2.29  2.02  2.46
-
-    # CLK pad, CLKB source, pull-down gate pad
-    frame_rect locali 0.525 0.765 0.855 0.955
-    frame_cut viali 0.69 0.85
-    frame_rect locali 1.985 1.68  2.155 2.075
-    frame_rect locali 1.935 0.995 2.155 1.325
-    frame_cut viali 2.07 1.99
-
-    # VGND and VPWR
-    frame_rect locali 0.605 0     0.775 0.585
-    frame_rect locali 0.095 1.545 0.425 2.72
-}
-
-template_begin ocftl_fa_1 24
+template_begin ocftl_fa_1 22
 set width $template(width)
 
 # ===========================================================================
-# Carry stage: XC T4C V T6C COUT_N, MC1 N2
+# Carry stage: XC T4C V T6C COUT_N MC1 N2, pfets VPWR T1C P T3C COUT_N
 # ===========================================================================
-draw_stage 0.65
+# T1C and T3C are 0.65 um, too wide for the compact core (template.tcl),
+# so this stage keeps the T1-over-T4 pattern of ocftl_inv_1 with the CLK
+# pad on the strap. T3C's X pad stands to the right of the CLK pad, COUT_N
+# leaves the nfet by metal 1 along the bottom and up the cell edge, and MC1
+# follows its pad; T2C goes over MC1.
+rect ndiff 0.135 0.235 1.30  0.595
+rect ndiff 1.30  0.235 2.005 0.885
+foreach x {0.26 0.68 1.10 1.88} { cut ndiffc $x 0.42 }
 
-# N2 to the MB2 and MA2 drains on met1
-cut ndiffc  2.125 0.42
-rect locali 2.04  0.255 2.21  0.585
-cut viali   2.125 0.495
+# CLK: the T4C column on up as T1C, the strap to T6C, and the pad on it
+rect poly 0.395 0.105 0.545 2.265
+rect poly 0.395 0.67  0.965 0.82
+rect poly 0.815 0.105 0.965 0.82
+poly_contact 0.68 0.87 x
 
-# COUT_N and CIN up to met1
-cut viali   1.12  1.62
-cut viali   2.07  1.19
+# pfets VPWR T1C P T3C COUT_N, top edge fixed under the hvtp band
+rect pdiff 0.135 1.485 1.165 2.135
+foreach y {1.63 1.97} {
+    cut pdiffc 0.26 $y
+    cut pdiffc 1.04 $y
+}
 
-# ===========================================================================
-# Sum stage: XS T4S V T6S SUM_N, MK M
-# ===========================================================================
-set frame $width
+# T3C, strapped down to its X pad 0.21 um beside the CLK pad and 0.21 um
+# over the T6C strap
+rect poly 0.755 1.215 0.905 2.265
+rect poly 0.755 1.215 1.22  1.365
+poly_contact 1.22 1.165 x
 
-# T1S and T3S of 0.42 um, as in ocftl_sumb_1
-draw_stage 0.42
+# MC1, its pad over N2
+rect poly 1.595 0.105 1.745 1.16
+poly_contact 1.76 1.16 x
 
-# M, low so that it passes under the MK gate pad
-frame_cut  ndiffc 2.125 0.57
-frame_rect locali 2.04  0.405 2.21  0.825
+# T2C over MC1, raised so that its endcap clears the MC1 pad and its gate
+# contact fits above it
+rect pdiff 1.435 1.635 2.115 2.055
+rect poly  1.695 1.505 1.845 2.375
+cut pdiffc 1.56 1.845
+cut pdiffc 1.98 1.845
+poly_contact 1.68 2.375 x
 
-# SUM_N and the MK gate down to met1
-frame_cut  viali  1.57  0.495
-frame_cut  viali  2.07  1.19
-set frame 0
+# X: T4C drain across to the T3C pad, up and on to the T2C drain
+rect locali 0.175 0.255 0.345 1.295
+rect locali 0.175 1.125 1.385 1.295
+rect locali 1.055 1.08  1.385 1.25
+rect locali 1.295 1.08  1.465 1.665
+rect locali 1.295 1.495 1.645 1.665
+rect locali 1.475 1.495 1.645 2.01
 
-# SUM_N along the top to the MPS gate contact
-rect locali 3.765 2.29 [expr {$width - 2.02}] 2.46
+# CLK pad, VGND, the COUT_N nfet contact and N2, kept low
+rect locali 0.515 0.785 0.845 0.955
+rect locali 0.595 0     0.765 0.585
+rect locali 1.015 0.255 1.185 0.585
+rect locali 1.795 0.255 1.965 0.585
+
+# CIN: the MC1 pad and a bar to its metal 1 landing
+rect locali 1.675 0.995 1.845 1.325
+rect locali 1.675 1.075 2.255 1.275
+
+# VPWR up to its rail; COUT_N from the pfet drain up to the top and along
+# it to the T2C gate
+rect locali 0.175 1.465 0.345 2.72
+rect locali 0.955 1.465 1.125 2.46
+rect locali 0.955 2.29  1.845 2.46
+
+# CLKB at the T2C source
+rect locali 1.815 1.76  2.145 1.93
+
+# COUT_N in metal 1: nfet drain along the bottom, up the cell edge and across
+# to the pfet drain, and on as the track to the MK gate
+cut viali 1.10 0.495
+rect metal1 0.145 0.38 1.245 0.61
+rect metal1 0.145 0.38 0.375 1.745
+cut viali 1.04 1.63
+rect metal1 0.145 1.515 1.50 1.745
 
 # ===========================================================================
 # Output inverters: COUT MNC V MNS SUM, pfets above on the same columns
 # ===========================================================================
-rect ndiff 2.52 0.235 3.61 0.655
-rect pdiff 2.52 1.485 3.61 2.135
-foreach x {2.645 3.065 3.485} {
+rect ndiff 2.385 0.235 3.475 0.655
+rect pdiff 2.385 1.485 3.475 2.135
+foreach x {2.51 2.93 3.35} {
     cut ndiffc $x 0.42
     foreach y {1.63 1.97} { cut pdiffc $x $y }
 }
-rect poly 2.78  0.105 2.93  2.39
-rect poly 3.20  0.105 3.35  2.39
+rect poly 2.645 0.105 2.795 2.39
+rect poly 3.065 0.105 3.215 2.39
 
 # COUT_N comes over the top from the T2C gate, SUM_N from a contact east
-rect poly 2.02  2.24  2.93  2.39
-rect poly 3.20  2.24  3.765 2.39
-poly_contact 3.93 2.375 x
+rect poly 1.845 2.24  2.795 2.39
+rect poly 3.065 2.24  3.63  2.39
+poly_contact 3.795 2.375 x
 
-rect locali 2.56  0.255 2.73  2.295
-rect locali 2.445 2.055 2.73  2.295
-rect locali 3.40  0.255 3.57  2.295
-rect locali 3.365 2.055 3.57  2.295
-rect locali 2.98  0     3.15  0.585
-rect locali 2.98  1.465 3.15  2.72
+rect locali 2.425 0.255 2.595 2.295
+rect locali 2.31  2.055 2.595 2.295
+rect locali 3.265 0.255 3.435 2.295
+rect locali 3.23  2.055 3.435 2.295
+rect locali 2.845 0     3.015 0.585
+rect locali 2.845 1.465 3.015 2.72
 
 # ===========================================================================
 # Carry pull-downs: COUT_N MA1 N1 MB1 V MB2 N2 MA2 V
 # ===========================================================================
-rect ndiff 3.88 0.235 5.75 0.885
-foreach x {4.005 4.785 5.205 5.625} { cut ndiffc $x 0.42 }
+rect ndiff 3.745 0.235 5.615 0.885
+foreach x {3.87 4.65 5.07 5.49} { cut ndiffc $x 0.42 }
 
 # B bridge under the A arch
-rect poly 4.14  0.105 4.29  1.655
-rect poly 4.50  0.105 4.65  1.11
-rect poly 4.92  0.105 5.07  1.11
-rect poly 5.34  0.105 5.49  1.655
-rect poly 4.50  0.96  5.07  1.11
-rect poly 4.14  1.505 5.49  1.655
-poly_contact 4.785 1.16 x
-poly_contact 5.52  1.16 y
+rect poly 4.005 0.105 4.155 1.655
+rect poly 4.365 0.105 4.515 1.11
+rect poly 4.785 0.105 4.935 1.11
+rect poly 5.205 0.105 5.355 1.655
+rect poly 4.365 0.96  4.935 1.11
+rect poly 4.005 1.505 5.355 1.655
+poly_contact 4.65  1.16 x
+poly_contact 5.385 1.16 y
 
-rect locali 3.92  0.255 4.09  1.705
-rect locali 4.70  0     4.87  0.585
-rect locali 5.54  0     5.71  0.585
-rect locali 5.12  0.255 5.29  0.585
-cut viali   4.005 1.53
-cut viali   5.205 0.495
+rect locali 3.785 0.255 3.955 1.705
+rect locali 4.565 0     4.735 0.585
+rect locali 5.405 0     5.575 0.585
+rect locali 4.985 0.255 5.155 0.585
+cut viali   3.87  1.53
+cut viali   5.07  0.495
 
-# B up to its run, A east to the sum pull-downs. The A run is as tall as
-# its gate pads, so that a router's mcon at y 1.19 leaves no li notch.
-rect locali 4.70  0.995 4.87  1.675
-rect locali 5.435 0.995 5.605 1.325
-rect locali 5.435 1.075 6.605 1.325
-rect locali 4.70  1.505 7.415 1.675
+# B up to its run over the sum pull-downs to their B pad, A east to theirs.
+# The A run is as tall as its gate pads, so that a router's mcon at y 1.19
+# leaves no li notch.
+rect locali 4.565 0.995 4.735 1.93
+rect locali 5.30  0.995 5.47  1.325
+rect locali 5.30  1.075 [expr {$width - 3.825}] 1.325
+rect locali [expr {$width - 4.075}] 1.075 [expr {$width - 3.825}] 1.59
+rect locali 4.565 1.76  [expr {$width - 3.375}] 1.93
 
 # ===========================================================================
-# Sum pull-downs: SUM_N MA4 S1 MB4 S2 MC4 V MC3 M MB3 V MA3 M
+# Sum stage on the compact core, from the right edge (template.tcl,
+# sum_stage): MK, the sum pull-downs and T2S, T1S and T3S of 0.42 um as in
+# ocftl_sumb_1; the SUM_N run along the top goes on to the MPS gate contact
 # ===========================================================================
-rect ndiff 6.255 0.235 8.79 0.885
-cut ndiffc 6.38 0.42
-cut ndiffc 7.52 0.40
-cut ndiffc 7.94 0.57
-cut ndiffc 8.36 0.40
-
-# CIN bridge under the B arch under the A arch
-rect poly 6.515 0.105 6.665 2.135
-rect poly 6.875 0.105 7.025 1.655
-rect poly 7.235 0.105 7.385 1.11
-rect poly 7.655 0.105 7.805 1.11
-rect poly 8.075 0.105 8.225 1.655
-rect poly 8.495 0.105 8.645 2.135
-rect poly 7.235 0.96  7.805 1.11
-rect poly 6.875 1.505 8.225 1.655
-rect poly 6.515 1.985 8.645 2.135
-poly_contact 7.52 1.16 x
-poly_contact 7.25 1.64 x
-poly_contact 6.52 1.16 y
-
-# The B contact sits above the npc band, so its npc is merged into the band
-# here; left apart, the two would stand closer than npc.2 allows.
-set npc [property MASKHINTS_NPC]
-property MASKHINTS_NPC "$npc [internal 7.065] [internal 1.30] [internal 7.435] [internal 1.825]"
-
-# SUM_N, VGND, and M under the arches
-rect locali 6.295 0.255 6.465 0.585
-rect locali 7.355 0     7.685 0.485
-rect locali 8.195 0     8.525 0.485
-rect locali 7.855 0.405 8.025 0.825
-rect locali 7.855 0.655 [expr {$width - 2.04}] 0.825
-cut viali   6.38  0.495
-
-# A, CIN and B gate pads
-rect locali 6.435 0.995 6.605 1.325
-rect locali 7.435 0.995 7.605 1.335
-rect locali 7.085 1.555 7.415 1.725
-cut viali   7.52  1.19
+sum_stage $width -1
+rect locali 3.63 2.29 [expr {$width - 0.175}] 2.46
 
 # ===========================================================================
 # Metal 1
 # ===========================================================================
-# N2, then SUM_N under the sum pull-downs
-rect metal1 1.98  0.38  5.35  0.61
-rect metal1 6.235 0.38  [expr {$width - 1.425}] 0.61
+# N2 under the carry pull-downs; the sum stage brings its own SUM_N strap
+cut viali 1.88 0.495
+rect metal1 1.735 0.38  5.215 0.61
 
-# CLK from stage to stage
-rect metal1 0.545 0.78  [expr {$width - 0.545}] 0.92
-rect metal1 0.545 0.735 0.835 0.965
-rect metal1 [expr {$width - 0.835}] 0.735 [expr {$width - 0.545}] 0.965
+# CLK from stage to stage, low enough that CIN and COUT_N pass over it
+# at their sum-stage pads
+cut viali 0.68 0.87
+rect metal1 0.535 0.755 0.825 0.985
+rect metal1 0.535 0.75  [expr {$width - 0.545}] 0.89
+cut viali [expr {$width - 0.69}] 0.87
+rect metal1 [expr {$width - 0.835}] 0.755 [expr {$width - 0.545}] 0.985
 
-# Routers land on A at (6.21, 1.19) and on B at (4.83, 1.53), so CIN and
-# COUT_N each step up a track beside them, and CLKB takes the top track.
+# Routers land on A at (6.21, 1.19), on B at (4.65, 1.53), on COUT at
+# (2.45, 2.21) and on SUM at (3.33, 2.21), so CIN and COUT_N each step up a
+# track beside A and B, and CLKB takes the top track only east of the SUM
+# pad, 0.14 um clear of a via's metal 1 there.
 
-# CIN raised past A
-rect metal1 1.925 1.12  5.91  1.26
-rect metal1 1.925 1.075 2.215 1.305
-rect metal1 5.77  1.12  5.91  1.60
-rect metal1 5.77  1.46  7.665 1.60
-rect metal1 7.375 1.075 7.665 1.60
+# CIN raised past A to the sum stage's C pad
+cut viali 2.17 1.19
+rect metal1 2.025 1.075 2.315 1.305
+rect metal1 2.055 1.12  5.775 1.26
+rect metal1 5.635 1.12  5.775 1.60
+rect metal1 5.635 1.46  [expr {$width - 2.825}] 1.60
+cut viali [expr {$width - 2.97}] 1.16
+rect metal1 [expr {$width - 3.115}] 1.045 [expr {$width - 2.825}] 1.60
 
-# COUT_N raised past B to the MK gate
-rect metal1 0.975 1.505 1.265 1.735
-rect metal1 0.975 1.475 4.53  1.615
-rect metal1 3.86  1.415 4.15  1.645
-rect metal1 4.39  1.475 4.53  1.94
-rect metal1 4.39  1.80  8.505 1.94
-rect metal1 8.215 1.075 8.505 1.94
-rect metal1 8.215 1.075 [expr {$width - 1.925}] 1.305
+# COUT_N raised past B, then down under the sum stage's X strap to the MK
+# pad
+rect metal1 1.27  1.45  4.085 1.59
+rect metal1 3.725 1.415 4.015 1.645
+rect metal1 3.945 1.45  4.085 1.94
+rect metal1 3.945 1.80  [expr {$width - 2.36}] 1.94
+rect metal1 [expr {$width - 2.59}] 1.045 [expr {$width - 2.36}] 1.94
+cut viali [expr {$width - 1.38}] 1.16
+rect metal1 [expr {$width - 2.59}] 1.045 [expr {$width - 1.235}] 1.275
 
-# CLKB, top track east of SUM
-rect metal1 1.925 1.875 2.215 2.105
-rect metal1 2.075 1.80  3.89  1.94
-rect metal1 3.75  1.80  3.89  2.28
-rect metal1 3.75  2.14  [expr {$width - 1.925}] 2.28
-rect metal1 [expr {$width - 2.215}] 1.875 [expr {$width - 1.925}] 2.28
+# CLKB, top track east of SUM, down to the T2S source
+cut viali 2.06 1.845
+rect metal1 1.915 1.73  2.205 1.96
+rect metal1 1.945 1.80  3.805 1.94
+rect metal1 3.665 1.80  3.805 2.28
+rect metal1 3.665 2.14  [expr {$width - 1.935}] 2.28
+rect locali [expr {$width - 2.14}] 1.93 [expr {$width - 1.97}] 2.12
+cut viali [expr {$width - 2.055}] 2.035
+rect metal1 [expr {$width - 2.175}] 1.89 [expr {$width - 1.935}] 2.28
 
 # ===========================================================================
 # Pins
 # ===========================================================================
-pin A    locali 5.70  1.075 6.30  1.245 input  signal
-pin B    locali 5.20  1.505 5.80  1.675 input  signal
-pin CIN  locali 1.935 0.995 2.105 1.325 input  signal
-pin CLK  locali 0.525 0.785 0.855 0.955 input  signal
-pin CLKB locali 1.985 1.68  2.155 2.075 input  signal
+pin A    locali 5.60  1.075 6.20  1.245 input  signal
+pin B    locali 4.565 1.415 4.735 1.645 input  signal
+pin CIN  locali 1.675 0.995 1.845 1.325 input  signal
+pin CLK  locali 0.515 0.785 0.845 0.955 input  signal
+pin CLKB locali 1.815 1.76  2.145 1.93  input  signal
 supply_pins
-pin COUT locali 2.445 2.055 2.73  2.295 output signal
-pin SUM  locali 3.365 2.055 3.57  2.295 output signal
+pin COUT locali 2.31  2.055 2.595 2.295 output signal
+pin SUM  locali 3.23  2.055 3.435 2.295 output signal
 
 # inner stage outputs, labels only so that they stay off the LEF
-box [internal 1.035] [internal 0.70] [internal 1.205] [internal 1.00]
+box [internal 1.015] [internal 0.255] [internal 1.185] [internal 0.585]
 label COUT_N c locali
-box [internal [expr {$width - 1.205}]] [internal 0.70] [internal [expr {$width - 1.035}]] [internal 1.00]
+box [internal [expr {$width - 1.5}]] [internal 2.29] [internal [expr {$width - 1.3}]] [internal 2.46]
 label SUM_N c locali
 
 template_end

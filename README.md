@@ -10,8 +10,8 @@ The cells of release 1 are listed below. Every open item is kept in signoff/pend
 |---|---|---|---|---|
 | ocftl_inv_1 | Y = !A, one EE-FTL stage (Y = 0 in reset) | T1 to T6 of the EE-FTL stage | 5 sites (2.30 um) | 6.256 um2 |
 | ocftl_carryb_1 | COUT_N = !maj(A, B, C), one EE-FTL stage (0 in reset) | the stage with a mirror-carry pull-down of five nfets | 10 sites (4.60 um) | 12.512 um2 |
-| ocftl_sumb_1 | SUM_N = !((A\|B\|C)&K_N \| A&B&C), one EE-FTL stage (0 in reset) | the stage with a pull-down of seven nfets | 11 sites (5.06 um) | 13.763 um2 |
-| ocftl_fa_1 | COUT = maj(A, B, CIN), SUM = A^B^CIN (both 1 in reset) | a carry and a sum stage, each with a static output inverter | 24 sites (11.04 um) | 30.029 um2 |
+| ocftl_sumb_1 | SUM_N = !((A\|B\|C)&K_N \| A&B&C), one EE-FTL stage (0 in reset) | the stage with a pull-down of seven nfets | 10 sites (4.60 um) | 12.512 um2 |
+| ocftl_fa_1 | COUT = maj(A, B, CIN), SUM = A^B^CIN (both 1 in reset) | a carry and a sum stage, each with a static output inverter | 22 sites (10.12 um) | 27.526 um2 |
 | ocftl_clkinv_2 | Y = !A, static CLKB driver | three pfets and three nfets of 0.65 um | 4 sites (1.84 um) | 5.005 um2 |
 
 A 16-bit ripple-carry adder is built from ocftl_carryb_1 and ocftl_sumb_1 in every bit, with the operands of odd bits inverted and the carry outputs chained with no inverter, so every carry resets to 0 and each bit adds one EE-FTL stage to the ripple. K_N of each bit's ocftl_sumb_1 is that bit's carry output. Even bits give SUM_N and odd bits SUM. ocftl_fa_1 is the drop-in cell for an adder bit that stands alone. The widths against the one-row nfet bound of each cell are in reports/cell_area.md.
@@ -21,6 +21,8 @@ An EE-FTL stage needs CLK and CLKB. CLKB rises a window W after CLK falls and fa
 ## 2 Template
 
 The cells keep the kit's well and implant edges, which layout/gen_rules.py measures on sky130_fd_sc_hd__inv_1 and writes to layout/rules.tsv. The Magic template (layout/template.tcl) draws the rails, wells, implants, the areaid.standardc marker and an NPC band from that table. Every kit cell carries hvtp up to the VPWR edge, so the template also draws an hvtp band of 0.38 um along that edge. Without it the kit cells' hvtp could meet only at a corner where a kit cell and an OCFTL cell change sides across a shared rail. The OCFTL pfets are plain sky130_fd_pr__pfet_01v8, so their gates must end 0.18 um below the band (hvtp.4), which limits a pfet to 0.675 um. signoff's DRC deck has no hvtp.4 and Magic's rules do not see the band, so `make check` runs the project's own one-rule check (layout/hvtp4.drc, driven by python/ocftl/hvtp4.py). It checks every cell alone and beside sky130_fd_sc_hd__inv_1 on each of its four sides, with both cells in either flip, and fails on any marker. The rule also stays open in signoff/pending.
+
+The template also holds the compact EE-FTL stage core (procedure stage_core) and the sum stage drawn on it (sum_stage). The core puts T1 over T6, T3 over T4 and the stage output's path to its pfet drain in metal1 along the bottom and up the cell edge, so the first pull-down gate follows T6 0.045 um beyond the contacted pitch of the row (0.43 um) and T2 sits over the pull-downs. ocftl_sumb_1 and the sum stage of ocftl_fa_1 call sum_stage, one from the left edge and one mirrored from the right. The core needs pull-ups of 0.42 um: with 0.65 um pfets the T3 and CLK gate pads no longer fit side by side over T4 (the comment above stage_core gives the rules), so the carry stages of ocftl_carryb_1 and ocftl_fa_1, with pull-ups of 0.65 um, keep the pattern of ocftl_inv_1.
 
 ## 3 Using the library in an ORFS design
 

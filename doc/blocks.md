@@ -65,7 +65,7 @@ The flows of `make blocks` on the tree of commit fce0f74, three at a time on the
 | rca16_hd | 168 | 1936.86 um2 | 3102.98 um2 | 179 s | 58 s |
 | ocftl_rows | 329 | 3479.59 um2 | 4754.56 um2 | 897 s | 789 s |
 
-In .ci/run the flow of ocftl_rows took 736 s on 8 cores (commit fce0f74, blocks in make check), and 1149 s on six cores and 1724 s under taskset -c 0,1 beside the characterisation (commit 1e7bc28). The detailed routing of ocftl_rows spends about 10 minutes in its third guides-tiles iteration, on metal1 notches at the CLK pins of ocftl_carryb_1 and ocftl_sumb_1. The output's metal1 strip of those cells runs 0.08 um to the right of the CLK pad, so a via on the pad cannot sit on the met2 track above it, and every route to CLK needs a metal1 jog. The router clears the notches in the end, and the pin is left for the compact stage core (signoff/pending, ocftl-project:budget:blocks). With a placement density of 0.60 the same iteration of rca16_ocftl had not ended after 12 minutes, which is why every block runs at 0.50.
+In .ci/run the flow of ocftl_rows took 736 s on 8 cores (commit fce0f74, blocks in make check), and 1149 s on six cores and 1724 s under taskset -c 0,1 beside the characterisation (commit 1e7bc28). The detailed routing of ocftl_rows spends about 10 minutes in its third guides-tiles iteration, on metal1 notches at the CLK pins of ocftl_carryb_1 and ocftl_sumb_1. The output's metal1 strip of those cells runs 0.08 um to the right of the CLK pad, so a via on the pad cannot sit on the met2 track above it, and every route to CLK needs a metal1 jog. The router clears the notches in the end. On the compact stage core (README, section 2) the output's metal1 of ocftl_sumb_1 runs 0.14 um high under the CLK pad, and a via stack on the pad's centre is clean in Magic's DRC; ocftl_carryb_1 and ocftl_inv_1 keep the old core. In make of 2026-12-21 on the working tree of the compact stage core (ocftl_rows alone on one thread beside the characterisation, then rca16_ocftl and rca16_hd side by side), the flows took 695 s (ocftl_rows, 553 s of detailed routing, 7 min 37 s of it in the third iteration), 197 s and 197 s, each with no detailed-routing violation at the end; where the third iteration's violations sit was not traced (signoff/pending, ocftl-project:budget:blocks). In that run rca16_ocftl's adder cells take 38.71 um2 per bit against 20.02 um2 (reports/rca16_compare.md), and OpenSTA gives 3.349 ns to the last sum at tt and 4.582 ns at ss, a window of 3.054 ns at tt with -0.413 ns of window setup slack and +1.683 ns at ss, and hold slack of 0.107 and 0.217 ns. With a placement density of 0.60 the same iteration of rca16_ocftl had not ended after 12 minutes, which is why every block runs at 0.50.
 
 signoff's routed check passed on ocftl_rows (every row cell as now drawn, LVS with 3848 devices matched, no violation in Magic's or KLayout's DRC), and the hvtp.4 check found no marker in its GDS. The same check pointed at the two adders (`signoff run signoff/ocftl.toml --only routed -D routed=rca16_ocftl`, and rca16_hd) matched 2793 and 2127 devices in LVS and found no DRC violation in either deck. Its items for the row cells that those blocks do not hold fail there, so these runs are not part of make check.
 

@@ -55,7 +55,7 @@ The measures are listed below. Every input edge is a straight ramp whose 20% to 
 
 CLKB falls only after CLK has risen, from the state that legal leaves out, so a CLKB fall with CLK low cannot happen in use. Its fall_power is therefore a table of zeros, the Liberty's way of stating such an edge. Measured, that fall restarts the contention of a stage whose pull-down is on, and the current then creeps up as X drifts, so it has no settled figure.
 
-Every state is reached by a path from reset, as signoff's own trials are. The edges of that path have a slew of 50 ps, because the CLK fall that opens the window leaves a charge on the inner node X that depends on its slew. At tt with 10 fF the A-fall delay is 216 ps after a 20 ps CLK edge and 225 ps after a 50 ps one, and signoff's trials use 50 ps. The hold states leave X and Y floating, and their DC operating point is the one signoff's leakage check also takes.
+Every state is reached by a path from reset, as signoff's own trials are. The edges of that path have a slew of 50 ps, because the CLK fall that opens the window leaves a charge on the inner node X that depends on its slew. At tt with 10 fF the A-fall delay is 216 ps after a 20 ps CLK edge and 225 ps after a 50 ps one, and signoff's trials use 50 ps. The hold states leave X and Y floating, and their DC operating point is the one signoff's leakage check also takes. That operating point is not always the one that a hold reached through the window keeps. In the Liberty of 2026-12-21 (the compact stage core), ocftl_fa_1 reads 14.6, 13.0 and 14.9 uW at tt in the hold states !A&!B&!CIN, A&!B&CIN and A&B&!CIN (as in the Liberty before), and 127 uW at ss in A&B&CIN, which read 1.68 nW before. An operating point of the extracted cell alone at ss, with A, B and CIN high, CLK low and CLKB high, puts COUT at 0 and draws 79.5 uA: the carry stage sits contended, a state that the window cannot leave behind, since signoff's contention bench, which holds A, B and CIN of ocftl_fa_1 high through the window, reads 0.023 uA 0.5 ns after CLKB at ss. These entries overstate a block's report_power, and they stay open in signoff/pending.
 
 CLKB freezes a stage node, not the inverter behind it, and the output's load cannot move that node. The window setup of ocftl_fa_1 is therefore judged at COUT_N or SUM_N, the labelled inner nets, with the output at the lightest load of the grid.
 
@@ -79,15 +79,15 @@ The window must exceed the C-Q rise of every stage on its CLKB net at that stage
 
 Every output also keeps each of its arcs (C-Q, reset, D-Q and window, every state and phase) within the library's max_transition of 1.5 ns at every input slew of the grid, up to max_transition, as the kit's cells do at their max_capacitance. A first guess is the largest load whose C-Q slews at the 10 ps input slew stay within 1.5 ns (for an output behind an inverter or a static output, alone; for a stage output, the smaller of that and the window's load). At that load, which is the grid's largest, every run of every timing group is made at each of the 7 input slews. Where some runs exceed 1.5 ns, the largest load at which the run furthest over stays within it is searched, and every run is made again there, at most four times. The runs of the load that passes are the last column of the grid. The result is rounded down to 0.5 fF. Before commit a666ece only the C-Q slews at the 10 ps input slew were checked, and 202 entries of the two Liberty files went past 1.5 ns within max_capacitance (the D-Q rise of COUT and SUM of ocftl_fa_1 reached 1.82 ns at tt and 1.97 ns at ss).
 
-The window bench loads the C-Q stage of each EE-FTL cell with its max_capacitance at the corner, and a test keeps the two equal. The values of the characterisation of 2026-12-20 by `make library` at commit a666ece (the Liberty of commit 0470dc6) are listed below, with those of commit 4283969 before it. At ss every stage output is now set by a C-Q rise or a window arc at an input slew above 10 ps, the outputs of ocftl_fa_1 by the D-Q rise (a rising input pulling a stage low) at the 1.5 ns input slew, and ocftl_clkinv_2 by its rise at the 1.5 ns input slew.
+The window bench loads the C-Q stage of each EE-FTL cell with its max_capacitance at the corner, and a test keeps the two equal. The values of the characterisation of 2026-12-20 by `make library` at commit a666ece (the Liberty of commit 0470dc6) are listed below, with those of commit 4283969 before it. ocftl_sumb_1 and ocftl_fa_1 were drawn again on the compact stage core (README, section 2), and their rows give the characterisation of 2026-12-21 by `make lib` on those layouts, with the values of commit a666ece as before. At ss every stage output is now set by a C-Q rise or a window arc at an input slew above 10 ps, the outputs of ocftl_fa_1 by the D-Q rise (a rising input pulling a stage low) at the 1.5 ns input slew, and ocftl_clkinv_2 by its rise at the 1.5 ns input slew.
 
 | Output | tt_025C_1v80 | ss_100C_1v60 | Set by | Before (tt, ss) |
 |---|---|---|---|---|
 | ocftl_inv_1 Y | 33.5 fF | 34 fF | window at tt, transition at ss | 33.5, 38.5 fF |
 | ocftl_carryb_1 COUT_N | 30 fF | 31.5 fF | window at tt, transition at ss | 30, 36 fF |
-| ocftl_sumb_1 SUM_N | 18.5 fF | 19 fF | window at tt, transition at ss | 18.5, 22 fF |
-| ocftl_fa_1 COUT | 98 fF | 67.5 fF | transition | 119.5, 90 fF |
-| ocftl_fa_1 SUM | 98 fF | 68 fF | transition | 120, 90 fF |
+| ocftl_sumb_1 SUM_N | 17.5 fF | 18 fF | window at tt, transition at ss | 18.5, 19 fF |
+| ocftl_fa_1 COUT | 99.5 fF | 68.5 fF | transition | 98, 67.5 fF |
+| ocftl_fa_1 SUM | 99.5 fF | 69.5 fF | transition | 98, 68 fF |
 | ocftl_clkinv_2 Y | 351 fF | 265 fF | transition | 361, 271.5 fF |
 
 ## 5 Checks of the characteriser

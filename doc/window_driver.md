@@ -60,7 +60,7 @@ The figures below come from `signoff run signoff/ocftl.toml` on the extracted ce
 | CLK and CLKB both high at the start of reset | 70 ps | 106 ps | at most 150 ps |
 | Window after a 0.35 ns reset, against a long reset | 100.0% | 100.0% | at least 95% |
 
-The window bench raises ocftl_inv_1, ocftl_carryb_1 and ocftl_sumb_1 from reset, each in the data state whose C-Q rise is the slowest at max_capacitance in the characterisation and loaded with its max_capacitance in the Liberty of the corner, which the characteriser sets from the window (doc/characterisation.md, section 4). It also raises both inner nodes of ocftl_fa_1, with COUT and SUM at their max_capacitance. The C-Q rise of the table is the slowest of these. The window figures of this table are from the signoff run of 2026-12-20 with that load, and `signoff sim signoff/ocftl.toml window` printed the same window and C-Q figures at each corner that day. The C-Q rise and margin at ss are from the signoff run of `make check` on 2026-12-20 after max_capacitance came to keep every arc within max_transition (doc/characterisation.md, section 4), which lowered the loads at ss (34 fF for ocftl_inv_1 against 38.5 fF before, 67.5 and 68 fF for COUT and SUM of ocftl_fa_1 against 90 fF); with the loads before, they were 1127 ps and 43.0%.
+The window bench raises ocftl_inv_1, ocftl_carryb_1 and ocftl_sumb_1 from reset, each in the data state whose C-Q rise is the slowest at max_capacitance in the characterisation and loaded with its max_capacitance in the Liberty of the corner, which the characteriser sets from the window (doc/characterisation.md, section 4). It also raises both inner nodes of ocftl_fa_1, with COUT and SUM at their max_capacitance. The C-Q rise of the table is the slowest of these. The window figures of this table are from the signoff run of 2026-12-20 with that load, and `signoff sim signoff/ocftl.toml window` printed the same window and C-Q figures at each corner that day. The C-Q rise and margin at ss are from the signoff run of `make check` on 2026-12-20 after max_capacitance came to keep every arc within max_transition (doc/characterisation.md, section 4), which lowered the loads at ss (34 fF for ocftl_inv_1 against 38.5 fF before, 67.5 and 68 fF for COUT and SUM of ocftl_fa_1 against 90 fF); with the loads before, they were 1127 ps and 43.0%. On the layouts of the compact stage core (README, section 2), with ocftl_sumb_1 at its new max_capacitance of 17.5 fF at tt and 18 fF at ss and the outputs of ocftl_fa_1 at 99.5 fF at tt and 68.5 and 69.5 fF at ss, the signoff run of make check on 2026-12-21 gives the same C-Q rise and margin to the picosecond and the tenth of a percent: ocftl_inv_1 sets the rise at tt (742 ps) and ocftl_sumb_1 at ss (1012 ps), and ocftl_sumb_1 reads 734 ps at tt, from window.dat of that run at vdd/2. The same bench with ocftl_sumb_1 still at the 18.5 fF of the Liberty before gave 763 ps and a margin of 27.2% at tt.
 
 The 16-bit adder of the rca16 bench needs a longer window than ocftl_window_driver gives. Its least passing window was found by sweeping the window of the rca16 deck on the extracted ocftl_carryb_1 and ocftl_sumb_1, first with an ideal CLKB with 50 ps edges and then with CLKB made by the last stage of the driver (nor2_4, inv_4 and ocftl_clkinv_2) from an ideal CLKD. The window is CLK falling to CLKB rising, both through vdd/2, and the sweep steps were 0.05 to 0.25 ns. The results are listed below.
 
@@ -111,7 +111,7 @@ The adder cells in the levels and contention benches are listed below with the f
 
 The adder cells of the levels bench hang on a second driver of their own, so the CLKB of ocftl_inv_1 and ocftl_clkinv_2 carries the same load as before. In the contention bench every cell has its own driver, and a 0 V source between VDUT and each cell measures that cell's current.
 
-The sum stage with A = 1 and B = C = 0 first rises while its K_N is still low (OCFTL adder cells: design review, finding 7), and falls once K_N rises. VOL counts from the moment K_N has settled, and SUM_N must by then have fallen close to its ratioed level. With a sum pull-up (T1 and T3) of 0.65 um, as in the other stages, SUM_N was still falling at that moment and read 386 mV at ss on the extracted cells, against the 300 mV limit. The sum stages of ocftl_sumb_1 and ocftl_fa_1 therefore have T1 and T3 of 0.42 um. Their glitch is lower and ends sooner, their contention current is a third lower, and their max_capacitance is smaller (18.5 fF at tt against 30 fF for the carry stage).
+The sum stage with A = 1 and B = C = 0 first rises while its K_N is still low (OCFTL adder cells: design review, finding 7), and falls once K_N rises. VOL counts from the moment K_N has settled, and SUM_N must by then have fallen close to its ratioed level. With a sum pull-up (T1 and T3) of 0.65 um, as in the other stages, SUM_N was still falling at that moment and read 386 mV at ss on the extracted cells, against the 300 mV limit. The sum stages of ocftl_sumb_1 and ocftl_fa_1 therefore have T1 and T3 of 0.42 um. Their glitch is lower and ends sooner, their contention current is a third lower, and their max_capacitance is smaller (17.5 fF at tt for ocftl_sumb_1 against 30 fF for the carry stage of ocftl_carryb_1, in the Liberty of the compact stage core).
 
 The rca16 bench is the alternating adder of the architecture, section 1.5, built from ocftl_carryb_1 and ocftl_sumb_1 on ocftl_adder_window_driver, with each sum output and the carry out loaded by 1.7 fF, the D pin of sky130_fd_sc_hd__dfxtp_1. The operands change 0.3 ns into each 1 ns reset, from PWL sources with 50 ps edges, and the evaluate lasts 7 ns. The vectors are listed below. The last six come from Python's random.Random(1). The deck starts with one more evaluate, which holds the last add's vector and is not counted, so that every add, the first too, has its whole cycle: the reset that moves the adder from the add before, and its own evaluate. Without it the first add began at the operating point, and its energy left out its reset (the window driver's supply read 503 fJ for that add at tt, against 850 to 867 fJ for the others). The adder cells' CLK pins hang on a net of their own behind a 0 V source, which meters the CLK source's charge into the cells apart from the driver's input.
 

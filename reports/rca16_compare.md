@@ -4,7 +4,7 @@ Written by python/ocftl/blockcompare.py (make compare); do not edit.
 
 # rca16_ocftl against rca16_hd
 
-Both blocks were placed and routed by ORFS on sky130hd in the .ci/run of commit fce0f74 on a clean clone (make blocks, and the rca16 bench of its signoff run). Each has 33 input and 17 output sky130_fd_sc_hd__dfxtp_1 flops, an 8 ns clock high for 1 ns, 40% core utilisation and a placement density of 0.50. The areas are the flow's own (6_report.json), and the adder's area is that of its cells in 6_final.v by their Liberty areas.
+Both blocks were placed and routed by ORFS on sky130hd in make blocks of 2026-12-21 on the working tree of the compact stage core (ocftl_sumb_1 in 10 sites), with the rca16 bench of the signoff run of that day, not in a .ci/run. Each has 33 input and 17 output sky130_fd_sc_hd__dfxtp_1 flops, an 8 ns clock high for 1 ns, 40% core utilisation and a placement density of 0.50. The areas are the flow's own (6_report.json), and the adder's area is that of its cells in 6_final.v by their Liberty areas.
 
 ## 1 Area
 
@@ -12,11 +12,11 @@ The areas of the two blocks are listed below.
 
 | Figure | rca16_ocftl | rca16_hd | Ratio |
 |---|---|---|---|
-| Adder cells, um2 | 639.36 | 320.31 | 2.00 |
-| Adder cells per bit, um2 | 39.96 | 20.02 | 2.00 |
-| Standard cells of the block, um2 | 2645.04 | 1936.86 | 1.37 |
-| Standard cells per bit, um2 | 165.31 | 121.05 | 1.37 |
-| Core, um2 | 3798.64 | 3102.98 | 1.22 |
+| Adder cells, um2 | 619.34 | 320.31 | 1.93 |
+| Adder cells per bit, um2 | 38.71 | 20.02 | 1.93 |
+| Standard cells of the block, um2 | 2640.03 | 1936.86 | 1.36 |
+| Standard cells per bit, um2 | 165.00 | 121.05 | 1.36 |
+| Core, um2 | 3771.12 | 3102.98 | 1.22 |
 | Adder cells, count | 70 | 16 | |
 
 ## 2 Delay
@@ -25,13 +25,13 @@ The delays below come from OpenSTA (block/sta.tcl) on each routed netlist with i
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| rca16_ocftl, STA delay to the last sum | 3.369 ns | 4.620 ns |
-| rca16_ocftl, rca16 bench settle time | 2.166 ns | 2.958 ns |
-| STA delay over the bench settle time | 1.56 | 1.56 |
-| rca16_ocftl, STA window (CLK fall to CLKB rise at the stages) | 3.126 ns | 6.544 ns |
+| rca16_ocftl, STA delay to the last sum | 3.349 ns | 4.582 ns |
+| rca16_ocftl, rca16 bench settle time | 2.168 ns | 2.959 ns |
+| STA delay over the bench settle time | 1.54 | 1.55 |
+| rca16_ocftl, STA window (CLK fall to CLKB rise at the stages) | 3.054 ns | 6.399 ns |
 | rca16_ocftl, rca16 bench window | 2.979 ns | 5.046 ns |
-| rca16_ocftl, window setup slack | -0.361 ns | 1.794 ns |
-| rca16_ocftl, worst setup and hold slack | -0.361 and 0.120 ns | 1.794 and 0.240 ns |
+| rca16_ocftl, window setup slack | -0.413 ns | 1.683 ns |
+| rca16_ocftl, worst setup and hold slack | -0.413 and 0.107 ns | 1.683 and 0.217 ns |
 | rca16_hd, STA delay to the last sum | 6.743 ns | 15.025 ns |
 | rca16_hd, worst setup and hold slack | 1.149 and 0.513 ns | -7.297 and 1.058 ns |
 
@@ -41,9 +41,9 @@ The flow's report_power of each block at tt, taken over one 8 ns cycle, is liste
 
 | Figure | fJ per cycle |
 |---|---|
-| rca16_ocftl, flow report_power times 8 ns | 10086 |
-| rca16_ocftl, rca16 bench energy per add at tt | 5299 |
-| rca16_ocftl, rca16 bench, adder cells only | 4155 |
+| rca16_ocftl, flow report_power times 8 ns | 10278 |
+| rca16_ocftl, rca16 bench energy per add at tt | 5288 |
+| rca16_ocftl, rca16 bench, adder cells only | 4144 |
 | rca16_hd, flow report_power times 8 ns | 3668 |
 
-The flow's figure for rca16_ocftl is 1.90 times the bench's energy per add.
+The flow's figure for rca16_ocftl is 1.94 times the bench's energy per add.

@@ -9,7 +9,7 @@ Written by python/ocftl/datasheet.py (make datasheets); do not edit.
 
 ## 1 Function
 
-ocftl_fa_1 is a full adder built from a carry stage and a sum stage, each followed by a static inverter. While CLK is low it gives COUT = maj(A, B, CIN) and SUM = A^B^CIN, and while CLK is high both outputs are 1. The inner stage outputs are labelled COUT_N and SUM_N. A drop-in cell for a lone adder bit, it is slower in a ripple carry than a chain of ocftl_carryb_1 stages. The cell is 11.04 um wide (24 sites of unithd) and 2.72 um high, 30.0288 um2.
+ocftl_fa_1 is a full adder built from a carry stage and a sum stage, each followed by a static inverter. While CLK is low it gives COUT = maj(A, B, CIN) and SUM = A^B^CIN, and while CLK is high both outputs are 1. The inner stage outputs are labelled COUT_N and SUM_N. A drop-in cell for a lone adder bit, it is slower in a ripple carry than a chain of ocftl_carryb_1 stages. The cell is 10.12 um wide (22 sites of unithd) and 2.72 um high, 27.5264 um2.
 
 The outputs in each phase of the clock are listed below.
 
@@ -27,59 +27,59 @@ The pins are listed below with their capacitance, the larger of the rise and fal
 
 | Pin | Direction | Capacitance tt_025C_1v80 (fF) | Capacitance ss_100C_1v60 (fF) |
 |---|---|---|---|
-| A | input | 4.95 | 4.82 |
-| B | input | 4.36 | 4.27 |
-| CIN | input | 4.29 | 4.19 |
-| CLK | input | 6.09 | 5.89 |
-| CLKB | input | 6.66 | 6.89 |
+| A | input | 4.8 | 4.67 |
+| B | input | 4.39 | 4.3 |
+| CIN | input | 4.25 | 4.16 |
+| CLK | input | 5.93 | 5.74 |
+| CLKB | input | 6.02 | 6.21 |
 | COUT | output |  |  |
 | SUM | output |  |  |
 
 ## 3 Timing
 
-The arcs below are read from the Liberty at an input slew of 53 ps and a load of 7.00 fF (the third slew and fourth load of the tables). Delays are 50% to 50%, slews 20% to 80%, and energies are internal energies as defined in doc/characterisation.md.
+The arcs below are read from the Liberty at an input slew of 53 ps and a load of 7.05 fF (the third slew and fourth load of the tables). Delays are 50% to 50%, slews 20% to 80%, and energies are internal energies as defined in doc/characterisation.md.
 
 | Arc | Edge | Condition | Delay tt_025C_1v80 (ps) | Slew tt_025C_1v80 (ps) | Energy tt_025C_1v80 (fJ) | Delay ss_100C_1v60 (ps) | Slew ss_100C_1v60 (ps) | Energy ss_100C_1v60 (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Reset | CLK rises, COUT rises | any | 177.5 | 106.0 | 20.8 | 281.3 | 138.5 | 14.9 |
-| C-Q | CLK falls, COUT falls | any | 370.4 | 104.8 | 17.9 | 518.7 | 144.7 | 15.4 |
-| A to COUT, D-Q | COUT rises | !CLK | 206.6 | 128.9 | 33.3 | 307.4 | 170.8 | 24.6 |
-| A to COUT, window | COUT falls | !CLK&!CLKB | 309.7 | 105.8 | 13.4 | 428.1 | 146.1 | 11 |
-| B to COUT, D-Q | COUT rises | !CLK | 201.4 | 126.9 | 32.3 | 300.0 | 165.9 | 23.9 |
-| B to COUT, window | COUT falls | !CLK&!CLKB | 296.3 | 105.9 | 11.6 | 411.1 | 146.1 | 9.59 |
-| CIN to COUT, D-Q | COUT rises | !CLK | 202.6 | 127.4 | 35.4 | 299.8 | 168.2 | 26.2 |
-| CIN to COUT, window | COUT falls | !CLK&!CLKB | 273.7 | 101.0 | 11.1 | 383.3 | 140.7 | 9.27 |
-| Reset | CLK rises, SUM rises | any | 162.8 | 104.3 | 22.5 | 253.6 | 132.9 | 16.1 |
-| C-Q | CLK falls, SUM falls | any | 438.4 | 118.1 | 8.18 | 637.5 | 168.6 | 9.43 |
-| A to SUM, D-Q | SUM rises | !CLK&(!B&!CIN\|B&CIN) | 206.8 | 130.1 | 12.7 | 312.9 | 172.0 | 8.73 |
-| A to SUM, window | SUM falls | !CLK&!CLKB&(!B&!CIN\|B&CIN) | 393.4 | 113.8 | 12.6 | 571.4 | 159.8 | 11.1 |
-| A to SUM, window | SUM falls | !CLK&!CLKB&(!B&CIN\|B&!CIN) | 431.8 | 112.1 | 14.4 | 625.4 | 158.3 | 12.7 |
-| A to SUM, window | SUM rises | !CLK&!CLKB&(!B&CIN\|B&!CIN) | 435.3 | 120.3 | 34.3 | 607.3 | 151.7 | 24.5 |
-| B to SUM, D-Q | SUM rises | !CLK&(!A&!CIN\|A&CIN) | 213.4 | 130.1 | 13.2 | 325.8 | 172.1 | 9.03 |
-| B to SUM, window | SUM falls | !CLK&!CLKB&(!A&!CIN\|A&CIN) | 381.7 | 114.7 | 10.4 | 550.6 | 161.0 | 9.2 |
-| B to SUM, window | SUM falls | !CLK&!CLKB&(!A&CIN\|A&!CIN) | 431.5 | 112.0 | 15.1 | 626.4 | 158.1 | 13.3 |
-| B to SUM, window | SUM rises | !CLK&!CLKB&(!A&CIN\|A&!CIN) | 422.1 | 122.9 | 32.5 | 590.6 | 157.3 | 23 |
-| CIN to SUM, D-Q | SUM rises | !CLK&(!A&!B\|A&B) | 214.0 | 130.2 | 13.5 | 328.5 | 172.4 | 9.22 |
-| CIN to SUM, window | SUM falls | !CLK&!CLKB&(!A&!B\|A&B) | 370.0 | 114.0 | 11.4 | 539.1 | 160.3 | 10.3 |
-| CIN to SUM, window | SUM falls | !CLK&!CLKB&(!A&B\|A&!B) | 407.8 | 109.1 | 13.9 | 594.9 | 154.9 | 12.4 |
-| CIN to SUM, window | SUM rises | !CLK&!CLKB&(!A&B\|A&!B) | 406.4 | 122.5 | 32 | 573.4 | 156.8 | 22.7 |
+| Reset | CLK rises, COUT rises | any | 181.1 | 106.9 | 20.9 | 287.3 | 139.7 | 14.9 |
+| C-Q | CLK falls, COUT falls | any | 395.1 | 107.9 | 20.4 | 555.7 | 149.0 | 17.2 |
+| A to COUT, D-Q | COUT rises | !CLK | 207.3 | 128.4 | 33.8 | 306.5 | 168.7 | 24.9 |
+| A to COUT, window | COUT falls | !CLK&!CLKB | 329.9 | 109.0 | 13.9 | 458.1 | 150.2 | 11.5 |
+| B to COUT, D-Q | COUT rises | !CLK | 201.8 | 126.3 | 31.7 | 298.7 | 163.8 | 23.4 |
+| B to COUT, window | COUT falls | !CLK&!CLKB | 314.5 | 109.0 | 13.5 | 438.3 | 150.3 | 11.2 |
+| CIN to COUT, D-Q | COUT rises | !CLK | 203.0 | 127.2 | 35.2 | 298.5 | 166.5 | 26 |
+| CIN to COUT, window | COUT falls | !CLK&!CLKB | 289.5 | 104.0 | 12.4 | 407.1 | 144.5 | 10.4 |
+| Reset | CLK rises, SUM rises | any | 162.9 | 104.8 | 22.7 | 252.8 | 133.3 | 16.3 |
+| C-Q | CLK falls, SUM falls | any | 455.4 | 122.4 | 8 | 664.4 | 174.7 | 9.07 |
+| A to SUM, D-Q | SUM rises | !CLK&(!B&!CIN\|B&CIN) | 203.5 | 128.3 | 14.1 | 304.2 | 167.7 | 9.97 |
+| A to SUM, window | SUM falls | !CLK&!CLKB&(!B&!CIN\|B&CIN) | 421.0 | 117.6 | 11.4 | 612.9 | 164.6 | 10.2 |
+| A to SUM, window | SUM falls | !CLK&!CLKB&(!B&CIN\|B&!CIN) | 456.4 | 115.1 | 14.7 | 662.7 | 162.1 | 12.9 |
+| A to SUM, window | SUM rises | !CLK&!CLKB&(!B&CIN\|B&!CIN) | 452.4 | 119.8 | 35 | 630.5 | 150.3 | 25.1 |
+| B to SUM, D-Q | SUM rises | !CLK&(!A&!CIN\|A&CIN) | 210.9 | 128.9 | 13.4 | 318.6 | 168.8 | 9.3 |
+| B to SUM, window | SUM falls | !CLK&!CLKB&(!A&!CIN\|A&CIN) | 415.5 | 119.9 | 10.2 | 599.4 | 167.1 | 8.97 |
+| B to SUM, window | SUM falls | !CLK&!CLKB&(!A&CIN\|A&!CIN) | 448.9 | 113.9 | 14.4 | 653.8 | 160.8 | 12.6 |
+| B to SUM, window | SUM rises | !CLK&!CLKB&(!A&CIN\|A&!CIN) | 436.3 | 122.1 | 34.7 | 609.4 | 155.2 | 24.8 |
+| CIN to SUM, D-Q | SUM rises | !CLK&(!A&!B\|A&B) | 210.9 | 129.0 | 14.2 | 320.5 | 169.0 | 9.83 |
+| CIN to SUM, window | SUM falls | !CLK&!CLKB&(!A&!B\|A&B) | 400.3 | 119.1 | 10.7 | 583.4 | 166.4 | 9.56 |
+| CIN to SUM, window | SUM falls | !CLK&!CLKB&(!A&B\|A&!B) | 422.8 | 111.0 | 13.5 | 618.5 | 157.7 | 12 |
+| CIN to SUM, window | SUM rises | !CLK&!CLKB&(!A&B\|A&!B) | 418.8 | 121.7 | 33.5 | 589.6 | 154.8 | 24 |
 
 The window setup of each data input is listed below: the least time from the input's edge to the rise of CLKB, with the outputs at their lightest load, since CLKB freezes the stage nodes inside the cell, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input slew of 122 ps. An edge that the hold phase can still take has no setup.
 
 | Input | Edge | Corner | CLKB 10 ps (ps) | CLKB 122 ps (ps) | CLKB 1.5 ns (ps) |
 |---|---|---|---|---|---|
-| A | rise | tt_025C_1v80 | 231 | 161 | -197 |
-| A | rise | ss_100C_1v60 | 300 | 228 | -224 |
-| A | fall | tt_025C_1v80 | 56 | -2 | -374 |
-| A | fall | ss_100C_1v60 | 54 | -6 | -474 |
-| B | rise | tt_025C_1v80 | 225 | 157 | -205 |
-| B | rise | ss_100C_1v60 | 296 | 226 | -228 |
-| B | fall | tt_025C_1v80 | 44 | -12 | -394 |
-| B | fall | ss_100C_1v60 | 38 | -20 | -498 |
-| CIN | rise | tt_025C_1v80 | 213 | 147 | -185 |
-| CIN | rise | ss_100C_1v60 | 276 | 208 | -212 |
-| CIN | fall | tt_025C_1v80 | 28 | -26 | -396 |
-| CIN | fall | ss_100C_1v60 | 20 | -36 | -504 |
+| A | rise | tt_025C_1v80 | 259 | 187 | -165 |
+| A | rise | ss_100C_1v60 | 340 | 268 | -176 |
+| A | fall | tt_025C_1v80 | 78 | 16 | -338 |
+| A | fall | ss_100C_1v60 | 86 | 20 | -426 |
+| B | rise | tt_025C_1v80 | 247 | 175 | -175 |
+| B | rise | ss_100C_1v60 | 328 | 256 | -188 |
+| B | fall | tt_025C_1v80 | 64 | 4 | -360 |
+| B | fall | ss_100C_1v60 | 66 | 4 | -454 |
+| CIN | rise | tt_025C_1v80 | 233 | 163 | -153 |
+| CIN | rise | ss_100C_1v60 | 306 | 234 | -172 |
+| CIN | fall | tt_025C_1v80 | 46 | -12 | -362 |
+| CIN | fall | ss_100C_1v60 | 46 | -14 | -458 |
 
 ## 4 Load limit
 
@@ -87,10 +87,10 @@ max_capacitance of an output behind an inverter keeps every arc's output slew wi
 
 | Output | Corner | max_capacitance (fF) |
 |---|---|---|
-| COUT | tt_025C_1v80 | 98 |
-| COUT | ss_100C_1v60 | 67.5 |
-| SUM | tt_025C_1v80 | 98 |
-| SUM | ss_100C_1v60 | 68 |
+| COUT | tt_025C_1v80 | 99.5 |
+| COUT | ss_100C_1v60 | 68.5 |
+| SUM | tt_025C_1v80 | 99.5 |
+| SUM | ss_100C_1v60 | 69.5 |
 
 ## 5 Leakage and contention
 
@@ -98,21 +98,21 @@ Leakage is the power from every source at the DC operating point of each resting
 
 | State | tt_025C_1v80 (nW) | ss_100C_1v60 (nW) |
 |---|---|---|
-| !A&!B&!CIN&!CLK&CLKB | 14554 | 3.75 |
+| !A&!B&!CIN&!CLK&CLKB | 14559 | 3.66 |
 | !A&!B&!CIN&CLK&!CLKB | 0.159 | 1.2 |
-| !A&!B&CIN&!CLK&CLKB | 441 | 1.86 |
+| !A&!B&CIN&!CLK&CLKB | 440 | 1.85 |
 | !A&!B&CIN&CLK&!CLKB | 0.159 | 1.2 |
-| !A&B&!CIN&!CLK&CLKB | 20.5 | 1.81 |
+| !A&B&!CIN&!CLK&CLKB | 20.5 | 1.8 |
 | !A&B&!CIN&CLK&!CLKB | 0.159 | 1.2 |
-| !A&B&CIN&!CLK&CLKB | 1364 | 3.32 |
+| !A&B&CIN&!CLK&CLKB | 1362 | 3.27 |
 | !A&B&CIN&CLK&!CLKB | 0.159 | 1.2 |
-| A&!B&!CIN&!CLK&CLKB | 184 | 1.17 |
+| A&!B&!CIN&!CLK&CLKB | 184 | 1.83 |
 | A&!B&!CIN&CLK&!CLKB | 0.159 | 1.2 |
-| A&!B&CIN&!CLK&CLKB | 13020 | 3.4 |
+| A&!B&CIN&!CLK&CLKB | 13015 | 3.36 |
 | A&!B&CIN&CLK&!CLKB | 0.159 | 1.2 |
-| A&B&!CIN&!CLK&CLKB | 14872 | 3.52 |
+| A&B&!CIN&!CLK&CLKB | 14875 | 3.47 |
 | A&B&!CIN&CLK&!CLKB | 0.159 | 1.2 |
-| A&B&CIN&!CLK&CLKB | 0.247 | 1.68 |
+| A&B&CIN&!CLK&CLKB | 0.247 | 127206 |
 | A&B&CIN&CLK&!CLKB | 0.159 | 1.2 |
 
 In the window a stage whose pull-down is on draws a contention current until CLKB rises. The power of each such state and its charge for each ns of window are listed below.
@@ -133,10 +133,10 @@ The figures below come from the benches of the signoff run of 2026-12-21 (build/
 
 | Row | tt_025C_1v80 | ss_100C_1v60 | Unit |
 |---|---|---|---|
-| vol_fa_1_carry | 207.4 | 233.2 | mV |
-| vol_fa_1_sum | 182.4 | 200.7 | mV |
-| swing_fa_1 | 99.95 | 99.95 | % of vdd |
-| late_current_fa_1 | 0.01507 | 0.04897 | uA |
+| vol_fa_1_carry | 194 | 216.5 | mV |
+| vol_fa_1_sum | 171.7 | 186.9 | mV |
+| swing_fa_1 | 99.95 | 99.94 | % of vdd |
+| late_current_fa_1 | 0.005684 | 0.02284 | uA |
 
 ## 7 Runs
 
@@ -144,5 +144,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 7917 | 360 | 2026-12-20 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 8400 | 350 | 2026-12-20 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 7917 | 377 | 2026-12-21 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 8556 | 375 | 2026-12-21 |

@@ -9,7 +9,7 @@ Written by python/ocftl/datasheet.py (make datasheets); do not edit.
 
 ## 1 Function
 
-ocftl_sumb_1 is one EE-FTL stage that gives SUM_N = !((A|B|C)&K_N | A&B&C) while CLK is low and 0 while CLK is high. With K_N taken from the ocftl_carryb_1 stage of the same bit (K_N = !maj(A, B, C)) this is SUM_N = !(A^B^C). SUM_N can rise early in the window and fall again once K_N rises, so it is read only after the window. The cell is 5.06 um wide (11 sites of unithd) and 2.72 um high, 13.7632 um2.
+ocftl_sumb_1 is one EE-FTL stage that gives SUM_N = !((A|B|C)&K_N | A&B&C) while CLK is low and 0 while CLK is high. With K_N taken from the ocftl_carryb_1 stage of the same bit (K_N = !maj(A, B, C)) this is SUM_N = !(A^B^C). SUM_N can rise early in the window and fall again once K_N rises, so it is read only after the window. The cell is 4.60 um wide (10 sites of unithd) and 2.72 um high, 12.512 um2.
 
 The outputs in each phase of the clock are listed below.
 
@@ -27,43 +27,43 @@ The pins are listed below with their capacitance, the larger of the rise and fal
 
 | Pin | Direction | Capacitance tt_025C_1v80 (fF) | Capacitance ss_100C_1v60 (fF) |
 |---|---|---|---|
-| A | input | 2.52 | 2.46 |
-| B | input | 2.02 | 1.99 |
-| C | input | 1.96 | 1.9 |
+| A | input | 2.37 | 2.31 |
+| B | input | 2.04 | 2.01 |
+| C | input | 1.94 | 1.88 |
 | K_N | input | 1.04 | 1.01 |
-| CLK | input | 1.84 | 1.74 |
-| CLKB | input | 2.13 | 2.22 |
+| CLK | input | 1.83 | 1.73 |
+| CLKB | input | 2.14 | 2.23 |
 | SUM_N | output |  |  |
 
 ## 3 Timing
 
-The arcs below are read from the Liberty at an input slew of 53 ps and a load of 3.04 fF (the third slew and fourth load of the tables). Delays are 50% to 50%, slews 20% to 80%, and energies are internal energies as defined in doc/characterisation.md.
+The arcs below are read from the Liberty at an input slew of 53 ps and a load of 2.96 fF (the third slew and fourth load of the tables). Delays are 50% to 50%, slews 20% to 80%, and energies are internal energies as defined in doc/characterisation.md.
 
 | Arc | Edge | Condition | Delay tt_025C_1v80 (ps) | Slew tt_025C_1v80 (ps) | Energy tt_025C_1v80 (fJ) | Delay ss_100C_1v60 (ps) | Slew ss_100C_1v60 (ps) | Energy ss_100C_1v60 (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| C-Q | CLK falls, SUM_N rises | any | 305.5 | 339.7 | 19.6 | 417.6 | 464.5 | 15.9 |
-| Reset | CLK rises, SUM_N falls | any | 56.2 | 57.4 | -1.84 | 99.6 | 113.6 | -1.43 |
-| A to SUM_N, D-Q | SUM_N falls | !CLK | 77.9 | 92.5 | -0.523 | 129.4 | 180.5 | 0.328 |
-| A to SUM_N, window | SUM_N rises | !CLK&!CLKB | 260.7 | 334.0 | 21.1 | 356.6 | 459.6 | 16.3 |
-| B to SUM_N, D-Q | SUM_N falls | !CLK | 83.3 | 93.1 | 0.189 | 140.4 | 180.7 | 0.917 |
-| B to SUM_N, window | SUM_N rises | !CLK&!CLKB | 244.0 | 341.0 | 19.4 | 327.8 | 466.7 | 14.7 |
-| C to SUM_N, D-Q | SUM_N falls | !CLK | 84.9 | 93.2 | 0.471 | 144.9 | 181.3 | 1.16 |
-| C to SUM_N, window | SUM_N rises | !CLK&!CLKB | 237.7 | 338.9 | 18.5 | 324.0 | 463.0 | 14.2 |
-| K_N to SUM_N, D-Q | SUM_N falls | !CLK | 59.6 | 66.6 | -0.329 | 90.5 | 117.6 | 0.116 |
-| K_N to SUM_N, window | SUM_N rises | !CLK&!CLKB | 236.7 | 325.4 | 19.2 | 321.2 | 445.7 | 14.7 |
+| C-Q | CLK falls, SUM_N rises | any | 314.2 | 351.7 | 20.1 | 429.8 | 480.2 | 16.2 |
+| Reset | CLK rises, SUM_N falls | any | 56.1 | 56.7 | -2.21 | 99.1 | 111.0 | -1.72 |
+| A to SUM_N, D-Q | SUM_N falls | !CLK | 76.5 | 89.5 | -0.748 | 126.0 | 171.4 | 0.037 |
+| A to SUM_N, window | SUM_N rises | !CLK&!CLKB | 255.2 | 331.9 | 20.4 | 349.0 | 456.0 | 15.6 |
+| B to SUM_N, D-Q | SUM_N falls | !CLK | 82.5 | 91.0 | -0.986 | 138.1 | 174.0 | -0.0996 |
+| B to SUM_N, window | SUM_N rises | !CLK&!CLKB | 243.6 | 346.4 | 19.7 | 326.4 | 472.1 | 14.9 |
+| C to SUM_N, D-Q | SUM_N falls | !CLK | 84.1 | 91.1 | -0.224 | 142.6 | 174.7 | 0.53 |
+| C to SUM_N, window | SUM_N rises | !CLK&!CLKB | 238.3 | 350.9 | 18.4 | 324.1 | 478.6 | 14 |
+| K_N to SUM_N, D-Q | SUM_N falls | !CLK | 59.3 | 66.1 | -0.906 | 89.7 | 115.0 | -0.377 |
+| K_N to SUM_N, window | SUM_N rises | !CLK&!CLKB | 250.4 | 344.5 | 19.7 | 339.8 | 470.3 | 15 |
 
 The window setup of each data input is listed below: the least time from the input's edge to the rise of CLKB, at max_capacitance, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input slew of 122 ps. An edge that the hold phase can still take has no setup.
 
 | Input | Edge | Corner | CLKB 10 ps (ps) | CLKB 122 ps (ps) | CLKB 1.5 ns (ps) |
 |---|---|---|---|---|---|
-| A | fall | tt_025C_1v80 | 607 | 527 | -97 |
-| A | fall | ss_100C_1v60 | 826 | 746 | -16 |
-| B | fall | tt_025C_1v80 | 593 | 513 | -121 |
-| B | fall | ss_100C_1v60 | 800 | 720 | -50 |
-| C | fall | tt_025C_1v80 | 587 | 507 | -125 |
-| C | fall | ss_100C_1v60 | 794 | 716 | -52 |
-| K_N | fall | tt_025C_1v80 | 569 | 489 | -109 |
-| K_N | fall | ss_100C_1v60 | 776 | 696 | -44 |
+| A | fall | tt_025C_1v80 | 584 | 504 | -106 |
+| A | fall | ss_100C_1v60 | 800 | 720 | -32 |
+| B | fall | tt_025C_1v80 | 588 | 506 | -124 |
+| B | fall | ss_100C_1v60 | 798 | 716 | -52 |
+| C | fall | tt_025C_1v80 | 582 | 502 | -126 |
+| C | fall | ss_100C_1v60 | 796 | 716 | -54 |
+| K_N | fall | tt_025C_1v80 | 592 | 510 | -100 |
+| K_N | fall | ss_100C_1v60 | 812 | 732 | -24 |
 
 ## 4 Load limit
 
@@ -71,8 +71,8 @@ max_capacitance of a stage output keeps the window 1.3 times the C-Q rise at the
 
 | Output | Corner | Window (ps) | Load by window (fF) | Load by C-Q slew (fF) | max_capacitance (fF) | C-Q rise at max_capacitance (ps) | Margin (%) |
 |---|---|---|---|---|---|---|---|
-| SUM_N | tt_025C_1v80 | 971 | 18.5 | 32.0 | 18.5 | 733 | 32.5 |
-| SUM_N | ss_100C_1v60 | 1611 | 24.5 | 22.0 | 19 | 1007 | 59.9 |
+| SUM_N | tt_025C_1v80 | 971 | 17.5 | 30.5 | 17.5 | 730 | 33.0 |
+| SUM_N | ss_100C_1v60 | 1611 | 23.5 | 21.0 | 18 | 1008 | 59.9 |
 
 ## 5 Leakage and contention
 
@@ -80,31 +80,31 @@ Leakage is the power from every source at the DC operating point of each resting
 
 | State | tt_025C_1v80 (nW) | ss_100C_1v60 (nW) |
 |---|---|---|
-| !A&!B&!C&!K_N&!CLK&CLKB | 0.0101 | 0.0222 |
+| !A&!B&!C&!K_N&!CLK&CLKB | 0.0101 | 0.0202 |
 | !A&!B&!C&!K_N&CLK&!CLKB | 0.0309 | 0.179 |
-| !A&!B&!C&K_N&!CLK&CLKB | 0.014 | 0.0418 |
+| !A&!B&!C&K_N&!CLK&CLKB | 0.014 | 0.0382 |
 | !A&!B&!C&K_N&CLK&!CLKB | 0.0309 | 0.179 |
-| !A&!B&C&!K_N&!CLK&CLKB | 0.0101 | 0.0241 |
+| !A&!B&C&!K_N&!CLK&CLKB | 0.0101 | 0.0224 |
 | !A&!B&C&!K_N&CLK&!CLKB | 0.0309 | 0.179 |
 | !A&!B&C&K_N&!CLK&CLKB | 0.0293 | 0.2 |
 | !A&!B&C&K_N&CLK&!CLKB | 0.0309 | 0.179 |
-| !A&B&!C&!K_N&!CLK&CLKB | 0.0101 | 0.0246 |
+| !A&B&!C&!K_N&!CLK&CLKB | 0.0101 | 0.0229 |
 | !A&B&!C&!K_N&CLK&!CLKB | 0.0309 | 0.179 |
 | !A&B&!C&K_N&!CLK&CLKB | 0.0293 | 0.2 |
 | !A&B&!C&K_N&CLK&!CLKB | 0.0309 | 0.179 |
-| !A&B&C&!K_N&!CLK&CLKB | 0.0101 | 0.0272 |
+| !A&B&C&!K_N&!CLK&CLKB | 0.0101 | 0.0256 |
 | !A&B&C&!K_N&CLK&!CLKB | 0.0309 | 0.179 |
 | !A&B&C&K_N&!CLK&CLKB | 0.0293 | 0.2 |
 | !A&B&C&K_N&CLK&!CLKB | 0.0309 | 0.179 |
-| A&!B&!C&!K_N&!CLK&CLKB | 0.0123 | 0.0291 |
+| A&!B&!C&!K_N&!CLK&CLKB | 0.0123 | 0.0275 |
 | A&!B&!C&!K_N&CLK&!CLKB | 0.0309 | 0.179 |
 | A&!B&!C&K_N&!CLK&CLKB | 0.0293 | 0.2 |
 | A&!B&!C&K_N&CLK&!CLKB | 0.0309 | 0.179 |
-| A&!B&C&!K_N&!CLK&CLKB | 0.0123 | 0.0312 |
+| A&!B&C&!K_N&!CLK&CLKB | 0.0123 | 0.0296 |
 | A&!B&C&!K_N&CLK&!CLKB | 0.0309 | 0.179 |
 | A&!B&C&K_N&!CLK&CLKB | 0.0293 | 0.2 |
 | A&!B&C&K_N&CLK&!CLKB | 0.0309 | 0.179 |
-| A&B&!C&!K_N&!CLK&CLKB | 0.0139 | 0.036 |
+| A&B&!C&!K_N&!CLK&CLKB | 0.0139 | 0.0344 |
 | A&B&!C&!K_N&CLK&!CLKB | 0.0309 | 0.179 |
 | A&B&!C&K_N&!CLK&CLKB | 0.0293 | 0.2 |
 | A&B&!C&K_N&CLK&!CLKB | 0.0309 | 0.179 |
@@ -132,9 +132,9 @@ The figures below come from the benches of the signoff run of 2026-12-21 (build/
 
 | Row | tt_025C_1v80 | ss_100C_1v60 | Unit |
 |---|---|---|---|
-| vol_sumb_1 | 164.4 | 192.4 | mV |
+| vol_sumb_1 | 160.2 | 185.6 | mV |
 | swing_sumb_1 | 99.95 | 99.94 | % of vdd |
-| late_current_sumb_1 | 0.001033 | 0.01843 | uA |
+| late_current_sumb_1 | 0.001078 | 0.006269 | uA |
 | rca16_function | 0 | 0 | bits |
 
 ## 7 Runs
@@ -143,5 +143,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 7917 | 170 | 2026-12-20 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 8400 | 180 | 2026-12-20 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 7917 | 186 | 2026-12-21 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 8556 | 201 | 2026-12-21 |
