@@ -217,32 +217,83 @@ proc stage_core {edge dir} {
 }
 
 # ===========================================================================
+# Stage head on the compact core
+# ===========================================================================
+# The core with the first two pull-down gates, the VGND contact after them
+# and T2, drawn from the cell edge at edge inward:
+#   nfets  X T4 VGND T6 Y G1 . G2 VGND, 0.65 um from the step
+#   pfets  Y T3 P T1 VPWR (the core), then T2 over G2
+# G1 follows T6 0.045 um off the contacted pitch: T6's endcap must stand
+# 0.075 um from the 0.65 um strip (poly.4) and the strip 0.25 um beyond G1
+# (poly.7). T2 starts 0.27 um from the core's pfets; G2 pads toward the
+# VGND contact. The caller draws what lies between G1 and G2 and beyond,
+# and joins the pads to its nets:
+#   G1 pad (1.38, 1.16), G2 pad (1.89, 1.16), CLK pad (0.69, 0.87),
+#   CLKB at the T2 source (2.055, 1.845), T2 gate pad (1.845, 2.375) on the
+#   Y run along the top from the core's pfet drain.
+proc stage_head {edge dir} {
+    stage_core $edge $dir
+    core_rect ndiff $edge $dir 1.055 0.235 2.135 0.885
+
+    # G1, G2 and their pads
+    core_rect poly $edge $dir 1.305 0.105 1.455 1.16
+    core_rect poly $edge $dir 1.725 0.105 1.875 1.16
+    poly_contact [core_x $edge $dir 1.38] 1.16 y
+    poly_contact [core_x $edge $dir 1.89] 1.16 x
+    core_rect locali $edge $dir 1.215 1.075 1.545 1.245
+    core_rect locali $edge $dir 1.725 1.075 2.055 1.245
+
+    # VGND contact low, down to the rail
+    cut ndiffc [core_x $edge $dir 2.01] 0.40
+    core_rect locali $edge $dir 1.925 0     2.095 0.485
+    core_rect locali $edge $dir 1.845 0.315 2.175 0.485
+
+    # T2 over G2, raised so that its endcap clears the G2 pad and its gate
+    # contact fits above it
+    core_rect pdiff $edge $dir 1.51 1.635 2.19 2.055
+    core_rect poly  $edge $dir 1.77 1.505 1.92 2.375
+    cut pdiffc [core_x $edge $dir 1.635] 1.845
+    cut pdiffc [core_x $edge $dir 2.055] 1.845
+    poly_contact [core_x $edge $dir 1.845] 2.375 x
+
+    # Y: the core's pfet drain up to the top and along it to the T2 gate
+    core_rect locali $edge $dir 0.175 2.09  0.345 2.46
+    core_rect locali $edge $dir 0.175 2.29  2.01  2.46
+
+    # X at the T2 drain, CLKB at its source
+    core_rect locali $edge $dir 1.55 1.475 1.72 2.01
+    core_rect locali $edge $dir 1.89 1.76  2.22 1.93
+
+    # X in metal 1 from the core's landing to the T2 drain, high enough
+    # that a via on the G1 pad clears it
+    cut viali [core_x $edge $dir 0.63]  1.39
+    cut viali [core_x $edge $dir 1.635] 1.56
+    core_rect metal1 $edge $dir 0.515 1.245 0.745 1.585
+    core_rect metal1 $edge $dir 0.515 1.445 1.78  1.585
+    core_rect metal1 $edge $dir 1.49  1.445 1.78  1.675
+
+    # VPWR: the core's contact up to a metal 1 strap from its rail
+    core_rect locali $edge $dir 0.95 1.84 1.28 2.12
+    cut viali [core_x $edge $dir 1.115] 2.035
+    core_rect metal1 $edge $dir 0.97 1.92 1.26 2.48
+}
+
+# ===========================================================================
 # EE-FTL sum stage on the compact core
 # ===========================================================================
 # SUM_N = !(K_N & (A | B | C) | A & B & C), the stage of ocftl_sumb_1 and
-# the sum stage of ocftl_fa_1, drawn from the cell edge at edge inward:
+# the sum stage of ocftl_fa_1, on the stage head (K_N on G1, A on G2):
 #   nfets  X T4 VGND T6 SUM_N MK M MA1 VGND MB1 M MC1 VGND MC2 S2 MB2 S1 MA2 SUM_N
-#   pfets  SUM_N T3 P T1 VPWR (the core), then T2 over MA1
-# MK follows T6 0.045 um off the contacted pitch: T6's endcap must stand
-# 0.075 um from the 0.65 um strip (poly.4) and the strip 0.25 um beyond MK
-# (poly.7). T2 starts 0.27 um from the core's pfets; MA1 pads toward MB1,
-# which stands 0.075 um beyond the end of T2 so that it can rise to the B
-# strap. The cell adds the pins and joins the
-# pads to its nets:
+# MB1 stands 0.075 um beyond the end of T2 so that it can rise to the B
+# strap. The cell adds the pins and joins the pads to its nets:
 #   K_N pad (1.38, 1.16), A run at y 1.42-1.59 from 1.89 to 4.075,
 #   C pad (2.97, 1.16), B pad (3.54, 2.00), CLK pad (0.69, 0.87),
 #   CLKB at the T2 source (2.055, 1.845), T2 gate pad (1.845, 2.375) on the
 #   SUM_N run along the top from the core's pfet drain,
 #   SUM_N metal 1 along the bottom to the last contact (4.11, 0.42).
 proc sum_stage {edge dir} {
-    stage_core $edge $dir
+    stage_head $edge $dir
     core_rect ndiff $edge $dir 1.055 0.235 4.235 0.885
-
-    # MK, MA1 and their pads
-    core_rect poly $edge $dir 1.305 0.105 1.455 1.16
-    core_rect poly $edge $dir 1.725 0.105 1.875 1.16
-    poly_contact [core_x $edge $dir 1.38] 1.16 y
-    poly_contact [core_x $edge $dir 1.89] 1.16 x
 
     # MC1 and MC2 bridged over their VGND; MB1 and MB2 strapped above,
     # with the B pad on top of MB2; MA2 pads over the last SUM_N contact
@@ -258,23 +309,13 @@ proc sum_stage {edge dir} {
     poly_contact [core_x $edge $dir 3.54] 2.00 y
     poly_contact [core_x $edge $dir 3.99] 1.16 x
 
-    # M contacts high and VGND contacts low, so that the M strap passes
-    # above them
+    # M contacts high and the second VGND contact low, so that the M strap
+    # passes above them
     foreach d {1.59 2.55} { cut ndiffc [core_x $edge $dir $d] 0.57 }
-    foreach d {2.01 2.97} { cut ndiffc [core_x $edge $dir $d] 0.40 }
+    cut ndiffc [core_x $edge $dir 2.97] 0.40
     cut ndiffc [core_x $edge $dir 4.11] 0.42
 
-    # T2 over MA1, raised so that its endcap clears the MA1 pad and its
-    # gate contact fits above it
-    core_rect pdiff $edge $dir 1.51 1.635 2.19 2.055
-    core_rect poly  $edge $dir 1.77 1.505 1.92 2.375
-    cut pdiffc [core_x $edge $dir 1.635] 1.845
-    cut pdiffc [core_x $edge $dir 2.055] 1.845
-    poly_contact [core_x $edge $dir 1.845] 2.375 x
-
-    # K_N, A, C, B and A pads
-    core_rect locali $edge $dir 1.215 1.075 1.545 1.245
-    core_rect locali $edge $dir 1.725 1.075 2.055 1.245
+    # C, B and A pads
     core_rect locali $edge $dir 2.805 1.075 3.135 1.245
     core_rect locali $edge $dir 3.375 1.915 3.705 2.085
     core_rect locali $edge $dir 3.825 1.075 4.155 1.245
@@ -290,34 +331,12 @@ proc sum_stage {edge dir} {
         core_rect locali $edge $dir [expr {$d - 0.085}] 0.405 [expr {$d + 0.085}] 0.825
     }
     core_rect locali $edge $dir 1.505 0.655 2.635 0.825
-    foreach d {2.01 2.97} {
-        core_rect locali $edge $dir [expr {$d - 0.085}] 0     [expr {$d + 0.085}] 0.485
-        core_rect locali $edge $dir [expr {$d - 0.165}] 0.315 [expr {$d + 0.165}] 0.485
-    }
+    core_rect locali $edge $dir 2.885 0     3.055 0.485
+    core_rect locali $edge $dir 2.805 0.315 3.135 0.485
 
     # SUM_N: the last contact low, joined to the core by metal 1 along the
-    # bottom; the core's pfet drain up to the top and along it to the T2
-    # gate
+    # bottom
     core_rect locali $edge $dir 4.025 0.255 4.195 0.585
-    core_rect locali $edge $dir 0.175 2.09  0.345 2.46
-    core_rect locali $edge $dir 0.175 2.29  2.01  2.46
     cut viali [core_x $edge $dir 4.11] 0.495
     core_rect metal1 $edge $dir 0.975 0.38 4.255 0.61
-
-    # X at the T2 drain, CLKB at its source
-    core_rect locali $edge $dir 1.55 1.475 1.72 2.01
-    core_rect locali $edge $dir 1.89 1.76  2.22 1.93
-
-    # X in metal 1 from the core's landing to the T2 drain, high enough
-    # that a via on the K_N pad clears it
-    cut viali [core_x $edge $dir 0.63]  1.39
-    cut viali [core_x $edge $dir 1.635] 1.56
-    core_rect metal1 $edge $dir 0.515 1.245 0.745 1.585
-    core_rect metal1 $edge $dir 0.515 1.445 1.78  1.585
-    core_rect metal1 $edge $dir 1.49  1.445 1.78  1.675
-
-    # VPWR: the core's contact up to a metal 1 strap from its rail
-    core_rect locali $edge $dir 0.95 1.84 1.28 2.12
-    cut viali [core_x $edge $dir 1.115] 2.035
-    core_rect metal1 $edge $dir 0.97 1.92 1.26 2.48
 }
