@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # Makefile  views, checks and sign-off of the OCFTL library
 # ---------------------------------------------------------------------------
-CELLS   := ocftl_inv_1 ocftl_carryb_1 ocftl_sumb_1 ocftl_fa_1 ocftl_clkinv_2
+CELLS   := ocftl_inv_1 ocftl_carryb_1 ocftl_sumb_1 ocftl_fa_1 ocftl_clkinv_2 ocftl_fa_2 ocftl_ha_1
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -58,6 +58,8 @@ build/gds/%.gds: layout/cells/%.tcl layout/template.tcl layout/rules.tcl layout/
 	$(MAGIC) layout/cells/$*.tcl > build/log/$*.magic.log 2>&1 || \
 	    { tail -20 build/log/$*.magic.log; exit 1; }
 	@test -s $@ && test -s build/lef/$*.lef
+
+build/gds/ocftl_fa_1.gds build/gds/ocftl_fa_2.gds: layout/full_adder.tcl
 
 # Committed views are refreshed only on request, so that the tests and
 # signoff's rebuilt check compare them with a fresh build.

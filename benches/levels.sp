@@ -30,8 +30,10 @@ Xdriver  CLK CLKB VGND VPWR ocftl_window_driver
 Xload  CLK CLKB VGND VLOAD clkb_load
 
 * The adder cells have a driver of their own, so that their contended stages
-* leave the CLKB of ocftl_inv_1 and ocftl_clkinv_2 as it was.
-Xdriver_adder  CLK CLKB_ADDER VGND VPWR ocftl_window_driver
+* leave the CLKB of ocftl_inv_1 and ocftl_clkinv_2 as it was, and the cells of
+* release 2 a third, so that the release 1 adders keep their CLKB load.
+Xdriver_adder   CLK CLKB_ADDER   VGND VPWR ocftl_window_driver
+Xdriver_adder2  CLK CLKB_ADDER2  VGND VPWR ocftl_window_driver
 
 * ===========================================================================
 * ocftl_inv_1, each stage loaded by one stage
@@ -79,6 +81,36 @@ Xfa_glitch_c  COUT_FA_GLITCH  CLK CLKB_ADDER VGND VGND VLOAD VLOAD Z_COUT_FA_GLI
 Xfa_glitch_s  SUM_FA_GLITCH   CLK CLKB_ADDER VGND VGND VLOAD VLOAD Z_SUM_FA_GLITCH   ocftl_inv_1
 
 * ===========================================================================
+* ocftl_fa_2, in the same states as ocftl_fa_1
+* ===========================================================================
+*              A    B     CIN
+Xfa2_sum       ONE  ONE   ONE   CLK CLKB_ADDER2 VGND VGND VDUT VDUT COUT_FA2_SUM     SUM_FA2_SUM     ocftl_fa_2
+Xfa2_carry     ONE  ONE   VGND  CLK CLKB_ADDER2 VGND VGND VDUT VDUT COUT_FA2_CARRY   SUM_FA2_CARRY   ocftl_fa_2
+Xfa2_glitch    ONE  VGND  VGND  CLK CLKB_ADDER2 VGND VGND VDUT VDUT COUT_FA2_GLITCH  SUM_FA2_GLITCH  ocftl_fa_2
+
+Xfa2_sum_c     COUT_FA2_SUM     CLK CLKB_ADDER2 VGND VGND VLOAD VLOAD Z_COUT_FA2_SUM     ocftl_inv_1
+Xfa2_sum_s     SUM_FA2_SUM      CLK CLKB_ADDER2 VGND VGND VLOAD VLOAD Z_SUM_FA2_SUM      ocftl_inv_1
+Xfa2_carry_c   COUT_FA2_CARRY   CLK CLKB_ADDER2 VGND VGND VLOAD VLOAD Z_COUT_FA2_CARRY   ocftl_inv_1
+Xfa2_carry_s   SUM_FA2_CARRY    CLK CLKB_ADDER2 VGND VGND VLOAD VLOAD Z_SUM_FA2_CARRY    ocftl_inv_1
+Xfa2_glitch_c  COUT_FA2_GLITCH  CLK CLKB_ADDER2 VGND VGND VLOAD VLOAD Z_COUT_FA2_GLITCH  ocftl_inv_1
+Xfa2_glitch_s  SUM_FA2_GLITCH   CLK CLKB_ADDER2 VGND VGND VLOAD VLOAD Z_SUM_FA2_GLITCH   ocftl_inv_1
+
+* ===========================================================================
+* ocftl_ha_1, inner stages probed, each output loaded by one stage
+* ===========================================================================
+* HA_CARRY has K_N low through two nfets in series and its sum high.
+* HA_GLITCH has K_N high and its sum low after the glitch. No input state
+* has both stages low.
+*             A    B
+Xha_carry     ONE  ONE   CLK CLKB_ADDER2 VGND VGND VDUT VDUT COUT_HA_CARRY   SUM_HA_CARRY   ocftl_ha_1
+Xha_glitch    ONE  VGND  CLK CLKB_ADDER2 VGND VGND VDUT VDUT COUT_HA_GLITCH  SUM_HA_GLITCH  ocftl_ha_1
+
+Xha_carry_c   COUT_HA_CARRY   CLK CLKB_ADDER2 VGND VGND VLOAD VLOAD Z_COUT_HA_CARRY   ocftl_inv_1
+Xha_carry_s   SUM_HA_CARRY    CLK CLKB_ADDER2 VGND VGND VLOAD VLOAD Z_SUM_HA_CARRY    ocftl_inv_1
+Xha_glitch_c  COUT_HA_GLITCH  CLK CLKB_ADDER2 VGND VGND VLOAD VLOAD Z_COUT_HA_GLITCH  ocftl_inv_1
+Xha_glitch_s  SUM_HA_GLITCH   CLK CLKB_ADDER2 VGND VGND VLOAD VLOAD Z_SUM_HA_GLITCH   ocftl_inv_1
+
+* ===========================================================================
 * Transient
 * ===========================================================================
 .tran 2p 4.4n
@@ -94,6 +126,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata levels.dat v(CLK) v(CLKB) v(A_LOW) v(Y_LOW) v(Y_HIGH) v(CLKB_ADDER) v(ONE) v(CARRY_LOW) v(CARRY_KILL) v(CARRY_HIGH) v(SUM_LOW) v(SUM_GLITCH) v(SUM_HIGH) v(Xfa_sum.cout_n) v(Xfa_sum.sum_n) v(Xfa_carry.cout_n) v(Xfa_carry.sum_n) v(Xfa_glitch.cout_n) v(Xfa_glitch.sum_n)
++ v(CLKB_ADDER2) v(Xfa2_sum.cout_n) v(Xfa2_sum.sum_n) v(Xfa2_carry.cout_n) v(Xfa2_carry.sum_n) v(Xfa2_glitch.cout_n) v(Xfa2_glitch.sum_n)
++ v(Xha_carry.k_n) v(Xha_carry.sum_n) v(Xha_glitch.k_n) v(Xha_glitch.sum_n)
 quit
 .endc
 

@@ -40,13 +40,18 @@ Ccq    Ycq  0   {cmax}
 
 * The adder stages in the data state whose C-Q rise is the slowest of the
 * characteriser's at max_capacitance (A = B = 0 and C = 1 for the carry,
-* A = B = 1 with C and K_N low for the sum), each at its own max_capacitance. ocftl_fa_1 with
-* every input low raises both inner nodes, whose loads are inside the cell;
-* its outputs carry max_capacitance of COUT and SUM.
+* A = B = 1 with C and K_N low for the sum), each at its own
+* max_capacitance. ocftl_fa_1, ocftl_fa_2 and ocftl_ha_1 with every input
+* low raise both inner nodes, whose loads are inside the cell, and their
+* outputs carry max_capacitance of COUT and SUM.
 .param cmax_carryb = {vdd > 1.7 ? 30e-15 : 31.5e-15}
 .param cmax_sumb = {vdd > 1.7 ? 17.5e-15 : 18e-15}
 .param cmax_fa_cout = {vdd > 1.7 ? 99.5e-15 : 68.5e-15}
 .param cmax_fa_sum  = {vdd > 1.7 ? 99.5e-15 : 69.5e-15}
+.param cmax_fa2_cout = {vdd > 1.7 ? 200e-15 : 139e-15}
+.param cmax_fa2_sum  = {vdd > 1.7 ? 199.5e-15 : 139.5e-15}
+.param cmax_ha_cout  = {vdd > 1.7 ? 106.5e-15 : 77e-15}
+.param cmax_ha_sum   = {vdd > 1.7 ? 107e-15 : 77e-15}
 Xcq_carryb  VGND VGND VDUT CLK VGND VGND VGND VDUT VDUT Ycq_carryb ocftl_carryb_1
 Ccq_carryb  Ycq_carryb 0 {cmax_carryb}
 Xcq_sumb    VDUT VDUT VGND VGND CLK VGND VGND VGND VDUT VDUT Ycq_sumb ocftl_sumb_1
@@ -54,6 +59,12 @@ Ccq_sumb    Ycq_sumb 0 {cmax_sumb}
 Xcq_fa      VGND VGND VGND CLK VGND VGND VGND VDUT VDUT Ycq_cout Ycq_sum ocftl_fa_1
 Ccq_cout    Ycq_cout 0 {cmax_fa_cout}
 Ccq_sum     Ycq_sum  0 {cmax_fa_sum}
+Xcq_fa2     VGND VGND VGND CLK VGND VGND VGND VDUT VDUT Ycq_fa2_cout Ycq_fa2_sum ocftl_fa_2
+Ccq_fa2_cout  Ycq_fa2_cout 0 {cmax_fa2_cout}
+Ccq_fa2_sum   Ycq_fa2_sum  0 {cmax_fa2_sum}
+Xcq_ha      VGND VGND CLK VGND VGND VGND VDUT VDUT Ycq_ha_cout Ycq_ha_sum ocftl_ha_1
+Ccq_ha_cout   Ycq_ha_cout  0 {cmax_ha_cout}
+Ccq_ha_sum    Ycq_ha_sum   0 {cmax_ha_sum}
 
 * ===========================================================================
 * Transient
@@ -71,7 +82,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata window.dat v(CLK) v(CLKB) v(YCQ) v(CLK_SHORT) v(CLKB_SHORT) v(YCQ_CARRYB) v(YCQ_SUMB)
-+ v(xcq_fa.cout_n) v(xcq_fa.sum_n)
++ v(xcq_fa.cout_n) v(xcq_fa.sum_n) v(xcq_fa2.cout_n) v(xcq_fa2.sum_n) v(xcq_ha.k_n) v(xcq_ha.sum_n)
 quit
 .endc
 

@@ -38,7 +38,7 @@ export BLOCK_SDC             = $(SDC_FILE)
 # ===========================================================================
 # Library
 # ===========================================================================
-OCFTL_CELLS             = ocftl_inv_1 ocftl_carryb_1 ocftl_sumb_1 ocftl_fa_1 ocftl_clkinv_2
+OCFTL_CELLS             = ocftl_inv_1 ocftl_carryb_1 ocftl_sumb_1 ocftl_fa_1 ocftl_clkinv_2 ocftl_fa_2 ocftl_ha_1
 export ADDITIONAL_LEFS  = $(foreach cell,$(OCFTL_CELLS),$(OCFTL)/lef/$(cell).lef)
 export ADDITIONAL_LIBS  = $(OCFTL)/lib/ocftl__tt_025C_1v80.lib
 export ADDITIONAL_GDS   = $(foreach cell,$(OCFTL_CELLS),$(OCFTL)/build/gds/$(cell).gds)

@@ -14,7 +14,7 @@ DELAY = KIT + "dlymetal6s4s_1"
 
 # Instance and net names that the flow hooks and the block check rely on:
 # window driver instances start with win_, EE-FTL instances are bitN_carry,
-# bitN_sum, chainN and fa, and the nets they drive keep their names.
+# bitN_sum, chainN, fa, fa2 and ha, and the nets they drive keep their names.
 BLOCKS = ("rca16_ocftl", "rca16_hd", "ocftl_rows")
 
 
@@ -167,16 +167,25 @@ def rca16_hd():
 # ===========================================================================
 CHAIN = 20
 
+# lone adder bits: cell, instance, data inputs
+LONE_BITS = (("ocftl_fa_1", "fa", ("a", "b", "cin")),
+             ("ocftl_fa_2", "fa2", ("a", "b", "cin")),
+             ("ocftl_ha_1", "ha", ("a", "b")))
+
 
 def ocftl_rows(stages):
-    """rca16_ocftl, the 20-stage ocftl_inv_1 chain and one ocftl_fa_1 bit,
-    the chain and the bit on a second CLKB from the two-stage driver."""
+    """rca16_ocftl, the 20-stage ocftl_inv_1 chain and one bit of each lone
+    adder cell, the chain and the bits on a second CLKB from the two-stage
+    driver."""
     netlist = rca16_ocftl(stages)
     netlist.name = "ocftl_rows"
-    for direction, name in (("input", "chain_in"), ("output", "chain_out"), ("input", "fa_a"),
-                            ("input", "fa_b"), ("input", "fa_cin"), ("output", "fa_sum"),
-                            ("output", "fa_cout")):
-        netlist.port(direction, name)
+    netlist.port("input", "chain_in")
+    netlist.port("output", "chain_out")
+    for _, instance, inputs in LONE_BITS:
+        for letter in inputs:
+            netlist.port("input", f"{instance}_{letter}")
+        netlist.port("output", f"{instance}_sum")
+        netlist.port("output", f"{instance}_cout")
     window_driver(netlist, "chain_win", 2, "clk", "chain_clkb")
 
     netlist.wire("chain0")
@@ -187,15 +196,22 @@ def ocftl_rows(stages):
                      Y=f"chain{stage}")
     flop(netlist, "chain_flop_out", f"chain{CHAIN}", "chain_out")
 
-    for letter in ("a", "b", "cin"):
-        netlist.wire(f"fa_{letter}_q")
-        flop(netlist, f"fa_{letter}_flop", f"fa_{letter}", f"fa_{letter}_q")
-    netlist.wire("fa_sum_d", "fa_cout_d")
-    netlist.cell("ocftl_fa_1", "fa", A="fa_a_q", B="fa_b_q", CIN="fa_cin_q", CLK="clk", CLKB="chain_clkb",
-                 COUT="fa_cout_d", SUM="fa_sum_d")
-    flop(netlist, "fa_sum_flop", "fa_sum_d", "fa_sum")
-    flop(netlist, "fa_cout_flop", "fa_cout_d", "fa_cout")
+    for master, instance, inputs in LONE_BITS:
+        lone_bit(netlist, master, instance, inputs)
     return netlist
+
+
+def lone_bit(netlist, master, instance, inputs):
+    """An adder cell between input and output flops, on the chain's CLKB."""
+    for letter in inputs:
+        netlist.wire(f"{instance}_{letter}_q")
+        flop(netlist, f"{instance}_{letter}_flop", f"{instance}_{letter}", f"{instance}_{letter}_q")
+    netlist.wire(f"{instance}_sum_d", f"{instance}_cout_d")
+    operands = {letter.upper(): f"{instance}_{letter}_q" for letter in inputs}
+    netlist.cell(master, instance, **operands, CLK="clk", CLKB="chain_clkb",
+                 COUT=f"{instance}_cout_d", SUM=f"{instance}_sum_d")
+    flop(netlist, f"{instance}_sum_flop", f"{instance}_sum_d", f"{instance}_sum")
+    flop(netlist, f"{instance}_cout_flop", f"{instance}_cout_d", f"{instance}_cout")
 
 
 def build(name, stages):

@@ -59,7 +59,7 @@ The plan of the library was reviewed once before any design work (Design review 
      - ocftl_fa_1 cannot meet the kit's fa_1 area with one row of nfets (at least 9.46 um, 21 sites).
      - high
      - Goals from the one-row bound plus a site, with the kit areas as stretch rows.
-     - python/ocftl/bound.py computes the bound from each schematic, and tests/test_bound.py checks it against the hand sum for ocftl_fa_1 (9.46 um, 21 sites) and against the locked goals; reports/cell_area.md lists each cell's width against it. ocftl_fa_1 was 30.029 um2 (24 sites), two sites over its goal of 22, while each stage kept the core of ocftl_inv_1. The sum stage is now drawn on the template's compact stage core (sum_stage), which puts the first pull-down gate 0.045 um beyond the contacted pitch from T6, and ocftl_fa_1 is 22 sites (27.526 um2, make bound, reports/cell_area.md) and ocftl_sumb_1 10 sites (12.512 um2); ocftl_carryb_1 (10 sites) keeps the old core, which its 0.65 um pull-ups need. signoff's goals group passed ocftl_fa_1.area_um2 at 27.526 um2 (at most 27.526) in the signoff run of 2026-12-21, and the routed ocftl_rows of make blocks that day placed and routed the cell.
+     - python/ocftl/bound.py computes the bound from each schematic, and tests/test_bound.py checks it against the hand sum for ocftl_fa_1 (9.46 um, 21 sites) and against the locked goals; reports/cell_area.md lists each cell's width against it. ocftl_fa_1 was 30.029 um2 (24 sites), two sites over its goal of 22, while each stage kept the core of ocftl_inv_1. The sum stage is now drawn on the template's compact stage core (sum_stage), which puts the first pull-down gate 0.045 um beyond the contacted pitch from T6, and ocftl_fa_1 is 22 sites (27.526 um2, make bound, reports/cell_area.md) and ocftl_sumb_1 10 sites (12.512 um2); ocftl_carryb_1 (10 sites) keeps the old core, which its 0.65 um pull-ups need. signoff's goals group passed ocftl_fa_1.area_um2 at 27.526 um2 (at most 27.526) in the signoff run of 2026-12-21, and the routed ocftl_rows of make blocks that day placed and routed the cell. Of release 2, ocftl_fa_2 is 24 sites (30.029 um2, one-row bound 22 sites) and ocftl_ha_1 16 sites (20.019 um2, bound 14 sites), both at their locked goals, with the kit's fa_2 (22.522 um2) and ha_1 (12.512 um2) as stretch rows (reports/cell_area.md and the signoff run of 2026-12-21).
    * - 9
      - The alternating adder draws about 3.51 pJ per add at a 2 ns window, against at most 1.22 pJ for the kit fa_1 adder.
      - medium

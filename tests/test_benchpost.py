@@ -123,12 +123,17 @@ def levels_table(low, a_low=RAIL, adder=None):
     named = {
         "v(clk)": CLK, "v(clkb)": CLKB, "v(a_low)": list(a_low), "v(y_low)": low,
         "v(y_high)": [(0, 0), (1.0, 0), (1.2, VDD), (2.5, VDD), (2.6, 1.6), (2.7, VDD), (3.05, VDD), (3.1, 0), (7, 0)],
-        "v(clkb_adder)": CLKB, "v(one)": RAIL,
+        "v(clkb_adder)": CLKB, "v(clkb_adder2)": CLKB, "v(one)": RAIL,
         "v(carry_low)": LOW, "v(carry_kill)": LOW, "v(carry_high)": HIGH,
         "v(sum_low)": LOW, "v(sum_glitch)": LOW, "v(sum_high)": HIGH,
         "v(xfa_sum.cout_n)": LOW, "v(xfa_sum.sum_n)": LOW,
         "v(xfa_carry.cout_n)": LOW, "v(xfa_carry.sum_n)": HIGH,
         "v(xfa_glitch.cout_n)": HIGH, "v(xfa_glitch.sum_n)": LOW,
+        "v(xfa2_sum.cout_n)": LOW, "v(xfa2_sum.sum_n)": LOW,
+        "v(xfa2_carry.cout_n)": LOW, "v(xfa2_carry.sum_n)": HIGH,
+        "v(xfa2_glitch.cout_n)": HIGH, "v(xfa2_glitch.sum_n)": LOW,
+        "v(xha_carry.k_n)": LOW, "v(xha_carry.sum_n)": HIGH,
+        "v(xha_glitch.k_n)": HIGH, "v(xha_glitch.sum_n)": LOW,
     }
     named.update(adder or {})
     return table(**named)
@@ -176,9 +181,9 @@ def test_levels_needs_clkb():
 # ===========================================================================
 def test_levels_adder_figures():
     figures = benchpost.levels(levels_table([(0, 0), (7, 0)]), VDD)
-    for name in ("carryb_1", "sumb_1", "fa_1_carry", "fa_1_sum"):
+    for name in ("carryb_1", "sumb_1", "fa_1_carry", "fa_1_sum", "fa_2", "ha_1"):
         assert figures[f"vol_mv_{name}"] == pytest.approx(100, abs=1)
-    for name in ("carryb_1", "sumb_1", "fa_1"):
+    for name in ("carryb_1", "sumb_1", "fa_1", "fa_2", "ha_1"):
         assert figures[f"swing_pct_{name}"] == pytest.approx(100, abs=0.1)
 
 
@@ -187,6 +192,10 @@ def test_levels_adder_figures():
     ("sumb_1", "v(sum_low)", "v(sum_glitch)"),
     ("fa_1_carry", "v(xfa_carry.cout_n)", "v(xfa_sum.cout_n)"),
     ("fa_1_sum", "v(xfa_sum.sum_n)", "v(xfa_glitch.sum_n)"),
+    ("fa_2", "v(xfa2_carry.cout_n)", "v(xfa2_sum.cout_n)"),
+    ("fa_2", "v(xfa2_sum.sum_n)", "v(xfa2_glitch.sum_n)"),
+    ("fa_2", "v(xfa2_sum.cout_n)", "v(xfa2_sum.sum_n)"),
+    ("ha_1", "v(xha_carry.k_n)", "v(xha_glitch.sum_n)"),
 ])
 def test_levels_adder_vol_is_the_worst_in_both_orders(name, first, second):
     higher = [(0, 0), (1.0, 0), (1.1, 0.17), (3.05, 0.17), (3.1, 0), (7, 0)]
@@ -205,30 +214,70 @@ def test_levels_fa_1_swing_is_the_lower_stage_in_both_orders():
         assert figures["swing_pct_fa_1"] == pytest.approx(1.65 / VDD * 100, abs=0.1)
 
 
-def test_levels_sum_glitch_counts_only_after_its_carry_settles():
-    carry = [(0, 0), (1.0, 0), (1.2, VDD), (3.05, VDD), (3.1, 0), (7, 0)]
+@pytest.mark.parametrize("name, carry, total", [
+    ("fa_2", "v(xfa2_glitch.cout_n)", "v(xfa2_carry.sum_n)"),
+    ("ha_1", "v(xha_glitch.k_n)", "v(xha_carry.sum_n)"),
+])
+def test_levels_swing_is_the_lower_inner_node_in_both_orders(name, carry, total):
+    def held(level):
+        return [(0, 0), (1.0, 0), (1.2, level), (3.05, level), (3.1, 0), (7, 0)]
+    for carry_level, total_level in ((1.65, 1.75), (1.75, 1.65)):
+        adder = {carry: held(carry_level), total: held(total_level)}
+        figures = benchpost.levels(levels_table([(0, 0), (7, 0)], adder=adder), VDD)
+        assert figures[f"swing_pct_{name}"] == pytest.approx(1.65 / VDD * 100, abs=0.1)
+
+
+# VOL of 300 mV and a swing of 80% are the rows' limits; the figures either
+# side of them come through unrounded
+@pytest.mark.parametrize("name, node", [("fa_2", "v(xfa2_sum.sum_n)"), ("ha_1", "v(xha_carry.k_n)")])
+@pytest.mark.parametrize("level", [0.299, 0.301])
+def test_levels_vol_either_side_of_the_row(name, node, level):
+    low = [(0, 0), (1.0, 0), (1.1, level), (3.05, level), (3.1, 0), (7, 0)]
+    figures = benchpost.levels(levels_table([(0, 0), (7, 0)], adder={node: low}), VDD)
+    assert figures[f"vol_mv_{name}"] == pytest.approx(level * 1e3, abs=0.2)
+
+
+@pytest.mark.parametrize("name, node", [("fa_2", "v(xfa2_carry.sum_n)"), ("ha_1", "v(xha_carry.sum_n)")])
+@pytest.mark.parametrize("share", [0.799, 0.801])
+def test_levels_swing_either_side_of_the_row(name, node, share):
+    high = [(0, 0), (1.0, 0), (1.2, share * VDD), (3.05, share * VDD), (3.1, 0), (7, 0)]
+    figures = benchpost.levels(levels_table([(0, 0), (7, 0)], adder={node: high}), VDD)
+    assert figures[f"swing_pct_{name}"] == pytest.approx(share * 100, abs=0.02)
+
+
+@pytest.mark.parametrize("name, carry, total", [
+    ("sumb_1", "v(carry_high)", "v(sum_glitch)"),
+    ("fa_2", "v(xfa2_glitch.cout_n)", "v(xfa2_glitch.sum_n)"),
+    ("ha_1", "v(xha_glitch.k_n)", "v(xha_glitch.sum_n)"),
+])
+def test_levels_sum_glitch_counts_only_after_its_carry_settles(name, carry, total):
+    rise = [(0, 0), (1.0, 0), (1.2, VDD), (3.05, VDD), (3.1, 0), (7, 0)]
     early = [(0, 0), (1.0, 0), (1.1, 0.9), (1.15, 0.1), (3.05, 0.1), (3.1, 0), (7, 0)]
     late = [(0, 0), (1.0, 0), (1.3, 0.1), (1.35, 0.9), (1.4, 0.1), (3.05, 0.1), (3.1, 0), (7, 0)]
     for glitch, expected in ((early, 100), (late, 900)):
-        adder = {"v(carry_high)": carry, "v(sum_glitch)": glitch}
+        adder = {carry: rise, total: glitch}
         figures = benchpost.levels(levels_table([(0, 0), (7, 0)], adder=adder), VDD)
-        assert figures["vol_mv_sumb_1"] == pytest.approx(expected, abs=5)
+        assert figures[f"vol_mv_{name}"] == pytest.approx(expected, abs=5)
 
 
+@pytest.mark.parametrize("carry, name", [("v(xfa_glitch.cout_n)", "fa_1_sum"), ("v(xfa2_glitch.cout_n)", "fa_2"),
+                                         ("v(xha_glitch.k_n)", "ha_1")])
 @pytest.mark.parametrize("level, fails", [(0.89 * VDD, True), (0.91 * VDD, False)])
-def test_levels_inner_carry_must_reach_a_rail(level, fails):
-    carry = [(0, 0), (1.0, 0), (1.2, level), (3.05, level), (3.1, 0), (7, 0)]
-    data = levels_table([(0, 0), (7, 0)], adder={"v(xfa_glitch.cout_n)": carry})
+def test_levels_inner_carry_must_reach_a_rail(carry, name, level, fails):
+    points = [(0, 0), (1.0, 0), (1.2, level), (3.05, level), (3.1, 0), (7, 0)]
+    data = levels_table([(0, 0), (7, 0)], adder={carry: points})
     if fails:
         with pytest.raises(MeasureError):
             benchpost.levels(data, VDD)
     else:
-        assert benchpost.levels(data, VDD)["vol_mv_fa_1_sum"] == pytest.approx(100, abs=1)
+        assert benchpost.levels(data, VDD)[f"vol_mv_{name}"] == pytest.approx(100, abs=1)
 
 
-def test_levels_needs_every_inner_node():
+@pytest.mark.parametrize("node", ["v(xfa_glitch.sum_n)", "v(xfa2_sum.sum_n)", "v(xfa2_glitch.cout_n)",
+                                  "v(xha_carry.k_n)", "v(xha_glitch.sum_n)", "v(xha_carry.sum_n)"])
+def test_levels_needs_every_inner_node(node):
     data = levels_table([(0, 0), (7, 0)])
-    del data["v(xfa_glitch.sum_n)"]
+    del data[node]
     with pytest.raises(MeasureError):
         benchpost.levels(data, VDD)
 
@@ -246,60 +295,112 @@ GLITCHES = [("levels_sumb_glitch_tt.dat", 1.8),
             ("levels_sumb_glitch_extracted_ss.dat", 1.6)]
 
 
-@pytest.mark.parametrize("name, vdd", GLITCHES)
-def test_recorded_sum_glitch_fails_only_over_the_whole_window(tmp_path, name, vdd):
+def recorded_glitch(tmp_path, name, vdd, output, carry, clkb="v(clkb_adder)"):
+    """Peak of a recorded sum stage over the whole window, and after its K_N has settled."""
     recorded = tmp_path / name
     recorded.write_text((CASES / name).read_text().split("\n", 1)[1])
     data = waves.read_table(recorded)
     time = data["time"]
     fall, _ = benchpost.evaluate_phases(time, data["v(clk)"], vdd)[0]
-    window_end = waves.crossing(time, data["v(clkb_adder)"], vdd / 2, "rise", after=fall)
+    window_end = waves.crossing(time, data[clkb], vdd / 2, "rise", after=fall)
+    whole = waves.maximum(time, data[output], fall, window_end)
+    settled = benchpost.contended_low(data, output, ["v(one)", carry], clkb, vdd)
+    return whole, settled
 
-    whole = waves.maximum(time, data["v(sum_glitch)"], fall, window_end)
-    settled = benchpost.contended_low(data, "v(sum_glitch)", ["v(one)", "v(carry_high)"], "v(clkb_adder)", vdd)
+
+@pytest.mark.parametrize("name, vdd", GLITCHES)
+def test_recorded_sum_glitch_fails_only_over_the_whole_window(tmp_path, name, vdd):
+    whole, settled = recorded_glitch(tmp_path, name, vdd, "v(sum_glitch)", "v(carry_high)")
     assert whole > 0.3
+    assert settled <= 0.3
+
+
+# The sum stage of ocftl_ha_1 in the levels bench on the schematic, read at
+# its label. Its K_N comes from a carry stage with 0.42 um pull-ups, and SUM_N
+# rises past 1.2 V before K_N turns its branch on.
+@pytest.mark.parametrize("name, vdd", [("levels_ha_glitch_tt.dat", 1.8), ("levels_ha_glitch_ss.dat", 1.6)])
+def test_recorded_half_adder_glitch_fails_only_over_the_whole_window(tmp_path, name, vdd):
+    whole, settled = recorded_glitch(tmp_path, name, vdd, "v(xha_glitch.sum_n)", "v(xha_glitch.k_n)", "v(clkb_adder2)")
+    assert whole > 1.2
     assert settled <= 0.3
 
 
 # ===========================================================================
 # contention and window
 # ===========================================================================
-CELLS = ["inv_1", "carryb_1", "sumb_1", "fa_1"]
-SETTLING = [(0, 50e-6), (2.4, 50e-6), (2.45, 0.3e-6), (7, 0.3e-6)]
+# CLKB and supply meter of each contended cell, and the figure it gives
+METERS = {
+    "inv_1": ("v(clkb)", "i(vdut_inv_1)", "inv_1"),
+    "carryb_1": ("v(clkb_carryb)", "i(vdut_carryb_1)", "carryb_1"),
+    "sumb_1": ("v(clkb_sumb)", "i(vdut_sumb_1)", "sumb_1"),
+    "fa_1": ("v(clkb_fa)", "i(vdut_fa_1)", "fa_1"),
+    "fa_2": ("v(clkb_fa2)", "i(vdut_fa_2)", "fa_2"),
+    "ha_1_carry": ("v(clkb_ha_carry)", "i(vdut_ha_1_carry)", "ha_1"),
+    "ha_1_sum": ("v(clkb_ha_sum)", "i(vdut_ha_1_sum)", "ha_1"),
+}
+
+
+def after_window(amps, at=2.45):
+    """50 uA through the window, then amps from just before 0.5 ns after CLKB."""
+    return [(0, 50e-6), (at - 0.05, 50e-6), (at, amps), (7, amps)]
+
+
+SETTLING = after_window(0.3e-6)
 
 
 def contention_table(**currents):
-    named = {"v(clk)": CLK, "v(clkb)": CLKB}
-    for cell in CELLS:
-        named[f"i(vdut_{cell})"] = currents.get(cell, SETTLING)
-        if cell != "inv_1":
-            named[f"v(clkb_{cell.split('_')[0]})"] = CLKB
+    named = {"v(clk)": CLK}
+    for meter, (clkb, supply, _) in METERS.items():
+        named[clkb] = CLKB
+        named[supply] = currents.get(meter, SETTLING)
     return table(**named)
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_contention_reads_half_a_nanosecond_after_clkb(cell):
-    figures = benchpost.contention(contention_table(), VDD)
-    assert figures[f"late_ua_{cell}"] == pytest.approx(0.3, abs=0.01)
-    late = [(0, 50e-6), (2.6, 50e-6), (2.65, 0.3e-6), (7, 0.3e-6)]
-    figures = benchpost.contention(contention_table(**{cell: late}), VDD)
-    assert figures[f"late_ua_{cell}"] == pytest.approx(50, abs=0.1)
-    returning = [(0, 50e-6), (2.4, 50e-6), (2.45, -0.2e-6), (7, -0.2e-6)]
-    figures = benchpost.contention(contention_table(**{cell: returning}), VDD)
-    assert figures[f"late_ua_{cell}"] == pytest.approx(0.2, abs=0.01)
+@pytest.mark.parametrize("meter", METERS)
+def test_contention_reads_half_a_nanosecond_after_clkb(meter):
+    figure = f"late_ua_{METERS[meter][2]}"
+    quiet = {other: after_window(0.1e-6) for other in METERS if other != meter}
+    figures = benchpost.contention(contention_table(**quiet), VDD)
+    assert figures[figure] == pytest.approx(0.3, abs=0.01)
+    figures = benchpost.contention(contention_table(**quiet, **{meter: after_window(0.3e-6, at=2.65)}), VDD)
+    assert figures[figure] == pytest.approx(50, abs=0.1)
+    figures = benchpost.contention(contention_table(**quiet, **{meter: after_window(-0.2e-6)}), VDD)
+    assert figures[figure] == pytest.approx(0.2, abs=0.01)
 
 
-def test_contention_reads_each_cell_after_its_own_clkb():
-    data = contention_table(fa_1=[(0, 50e-6), (2.95, 50e-6), (3.0, 0.3e-6), (7, 0.3e-6)])
-    data["v(clkb_fa)"] = wave([(0, 0), (2.5, 0), (2.55, VDD), (3.05, VDD), (3.1, 0), (7, 0)])[1]
+@pytest.mark.parametrize("meter", ["fa_2", "ha_1_carry", "ha_1_sum"])
+@pytest.mark.parametrize("amps", [0.99e-6, 1.01e-6])
+def test_contention_either_side_of_the_row(meter, amps):
+    # 1 uA is the rows' limit, and the figure comes through unrounded
+    figures = benchpost.contention(contention_table(**{meter: after_window(amps)}), VDD)
+    assert figures[f"late_ua_{METERS[meter][2]}"] == pytest.approx(amps * 1e6, abs=0.001)
+
+
+@pytest.mark.parametrize("carry, total, larger", [
+    (0.4e-6, 0.7e-6, 0.7), (0.7e-6, 0.4e-6, 0.7),
+    (-0.9e-6, 0.7e-6, 0.9), (0.7e-6, -0.9e-6, 0.9),
+])
+def test_contention_of_the_half_adder_is_the_larger_state_in_both_orders(carry, total, larger):
+    figures = benchpost.contention(contention_table(ha_1_carry=after_window(carry), ha_1_sum=after_window(total)), VDD)
+    assert figures["late_ua_ha_1"] == pytest.approx(larger, abs=0.01)
+    assert "late_ua_ha_1_carry" not in figures and "late_ua_ha_1_sum" not in figures
+
+
+@pytest.mark.parametrize("meter", ["fa_1", "fa_2", "ha_1_sum"])
+def test_contention_reads_each_cell_after_its_own_clkb(meter):
+    clkb, _, figure = METERS[meter]
+    data = contention_table(**{meter: after_window(0.3e-6, at=3.0)})
+    data[clkb] = wave([(0, 0), (2.5, 0), (2.55, VDD), (3.05, VDD), (3.1, 0), (7, 0)])[1]
     figures = benchpost.contention(data, VDD)
-    assert figures["late_ua_fa_1"] == pytest.approx(0.3, abs=0.01)
+    assert figures[f"late_ua_{figure}"] == pytest.approx(0.3, abs=0.01)
     assert figures["late_ua_carryb_1"] == pytest.approx(0.3, abs=0.01)
 
 
-def test_contention_needs_every_supply():
+@pytest.mark.parametrize("name", ["i(vdut_sumb_1)", "i(vdut_fa_2)", "i(vdut_ha_1_carry)", "i(vdut_ha_1_sum)",
+                                  "v(clkb_ha_sum)"])
+def test_contention_needs_every_supply_and_clkb(name):
     data = contention_table()
-    del data["i(vdut_sumb_1)"]
+    del data[name]
     with pytest.raises(MeasureError):
         benchpost.contention(data, VDD)
 
@@ -329,14 +430,16 @@ def test_window_figures():
     assert figures["overlap_ps"] == pytest.approx(50, abs=1)
 
 
-@pytest.mark.parametrize("slowest", ["v(ycq)", "v(ycq_sumb)", "v(xcq_fa.sum_n)"])
+@pytest.mark.parametrize("slowest", ["v(ycq)", "v(ycq_sumb)", "v(xcq_fa.sum_n)", "v(xcq_fa2.cout_n)",
+                                     "v(xcq_fa2.sum_n)", "v(xcq_ha.k_n)", "v(xcq_ha.sum_n)"])
 def test_window_takes_the_slowest_rise(slowest):
     assert benchpost.window(window_table(slowest=slowest), VDD)["cq_ps"] == pytest.approx(400, abs=1)
 
 
-def test_window_needs_every_rise():
+@pytest.mark.parametrize("name", ["v(ycq_carryb)", "v(xcq_fa2.sum_n)", "v(xcq_ha.k_n)"])
+def test_window_needs_every_rise(name):
     data = window_table()
-    del data["v(ycq_carryb)"]
+    del data[name]
     with pytest.raises(MeasureError):
         benchpost.window(data, VDD)
 
@@ -639,14 +742,40 @@ def test_main_refuses_missing_and_garbled(tmp_path, monkeypatch, capsys):
     assert benchpost.main(["benchpost.py", "window"]) == 1
 
 
-def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    data = window_table()
+def write_table(path, data, garbled=None):
+    """An ngspice wrdata file of a table, with one sample of a column made unreadable if asked."""
     names = list(data)
-    rows = [" ".join(names)] + [" ".join(f"{data[name][index]:.6e}" for name in names)
-                                for index in range(len(data["time"]))]
-    (tmp_path / "window.dat").write_text("\n".join(rows) + "\n")
+    rows = [" ".join(names)]
+    for index in range(len(data["time"])):
+        fields = [f"{data[name][index]:.6e}" for name in names]
+        if garbled and index == len(data["time"]) // 2:
+            fields[names.index(garbled)] = "1.2e-6x"
+        rows.append(" ".join(fields))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "window.dat", window_table())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert benchpost.main(["benchpost.py", "window"]) == 0
     printed = capsys.readouterr().out
     assert "margin_pct = 150" in printed
+
+
+@pytest.mark.parametrize("bench, column, figure", [
+    ("levels", "v(xha_glitch.k_n)", "vol_mv_ha_1 = 100"),
+    ("levels", "v(xfa2_sum.sum_n)", "swing_pct_fa_2 = 100"),
+    ("contention", "i(vdut_ha_1_sum)", "late_ua_ha_1 = 0.3"),
+    ("contention", "i(vdut_fa_2)", "late_ua_fa_2 = 0.3"),
+])
+def test_main_reads_the_new_cells_and_refuses_a_garbled_column(tmp_path, monkeypatch, capsys, bench, column, figure):
+    data = levels_table([(0, 0), (7, 0)]) if bench == "levels" else contention_table()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_table(tmp_path / f"{bench}.dat", data)
+    assert benchpost.main(["benchpost.py", bench]) == 0
+    assert figure in capsys.readouterr().out
+    write_table(tmp_path / f"{bench}.dat", data, garbled=column)
+    assert benchpost.main(["benchpost.py", bench]) == 1
+    assert "not a number" in capsys.readouterr().err

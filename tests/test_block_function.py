@@ -88,14 +88,20 @@ def test_block_adds(block):
             f"{block}: 0x{first:04X} + 0x{second:04X} + {carry}"
 
 
-def test_rows_chain_and_fa_bit():
+def test_rows_chain_and_lone_bits():
     instances = blockcheck.parse(own_text("ocftl_rows"))
     for chain_in in (0, 1):
-        for fa_a, fa_b, fa_cin in ((0, 0, 0), (1, 0, 1), (1, 1, 1), (0, 1, 0)):
-            inputs = dict(ports(0, 0, 0), chain_in=chain_in, fa_a=fa_a, fa_b=fa_b, fa_cin=fa_cin)
+        for bits in range(8):
+            a, b, carry = bits & 1, bits >> 1 & 1, bits >> 2 & 1
+            inputs = dict(ports(0, 0, 0), chain_in=chain_in)
+            # each bit gets other operands, so that crossed wiring between them shows
+            inputs.update(fa_a=a, fa_b=b, fa_cin=carry, fa2_a=1 - a, fa2_b=1 - b, fa2_cin=1 - carry,
+                          ha_a=b, ha_b=carry)
             values = simulate(instances, inputs)
             assert values["chain_out"] == chain_in          # 20 inversions
-            assert (values["fa_cout"], values["fa_sum"]) == (maj(fa_a, fa_b, fa_cin), fa_a ^ fa_b ^ fa_cin)
+            assert (values["fa_cout"], values["fa_sum"]) == (maj(a, b, carry), a ^ b ^ carry)
+            assert (values["fa2_cout"], values["fa2_sum"]) == (1 - maj(a, b, carry), 1 - (a ^ b ^ carry))
+            assert (values["ha_cout"], values["ha_sum"]) == (b & carry, b ^ carry)
 
 
 def test_swapped_inversion_is_caught():

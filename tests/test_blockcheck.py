@@ -54,6 +54,15 @@ def test_own_netlist_holds_every_kept_cell():
     assert len(kept) == 32 + 6 + 5 + 3
 
 
+def test_rows_hold_every_kept_cell():
+    own = blockcheck.parse(own_text("ocftl_rows"))
+    kept = {name: master for name, (master, _) in own.items() if blockcheck.kept(name, master)}
+    # rca16_ocftl, the chain's two-stage driver (2 delay cells, an OR, the NOR,
+    # the inverter and ocftl_clkinv_2), 20 chain stages and the three lone bits
+    assert len(kept) == 46 + 6 + 20 + 3
+    assert (kept["fa"], kept["fa2"], kept["ha"]) == ("ocftl_fa_1", "ocftl_fa_2", "ocftl_ha_1")
+
+
 def test_routed_netlist_with_port_buffers_and_a_clock_tree_passes():
     # the flow's usual changes away from the kept cells and their nets
     text = own_text()
@@ -110,6 +119,18 @@ def test_removed_delay_cell_fails():
     text = reconnect(text, "win_or2", "A", "win_stage1")
     faults = check(text)
     assert "missing: win_delay2 (sky130_fd_sc_hd__dlymetal6s4s_1)" in faults
+
+
+@pytest.mark.parametrize("master, instance, pin, net", [
+    ("ocftl_fa_2", "fa2", "SUM", "fa2_sum_d"),
+    ("ocftl_ha_1", "ha", "COUT", "ha_cout_d"),
+])
+def test_lone_bits_of_the_rows_are_checked(master, instance, pin, net):
+    missing = re.sub(rf"\n  {master} {instance} \([^;]*\);", "", own_text("ocftl_rows"))
+    assert f"missing: {instance} ({master})" in check(missing, "ocftl_rows")
+    buffered = add_cell(own_text("ocftl_rows"), f"sky130_fd_sc_hd__buf_2 rebuffer1 (.A({net}), .X(net_rebuffer1));")
+    buffered = reconnect(buffered, f"{instance}_{pin.lower()}_flop", "D", "net_rebuffer1")
+    assert any(fault.startswith(f"net {net} of {instance}/{pin}") for fault in check(buffered, "ocftl_rows"))
 
 
 def test_missing_adder_cell_of_the_kit_adder_fails():

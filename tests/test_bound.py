@@ -41,6 +41,27 @@ def test_fa_1_by_hand():
     assert result.sites == 21
 
 
+def test_fa_2_by_hand():
+    # The second nfet of each output inverter makes COUT and SUM even: 20 gates,
+    # odd nets XC COUT_N N2 XS SUM_N VGND, 3 strips, and 20 - 3 - 3 = 14 gaps:
+    # 2 x 0.395 + 20 x 0.15 + 14 x 0.27 + 3 x 0.21 + 2 x 0.79 = 9.78 um.
+    result = nfet_bound(schematic("ocftl_fa_2"), "ocftl_fa_2")
+    assert (result.gates, result.odd_nets, result.strips, result.plain) == (20, 6, 3, 3)
+    assert result.width_um == pytest.approx(9.78)
+    assert result.sites == 22
+
+
+def test_ha_1_by_hand():
+    # 11 gates, odd nets XC XS M COUT SUM VGND: 3 strips, 2 breaks.
+    # The series node N1 goes uncontacted, so 11 - 3 - 1 = 7 contacted gaps:
+    # 2 x 0.395 + 11 x 0.15 + 7 x 0.27 + 1 x 0.21 + 2 x 0.79 = 6.12 um.
+    result = nfet_bound(schematic("ocftl_ha_1"), "ocftl_ha_1")
+    assert (result.gates, result.odd_nets, result.strips, result.plain) == (11, 6, 3, 1)
+    assert result.contacted == 7
+    assert result.width_um == pytest.approx(6.12)
+    assert result.sites == 14
+
+
 @pytest.mark.parametrize("cell, width, sites", [
     ("ocftl_inv_1", 1.78, 4),
     ("ocftl_carryb_1", 3.92, 9),
@@ -126,7 +147,7 @@ def test_main_fails_on_missing_files(tmp_path):
 
 
 def test_committed_report_is_current(tmp_path):
-    cells = ["ocftl_inv_1", "ocftl_carryb_1", "ocftl_sumb_1", "ocftl_fa_1", "ocftl_clkinv_2"]
+    cells = ["ocftl_inv_1", "ocftl_carryb_1", "ocftl_sumb_1", "ocftl_fa_1", "ocftl_clkinv_2", "ocftl_fa_2", "ocftl_ha_1"]
     out = tmp_path / "cell_area.md"
     assert bound.main(cells + ["--out", str(out)]) == 0
     assert out.read_text() == (REPO / "reports" / "cell_area.md").read_text(), "run make bound"

@@ -39,7 +39,7 @@ def test_sum_senses_follow_the_other_inputs():
 
 
 def test_stage_nodes_agree_with_the_outputs():
-    for name in ("ocftl_inv_1", "ocftl_carryb_1", "ocftl_sumb_1", "ocftl_fa_1"):
+    for name in ("ocftl_inv_1", "ocftl_carryb_1", "ocftl_sumb_1", "ocftl_fa_1", "ocftl_fa_2", "ocftl_ha_1"):
         spec = cells.cell(name)
         for bits in range(2 ** len(spec.data)):
             data = {pin: (bits >> index) & 1 for index, pin in enumerate(spec.data)}
@@ -58,6 +58,26 @@ def test_hold_phase_lets_a_stage_fall_but_not_rise():
     assert adder.holds("COUT", {"A": 0, "B": 1, "CIN": 0}, {"A": 1, "B": 1, "CIN": 0})
     assert not adder.holds("SUM", {"A": 0, "B": 1, "CIN": 0}, {"A": 1, "B": 1, "CIN": 0})
     assert adder.holds("SUM", {"A": 0, "B": 0, "CIN": 0}, {"A": 1, "B": 0, "CIN": 0})
+
+
+def test_half_adder_stages():
+    spec = cells.cell("ocftl_ha_1")
+    assert spec.function("COUT") == "(CLK|(A&B))"
+    assert spec.function("SUM") == "(CLK|(A^B))"
+    assert spec.nodes({"A": 1, "B": 1}) == {"A": 1, "B": 1, "K_N": 0, "SUM_N": 1}
+    assert spec.nodes({"A": 0, "B": 1}) == {"A": 0, "B": 1, "K_N": 1, "SUM_N": 0}
+    # B rising with A = 1 pulls K_N low, which must raise SUM_N
+    assert spec.holds("COUT", {"A": 1, "B": 0}, {"A": 1, "B": 1})
+    assert not spec.holds("SUM", {"A": 1, "B": 0}, {"A": 1, "B": 1})
+    assert spec.holds("SUM", {"A": 0, "B": 0}, {"A": 0, "B": 1})
+    assert not spec.holds("COUT", {"A": 1, "B": 1}, {"A": 0, "B": 1})
+
+
+def test_fa_2_has_the_function_of_fa_1():
+    single, double = cells.cell("ocftl_fa_1"), cells.cell("ocftl_fa_2")
+    assert double.inputs == single.inputs and double.pins == single.pins
+    assert double.stages == single.stages
+    assert [double.function(pin) for pin in double.pins] == [single.function(pin) for pin in single.pins]
 
 
 def test_expressions_translate():

@@ -297,10 +297,21 @@ def test_states_of_the_adder():
     assert len(char.evaluated_states(spec, "SUM")) == 4
 
 
+def test_clk_of_the_half_adder_moves_an_output_in_every_state():
+    spec = cells.cell("ocftl_ha_1")
+    assert char.clk_quiet_states(spec) == []
+    # K_N alone is low in three states; the last of them, A&B, is taken
+    assert char.quiet_states(spec, "CLK") == [{"A": 1, "B": 1}]
+    assert char.clk_quiet_states(cells.cell("ocftl_fa_2")) == [{"A": 1, "B": 1, "CIN": 1}]
+
+
 def test_setup_plans_of_the_stages():
     assert set(char.setup_plans(cells.cell("ocftl_inv_1"))) == {("A", 1)}
     assert set(char.setup_plans(cells.cell("ocftl_sumb_1"))) == {(pin, 1) for pin in ("A", "B", "C", "K_N")}
     assert set(char.setup_plans(cells.cell("ocftl_fa_1"))) == {(pin, level) for pin in ("A", "B", "CIN") for level in (0, 1)}
+    assert set(char.setup_plans(cells.cell("ocftl_fa_2"))) == {(pin, level) for pin in ("A", "B", "CIN") for level in (0, 1)}
+    # a rising input of ocftl_ha_1 can pull K_N low and need SUM_N to rise
+    assert set(char.setup_plans(cells.cell("ocftl_ha_1"))) == {(pin, level) for pin in ("A", "B") for level in (0, 1)}
 
 
 def test_arc_plans_of_a_stage():

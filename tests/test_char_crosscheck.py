@@ -178,6 +178,10 @@ def test_window_margin_from_the_liberty_and_a_second_run(liberty, grid, measured
     ("cmax_sumb", "ocftl_sumb_1", "SUM_N"),
     ("cmax_fa_cout", "ocftl_fa_1", "COUT"),
     ("cmax_fa_sum", "ocftl_fa_1", "SUM"),
+    ("cmax_fa2_cout", "ocftl_fa_2", "COUT"),
+    ("cmax_fa2_sum", "ocftl_fa_2", "SUM"),
+    ("cmax_ha_cout", "ocftl_ha_1", "COUT"),
+    ("cmax_ha_sum", "ocftl_ha_1", "SUM"),
 ])
 def test_window_bench_loads_max_capacitance(parameter, cell, pin):
     deck = (ROOT / "benches" / "window.sp").read_text()

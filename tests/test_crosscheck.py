@@ -16,7 +16,7 @@ PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 KIT_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 EXTRACTED = [ROOT / "build/extracted" / f"{cell}.spice" for cell in ("ocftl_inv_1", "ocftl_clkinv_2")]
-ADDER_CELLS = ["ocftl_carryb_1", "ocftl_sumb_1", "ocftl_fa_1"]
+ADDER_CELLS = ["ocftl_carryb_1", "ocftl_sumb_1", "ocftl_fa_1", "ocftl_fa_2", "ocftl_ha_1"]
 VDD = 1.8
 
 

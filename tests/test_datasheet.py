@@ -74,3 +74,25 @@ def test_adder_sheet_escapes_expressions_and_lists_both_outputs(root, tmp_path):
     for line in text.splitlines():
         if line.startswith("| A to SUM"):
             assert line.count(" | ") == 8, line
+
+
+def test_half_adder_sheet(root, tmp_path):
+    data = datasheet.load(root, CORNERS)
+    values_path = values_file(tmp_path / "values.csv")
+    text = datasheet.sheet("ocftl_ha_1", data, CORNERS, datasheet.bench_values(values_path), values_path)
+    assert "| Reset | 1 | 0 | 1 | 1 |" in text
+    assert "| Window | 0 | 0 | A&B | A^B |" in text
+    assert "| B | rise | ss_100C_1v60 |" in text and "| B | fall | ss_100C_1v60 |" in text
+    assert "K_N and SUM_N" in text
+    for row in ("vol_ha_1", "swing_ha_1", "late_current_ha_1"):
+        assert f"| {row} |" in text
+
+
+def test_fa_2_sheet_lists_its_own_rows(root, tmp_path):
+    data = datasheet.load(root, CORNERS)
+    values_path = values_file(tmp_path / "values.csv")
+    text = datasheet.sheet("ocftl_fa_2", data, CORNERS, datasheet.bench_values(values_path), values_path)
+    assert "| Window | 0 | 0 | A&B\\|CIN&(A\\|B) | A^B^CIN |" in text
+    for row in ("vol_fa_2", "swing_fa_2", "late_current_fa_2"):
+        assert f"| {row} |" in text
+    assert "| vol_fa_1_carry |" not in text

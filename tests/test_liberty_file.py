@@ -77,7 +77,8 @@ def made_up(scale=1.0, corner="tt_025C_1v80"):
         "leakage": {"A": 0.6, "!A": 0.01},
     }
     found = {name: eeftl_entry(cells.cell(name), scale, area) for name, area in
-             (("ocftl_inv_1", 6.256), ("ocftl_carryb_1", 12.512), ("ocftl_sumb_1", 13.7632), ("ocftl_fa_1", 27.5264))}
+             (("ocftl_inv_1", 6.256), ("ocftl_carryb_1", 12.512), ("ocftl_sumb_1", 13.7632), ("ocftl_fa_1", 27.5264),
+              ("ocftl_fa_2", 30.0288), ("ocftl_ha_1", 20.0192))}
     found["ocftl_clkinv_2"] = inverter
     return {"corner": {"name": corner, "process": spec.process, "vdd": spec.vdd, "temp": spec.temp,
                        "window_ns": spec.window_ns},
@@ -191,6 +192,10 @@ def test_models_state_reset_and_evaluate(tmp_path):
     both = models(tmp_path, made_up(), made_up(1.2, "ss_100C_1v60"))["ocftl_fa_1"]
     assert "assign COUT = CLK ? 1'b1 : A & B | CIN & (A | B);" in both
     assert "assign SUM = CLK ? 1'b1 : A ^ B ^ CIN;" in both
+    half = models(tmp_path, made_up(), made_up(1.2, "ss_100C_1v60"))["ocftl_ha_1"]
+    assert "module ocftl_ha_1 (A, B, CLK, CLKB, COUT, SUM);" in half
+    assert "assign COUT = CLK ? 1'b1 : A & B;" in half
+    assert "assign SUM = CLK ? 1'b1 : A ^ B;" in half
     assert "(CLK => Y) = (" in text and "(A => Y) = (" in text
     assert "$setup(negedge A, posedge CLKB, 0.4000);" in text
 
@@ -242,12 +247,15 @@ def test_a_garbled_liberty_fails(tmp_path):
 def test_window_setups_follow_the_hold_phase(tmp_path):
     library = tables.read(written(tmp_path, made_up()))
     kinds = {name: {key[3] for key in tables.tables(tables.find_cell(library, name)) if key[1] == "CLKB"}
-             for name in ("ocftl_carryb_1", "ocftl_sumb_1", "ocftl_fa_1")}
+             for name in ("ocftl_carryb_1", "ocftl_sumb_1", "ocftl_fa_1", "ocftl_fa_2", "ocftl_ha_1")}
     # a stage output can fall in hold, so only a falling input needs the window
     assert kinds["ocftl_carryb_1"] == {"fall_constraint"}
     assert kinds["ocftl_sumb_1"] == {"fall_constraint"}
     # a rising input of ocftl_fa_1 can need SUM_N to rise through the carry stage
     assert kinds["ocftl_fa_1"] == {"rise_constraint", "fall_constraint"}
+    assert kinds["ocftl_fa_2"] == {"rise_constraint", "fall_constraint"}
+    # and one of ocftl_ha_1 can pull K_N low and need SUM_N to rise
+    assert kinds["ocftl_ha_1"] == {"rise_constraint", "fall_constraint"}
     sumb = tables.find_cell(library, "ocftl_sumb_1")
     assert ("K_N", "CLKB", "!CLK", "fall_constraint") in tables.tables(sumb)
 
@@ -258,6 +266,10 @@ def test_sum_arcs_are_split_by_the_other_inputs(tmp_path):
     assert whens == {"!CLK&(!B&!CIN|B&CIN)", "!CLK&!CLKB&(!B&CIN|B&!CIN)"}
     function = tables.text(tables.pins(adder)["SUM"]["function"])
     assert function == "(CLK|(A^B^CIN))"
+    half = tables.find_cell(tables.read(written(tmp_path, made_up())), "ocftl_ha_1")
+    whens = {key[2] for key in tables.tables(half) if key[:2] == ("SUM", "A") and key[3] == "cell_rise"}
+    assert whens == {"!CLK&!B", "!CLK&!CLKB&B"}
+    assert tables.text(tables.pins(half)["COUT"]["function"]) == "(CLK|(A&B))"
 
 
 @pytest.mark.parametrize("slower", ["!CLK&(!B&!CIN|B&CIN)", "!CLK&!CLKB&(!B&CIN|B&!CIN)"])

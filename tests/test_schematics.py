@@ -111,6 +111,41 @@ EXPECTED = {
             "N3": (NFET, 0.65, "Y", "A", "VGND", "VNB"),
         },
     },
+    "ocftl_ha_1": {
+        "ports": ["A", "B", "CLK", "CLKB", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"],
+        "internal": {"PC", "XC", "N1", "PS", "XS", "M", "K_N", "SUM_N"},
+        "devices": {
+            "T1C": (PFET, 0.42, "PC", "CLK", "VPWR", "VPB"),
+            "T3C": (PFET, 0.42, "K_N", "XC", "PC", "VPB"),
+            "T2C": (PFET, 0.42, "XC", "K_N", "CLKB", "VPB"),
+            "T4C": (SNFET, 0.36, "XC", "CLK", "VGND", "VNB"),
+            "T6C": (SNFET, 0.36, "K_N", "CLK", "VGND", "VNB"),
+            "MA1": (NFET, 0.65, "K_N", "A", "N1", "VNB"),
+            "MB1": (NFET, 0.65, "N1", "B", "VGND", "VNB"),
+            "T1S": (PFET, 0.42, "PS", "CLK", "VPWR", "VPB"),
+            "T3S": (PFET, 0.42, "SUM_N", "XS", "PS", "VPB"),
+            "T2S": (PFET, 0.42, "XS", "SUM_N", "CLKB", "VPB"),
+            "T4S": (SNFET, 0.36, "XS", "CLK", "VGND", "VNB"),
+            "T6S": (SNFET, 0.36, "SUM_N", "CLK", "VGND", "VNB"),
+            "MK": (NFET, 0.65, "SUM_N", "K_N", "M", "VNB"),
+            "MA2": (NFET, 0.65, "M", "A", "VGND", "VNB"),
+            "MB2": (NFET, 0.65, "M", "B", "VGND", "VNB"),
+            "MPC": (PFET, 0.65, "COUT", "K_N", "VPWR", "VPB"),
+            "MNC": (NFET, 0.42, "COUT", "K_N", "VGND", "VNB"),
+            "MPS": (PFET, 0.65, "SUM", "SUM_N", "VPWR", "VPB"),
+            "MNS": (NFET, 0.42, "SUM", "SUM_N", "VGND", "VNB"),
+        },
+    },
+}
+
+# ocftl_fa_2: the stages of ocftl_fa_1, each output inverter in two fingers
+EXPECTED["ocftl_fa_2"] = {
+    "ports": EXPECTED["ocftl_fa_1"]["ports"],
+    "internal": EXPECTED["ocftl_fa_1"]["internal"],
+    "devices": {name: device for name, device in EXPECTED["ocftl_fa_1"]["devices"].items()
+                if name not in ("MPC", "MNC", "MPS", "MNS")}
+    | {f"{name}{finger}": EXPECTED["ocftl_fa_1"]["devices"][name]
+       for name in ("MPC", "MNC", "MPS", "MNS") for finger in (1, 2)},
 }
 CELLS = sorted(EXPECTED)
 

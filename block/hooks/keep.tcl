@@ -9,7 +9,7 @@ proc ocftl_kept_insts { } {
   foreach inst [[ord::get_db_block] getInsts] {
     set name [$inst getName]
     set match [string match ocftl_* [[$inst getMaster] getName]]
-    foreach pattern {*win_* bit[0-9]*_* chain[0-9]* fa} {
+    foreach pattern {*win_* bit[0-9]*_* chain[0-9]* fa fa2 ha} {
       set match [expr { $match || [string match $pattern $name] }]
     }
     if { $match } {

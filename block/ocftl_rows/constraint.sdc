@@ -24,8 +24,8 @@ set_disable_timing -from B -to Y [get_cells *win_nor*]
 set window_pins [get_pins {bit*_carry/A bit*_carry/B bit*_carry/C bit*_sum/A bit*_sum/B bit*_sum/C bit*_sum/K_N}]
 set_multicycle_path 0 -setup -fall_from [get_clocks clk] -to $window_pins
 
-# the 20-stage chain and the ocftl_fa_1 bit, on the second window driver
-set chain_pins [get_pins {fa/A fa/B fa/CIN}]
+# the 20-stage chain and the lone adder bits, on the second window driver
+set chain_pins [get_pins {fa/A fa/B fa/CIN fa2/A fa2/B fa2/CIN ha/A ha/B}]
 for {set stage 1} {$stage <= 20} {incr stage} {
   lappend chain_pins [get_pins chain$stage/A]
 }

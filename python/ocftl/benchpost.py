@@ -110,16 +110,26 @@ LOWS = [
     ("fa_1_carry", "v(xfa_sum.cout_n)",    ["v(one)"],                            "v(clkb_adder)"),
     ("fa_1_sum",   "v(xfa_sum.sum_n)",     ["v(one)", "v(xfa_sum.cout_n)"],       "v(clkb_adder)"),
     ("fa_1_sum",   "v(xfa_glitch.sum_n)",  ["v(one)", "v(xfa_glitch.cout_n)"],    "v(clkb_adder)"),
+    ("fa_2",       "v(xfa2_carry.cout_n)", ["v(one)"],                            "v(clkb_adder2)"),
+    ("fa_2",       "v(xfa2_sum.cout_n)",   ["v(one)"],                            "v(clkb_adder2)"),
+    ("fa_2",       "v(xfa2_sum.sum_n)",    ["v(one)", "v(xfa2_sum.cout_n)"],      "v(clkb_adder2)"),
+    ("fa_2",       "v(xfa2_glitch.sum_n)", ["v(one)", "v(xfa2_glitch.cout_n)"],   "v(clkb_adder2)"),
+    ("ha_1",       "v(xha_carry.k_n)",     ["v(one)"],                            "v(clkb_adder2)"),
+    ("ha_1",       "v(xha_glitch.sum_n)",  ["v(one)", "v(xha_glitch.k_n)"],       "v(clkb_adder2)"),
 ]
 
 # evaluated highs: figure, output, CLKB
 HIGHS = [
-    ("inv_1",      "v(y_high)",            "v(clkb)"),
-    ("clkinv_2",   "v(clkb)",              "v(clkb)"),
-    ("carryb_1",   "v(carry_high)",        "v(clkb_adder)"),
-    ("sumb_1",     "v(sum_high)",          "v(clkb_adder)"),
-    ("fa_1",       "v(xfa_glitch.cout_n)", "v(clkb_adder)"),
-    ("fa_1",       "v(xfa_carry.sum_n)",   "v(clkb_adder)"),
+    ("inv_1",      "v(y_high)",             "v(clkb)"),
+    ("clkinv_2",   "v(clkb)",               "v(clkb)"),
+    ("carryb_1",   "v(carry_high)",         "v(clkb_adder)"),
+    ("sumb_1",     "v(sum_high)",           "v(clkb_adder)"),
+    ("fa_1",       "v(xfa_glitch.cout_n)",  "v(clkb_adder)"),
+    ("fa_1",       "v(xfa_carry.sum_n)",    "v(clkb_adder)"),
+    ("fa_2",       "v(xfa2_glitch.cout_n)", "v(clkb_adder2)"),
+    ("fa_2",       "v(xfa2_carry.sum_n)",   "v(clkb_adder2)"),
+    ("ha_1",       "v(xha_glitch.k_n)",     "v(clkb_adder2)"),
+    ("ha_1",       "v(xha_carry.sum_n)",    "v(clkb_adder2)"),
 ]
 
 
@@ -161,10 +171,13 @@ def levels(table, vdd):
 
 # contended cells: figure, CLKB, supply current
 CONTENDED = [
-    ("inv_1",    "v(clkb)",        "i(vdut_inv_1)"),
-    ("carryb_1", "v(clkb_carryb)", "i(vdut_carryb_1)"),
-    ("sumb_1",   "v(clkb_sumb)",   "i(vdut_sumb_1)"),
-    ("fa_1",     "v(clkb_fa)",     "i(vdut_fa_1)"),
+    ("inv_1",    "v(clkb)",          "i(vdut_inv_1)"),
+    ("carryb_1", "v(clkb_carryb)",   "i(vdut_carryb_1)"),
+    ("sumb_1",   "v(clkb_sumb)",     "i(vdut_sumb_1)"),
+    ("fa_1",     "v(clkb_fa)",       "i(vdut_fa_1)"),
+    ("fa_2",     "v(clkb_fa2)",      "i(vdut_fa_2)"),
+    ("ha_1",     "v(clkb_ha_carry)", "i(vdut_ha_1_carry)"),
+    ("ha_1",     "v(clkb_ha_sum)",   "i(vdut_ha_1_sum)"),
 ]
 
 
@@ -178,13 +191,16 @@ def contention(table, vdd):
         window_end = crossing(time, column(table, clkb), vdd / 2, "rise", after=fall)
         current = waves.value_at(time, column(table, supply), window_end + HOLD)
         # the magnitude, since a stage still settling may return charge to its supply
-        figures[f"late_ua_{name}"] = abs(current) * 1e6
+        late = abs(current) * 1e6
+        # ocftl_ha_1 has a cell in each of its two contended states and takes the larger
+        figures[f"late_ua_{name}"] = max(late, figures.get(f"late_ua_{name}", late))
     return figures
 
 
 # C-Q rises at max_capacitance: ocftl_inv_1, the adder stages, and the inner
-# nodes of ocftl_fa_1
-CLOCK_TO_OUTPUT = ["v(ycq)", "v(ycq_carryb)", "v(ycq_sumb)", "v(xcq_fa.cout_n)", "v(xcq_fa.sum_n)"]
+# nodes of ocftl_fa_1, ocftl_fa_2 and ocftl_ha_1
+CLOCK_TO_OUTPUT = ["v(ycq)", "v(ycq_carryb)", "v(ycq_sumb)", "v(xcq_fa.cout_n)", "v(xcq_fa.sum_n)",
+                   "v(xcq_fa2.cout_n)", "v(xcq_fa2.sum_n)", "v(xcq_ha.k_n)", "v(xcq_ha.sum_n)"]
 
 
 def window(table, vdd):

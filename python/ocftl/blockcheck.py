@@ -10,7 +10,7 @@ import sys
 # The cells that block/hooks/keep.tcl sets dont_touch on, by the names of
 # block/gen_netlist.py: every ocftl_* master, the window drivers and the
 # adder and chain bits.
-KEPT_NAMES = ("*win_*", "bit[0-9]*_*", "chain[0-9]*", "fa")
+KEPT_NAMES = ("*win_*", "bit[0-9]*_*", "chain[0-9]*", "fa", "fa2", "ha")
 OUTPUT_PINS = {"X", "Y", "COUT_N", "SUM_N", "COUT", "SUM"}
 
 

@@ -166,6 +166,14 @@ CELLS = {cell.name: cell for cell in (
           Output("SUM", "A^B^CIN", reset=1, node="SUM_N")),
          stages=(("COUT_N", "!(A&B|CIN&(A|B))"), ("SUM_N", "!((A|B|CIN)&COUT_N|A&B&CIN)"))),
     Cell("ocftl_clkinv_2", "static", ("A",), (Output("Y", "!A"),)),
+    Cell("ocftl_fa_2", "eeftl", ("A", "B", "CIN"),
+         (Output("COUT", "A&B|CIN&(A|B)", reset=1, node="COUT_N"),
+          Output("SUM", "A^B^CIN", reset=1, node="SUM_N")),
+         stages=(("COUT_N", "!(A&B|CIN&(A|B))"), ("SUM_N", "!((A|B|CIN)&COUT_N|A&B&CIN)"))),
+    Cell("ocftl_ha_1", "eeftl", ("A", "B"),
+         (Output("COUT", "A&B", reset=1, node="K_N"),
+          Output("SUM", "A^B", reset=1, node="SUM_N")),
+         stages=(("K_N", "!(A&B)"), ("SUM_N", "!((A|B)&K_N)"))),
 )}
 
 

@@ -414,7 +414,7 @@ class Corner:
         first_level = start[pin]
         events += [(ready, pin, 1 - first_level, slew_ns), (ready + step, pin, first_level, slew_ns)]
         waves = self.bench.trial(cell, start, events, load_pf, ready + 2 * step, currents=True)
-        quiet = spec.kind == "eeftl"
+        quiet = spec.kind == "eeftl" and (pin != "CLK" or bool(clk_quiet_states(spec)))
         for output in spec.pins:
             values = waves.volts(output)
             levels = [measure.value_at(waves.time, values, at) > self.vdd / 2
@@ -426,7 +426,8 @@ class Corner:
             end = at + step - 1e-12
             moved = waves.pin_charge(pin, at, end)
             energy = waves.supply_energy(at, end) - settled_power(waves, end) * (end - at)
-            # a static cell's input energy is part of its output's arcs
+            # a static cell's input energy is part of its output's arcs, and
+            # so is that of a CLK whose every edge moves an output
             result[edge] = {"capacitance": abs(moved) / self.vdd * 1e12, "energy": energy * 1e12 if quiet else None}
         if spec.kind == "eeftl" and pin == "CLKB":
             # CLKB falls only after CLK has risen, from a state that legal
@@ -907,17 +908,29 @@ def characterise_cell(work, spec, corner, part=None, known=None):
     return entry
 
 
+def clk_quiet_states(spec):
+    """Data states in which the outputs stay at their reset levels while CLK
+    toggles: every stage node low in evaluate."""
+    return [data for data in data_states(spec)
+            if all(level == 0 for node, level in spec.nodes(data).items() if node not in spec.data)]
+
+
 def quiet_states(spec, pin):
     """States in which an input can toggle without moving an output, and legally."""
     if spec.kind != "eeftl":
         return [{name: 0 for name in spec.data}]
     if pin == "CLK":
-        # the outputs stay at their reset levels only where every pull-down is on
-        found = [data for data in data_states(spec)
-                 if all(level == 0 for node, level in spec.nodes(data).items() if node not in spec.data)]
-        if not found:
-            raise CharError(f"{spec.name}: no state leaves every stage low in evaluate")
-        return found[-1:]
+        found = clk_quiet_states(spec)
+        if found:
+            return found[-1:]
+        # Every CLK edge of ocftl_ha_1 moves an output, since K_N and SUM_N
+        # are never low together. Its capacitance comes from the state with
+        # the most stages low, and its energy is left to the C-Q and reset
+        # arcs, as a static cell's input energy is left to its output arcs.
+        def low_stages(data):
+            return sum(level == 0 for node, level in spec.nodes(data).items() if node not in spec.data)
+        most = max(low_stages(data) for data in data_states(spec))
+        return [data for data in data_states(spec) if low_stages(data) == most][-1:]
     if pin == "CLKB":
         # every data pin low, and every data pin high
         return [{name: level for name in spec.data} | {"CLK": 0} for level in (0, 1)]

@@ -44,6 +44,18 @@ DESCRIPTIONS = {
     "ocftl_clkinv_2": "ocftl_clkinv_2 is the static inverter that drives the CLKB net of a group of EE-FTL stages. "
                       "It is fed with CLK | CLKD by the window driver, which needs CLK high for at least 0.35 ns in every "
                       "reset (doc/window_driver.md, section 3).",
+    "ocftl_fa_2": "ocftl_fa_2 is the full adder of ocftl_fa_1 with output inverters of twice the drive, each of two "
+                  "pfets and two nfets in parallel. While CLK is low it gives COUT = maj(A, B, CIN) and SUM = A^B^CIN, "
+                  "and while CLK is high both outputs are 1. Its carry and sum stages are those of ocftl_fa_1, and "
+                  "their outputs are labelled COUT_N and SUM_N.",
+    "ocftl_ha_1": "ocftl_ha_1 is a half adder built from a carry stage and a sum stage, each followed by a static "
+                  "inverter. The carry stage gives K_N = !(A&B) through two nfets in series, and the sum stage gives "
+                  "SUM_N = !((A|B)&K_N). While CLK is low the cell gives COUT = A&B and SUM = A^B, and while CLK is "
+                  "high both outputs are 1. The inner stage outputs are labelled K_N and SUM_N. A rising input that "
+                  "pulls K_N low needs SUM_N to rise, so both edges of A and B have a window setup. Every CLK "
+                  "edge moves COUT or SUM, so the CLK capacitance is taken with A and B high, where only SUM "
+                  "moves, and CLK has no internal energy apart from the C-Q and reset arcs "
+                  "(doc/characterisation.md, section 3).",
 }
 
 # Specification rows of the benches, by the cell they describe
@@ -54,6 +66,8 @@ BENCH_ROWS = {
     "ocftl_sumb_1": ["vol_sumb_1", "swing_sumb_1", "late_current_sumb_1", "rca16_function"],
     "ocftl_fa_1": ["vol_fa_1_carry", "vol_fa_1_sum", "swing_fa_1", "late_current_fa_1"],
     "ocftl_clkinv_2": ["swing_clkinv_2", "clock_overlap", "window_margin", "window_after_short_reset"],
+    "ocftl_fa_2": ["vol_fa_2", "swing_fa_2", "late_current_fa_2"],
+    "ocftl_ha_1": ["vol_ha_1", "swing_ha_1", "late_current_ha_1"],
 }
 
 

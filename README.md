@@ -14,28 +14,35 @@ The cells of release 1 are listed below. Every open item is kept in signoff/pend
 | ocftl_fa_1 | COUT = maj(A, B, CIN), SUM = A^B^CIN (both 1 in reset) | a carry and a sum stage, each with a static output inverter | 22 sites (10.12 um) | 27.526 um2 |
 | ocftl_clkinv_2 | Y = !A, static CLKB driver | three pfets and three nfets of 0.65 um | 4 sites (1.84 um) | 5.005 um2 |
 
+The first cells of release 2 are listed below.
+
+| Cell | Function in evaluate | Devices | Width | Area |
+|---|---|---|---|---|
+| ocftl_fa_2 | COUT = maj(A, B, CIN), SUM = A^B^CIN (both 1 in reset) | the two stages of ocftl_fa_1, each output inverter of two pfets and two nfets | 24 sites (11.04 um) | 30.029 um2 |
+| ocftl_ha_1 | COUT = A&B, SUM = A^B (both 1 in reset) | a carry stage (K_N = !(A&B), two nfets in series) and a sum stage (SUM_N = !((A\|B)&K_N)), both with pull-ups of 0.42 um and each with a static output inverter | 16 sites (7.36 um) | 20.019 um2 |
+
 A 16-bit ripple-carry adder is built from ocftl_carryb_1 and ocftl_sumb_1 in every bit, with the operands of odd bits inverted and the carry outputs chained with no inverter, so every carry resets to 0 and each bit adds one EE-FTL stage to the ripple. K_N of each bit's ocftl_sumb_1 is that bit's carry output. Even bits give SUM_N and odd bits SUM. ocftl_fa_1 is the drop-in cell for an adder bit that stands alone. The widths against the one-row nfet bound of each cell are in reports/cell_area.md.
 
-An EE-FTL stage needs CLK and CLKB. CLKB rises a window W after CLK falls and falls a few gates after CLK rises. The window driver that makes CLKB from CLK (kit delay and OR cells ahead of ocftl_clkinv_2) is described in doc/window_driver.md, and every bench uses it. CLK must stay high for at least 0.35 ns in every reset, and every input of an EE-FTL stage must be settled by the end of the window or move only upwards after it. An input of ocftl_fa_1 must be settled by the end of the window on either edge, because a rising input can need the sum stage to rise through the carry stage.
+An EE-FTL stage needs CLK and CLKB. CLKB rises a window W after CLK falls and falls a few gates after CLK rises. The window driver that makes CLKB from CLK (kit delay and OR cells ahead of ocftl_clkinv_2) is described in doc/window_driver.md, and every bench uses it. CLK must stay high for at least 0.35 ns in every reset, and every input of an EE-FTL stage must be settled by the end of the window or move only upwards after it. An input of ocftl_fa_1, ocftl_fa_2 or ocftl_ha_1 must be settled by the end of the window on either edge, because a rising input can need the sum stage to rise through the carry stage.
 
 ## 2 Template
 
 The cells keep the kit's well and implant edges, which layout/gen_rules.py measures on sky130_fd_sc_hd__inv_1 and writes to layout/rules.tsv. The Magic template (layout/template.tcl) draws the rails, wells, implants, the areaid.standardc marker and an NPC band from that table. Every kit cell carries hvtp up to the VPWR edge, so the template also draws an hvtp band of 0.38 um along that edge. Without it the kit cells' hvtp could meet only at a corner where a kit cell and an OCFTL cell change sides across a shared rail. The OCFTL pfets are plain sky130_fd_pr__pfet_01v8, so their gates must end 0.18 um below the band (hvtp.4), which limits a pfet to 0.675 um. signoff's DRC deck has no hvtp.4 and Magic's rules do not see the band, so `make check` runs the project's own one-rule check (layout/hvtp4.drc, driven by python/ocftl/hvtp4.py). It checks every cell alone and beside sky130_fd_sc_hd__inv_1 on each of its four sides, with both cells in either flip, and fails on any marker. The rule also stays open in signoff/pending.
 
-The template also holds the compact EE-FTL stage core (procedure stage_core) and the sum stage drawn on it (sum_stage). The core puts T1 over T6, T3 over T4 and the stage output's path to its pfet drain in metal1 along the bottom and up the cell edge, so the first pull-down gate follows T6 0.045 um beyond the contacted pitch of the row (0.43 um) and T2 sits over the pull-downs. ocftl_sumb_1 and the sum stage of ocftl_fa_1 call sum_stage, one from the left edge and one mirrored from the right. The core needs pull-ups of 0.42 um: with 0.65 um pfets the T3 and CLK gate pads no longer fit side by side over T4 (the comment above stage_core gives the rules), so the carry stages of ocftl_carryb_1 and ocftl_fa_1, with pull-ups of 0.65 um, keep the pattern of ocftl_inv_1.
+The template also holds the compact EE-FTL stage core (procedure stage_core), the stage head (stage_head: the core with the first two pull-down gates, the VGND contact after them and T2) and the sum stage drawn on the head (sum_stage). The core puts T1 over T6, T3 over T4 and the stage output's path to its pfet drain in metal1 along the bottom and up the cell edge, so the first pull-down gate follows T6 0.045 um beyond the contacted pitch of the row (0.43 um) and T2 sits over the pull-downs. ocftl_sumb_1 and the sum stage of ocftl_fa_1 call sum_stage, one from the left edge and one mirrored from the right. The core needs pull-ups of 0.42 um: with 0.65 um pfets the T3 and CLK gate pads no longer fit side by side over T4 (the comment above stage_core gives the rules), so the carry stages of ocftl_carryb_1 and ocftl_fa_1, with pull-ups of 0.65 um, keep the pattern of ocftl_inv_1. ocftl_fa_1 and ocftl_fa_2 are drawn by one procedure (layout/full_adder.tcl), which gives ocftl_fa_2 output inverters of two fingers each and two more sites. Both stages of ocftl_ha_1 stand on the stage head, with their pull-downs facing each other and each output inverter outside its stage's core.
 
 ## 3 Using the library in an ORFS design
 
 The library is added to a sky130hd design of OpenROAD-flow-scripts with the usual variables in the design's config.mk, after `make library` has built the views:
 
 ```make
-OCFTL_CELLS = ocftl_inv_1 ocftl_carryb_1 ocftl_sumb_1 ocftl_fa_1 ocftl_clkinv_2
+OCFTL_CELLS = ocftl_inv_1 ocftl_carryb_1 ocftl_sumb_1 ocftl_fa_1 ocftl_clkinv_2 ocftl_fa_2 ocftl_ha_1
 export ADDITIONAL_LEFS = $(foreach cell,$(OCFTL_CELLS),$(OCFTL)/lef/$(cell).lef)
 export ADDITIONAL_LIBS = $(OCFTL)/lib/ocftl__tt_025C_1v80.lib
 export ADDITIONAL_GDS  = $(foreach cell,$(OCFTL_CELLS),$(OCFTL)/build/gds/$(cell).gds)
 ```
 
-The Liberty describes an EE-FTL cell as a clocked combinational cell whose stage outputs are 0 while CLK is high (the outputs of ocftl_fa_1, behind inverters, are 1), with a C-Q arc from CLK, a reset arc, a D-Q arc and a window arc from each data input, and a setup against the rise of CLKB for every data edge that needs a stage to rise (doc/characterisation.md). CLK reaches the outputs through the C-Q arc, so OpenSTA counts them as part of the clock network and prints such paths in full only with `report_checks -format full_clock_expanded`. The Verilog models in verilog/ hold the same function and specify delays from the typical Liberty. Every cell of the window driver, the EE-FTL cells and their nets must be set_dont_touch before global placement, because the resizer removes delay cells whose function is a buffer. Clock tree synthesis needs more than that: it must be given the root clock net alone (CTS_ARGS with -clk_nets), ocftl_clkinv_2 must stay dont_touch through it, and the OCFTL cells must be in DONT_USE_CELLS, or CTS buffers the carry nets, clones the CLKB driver and takes ocftl_clkinv_2 for its dummy loads. The routed blocks in block/ (doc/blocks.md) carry the whole recipe in their config.mk and hook files, and `make blocks` builds them.
+The Liberty describes an EE-FTL cell as a clocked combinational cell whose stage outputs are 0 while CLK is high (the outputs of the adder cells ocftl_fa_1, ocftl_fa_2 and ocftl_ha_1, behind inverters, are 1), with a C-Q arc from CLK, a reset arc, a D-Q arc and a window arc from each data input, and a setup against the rise of CLKB for every data edge that needs a stage to rise (doc/characterisation.md). CLK reaches the outputs through the C-Q arc, so OpenSTA counts them as part of the clock network and prints such paths in full only with `report_checks -format full_clock_expanded`. The Verilog models in verilog/ hold the same function and specify delays from the typical Liberty. Every cell of the window driver, the EE-FTL cells and their nets must be set_dont_touch before global placement, because the resizer removes delay cells whose function is a buffer. Clock tree synthesis needs more than that: it must be given the root clock net alone (CTS_ARGS with -clk_nets), ocftl_clkinv_2 must stay dont_touch through it, and the OCFTL cells must be in DONT_USE_CELLS, or CTS buffers the carry nets, clones the CLKB driver and takes ocftl_clkinv_2 for its dummy loads. The routed blocks in block/ (doc/blocks.md) carry the whole recipe in their config.mk and hook files, and `make blocks` builds them.
 
 A block's report_power leaves out the contention current of the window. In the window (CLK and CLKB both low) every stage whose pull-down is on draws current through its clocked pull-up until CLKB rises. OpenSTA takes CLK and CLKB as independent inputs, so a window state in a leakage group would be charged two to three times its true share of the cycle (Design review of the architecture, finding 11). The Liberty therefore holds leakage states for the reset and the hold only, and tests/test_leakage_states.py keeps every window state out of the leakage groups of every EE-FTL cell at every corner. In an adder this current is most of the energy: about 2700 fJ of the 4155 fJ that the cells of the 16-bit adder draw per add at tt (doc/window_driver.md, section 4). To add it to a block's power, take for each stage that is contended in a cycle its contention current from section 5 of its datasheet, times vdd, times the window W, once per cycle. The datasheet also gives each state's charge per ns of window, so the energy of one contended stage in one cycle is that charge times W times vdd (for ocftl_carryb_1 at tt, 37.3 fC per ns times 2.98 ns times 1.8 V, about 200 fJ), and the power is the sum over the contended stages times the clock frequency.
 

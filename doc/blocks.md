@@ -14,7 +14,7 @@ Three blocks are placed and routed by OpenROAD-flow-scripts on the sky130hd plat
 |---|---|---|
 | rca16_ocftl | The 16-bit alternating adder of ocftl_carryb_1 and ocftl_sumb_1 on ocftl_adder_window_driver, a sky130_fd_sc_hd__dfxtp_1 on every port | Area and delay against the kit |
 | rca16_hd | The same ports and flops with sixteen sky130_fd_sc_hd__fa_1, COUT to CIN | Kit reference |
-| ocftl_rows | rca16_ocftl, the 20-stage ocftl_inv_1 chain and one ocftl_fa_1 bit, the chain and the bit on ocftl_window_driver | signoff's routed check, the hvtp.4 check of a block |
+| ocftl_rows | rca16_ocftl, the 20-stage ocftl_inv_1 chain and one bit each of ocftl_fa_1, ocftl_fa_2 and ocftl_ha_1 between input and output flops, the chain and the three bits on ocftl_window_driver | signoff's routed check, the hvtp.4 check of a block |
 
 block/gen_netlist.py writes the gate netlist of each block, which enters the flow as SYNTH_NETLIST_FILES without synthesis. The odd bits of the alternating adder take their operands through a sky130_fd_sc_hd__inv_1 ahead of the input flop, and the even bits give SUM_N, which an inverter behind the output flop turns back into SUM. The window drivers are those of the benches (Window driver and benches, section 1), cell for cell. `make blocks` runs each flow in its own folder under build/block, one thread each and three at a time, then OpenSTA and the netlist check below, and `make library` runs it beside the characterisation. Every block shares block/common.mk (40% core utilisation, a placement density of 0.50, OR_SEED 1 and the first rows of the table below), and the blocks with EE-FTL cells add block/eeftl.mk. Every SDC gives an 8 ns clock high for 1 ns.
 
@@ -51,7 +51,7 @@ The adder keeps the six-stage ocftl_adder_window_driver of the rca16 bench. In t
 
 python/ocftl/blockcheck.py compares 6_final.v with the block's own netlist. Every kept instance (the names of keep.tcl) must be there exactly once with its own cell, no other instance of an ocftl_* cell may appear, and every net that a kept cell drives must connect exactly the pins that it connects in the block's own netlist. A missing or unreadable 6_final.v fails. The check runs in `make blocks`, and tests/test_blocks.py runs it again on every block with the STA figures of section 3.
 
-tests/test_block_function.py evaluates each block's own netlist gate by gate, the OCFTL cells by the evaluate functions of the characteriser's cell table (python/ocftl/cells.py) and the kit's flops, inverters and fa_1 by their functions, and checks 206 adds (six fixed, 200 drawn with seed 9) of every adder, the chain and the ocftl_fa_1 bit of ocftl_rows. An odd bit given its operand without its inverter fails there.
+tests/test_block_function.py evaluates each block's own netlist gate by gate, the OCFTL cells by the evaluate functions of the characteriser's cell table (python/ocftl/cells.py) and the kit's flops, inverters and fa_1 by their functions, and checks 206 adds (six fixed, 200 drawn with seed 9) of every adder, and the chain and the ocftl_fa_1, ocftl_fa_2 and ocftl_ha_1 bits of ocftl_rows in every input state. An odd bit given its operand without its inverter fails there.
 
 signoff's routed check takes the GDS and database of ocftl_rows, and `make hvtp4` runs the project's hvtp.4 check on the same GDS.
 

@@ -39,7 +39,7 @@ The cost of the form is what signoff leaves out, which it lists as not simulated
 
 ## 3 Characteriser
 
-The characteriser is the package python/ocftl, run by `make library`. Each cell at each corner has its own ngspice process, which python/ocftl/session.py drives through its command pipe, with one thread and one folder (build/char/CORNER/run/CELL). The deck is rendered from python/ocftl/templates/corner.sp.j2, and the models load once for each process. The processes run in parallel, as many at once as the machine has cores, the largest cells first, and each corner's results are merged into build/char/CORNER/results.json. ocftl_fa_1 runs in three processes at each corner: the arcs of COUT, the arcs of SUM, and its pins, window setups and leakage. The netlists are those of signoff extract (build/extracted). The models are the kit's libs.tech/combined section of the corner, cut by python/ocftl/models.py to the parameters and the subcircuits of the devices that the netlists use, which a process reads in under a second against 15 s for the whole section, with the same operating points.
+The characteriser is the package python/ocftl, run by `make library`. Each cell at each corner has its own ngspice process, which python/ocftl/session.py drives through its command pipe, with one thread and one folder (build/char/CORNER/run/CELL). The deck is rendered from python/ocftl/templates/corner.sp.j2, and the models load once for each process. The processes run in parallel, as many at once as the machine has cores, the largest cells first, and each corner's results are merged into build/char/CORNER/results.json. Each cell with two outputs (ocftl_fa_1, ocftl_fa_2 and ocftl_ha_1) runs in three processes at each corner: the arcs of COUT, the arcs of SUM, and its pins, window setups and leakage. The netlists are those of signoff extract (build/extracted). The models are the kit's libs.tech/combined section of the corner, cut by python/ocftl/models.py to the parameters and the subcircuits of the devices that the netlists use, which a process reads in under a second against 15 s for the whole section, with the same operating points.
 
 The measures are listed below. Every input edge is a straight ramp whose 20% to 80% part is the table's slew, which is also signoff's driver.
 
@@ -53,11 +53,13 @@ The measures are listed below. Every input edge is a straight ramp whose 20% to 
 | Contention | the same at the window state with the pull-down on, stated in the datasheet |
 | Window setup | least lead of the data pin's 50% over CLKB's 50% for which the output still ends within 10% of vdd of its evaluate level, at max_capacitance, to 2 ps (section 3.1); behind an inverter, the stage node with the output at the lightest load |
 
+The internal energy of CLK is measured where every stage node stays low through the window, so that no output moves (A, B and CIN high for ocftl_fa_1 and ocftl_fa_2). ocftl_ha_1 has no such state, because K_N and SUM_N are never low together, and every CLK edge moves COUT or SUM. Its CLK capacitance comes from the state with A and B high, where only SUM moves, and its CLK energy is left to the C-Q and reset arcs, as the input energy of a static cell is left to its output arcs. The Liberty therefore has no internal_power group on the CLK pin of ocftl_ha_1.
+
 CLKB falls only after CLK has risen, from the state that legal leaves out, so a CLKB fall with CLK low cannot happen in use. Its fall_power is therefore a table of zeros, the Liberty's way of stating such an edge. Measured, that fall restarts the contention of a stage whose pull-down is on, and the current then creeps up as X drifts, so it has no settled figure.
 
 Every state is reached by a path from reset, as signoff's own trials are. The edges of that path have a slew of 50 ps, because the CLK fall that opens the window leaves a charge on the inner node X that depends on its slew. At tt with 10 fF the A-fall delay is 216 ps after a 20 ps CLK edge and 225 ps after a 50 ps one, and signoff's trials use 50 ps. The hold states leave X and Y floating, and their DC operating point is the one signoff's leakage check also takes. That operating point is not always the one that a hold reached through the window keeps. In the Liberty of 2026-12-21 (the compact stage core), ocftl_fa_1 reads 14.6, 13.0 and 14.9 uW at tt in the hold states !A&!B&!CIN, A&!B&CIN and A&B&!CIN (as in the Liberty before), and 127 uW at ss in A&B&CIN, which read 1.68 nW before. An operating point of the extracted cell alone at ss, with A, B and CIN high, CLK low and CLKB high, puts COUT at 0 and draws 79.5 uA: the carry stage sits contended, a state that the window cannot leave behind, since signoff's contention bench, which holds A, B and CIN of ocftl_fa_1 high through the window, reads 0.023 uA 0.5 ns after CLKB at ss. These entries overstate a block's report_power, and they stay open in signoff/pending.
 
-CLKB freezes a stage node, not the inverter behind it, and the output's load cannot move that node. The window setup of ocftl_fa_1 is therefore judged at COUT_N or SUM_N, the labelled inner nets, with the output at the lightest load of the grid.
+CLKB freezes a stage node, not the inverter behind it, and the output's load cannot move that node. The window setup of ocftl_fa_1 and ocftl_fa_2 is therefore judged at COUT_N or SUM_N, and that of ocftl_ha_1 at K_N or SUM_N, the labelled inner nets, with the output at the lightest load of the grid.
 
 The grids are 7 slews (10 ps to 1.5 ns, the kit's) by 7 loads, from 0.5 fF to max_capacitance in equal ratios. The window setup has a 3 by 3 grid of CLKB and A slews (10 ps, 122 ps, 1.5 ns).
 
@@ -79,7 +81,7 @@ The window must exceed the C-Q rise of every stage on its CLKB net at that stage
 
 Every output also keeps each of its arcs (C-Q, reset, D-Q and window, every state and phase) within the library's max_transition of 1.5 ns at every input slew of the grid, up to max_transition, as the kit's cells do at their max_capacitance. A first guess is the largest load whose C-Q slews at the 10 ps input slew stay within 1.5 ns (for an output behind an inverter or a static output, alone; for a stage output, the smaller of that and the window's load). At that load, which is the grid's largest, every run of every timing group is made at each of the 7 input slews. Where some runs exceed 1.5 ns, the largest load at which the run furthest over stays within it is searched, and every run is made again there, at most four times. The runs of the load that passes are the last column of the grid. The result is rounded down to 0.5 fF. Before commit a666ece only the C-Q slews at the 10 ps input slew were checked, and 202 entries of the two Liberty files went past 1.5 ns within max_capacitance (the D-Q rise of COUT and SUM of ocftl_fa_1 reached 1.82 ns at tt and 1.97 ns at ss).
 
-The window bench loads the C-Q stage of each EE-FTL cell with its max_capacitance at the corner, and a test keeps the two equal. The values of the characterisation of 2026-12-20 by `make library` at commit a666ece (the Liberty of commit 0470dc6) are listed below, with those of commit 4283969 before it. ocftl_sumb_1 and ocftl_fa_1 were drawn again on the compact stage core (README, section 2), and their rows give the characterisation of 2026-12-21 by `make lib` on those layouts, with the values of commit a666ece as before. At ss every stage output is now set by a C-Q rise or a window arc at an input slew above 10 ps, the outputs of ocftl_fa_1 by the D-Q rise (a rising input pulling a stage low) at the 1.5 ns input slew, and ocftl_clkinv_2 by its rise at the 1.5 ns input slew.
+The window bench loads the C-Q stage of each EE-FTL cell with its max_capacitance at the corner, and a test keeps the two equal. The values of the characterisation of 2026-12-20 by `make library` at commit a666ece (the Liberty of commit 0470dc6) are listed below, with those of commit 4283969 before it. ocftl_sumb_1 and ocftl_fa_1 were drawn again on the compact stage core (README, section 2), and their rows give the characterisation of 2026-12-21 by `make lib` on those layouts, with the values of commit a666ece as before. At ss every stage output is now set by a C-Q rise or a window arc at an input slew above 10 ps, the outputs of ocftl_fa_1 by the D-Q rise (a rising input pulling a stage low) at the 1.5 ns input slew, and ocftl_clkinv_2 by its rise at the 1.5 ns input slew. The rows of ocftl_fa_2 and ocftl_ha_1 give their first characterisation, by `make lib` on 2026-12-21. Each output of ocftl_fa_2, behind an inverter of twice the drive, takes twice the load of ocftl_fa_1's, and every output of both cells is set by max_transition, as those of ocftl_fa_1 are.
 
 | Output | tt_025C_1v80 | ss_100C_1v60 | Set by | Before (tt, ss) |
 |---|---|---|---|---|
@@ -89,6 +91,10 @@ The window bench loads the C-Q stage of each EE-FTL cell with its max_capacitanc
 | ocftl_fa_1 COUT | 99.5 fF | 68.5 fF | transition | 98, 67.5 fF |
 | ocftl_fa_1 SUM | 99.5 fF | 69.5 fF | transition | 98, 68 fF |
 | ocftl_clkinv_2 Y | 351 fF | 265 fF | transition | 361, 271.5 fF |
+| ocftl_fa_2 COUT | 200 fF | 139 fF | transition | new cell |
+| ocftl_fa_2 SUM | 199.5 fF | 139.5 fF | transition | new cell |
+| ocftl_ha_1 COUT | 106.5 fF | 77 fF | transition | new cell |
+| ocftl_ha_1 SUM | 107 fF | 77 fF | transition | new cell |
 
 ## 5 Checks of the characteriser
 

@@ -60,7 +60,7 @@ The figures below come from `signoff run signoff/ocftl.toml` on the extracted ce
 | CLK and CLKB both high at the start of reset | 70 ps | 106 ps | at most 150 ps |
 | Window after a 0.35 ns reset, against a long reset | 100.0% | 100.0% | at least 95% |
 
-The window bench raises ocftl_inv_1, ocftl_carryb_1 and ocftl_sumb_1 from reset, each in the data state whose C-Q rise is the slowest at max_capacitance in the characterisation and loaded with its max_capacitance in the Liberty of the corner, which the characteriser sets from the window (doc/characterisation.md, section 4). It also raises both inner nodes of ocftl_fa_1, with COUT and SUM at their max_capacitance. The C-Q rise of the table is the slowest of these. The window figures of this table are from the signoff run of 2026-12-20 with that load, and `signoff sim signoff/ocftl.toml window` printed the same window and C-Q figures at each corner that day. The C-Q rise and margin at ss are from the signoff run of `make check` on 2026-12-20 after max_capacitance came to keep every arc within max_transition (doc/characterisation.md, section 4), which lowered the loads at ss (34 fF for ocftl_inv_1 against 38.5 fF before, 67.5 and 68 fF for COUT and SUM of ocftl_fa_1 against 90 fF); with the loads before, they were 1127 ps and 43.0%. On the layouts of the compact stage core (README, section 2), with ocftl_sumb_1 at its new max_capacitance of 17.5 fF at tt and 18 fF at ss and the outputs of ocftl_fa_1 at 99.5 fF at tt and 68.5 and 69.5 fF at ss, the signoff run of make check on 2026-12-21 gives the same C-Q rise and margin to the picosecond and the tenth of a percent: ocftl_inv_1 sets the rise at tt (742 ps) and ocftl_sumb_1 at ss (1012 ps), and ocftl_sumb_1 reads 734 ps at tt, from window.dat of that run at vdd/2. The same bench with ocftl_sumb_1 still at the 18.5 fF of the Liberty before gave 763 ps and a margin of 27.2% at tt.
+The window bench raises ocftl_inv_1, ocftl_carryb_1 and ocftl_sumb_1 from reset, each in the data state whose C-Q rise is the slowest at max_capacitance in the characterisation and loaded with its max_capacitance in the Liberty of the corner, which the characteriser sets from the window (doc/characterisation.md, section 4). It also raises both inner nodes of ocftl_fa_1, with COUT and SUM at their max_capacitance. The C-Q rise of the table is the slowest of these. The window figures of this table are from the signoff run of 2026-12-20 with that load, and `signoff sim signoff/ocftl.toml window` printed the same window and C-Q figures at each corner that day. The C-Q rise and margin at ss are from the signoff run of `make check` on 2026-12-20 after max_capacitance came to keep every arc within max_transition (doc/characterisation.md, section 4), which lowered the loads at ss (34 fF for ocftl_inv_1 against 38.5 fF before, 67.5 and 68 fF for COUT and SUM of ocftl_fa_1 against 90 fF); with the loads before, they were 1127 ps and 43.0%. On the layouts of the compact stage core (README, section 2), with ocftl_sumb_1 at its new max_capacitance of 17.5 fF at tt and 18 fF at ss and the outputs of ocftl_fa_1 at 99.5 fF at tt and 68.5 and 69.5 fF at ss, the signoff run of make check on 2026-12-21 gives the same C-Q rise and margin to the picosecond and the tenth of a percent: ocftl_inv_1 sets the rise at tt (742 ps) and ocftl_sumb_1 at ss (1012 ps), and ocftl_sumb_1 reads 734 ps at tt, from window.dat of that run at vdd/2. The same bench with ocftl_sumb_1 still at the 18.5 fF of the Liberty before gave 763 ps and a margin of 27.2% at tt. The bench also raises both inner nodes of ocftl_fa_2 and ocftl_ha_1 with every input low and their outputs at max_capacitance (200 and 199.5 fF for ocftl_fa_2 and 106.5 and 107 fF for ocftl_ha_1 at tt, 139, 139.5, 77 and 77 fF at ss). In the signoff run of make check on 2026-12-21 their rises at vdd/2 came 217 and 277 ps (COUT_N and SUM_N of ocftl_fa_2) and 190 and 145 ps (K_N and SUM_N of ocftl_ha_1) after the CLK fall at tt, and 282, 374, 258 and 196 ps at ss, so the rise and margin of the table are unchanged.
 
 The 16-bit adder of the rca16 bench needs a longer window than ocftl_window_driver gives. Its least passing window was found by sweeping the window of the rca16 deck on the extracted ocftl_carryb_1 and ocftl_sumb_1, first with an ideal CLKB with 50 ps edges and then with CLKB made by the last stage of the driver (nor2_4, inv_4 and ocftl_clkinv_2) from an ideal CLKD. The window is CLK falling to CLKB rising, both through vdd/2, and the sweep steps were 0.05 to 0.25 ns. The results are listed below.
 
@@ -108,8 +108,14 @@ The adder cells in the levels and contention benches are listed below with the f
 | contention | late_ua_carryb_1 | Supply current of ocftl_carryb_1 with A = B = C = 1, 0.5 ns after CLKB rises | 0.0022 uA | 0.022 uA |
 | contention | late_ua_sumb_1 | Supply current of ocftl_sumb_1 with A = B = C = 1 and K_N = 0 | 0.0010 uA | 0.018 uA |
 | contention | late_ua_fa_1 | Supply current of ocftl_fa_1 with A = B = CIN = 1, both stages contended | 0.015 uA | 0.049 uA |
+| levels | vol_mv_fa_2 | Highest of COUT_N and SUM_N of ocftl_fa_2 in the states of vol_mv_fa_1_carry and vol_mv_fa_1_sum | 195 mV | 217 mV |
+| levels | swing_pct_fa_2 | Lower of COUT_N with A = 1, B = CIN = 0 and SUM_N with A = B = 1, CIN = 0 | 99.95% | 99.94% |
+| levels | vol_mv_ha_1 | Higher of K_N with A = B = 1 (two nfets in series) and SUM_N with A = 1, B = 0 | 115 mV | 129 mV |
+| levels | swing_pct_ha_1 | Lower of K_N with A = 1, B = 0 and SUM_N with A = B = 1 | 99.98% | 99.98% |
+| contention | late_ua_fa_2 | Supply current of ocftl_fa_2 with A = B = CIN = 1, both stages contended | 0.0012 uA | 0.0027 uA |
+| contention | late_ua_ha_1 | Larger supply current of ocftl_ha_1 with A = B = 1 (carry stage contended) and with A = 1, B = 0 (sum stage contended) | 0.018 uA | 0.053 uA |
 
-The adder cells of the levels bench hang on a second driver of their own, so the CLKB of ocftl_inv_1 and ocftl_clkinv_2 carries the same load as before. In the contention bench every cell has its own driver, and a 0 V source between VDUT and each cell measures that cell's current.
+The rows of ocftl_fa_2 and ocftl_ha_1 come from the signoff run of make check on 2026-12-21, their first. The adder cells of the levels bench hang on a second driver of their own, so the CLKB of ocftl_inv_1 and ocftl_clkinv_2 carries the same load as before. The cells of release 2 hang on a third driver, so that the release 1 adders keep their CLKB load. With all of them on the second driver, that CLKB rose later and vol_mv_fa_1_carry read 179 mV at tt against 194 mV. In the contention bench every cell has its own driver, and a 0 V source between VDUT and each cell measures that cell's current.
 
 The sum stage with A = 1 and B = C = 0 first rises while its K_N is still low (OCFTL adder cells: design review, finding 7), and falls once K_N rises. VOL counts from the moment K_N has settled, and SUM_N must by then have fallen close to its ratioed level. With a sum pull-up (T1 and T3) of 0.65 um, as in the other stages, SUM_N was still falling at that moment and read 386 mV at ss on the extracted cells, against the 300 mV limit. The sum stages of ocftl_sumb_1 and ocftl_fa_1 therefore have T1 and T3 of 0.42 um. Their glitch is lower and ends sooner, their contention current is a third lower, and their max_capacitance is smaller (17.5 fF at tt for ocftl_sumb_1 against 30 fF for the carry stage of ocftl_carryb_1, in the Liberty of the compact stage core).
 

@@ -109,7 +109,7 @@ The figures below come from the benches of the signoff run of 2026-12-21 (build/
 |---|---|---|---|
 | vol_carryb_1 | 158.5 | 180.6 | mV |
 | swing_carryb_1 | 99.99 | 99.99 | % of vdd |
-| late_current_carryb_1 | 0.002213 | 0.02231 | uA |
+| late_current_carryb_1 | 0.002224 | 0.02231 | uA |
 | rca16_function | 0 | 0 | bits |
 
 ## 7 Runs
@@ -118,5 +118,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 7917 | 88 | 2026-12-21 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 8556 | 94 | 2026-12-21 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13018 | 56 | 2026-12-21 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13900 | 60 | 2026-12-21 |

@@ -136,7 +136,7 @@ The figures below come from the benches of the signoff run of 2026-12-21 (build/
 | vol_fa_1_carry | 194 | 216.5 | mV |
 | vol_fa_1_sum | 171.7 | 186.9 | mV |
 | swing_fa_1 | 99.95 | 99.94 | % of vdd |
-| late_current_fa_1 | 0.005684 | 0.02284 | uA |
+| late_current_fa_1 | 0.005693 | 0.02284 | uA |
 
 ## 7 Runs
 
@@ -144,5 +144,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 7917 | 377 | 2026-12-21 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 8556 | 375 | 2026-12-21 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13018 | 310 | 2026-12-21 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13900 | 313 | 2026-12-21 |

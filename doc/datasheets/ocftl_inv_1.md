@@ -84,7 +84,7 @@ The figures below come from the benches of the signoff run of 2026-12-21 (build/
 |---|---|---|---|
 | vol_inv_1 | 82.24 | 91.64 | mV |
 | swing_inv_1 | 100 | 100 | % of vdd |
-| late_current_inv_1 | 0.005398 | 0.007917 | uA |
+| late_current_inv_1 | 0.005411 | 0.007916 | uA |
 | window_margin | 30.92 | 59.21 | % |
 | chain20_even_stages | 0 | 0 | stages |
 | chain20_all_stages | 0 | 0 | stages |
@@ -95,5 +95,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 7917 | 12 | 2026-12-21 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 8556 | 13 | 2026-12-21 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13018 | 8 | 2026-12-21 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13900 | 9 | 2026-12-21 |

@@ -134,7 +134,7 @@ The figures below come from the benches of the signoff run of 2026-12-21 (build/
 |---|---|---|---|
 | vol_sumb_1 | 160.2 | 185.6 | mV |
 | swing_sumb_1 | 99.95 | 99.94 | % of vdd |
-| late_current_sumb_1 | 0.001078 | 0.006269 | uA |
+| late_current_sumb_1 | 0.001053 | 0.006265 | uA |
 | rca16_function | 0 | 0 | bits |
 
 ## 7 Runs
@@ -143,5 +143,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 7917 | 186 | 2026-12-21 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 8556 | 201 | 2026-12-21 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13018 | 123 | 2026-12-21 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13900 | 136 | 2026-12-21 |
