@@ -69,7 +69,7 @@ The plan of the library was reviewed once before any design work (Design review 
      - The plan's CI steps add to 58 of 60 minutes.
      - medium
      - .ci/run prints the time of each step, and a step over its budget is made smaller first.
-     - .ci/run prints each step's time. At commit c708b7b, with the five cells of release 1, a whole .ci/run on a clean clone took 17 min 15 s on the 8 cores of this machine: library 642 s, of which characterisation about 9.5 minutes (one ngspice process for each cell and corner, ocftl_fa_1 in three parts), and check 393 s, of which pytest 55 s on parallel workers and signoff run about 5 minutes. Characterisation is at its 10 minute budget. At commit bf656b8 the whole run took 16 min 27 s on 8 cores (library 575 s, check 411 s, pytest 63 s) and 47 min 44 s under taskset -c 0,1 (library 2195 s, check 669 s, pytest 137 s). On two cores characterisation takes about 36 minutes, and pytest goes past its 2 minute budget by 17 s. At commit 4b00975, after the characteriser was cut for two cores (finding 13), the whole run took 11 min 38 s on 8 cores (library 235 s, of which characterisation 163 s, and check 463 s, of which pytest 54 s) and 19 min 44 s under taskset -c 0,1 (library 517 s, of which characterisation 453 s, and check 667 s, of which pytest 88 s). At commit 34d966a, after every Liberty entry became the worst of every side state and phase, the whole run took 30 min 51 s under taskset -c 0,1 (library 888 s, of which characterisation 829 s, and check 963 s, of which pytest 304 s), over the 25 minute target of the two-core budget; ocftl-project:budget:ci_two_cores holds the miss. make corners ran on the other six cores during the first 8 minutes of that run. With the three routed blocks, the whole run of commit fce0f74 took 28 min 44 s on 8 cores (library 498 s, check 1227 s, of which the blocks about 13 minutes and pytest 109 s), and that of commit 1e7bc28, where make library runs the blocks beside the characterisation, took 31 min 21 s on six cores (taskset -c 2-7) and 47 min 45 s under taskset -c 0,1 (library 1850 s, of which the flow of ocftl_rows 1724 s, and check 1015 s, of which pytest 341 s), within the 60 minutes and over the 25 minute target. The run of commit 299361f under taskset -c 0,1 took 52 min 38 s (library 1991 s, check 1166 s, of which signoff's spec group 795 s against 593 s before), with a second .ci/run on cores 2 to 7 beside it in both cases; ocftl-project:budget:blocks holds the routing time of ocftl_rows. After the compact stage core (commit 761b534) the whole run took 22 min 50 s under taskset -c 0,1 (library 898 s, of which characterisation 866 s and the flow of ocftl_rows 630 s, and check 471 s, of which pytest 127 s and signoff's spec group 304 s) and 12 min 0 s on cores 2 to 7 beside it (library 463 s, of which the flow of ocftl_rows 428 s, and check 257 s). An earlier try of the same layouts, whose commits did not land, took 44 min 5 s and 24 min 28 s in the same way on the machine of that try, so the times of one tree differ by about two between machines of this workplace.
+     - .ci/run prints each step's time. At commit c708b7b, with the five cells of release 1, a whole .ci/run on a clean clone took 17 min 15 s on the 8 cores of this machine: library 642 s, of which characterisation about 9.5 minutes (one ngspice process for each cell and corner, ocftl_fa_1 in three parts), and check 393 s, of which pytest 55 s on parallel workers and signoff run about 5 minutes. Characterisation is at its 10 minute budget. At commit bf656b8 the whole run took 16 min 27 s on 8 cores (library 575 s, check 411 s, pytest 63 s) and 47 min 44 s under taskset -c 0,1 (library 2195 s, check 669 s, pytest 137 s). On two cores characterisation takes about 36 minutes, and pytest goes past its 2 minute budget by 17 s. At commit 4b00975, after the characteriser was cut for two cores (finding 13), the whole run took 11 min 38 s on 8 cores (library 235 s, of which characterisation 163 s, and check 463 s, of which pytest 54 s) and 19 min 44 s under taskset -c 0,1 (library 517 s, of which characterisation 453 s, and check 667 s, of which pytest 88 s). At commit 34d966a, after every Liberty entry became the worst of every side state and phase, the whole run took 30 min 51 s under taskset -c 0,1 (library 888 s, of which characterisation 829 s, and check 963 s, of which pytest 304 s), over the 25 minute target of the two-core budget; ocftl-project:budget:ci_two_cores holds the miss. make corners ran on the other six cores during the first 8 minutes of that run. With the three routed blocks, the whole run of commit fce0f74 took 28 min 44 s on 8 cores (library 498 s, check 1227 s, of which the blocks about 13 minutes and pytest 109 s), and that of commit 1e7bc28, where make library runs the blocks beside the characterisation, took 31 min 21 s on six cores (taskset -c 2-7) and 47 min 45 s under taskset -c 0,1 (library 1850 s, of which the flow of ocftl_rows 1724 s, and check 1015 s, of which pytest 341 s), within the 60 minutes and over the 25 minute target. The run of commit 299361f under taskset -c 0,1 took 52 min 38 s (library 1991 s, check 1166 s, of which signoff's spec group 795 s against 593 s before), with a second .ci/run on cores 2 to 7 beside it in both cases; ocftl-project:budget:blocks holds the routing time of ocftl_rows. After the compact stage core (commit 761b534) the whole run took 22 min 50 s under taskset -c 0,1 (library 898 s, of which characterisation 866 s and the flow of ocftl_rows 630 s, and check 471 s, of which pytest 127 s and signoff's spec group 304 s) and 12 min 0 s on cores 2 to 7 beside it (library 463 s, of which the flow of ocftl_rows 428 s, and check 257 s). An earlier try of the same layouts, whose commits did not land, took 44 min 5 s and 24 min 28 s in the same way on the machine of that try, so the times of one tree differ by about two between machines of this workplace. With ocftl_fa_2 and ocftl_ha_1 (commit 4e45b6c) the whole run took 42 min 6 s under taskset -c 0,1 (library 1787 s, of which characterisation 1730 s and the flow of ocftl_rows 613 s, and check 740 s, of which pytest 195 s and signoff's spec group 449 s) and 18 min 15 s on cores 2 to 7 beside it (library 775 s, check 320 s), within the 60 minutes and over the 25 minute target.
 
 2 Cases of the second review
 ----------------------------
@@ -143,7 +143,7 @@ The plan's section 11 was reviewed once (Design review of the architecture, find
      - Release 1 characterisation took about 36 minutes on two cores, and four adders of the size of ocftl_fa_1 would take it to 102 to 130 minutes, where batching grid points as instances of one transient gains only 1.06 times.
      - high
      - The method was measured and cut where the time goes (doc/characterisation.md, section 3.1): no fixed step cap, models cut to the devices used, setup searches from a guess to a 2 ps bracket, max_capacitance searched on its 0.5 fF grid, runs shared by probe and grid, charge meters for every charge and energy, and only the measured vectors written, in binary. The grid, the definitions, the corners and the Liberty's content stay as they were.
-     - reports/characterisation_time.md (`make bench-char`): 7839 transients against 9924, 150 s on 8 cores and 6 min 19 s under taskset -c 0,1, 19 s over the 6 minute target, and 7 min 33 s within the .ci/run of commit 4b00975 under taskset -c 0,1 (the same transients with 19% more CPU that day), which ocftl-project:budget:characterisation_two_cores holds with the breakdown. The whole .ci/run took 19 min 44 s under taskset -c 0,1, within its 25 minute target. reports/characterisation_accuracy.md (`make char-accuracy`): every delay and slew entry of every cell at tt and ss within 1% or 1 ps of a reference run with a 2 ps step, every constraint within 5 ps and every energy, capacitance and leakage within 3% (energies also within 0.1 fJ). signoff's arcs check passes as before on the new Liberty. Commit a666ece then made every entry the worst of every side state and phase and checked max_capacitance against max_transition for every arc and input slew, which took the transients to 16317 and the time to 6 min 47 s on 8 cores and 15 min 6 s under taskset -c 0,1 (the report's sections 3 and 4); ocftl-project:budget:characterisation_two_cores holds the miss with its breakdown.
+     - reports/characterisation_time.md (`make bench-char`): 7839 transients against 9924, 150 s on 8 cores and 6 min 19 s under taskset -c 0,1, 19 s over the 6 minute target, and 7 min 33 s within the .ci/run of commit 4b00975 under taskset -c 0,1 (the same transients with 19% more CPU that day), which ocftl-project:budget:characterisation_two_cores holds with the breakdown. The whole .ci/run took 19 min 44 s under taskset -c 0,1, within its 25 minute target. reports/characterisation_accuracy.md (`make char-accuracy`): every delay and slew entry of every cell at tt and ss within 1% or 1 ps of a reference run with a 2 ps step, every constraint within 5 ps and every energy, capacitance and leakage within 3% (energies also within 0.1 fJ). signoff's arcs check passes as before on the new Liberty. Commit a666ece then made every entry the worst of every side state and phase and checked max_capacitance against max_transition for every arc and input slew, which took the transients to 16317 and the time to 6 min 47 s on 8 cores and 15 min 6 s under taskset -c 0,1 (the report's sections 3 and 4); ocftl-project:budget:characterisation_two_cores holds the miss with its breakdown. With ocftl_fa_2 and ocftl_ha_1, the seven cells took 720 s on six cores (taskset -c 2-7) and 1730 s under taskset -c 0,1 within the .ci/run of commit 4e45b6c, beside the routed blocks in both (26918 transients at tt and ss, about 2790 s of ngspice CPU, against 16317 transients for the five cells).
    * - 14
      - With four evenly spaced window taps the mean contention time is 66% of the window, not half, and a first tap early enough to reach half would sit 0.4% over the C-Q rise at max_capacitance, which no bench checks: rca16 loads its outputs with 1.7 fF and the window bench times only ocftl_window_driver.
      - medium
