@@ -57,7 +57,7 @@ The internal energy of CLK is measured where every stage node stays low through 
 
 CLKB falls only after CLK has risen, from the state that legal leaves out, so a CLKB fall with CLK low cannot happen in use. Its fall_power is therefore a table of zeros, the Liberty's way of stating such an edge. Measured, that fall restarts the contention of a stage whose pull-down is on, and the current then creeps up as X drifts, so it has no settled figure.
 
-Every state is reached by a path from reset, as signoff's own trials are. The edges of that path have a slew of 50 ps, because the CLK fall that opens the window leaves a charge on the inner node X that depends on its slew. At tt with 10 fF the A-fall delay is 216 ps after a 20 ps CLK edge and 225 ps after a 50 ps one, and signoff's trials use 50 ps. The hold states leave X and Y floating, and their DC operating point is the one signoff's leakage check also takes. That operating point is not always the one that a hold reached through the window keeps. In the Liberty of 2026-12-21 (the compact stage core), ocftl_fa_1 reads 14.6, 13.0 and 14.9 uW at tt in the hold states !A&!B&!CIN, A&!B&CIN and A&B&!CIN (as in the Liberty before), and 127 uW at ss in A&B&CIN, which read 1.68 nW before. An operating point of the extracted cell alone at ss, with A, B and CIN high, CLK low and CLKB high, puts COUT at 0 and draws 79.5 uA: the carry stage sits contended, a state that the window cannot leave behind, since signoff's contention bench, which holds A, B and CIN of ocftl_fa_1 high through the window, reads 0.023 uA 0.5 ns after CLKB at ss. These entries overstate a block's report_power, and they stay open in signoff/pending.
+Every state is reached by a path from reset, as signoff's own trials are. The edges of that path have a slew of 50 ps, because the CLK fall that opens the window leaves a charge on the inner node X that depends on its slew. At tt with 10 fF the A-fall delay is 216 ps after a 20 ps CLK edge and 225 ps after a 50 ps one, and signoff's trials use 50 ps. The hold states leave X and Y floating, and their DC operating point is the one signoff's leakage check also takes. That operating point is not always the one that a hold reached through the window keeps. In the Liberty of 2026-12-21 (the compact stage core), ocftl_fa_1 reads 14.6, 13.0 and 14.9 uW at tt in the hold states !A&!B&!CIN, A&!B&CIN and A&B&!CIN (as in the Liberty before), and 127 uW at ss in A&B&CIN, which read 1.68 nW before. An operating point of the extracted cell alone at ss, with A, B and CIN high, CLK low and CLKB high, puts COUT at 0 and draws 79.5 uA: the carry stage sits contended, a state that the window cannot leave behind, since signoff's contention bench, which holds A, B and CIN of ocftl_fa_1 high through the window, reads 0.023 uA 0.5 ns after CLKB at ss. ocftl_fa_2 and ocftl_ha_1 show the same in their first Liberty: 29.7 uW at tt in A&B&!CIN for ocftl_fa_2, and 12.9 uW at tt in !A&!B for ocftl_ha_1, a state in which no pull-down is on in evaluate. These entries overstate a block's report_power, and they stay open in signoff/pending.
 
 CLKB freezes a stage node, not the inverter behind it, and the output's load cannot move that node. The window setup of ocftl_fa_1 and ocftl_fa_2 is therefore judged at COUT_N or SUM_N, and that of ocftl_ha_1 at K_N or SUM_N, the labelled inner nets, with the output at the lightest load of the grid.
 
