@@ -299,10 +299,12 @@ def test_states_of_the_adder():
 
 def test_clk_of_the_half_adder_moves_an_output_in_every_state():
     spec = cells.cell("ocftl_ha_1")
-    assert char.clk_quiet_states(spec) == []
-    # K_N alone is low in three states; the last of them, A&B, is taken
+    assert char.clk_moves_an_output(spec)
+    # one stage is low in three states; the last of them, A&B, is taken
+    assert [char.low_stages(spec, {"A": a, "B": b}) for a in (0, 1) for b in (0, 1)] == [0, 1, 1, 1]
     assert char.quiet_states(spec, "CLK") == [{"A": 1, "B": 1}]
-    assert char.clk_quiet_states(cells.cell("ocftl_fa_2")) == [{"A": 1, "B": 1, "CIN": 1}]
+    assert not char.clk_moves_an_output(cells.cell("ocftl_fa_2"))
+    assert char.quiet_states(cells.cell("ocftl_fa_2"), "CLK") == [{"A": 1, "B": 1, "CIN": 1}]
 
 
 def test_setup_plans_of_the_stages():

@@ -157,19 +157,19 @@ class Cell:
         return level == int(evaluate(self.output(out).evaluate, after))
 
 
+FULL_ADDER = Cell("ocftl_fa_1", "eeftl", ("A", "B", "CIN"),
+                  (Output("COUT", "A&B|CIN&(A|B)", reset=1, node="COUT_N"),
+                   Output("SUM", "A^B^CIN", reset=1, node="SUM_N")),
+                  stages=(("COUT_N", "!(A&B|CIN&(A|B))"), ("SUM_N", "!((A|B|CIN)&COUT_N|A&B&CIN)")))
+
 CELLS = {cell.name: cell for cell in (
     Cell("ocftl_inv_1", "eeftl", ("A",), (Output("Y", "!A"),)),
     Cell("ocftl_carryb_1", "eeftl", ("A", "B", "C"), (Output("COUT_N", "!(A&B|C&(A|B))"),)),
     Cell("ocftl_sumb_1", "eeftl", ("A", "B", "C", "K_N"), (Output("SUM_N", "!((A|B|C)&K_N|A&B&C)"),)),
-    Cell("ocftl_fa_1", "eeftl", ("A", "B", "CIN"),
-         (Output("COUT", "A&B|CIN&(A|B)", reset=1, node="COUT_N"),
-          Output("SUM", "A^B^CIN", reset=1, node="SUM_N")),
-         stages=(("COUT_N", "!(A&B|CIN&(A|B))"), ("SUM_N", "!((A|B|CIN)&COUT_N|A&B&CIN)"))),
+    FULL_ADDER,
     Cell("ocftl_clkinv_2", "static", ("A",), (Output("Y", "!A"),)),
-    Cell("ocftl_fa_2", "eeftl", ("A", "B", "CIN"),
-         (Output("COUT", "A&B|CIN&(A|B)", reset=1, node="COUT_N"),
-          Output("SUM", "A^B^CIN", reset=1, node="SUM_N")),
-         stages=(("COUT_N", "!(A&B|CIN&(A|B))"), ("SUM_N", "!((A|B|CIN)&COUT_N|A&B&CIN)"))),
+    # the stages of ocftl_fa_1, with output inverters of twice the drive
+    dataclasses.replace(FULL_ADDER, name="ocftl_fa_2"),
     Cell("ocftl_ha_1", "eeftl", ("A", "B"),
          (Output("COUT", "A&B", reset=1, node="K_N"),
           Output("SUM", "A^B", reset=1, node="SUM_N")),

@@ -414,7 +414,7 @@ class Corner:
         first_level = start[pin]
         events += [(ready, pin, 1 - first_level, slew_ns), (ready + step, pin, first_level, slew_ns)]
         waves = self.bench.trial(cell, start, events, load_pf, ready + 2 * step, currents=True)
-        quiet = spec.kind == "eeftl" and (pin != "CLK" or bool(clk_quiet_states(spec)))
+        quiet = spec.kind == "eeftl" and not (pin == "CLK" and clk_moves_an_output(spec))
         for output in spec.pins:
             values = waves.volts(output)
             levels = [measure.value_at(waves.time, values, at) > self.vdd / 2
@@ -908,11 +908,15 @@ def characterise_cell(work, spec, corner, part=None, known=None):
     return entry
 
 
-def clk_quiet_states(spec):
-    """Data states in which the outputs stay at their reset levels while CLK
-    toggles: every stage node low in evaluate."""
-    return [data for data in data_states(spec)
-            if all(level == 0 for node, level in spec.nodes(data).items() if node not in spec.data)]
+def low_stages(spec, data):
+    """Stage nodes low in evaluate for a data state."""
+    return sum(level == 0 for node, level in spec.nodes(data).items() if node not in spec.data)
+
+
+def clk_moves_an_output(spec):
+    """Whether every CLK edge moves an output: no data state holds every
+    stage low, where the outputs would stay at their reset levels."""
+    return max(low_stages(spec, data) for data in data_states(spec)) < len(spec.stages)
 
 
 def quiet_states(spec, pin):
@@ -920,17 +924,12 @@ def quiet_states(spec, pin):
     if spec.kind != "eeftl":
         return [{name: 0 for name in spec.data}]
     if pin == "CLK":
-        found = clk_quiet_states(spec)
-        if found:
-            return found[-1:]
+        # The state with the most stages low, every stage where one exists.
         # Every CLK edge of ocftl_ha_1 moves an output, since K_N and SUM_N
-        # are never low together. Its capacitance comes from the state with
-        # the most stages low, and its energy is left to the C-Q and reset
+        # are never low together; its CLK energy is left to the C-Q and reset
         # arcs, as a static cell's input energy is left to its output arcs.
-        def low_stages(data):
-            return sum(level == 0 for node, level in spec.nodes(data).items() if node not in spec.data)
-        most = max(low_stages(data) for data in data_states(spec))
-        return [data for data in data_states(spec) if low_stages(data) == most][-1:]
+        most = max(low_stages(spec, data) for data in data_states(spec))
+        return [data for data in data_states(spec) if low_stages(spec, data) == most][-1:]
     if pin == "CLKB":
         # every data pin low, and every data pin high
         return [{name: level for name in spec.data} | {"CLK": 0} for level in (0, 1)]
