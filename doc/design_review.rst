@@ -159,3 +159,8 @@ The plan's section 11 was reviewed once (Design review of the architecture, find
      - high
      - CTS_ARGS with -clk_nets naming the root clock net only, set_dont_touch on the CLKB driver in a PRE_CTS_TCL hook, and a check of each routed block's final netlist against its own.
      - The recipe is in block/eeftl.mk, block/common.mk and block/hooks, which rca16_ocftl and ocftl_rows include (doc/blocks.md, section 2). python/ocftl/blockcheck.py compares each routed block's 6_final.v with its own netlist in make blocks, and tests/test_blockcheck.py plants a cloned ocftl_clkinv_2, a clock buffer on a carry net, a buffer on a sum net and a resized delay cell, each of which fails, while the block's own netlist passes. On its first run the check found four more ocftl_clkinv_2 in rca16_ocftl, the dummy loads clkload1 to clkload4 that CTS had taken from the library, so block/common.mk puts every ocftl_* cell in DONT_USE_CELLS. 6_final.v of rca16_ocftl now holds 16 ocftl_carryb_1, 16 ocftl_sumb_1, one ocftl_clkinv_2 and the 13 kit cells of the window driver, exactly those of its netlist.
+   * - 17
+     - Documents took the contention table for a window's current, CLK and CLKB as never both high, 0.35 ns as enough reset, and the unrouted adder's margin as the block's.
+     - low
+     - Corrected where stated.
+     - Datasheets; README; doc/blocks.md; doc/window_driver.md.

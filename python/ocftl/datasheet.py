@@ -141,10 +141,12 @@ def sheet(name, data, corners, values, values_path):
                   "| Hold | 0 | 1 | " + " | ".join(cell_text(out.evaluate) for out in spec.outputs) + " |", "",
                   "In the window a stage whose pull-down is on holds its output at the ratioed level VOL. In the hold "
                   "phase a stage output that is low is frozen until the next reset, and one that is high can still "
-                  "fall. CLK and CLKB are never high together. Every data input must be settled by the end of the "
+                  "fall. CLK and CLKB are high together only briefly at the start of reset (doc/window_driver.md, section 2). "
+                  "Every data input must be settled by the end of the "
                   "window, or move only in the direction that the hold phase allows (the window setup of section 3). "
                   "CLK must stay high for at least 0.35 ns in every reset, a limit of the window driver "
-                  "(doc/window_driver.md, section 3).", ""]
+                  "(doc/window_driver.md, section 3), and for at least the reset arc of each output at its load "
+                  "(longer than 0.35 ns at max_capacitance at ss).", ""]
 
     # Pins
     lines += ["## 2 Pins", "", "The pins are listed below with their capacitance, the larger of the rise and fall "
@@ -242,7 +244,9 @@ def sheet(name, data, corners, values, values_path):
     lines.append("")
     if spec.kind == "eeftl":
         lines += ["In the window a stage whose pull-down is on draws a contention current until CLKB rises. "
-                  "The power of each such state and its charge for each ns of window are listed below.", "",
+                  "The power of each such state and its charge for each ns of window are listed below, at the DC "
+                  "operating point with X floating. A stage in a window of a few ns draws more, because X stays near "
+                  "its level after reset.", "",
                   "| State | " + " | ".join(f"{corner} (uW) | {corner} (fC per ns)" for corner in corners) + " |",
                   "|---|" + "---|---|" * len(corners)]
         for state in sorted(results[corners[0]]["contention_nw"]):

@@ -77,7 +77,8 @@ def header(corner, result):
  * settled power after the edge and half the load's CV2 on either output edge.
  * EE-FTL cells hold a clock-gated function: a stage output is 0 in reset
  * (CLK high), an output behind an inverter 1, and each follows the evaluate
- * function while CLK is low. CLK and CLKB are never high together.
+ * function while CLK is low. CLK and CLKB are high together only briefly
+ * at the start of reset (doc/window_driver.md, section 2).
  * {window} The max_capacitance of an
  * output behind an inverter comes from max_transition alone. At every
  * max_capacitance each arc of the output, in every state and phase that

@@ -23,7 +23,7 @@ The first cells of release 2 are listed below.
 
 A 16-bit ripple-carry adder is built from ocftl_carryb_1 and ocftl_sumb_1 in every bit, with the operands of odd bits inverted and the carry outputs chained with no inverter, so every carry resets to 0 and each bit adds one EE-FTL stage to the ripple. K_N of each bit's ocftl_sumb_1 is that bit's carry output. Even bits give SUM_N and odd bits SUM. ocftl_fa_1 is the drop-in cell for an adder bit that stands alone. The widths against the one-row nfet bound of each cell are in reports/cell_area.md.
 
-An EE-FTL stage needs CLK and CLKB. CLKB rises a window W after CLK falls and falls a few gates after CLK rises. The window driver that makes CLKB from CLK (kit delay and OR cells ahead of ocftl_clkinv_2) is described in doc/window_driver.md, and every bench uses it. CLK must stay high for at least 0.35 ns in every reset, and every input of an EE-FTL stage must be settled by the end of the window or move only upwards after it. An input of ocftl_fa_1, ocftl_fa_2 or ocftl_ha_1 must be settled by the end of the window on either edge, because a rising input can need the sum stage to rise through the carry stage.
+An EE-FTL stage needs CLK and CLKB. CLKB rises a window W after CLK falls and falls a few gates after CLK rises. The window driver that makes CLKB from CLK (kit delay and OR cells ahead of ocftl_clkinv_2) is described in doc/window_driver.md, and every bench uses it. CLK must stay high for at least 0.35 ns in every reset, and for at least the reset arc of each output at its load (longer than 0.35 ns at max_capacitance at ss), and every input of an EE-FTL stage must be settled by the end of the window or move only upwards after it. An input of ocftl_fa_1, ocftl_fa_2 or ocftl_ha_1 must be settled by the end of the window on either edge, because a rising input can need the sum stage to rise through the carry stage.
 
 ## 2 Template
 
@@ -44,7 +44,7 @@ export ADDITIONAL_GDS  = $(foreach cell,$(OCFTL_CELLS),$(OCFTL)/build/gds/$(cell
 
 The Liberty describes an EE-FTL cell as a clocked combinational cell whose stage outputs are 0 while CLK is high (the outputs of the adder cells ocftl_fa_1, ocftl_fa_2 and ocftl_ha_1, behind inverters, are 1), with a C-Q arc from CLK, a reset arc, a D-Q arc and a window arc from each data input, and a setup against the rise of CLKB for every data edge that needs a stage to rise (doc/characterisation.md). CLK reaches the outputs through the C-Q arc, so OpenSTA counts them as part of the clock network and prints such paths in full only with `report_checks -format full_clock_expanded`. The Verilog models in verilog/ hold the same function and specify delays from the typical Liberty. Every cell of the window driver, the EE-FTL cells and their nets must be set_dont_touch before global placement, because the resizer removes delay cells whose function is a buffer. Clock tree synthesis needs more than that: it must be given the root clock net alone (CTS_ARGS with -clk_nets), ocftl_clkinv_2 must stay dont_touch through it, and the OCFTL cells must be in DONT_USE_CELLS, or CTS buffers the carry nets, clones the CLKB driver and takes ocftl_clkinv_2 for its dummy loads. The routed blocks in block/ (doc/blocks.md) carry the whole recipe in their config.mk and hook files, and `make blocks` builds them.
 
-A block's report_power leaves out the contention current of the window. In the window (CLK and CLKB both low) every stage whose pull-down is on draws current through its clocked pull-up until CLKB rises. OpenSTA takes CLK and CLKB as independent inputs, so a window state in a leakage group would be charged two to three times its true share of the cycle (Design review of the architecture, finding 11). The Liberty therefore holds leakage states for the reset and the hold only, and tests/test_leakage_states.py keeps every window state out of the leakage groups of every EE-FTL cell at every corner. In an adder this current is most of the energy: about 2700 fJ of the 4155 fJ that the cells of the 16-bit adder draw per add at tt (doc/window_driver.md, section 4). To add it to a block's power, take for each stage that is contended in a cycle its contention current from section 5 of its datasheet, times vdd, times the window W, once per cycle. The datasheet also gives each state's charge per ns of window, so the energy of one contended stage in one cycle is that charge times W times vdd (for ocftl_carryb_1 at tt, 37.3 fC per ns times 2.98 ns times 1.8 V, about 200 fJ), and the power is the sum over the contended stages times the clock frequency.
+A block's report_power leaves out the contention current of the window. In the window (CLK and CLKB both low) every stage whose pull-down is on draws current through its clocked pull-up until CLKB rises. OpenSTA takes CLK and CLKB as independent inputs, so a window state in a leakage group would be charged two to three times its true share of the cycle (Design review of the architecture, finding 11). The Liberty therefore holds leakage states for the reset and the hold only, and tests/test_leakage_states.py keeps every window state out of the leakage groups of every EE-FTL cell at every corner. In an adder this current is most of the energy: about 2700 fJ of the 4155 fJ that the cells of the 16-bit adder draw per add at tt (doc/window_driver.md, section 4). To add it to a block's power, take for each stage that is contended in a cycle its contention current from section 5 of its datasheet (an operating point, which understates a window's current), times vdd, times the window W, once per cycle. The datasheet also gives each state's charge per ns of window, so the energy of one contended stage in one cycle is that charge times W times vdd (for ocftl_carryb_1 at tt, 37.3 fC per ns times 2.98 ns times 1.8 V, about 200 fJ), and the power is the sum over the contended stages times the clock frequency.
 
 ## 4 Building and testing
 

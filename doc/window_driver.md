@@ -50,7 +50,7 @@ The 16-bit adder needs a window about twice as long (section 2), so the same fil
 
 ## 2 Timing
 
-The figures below come from `signoff run signoff/ocftl.toml` on the extracted cells (the window and levels benches), with CLK edges of 50 ps. The kit's delay cells are simulated from their extracted layouts there. Their schematic netlists have no wire capacitance and give windows about a third shorter, so figures from `--schematic` runs must not be used for the window.
+The figures below come from `signoff run signoff/ocftl.toml` on the extracted cells (the window and levels benches), with CLK edges of 50 ps; a slower CLK edge lengthens the overlap. The kit's delay cells are simulated from their extracted layouts there. Their schematic netlists have no wire capacitance and give windows about a third shorter, so figures from `--schematic` runs must not be used for the window.
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | Limit |
 |---|---|---|---|
@@ -76,7 +76,7 @@ The driver must give at least 1.25 times the least passing window at both corner
 
 ## 3 Minimum CLK high time
 
-The window keeps its full length only if CLKD has risen before CLK falls again. With a reset of 0.25 ns the window at ss shrinks to 14% of its length, because CLKB pulses high at the start of evaluate. With 0.30 ns it is back at full length. The minimum CLK high time of the library is therefore 0.35 ns, and the chain20 and window benches run their later resets at exactly this value. The limit is the driver's, not a stage's, so the Liberty does not carry it as min_pulse_width_high and the datasheets state it.
+The window keeps its full length only if CLKD has risen before CLK falls again. With a reset of 0.25 ns the window at ss shrinks to 14% of its length, because CLKB pulses high at the start of evaluate. With 0.30 ns it is back at full length. The minimum CLK high time of the window driver is therefore 0.35 ns, and the chain20 and window benches run their later resets at exactly this value. The limit is the driver's, not a stage's, so the Liberty does not carry it as min_pulse_width_high and the datasheets state it. A stage output also needs CLK high for at least its reset arc at its load, which at max_capacitance at ss is longer than 0.35 ns (README, section 1).
 
 ## 4 Benches
 
