@@ -22,7 +22,7 @@ MODELS     := $(CELLS:%=build/verilog/%.v)
 CHAR_CODE  := $(addprefix python/ocftl/,char.py cells.py measure.py models.py session.py templates/corner.sp.j2)
 
 .PHONY: library venv schematics layouts extract characterise lef lib rules corners blocks block-views compare \
-        datasheets bound bench-char char-accuracy test hvtp4 signoff check pending clean
+        datasheets bound chain-bench bench-char char-accuracy test hvtp4 signoff check pending clean
 .DELETE_ON_ERROR:
 
 # ===========================================================================
@@ -193,6 +193,11 @@ build/block/%/sta.done: build/block/%/flow.done block/%/constraint.sdc block/sta
 	    $(CHAR) ocftl.blocksta $(@D)/sta_$$corner.txt --out $(@D)/sta_$$corner.json || exit 1; \
 	done
 	touch $@
+
+# The chain20_routed bench from the wiring of the routed ocftl_rows; a test
+# keeps the committed deck equal to this
+chain-bench: blocks
+	$(CHAR) ocftl.chainwiring --spef $(call FINAL,ocftl_rows).spef --out benches/chain20_routed.sp
 
 # the routed netlist against the block's own
 build/block/%/check.txt: build/block/%/flow.done python/ocftl/blockcheck.py $(VENV)/installed

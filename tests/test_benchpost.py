@@ -112,6 +112,81 @@ def test_chain20_needs_two_phases():
 
 
 # ===========================================================================
+# chain20_routed
+# ===========================================================================
+def routed_table(clkb_rises, late=None):
+    """Input 0 then 1; every stage at its level from the start of each
+    evaluate except those of late, {(phase, stage): time in ns}, which come
+    from the other rail and cross vdd/2 at that time. Even stages rise at
+    4.15 ns in the second evaluate. CLKB rises through vdd/2 at clkb_rises."""
+    late = late or {}
+    first_rise, second_rise = clkb_rises
+    named = {"v(clk)": CLK, "v(clkb)": [(0, 0), (first_rise - 0.025, 0), (first_rise + 0.025, VDD),
+                                       (3.05, VDD), (3.1, 0), (second_rise - 0.025, 0),
+                                       (second_rise + 0.025, VDD), (6.05, VDD), (6.1, 0), (7, 0)]}
+    for node in range(21):
+        first, second = ideal(0)[node], ideal(1)[node]
+        points = []
+        if (0, node) in late:
+            at = late[(0, node)]
+            points += [(0, VDD - first), (at - 0.025, VDD - first), (at + 0.025, first)]
+        else:
+            points += [(0, first)]
+        points += [(3.05, first), (3.1, 0)]
+        if (1, node) in late:
+            at = late[(1, node)]
+            points += [(at - 0.025, VDD - second), (at + 0.025, second)]
+        else:
+            points += [(4.1, 0), (4.2, second)]
+        points += [(7, second)]
+        named[f"v(n{node})"] = points
+    return table(**named)
+
+
+@pytest.mark.parametrize("clkb_rises, late", [
+    ((2.025, 4.925), {(0, 20): 1.8, (1, 19): 4.525}),
+    ((1.925, 5.025), {(0, 19): 1.525, (1, 20): 4.8}),
+])
+def test_chain20_routed_pairs_each_window_with_its_own_last_edge(clkb_rises, late):
+    """Windows of 1.0 and 0.9 ns and last edges 0.775 and 0.5 ns after the
+    CLK fall, in both orders: the least window, the latest edge and the
+    least margin of one evaluate, (1.0 - 0.775) / 0.775, not 0.9 against 0.775."""
+    figures = benchpost.chain20_routed(routed_table(clkb_rises, late), VDD)
+    assert figures["window_ps"] == pytest.approx(900, abs=1)
+    assert figures["settle_ps"] == pytest.approx(775, abs=1)
+    assert figures["margin_pct"] == pytest.approx(29.03, abs=0.2)
+    assert figures["stage_errors"] == 0
+
+
+@pytest.mark.parametrize("edge, margin", [(1.827, 24.69), (1.823, 25.31)])
+def test_chain20_routed_margin_either_side_of_the_row(edge, margin):
+    """A last edge 0.802 and 0.798 ns after the CLK fall against a 1.0 ns
+    window, just either side of the row's 25%."""
+    figures = benchpost.chain20_routed(routed_table((2.025, 5.025), {(0, 20): edge}), VDD)
+    assert figures["margin_pct"] == pytest.approx(margin, abs=0.02)
+
+
+def test_chain20_routed_edge_after_clkb_gives_a_negative_margin():
+    figures = benchpost.chain20_routed(routed_table((2.025, 5.025), {(0, 18): 2.5}), VDD)
+    assert figures["margin_pct"] < 0
+
+
+@pytest.mark.parametrize("name", ["v(clkb)", "v(n13)"])
+def test_chain20_routed_needs_clkb_and_every_stage(name):
+    data = routed_table((2.025, 5.025))
+    del data[name]
+    with pytest.raises(MeasureError):
+        benchpost.chain20_routed(data, VDD)
+
+
+def test_chain20_routed_needs_a_clkb_rise():
+    data = routed_table((2.025, 5.025))
+    data["v(clkb)"] = [0.0] * len(data["time"])
+    with pytest.raises(MeasureError):
+        benchpost.chain20_routed(data, VDD)
+
+
+# ===========================================================================
 # levels
 # ===========================================================================
 RAIL = [(0, VDD), (7, VDD)]

@@ -99,6 +99,39 @@ def chain20(table, vdd):
     }
 
 
+def last_stage_edge(table, time, vdd, fall, end):
+    """Last vdd/2 crossing, in either sense, of any chain stage output
+    between a CLK fall and the start of the next reset; the fall if none."""
+    last = fall
+    for stage in range(1, STAGES + 1):
+        values = column(table, f"v(n{stage})")
+        for edge in ("rise", "fall"):
+            try:
+                at = last_crossing(time, values, vdd / 2, edge, end)
+            except MeasureError:
+                continue
+            if at > fall:
+                last = max(last, at)
+    return last
+
+
+def chain20_routed(table, vdd):
+    """chain20's figures, and the window against the chain's last stage
+    edge in each evaluate: the least window, the latest last edge and the
+    least margin of the window over the last edge of the same evaluate."""
+    figures = chain20(table, vdd)
+    time, clk, clkb = column(table, "time"), column(table, "v(clk)"), column(table, "v(clkb)")
+    windows, settles, margins = [], [], []
+    for fall, rise in evaluate_phases(time, clk, vdd):
+        window = crossing(time, clkb, vdd / 2, "rise", after=fall) - fall
+        settle = last_stage_edge(table, time, vdd, fall, reset_starts(time, clk, vdd, rise)) - fall
+        windows.append(window)
+        settles.append(settle)
+        margins.append(waves.margin_pct(window, settle))
+    figures.update(window_ps=min(windows) * 1e12, settle_ps=max(settles) * 1e12, margin_pct=min(margins))
+    return figures
+
+
 # contended lows: figure, output, inputs that may still move, CLKB
 LOWS = [
     ("inv_1",      "v(y_low)",             ["v(a_low)"],                          "v(clkb)"),
@@ -372,7 +405,7 @@ def rca16(table, vdd, adds=ADDS):
     }
 
 
-BENCHES = {"chain20": chain20, "levels": levels, "contention": contention, "window": window,
+BENCHES = {"chain20": chain20, "chain20_routed": chain20_routed, "levels": levels, "contention": contention, "window": window,
            "rca16": rca16}
 
 

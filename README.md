@@ -60,7 +60,7 @@ The test command runs the project's tests and then the sign-off:
 make check
 ```
 
-The committed views (lef/, lib/, verilog/) are refreshed from build/ only on request, by `make lef` and `make lib`, and signoff's rebuilt check compares them with each fresh build. `make corners` characterises ff_n40C_1v95, sf_025C_1v80 and fs_025C_1v80 into build/corners, `make datasheets` writes doc/datasheets from the committed Liberty, the characterisation results and the bench figures of the last signoff run, and `make bound` writes reports/cell_area.md, each cell's width against its one-row nfet bound. CI runs none of the three, and a test keeps reports/cell_area.md current.
+The committed views (lef/, lib/, verilog/) are refreshed from build/ only on request, by `make lef` and `make lib`, and signoff's rebuilt check compares them with each fresh build. `make corners` characterises ff_n40C_1v95, sf_025C_1v80 and fs_025C_1v80 into build/corners, `make datasheets` writes doc/datasheets from the committed Liberty, the characterisation results and the bench figures of the last signoff run, `make bound` writes reports/cell_area.md, each cell's width against its one-row nfet bound, and `make chain-bench` writes benches/chain20_routed.sp, the chain20 bench with the wiring of the routed ocftl_rows from its SPEF. CI runs none of the four, and tests keep reports/cell_area.md and benches/chain20_routed.sp current.
 
 Two targets measure the characteriser itself, and CI runs neither. `make bench-char` characterises every cell at tt and ss again from scratch in build/bench-char and prints the transients, simulated time and CPU and wall time of each session, which reports/characterisation_time.md keeps for one run on 8 cores and one on 2. `make char-accuracy` runs the characteriser of commit 8d21e67 with a 2 ps step cap and finer setup searches (the patch reports/characterisation_reference.patch) as a reference, about an hour on 8 cores, and writes reports/characterisation_accuracy.md, every table of today's characteriser against it. That report compares the method of commit 4283969, which filled each timing group from the side state that was slowest at one probe point, as the reference does. Since every entry became the worst of every side state and phase (doc/characterisation.md, section 1), the tables differ from that reference by design wherever another state is slower, and `make char-accuracy` has not been run on the new method.
 
