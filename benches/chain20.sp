@@ -14,8 +14,8 @@ VGND    VGND    0  0
 
 * Every reset after the first lasts 0.35 ns, the minimum CLK high time
 * rounded up, so the second evaluate checks the window after a short reset.
-VCLK    CLK     0  PULSE({vdd} 0 1n 50p 50p 2.95n 3.35n)
-VIN     N0      0  PWL(0 0 4.075n 0 4.125n {vdd})
+VCLK    CLK     0  PULSE({vdd} 0 1n 50p 50p 4.95n 5.35n)
+VIN     N0      0  PWL(0 0 6.075n 0 6.125n {vdd})
 
 Xdriver CLK CLKB VGND VPWR ocftl_window_driver
 
@@ -46,7 +46,7 @@ X20  N19  CLK CLKB VGND VGND VCHAIN VCHAIN N20  ocftl_inv_1
 * ===========================================================================
 * Transient
 * ===========================================================================
-.tran 2p 7.6n
+.tran 2p 11.6n
 
 * ===========================================================================
 * Waveforms for the post-processing

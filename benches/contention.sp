@@ -22,7 +22,7 @@ VDUT_FA_2        VDUT  DUT_FA_2        0
 VDUT_HA_1_CARRY  VDUT  DUT_HA_1_CARRY  0
 VDUT_HA_1_SUM    VDUT  DUT_HA_1_SUM    0
 
-VCLK   CLK    0  PULSE({vdd} 0 1n 50p 50p 2.95n 6n)
+VCLK   CLK    0  PULSE({vdd} 0 1n 50p 50p 4.95n 8n)
 
 * pull-downs held on through the evaluate
 VA     A      0  {vdd}
@@ -75,7 +75,7 @@ Xha_sum_s    SUM_HS      CLK CLKB_HA_SUM   VGND VGND VLOAD          VLOAD       
 * ===========================================================================
 * Transient
 * ===========================================================================
-.tran 2p 4.4n
+.tran 2p 6.4n
 
 * ===========================================================================
 * Waveforms for the post-processing

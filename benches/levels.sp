@@ -13,7 +13,7 @@ VDUT   VDUT   0  {vdd}
 VLOAD  VLOAD  0  {vdd}
 VGND   VGND   0  0
 
-VCLK   CLK    0  PULSE({vdd} 0 1n 50p 50p 2.95n 6n)
+VCLK   CLK    0  PULSE({vdd} 0 1n 50p 50p 4.95n 8n)
 
 * A of the contended stage, settled long before CLK falls
 VA     A_LOW  0  {vdd}
@@ -113,7 +113,7 @@ Xha_glitch_s  SUM_HA_GLITCH   CLK CLKB_ADDER2 VGND VGND VLOAD VLOAD Z_SUM_HA_GLI
 * ===========================================================================
 * Transient
 * ===========================================================================
-.tran 2p 4.4n
+.tran 2p 6.4n
 
 * ===========================================================================
 * Waveforms for the post-processing

@@ -15,8 +15,8 @@ VGND   VGND   0  0
 
 * CLK has a 50% duty cycle. CLK_SHORT starts the same way but every reset
 * after the first lasts 0.35 ns, the minimum CLK high time.
-VCLK        CLK        0  PULSE({vdd} 0 1n 50p 50p 2.95n 6n)
-VCLK_SHORT  CLK_SHORT  0  PULSE({vdd} 0 1n 50p 50p 2.95n 3.35n)
+VCLK        CLK        0  PULSE({vdd} 0 1n 50p 50p 4.95n 7n)
+VCLK_SHORT  CLK_SHORT  0  PULSE({vdd} 0 1n 50p 50p 4.95n 5.35n)
 
 * ===========================================================================
 * Window drivers and their CLKB loads
@@ -33,8 +33,8 @@ Xload_short  CLK_SHORT  CLKB_SHORT  VGND VLOAD clkb_load
 * ===========================================================================
 * CLKB is tied low so that the hold phase never cuts the rise short. The
 * load is ocftl_inv_1's max_capacitance in the Liberty of the corner, picked
-* by the supply: 33.5 fF at tt_025C_1v80, 34 fF at ss_100C_1v60.
-.param cmax = {vdd > 1.7 ? 33.5e-15 : 34e-15}
+* by the supply: 46.5 fF at tt_025C_1v80, 34 fF at ss_100C_1v60.
+.param cmax = {vdd > 1.7 ? 46.5e-15 : 34e-15}
 Xcq    VGND CLK VGND VGND VGND VDUT VDUT Ycq ocftl_inv_1
 Ccq    Ycq  0   {cmax}
 
@@ -44,8 +44,8 @@ Ccq    Ycq  0   {cmax}
 * max_capacitance. ocftl_fa_1, ocftl_fa_2 and ocftl_ha_1 with every input
 * low raise both inner nodes, whose loads are inside the cell, and their
 * outputs carry max_capacitance of COUT and SUM.
-.param cmax_carryb = {vdd > 1.7 ? 30e-15 : 31.5e-15}
-.param cmax_sumb = {vdd > 1.7 ? 17.5e-15 : 18e-15}
+.param cmax_carryb = {vdd > 1.7 ? 43e-15 : 31.5e-15}
+.param cmax_sumb = {vdd > 1.7 ? 27e-15 : 18e-15}
 .param cmax_fa_cout = {vdd > 1.7 ? 99.5e-15 : 68.5e-15}
 .param cmax_fa_sum  = {vdd > 1.7 ? 99.5e-15 : 69.5e-15}
 .param cmax_fa2_cout = {vdd > 1.7 ? 200e-15 : 139e-15}
@@ -69,7 +69,7 @@ Ccq_ha_sum    Ycq_ha_sum   0 {cmax_ha_sum}
 * ===========================================================================
 * Transient
 * ===========================================================================
-.tran 2p 7.5n
+.tran 2p 10.5n
 
 * ===========================================================================
 * Waveforms for the post-processing

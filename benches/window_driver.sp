@@ -6,20 +6,26 @@
 * length of the previous low phase. CLK uses pin B, the input next to the
 * output in the pull-up stack, because it is the faster one. The last OR is
 * a nor2_4 and an inv_4 rather than an or2, whose small inner NOR made the
-* overlap at the start of reset too long at ss.
+* overlap at the start of reset too long at ss. Four stages give a window
+* that a 20-stage chain with the wiring of a routed block fills by its last
+* stage edge with margin (Window driver and benches, section 2).
 .subckt ocftl_window_driver CLK CLKB VGND VPWR
 
-* stage 1
+* stages 1 to 3
 Xdelay1  CLK       VGND VGND VPWR VPWR delayed1  sky130_fd_sc_hd__dlymetal6s4s_1
 Xor1     delayed1  CLK  VGND VGND VPWR VPWR stage1 sky130_fd_sc_hd__or2_1
-
-* stage 2
 Xdelay2  stage1    VGND VGND VPWR VPWR delayed2  sky130_fd_sc_hd__dlymetal6s4s_1
-Xnor2    delayed2  CLK  VGND VGND VPWR VPWR either2  sky130_fd_sc_hd__nor2_4
-Xinv2    either2     VGND VGND VPWR VPWR stage2    sky130_fd_sc_hd__inv_4
+Xor2     delayed2  CLK  VGND VGND VPWR VPWR stage2 sky130_fd_sc_hd__or2_1
+Xdelay3  stage2    VGND VGND VPWR VPWR delayed3  sky130_fd_sc_hd__dlymetal6s4s_1
+Xor3     delayed3  CLK  VGND VGND VPWR VPWR stage3 sky130_fd_sc_hd__or2_1
+
+* stage 4
+Xdelay4  stage3    VGND VGND VPWR VPWR delayed4  sky130_fd_sc_hd__dlymetal6s4s_1
+Xnor4    delayed4  CLK  VGND VGND VPWR VPWR either4  sky130_fd_sc_hd__nor2_4
+Xinv4    either4     VGND VGND VPWR VPWR stage4    sky130_fd_sc_hd__inv_4
 
 * CLKB = !(CLK | CLKD)
-Xclkinv  stage2    VGND VGND VPWR VPWR CLKB      ocftl_clkinv_2
+Xclkinv  stage4    VGND VGND VPWR VPWR CLKB      ocftl_clkinv_2
 
 .ends ocftl_window_driver
 
@@ -48,7 +54,7 @@ X20  VGND CLK CLKB VGND VGND VPWR VPWR Y20 ocftl_inv_1
 .ends clkb_load
 
 * The driver of the 16-bit adder, in the form of ocftl_window_driver with
-* six stages instead of two.
+* six stages instead of four.
 .subckt ocftl_adder_window_driver CLK CLKB VGND VPWR
 
 * stages 1 to 5

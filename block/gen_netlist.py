@@ -166,6 +166,7 @@ def rca16_hd():
 # Every row cell
 # ===========================================================================
 CHAIN = 20
+CHAIN_DRIVER_STAGES = 4    # the stages of ocftl_window_driver (benches/window_driver.sp)
 
 # lone adder bits: cell, instance, data inputs
 LONE_BITS = (("ocftl_fa_1", "fa", ("a", "b", "cin")),
@@ -175,8 +176,8 @@ LONE_BITS = (("ocftl_fa_1", "fa", ("a", "b", "cin")),
 
 def ocftl_rows(stages):
     """rca16_ocftl, the 20-stage ocftl_inv_1 chain and one bit of each lone
-    adder cell, the chain and the bits on a second CLKB from the two-stage
-    driver."""
+    adder cell, the chain and the bits on a second CLKB from the driver of
+    ocftl_window_driver's CHAIN_DRIVER_STAGES stages."""
     netlist = rca16_ocftl(stages)
     netlist.name = "ocftl_rows"
     netlist.port("input", "chain_in")
@@ -186,7 +187,7 @@ def ocftl_rows(stages):
             netlist.port("input", f"{instance}_{letter}")
         netlist.port("output", f"{instance}_sum")
         netlist.port("output", f"{instance}_cout")
-    window_driver(netlist, "chain_win", 2, "clk", "chain_clkb")
+    window_driver(netlist, "chain_win", CHAIN_DRIVER_STAGES, "clk", "chain_clkb")
 
     netlist.wire("chain0")
     flop(netlist, "chain_flop_in", "chain_in", "chain0")

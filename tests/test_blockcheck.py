@@ -57,9 +57,10 @@ def test_own_netlist_holds_every_kept_cell():
 def test_rows_hold_every_kept_cell():
     own = blockcheck.parse(own_text("ocftl_rows"))
     kept = {name: master for name, (master, _) in own.items() if blockcheck.kept(name, master)}
-    # rca16_ocftl, the chain's two-stage driver (2 delay cells, an OR, the NOR,
-    # the inverter and ocftl_clkinv_2), 20 chain stages and the three lone bits
-    assert len(kept) == 46 + 6 + 20 + 3
+    # rca16_ocftl, the chain's four-stage driver (4 delay cells, 3 ORs, the
+    # NOR, the inverter and ocftl_clkinv_2), 20 chain stages and the three
+    # lone bits
+    assert len(kept) == 46 + 10 + 20 + 3
     assert (kept["fa"], kept["fa2"], kept["ha"]) == ("ocftl_fa_1", "ocftl_fa_2", "ocftl_ha_1")
 
 

@@ -17,15 +17,15 @@ module ocftl_sumb_1 (A, B, C, K_N, CLK, CLKB, SUM_N);
   assign SUM_N = CLK ? 1'b0 : ~((A | B | C) & K_N | A & B & C);
 
   specify
-    (CLK => SUM_N) = (0.4138, 0.0938);
-    (A => SUM_N) = (0.3081, 0.1227);
-    (B => SUM_N) = (0.3008, 0.1259);
-    (C => SUM_N) = (0.2953, 0.1227);
-    (K_N => SUM_N) = (0.3063, 0.1002);
-    $setup(negedge A, posedge CLKB, 0.5038);
-    $setup(negedge B, posedge CLKB, 0.5058);
-    $setup(negedge C, posedge CLKB, 0.5018);
-    $setup(negedge K_N, posedge CLKB, 0.5098);
+    (CLK => SUM_N) = (0.4694, 0.1034);
+    (A => SUM_N) = (0.3565, 0.1380);
+    (B => SUM_N) = (0.3497, 0.1414);
+    (C => SUM_N) = (0.3443, 0.1383);
+    (K_N => SUM_N) = (0.3556, 0.1104);
+    $setup(negedge A, posedge CLKB, 0.7909);
+    $setup(negedge B, posedge CLKB, 0.8029);
+    $setup(negedge C, posedge CLKB, 0.8009);
+    $setup(negedge K_N, posedge CLKB, 0.8069);
   endspecify
 endmodule
 `endcelldefine

@@ -29,8 +29,8 @@ class Corner:
 # doc/window_driver.md, section 2. The other corners have no bench run, so
 # their max_capacitance takes the typical corner's window and says so.
 CORNERS = {corner.name: corner for corner in (
-    Corner("tt_025C_1v80", "tt", 1.80, 25, 0.971),
-    Corner("ss_100C_1v60", "ss", 1.60, 100, 1.611),
+    Corner("tt_025C_1v80", "tt", 1.80, 25, 1.968),
+    Corner("ss_100C_1v60", "ss", 1.60, 100, 3.320),
     Corner("ff_n40C_1v95", "ff", 1.95, -40),
     Corner("sf_025C_1v80", "sf", 1.80, 25),
     Corner("fs_025C_1v80", "fs", 1.80, 25),

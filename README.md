@@ -74,7 +74,7 @@ The repository is laid out by stage of the flow, as in the table below.
 |---|---|
 | cells/NAME/ | xschem schematic and symbol, and cells/netlist.sh |
 | layout/ | rule table and its generator, Magic template, layout/cells/NAME.tcl, hvtp.4 deck |
-| benches/ | ngspice decks of the sign-off benches, the window drivers and the rca16 deck's generator |
+| benches/ | ngspice decks of the sign-off benches, the window drivers and the rca16 deck's generator; chain20_routed.sp is written by python/ocftl/chainwiring.py |
 | python/ocftl/ | characteriser and its accuracy comparison, Liberty, Verilog and datasheet writers, bench post-processing, hvtp.4 check, one-row bound, routed netlist check, STA figures and adder comparison |
 | lef/ | committed LEF, written by Magic |
 | lib/, verilog/ | committed Liberty and Verilog models, written by the characteriser |

@@ -77,24 +77,24 @@ The method of commit 4283969 was compared once, entry by entry, with a reference
 
 ## 4 max_capacitance
 
-The window must exceed the C-Q rise of every stage on its CLKB net at that stage's largest load (architecture, section 1.3). max_capacitance of an EE-FTL stage output is therefore at most the largest load whose C-Q rise, at the benches' 30 ps CLK slew and in the slowest data state at that load, is at most the window divided by 1.30. The specification asks for a margin of 25%, and the further 5 points cover the difference between the characteriser's runs and the window bench. The windows are those of the window bench (971 ps at tt, 1611 ps at ss, doc/window_driver.md, section 2). The corners of `make corners` have no window bench, so they take tt's window and say so in their Liberty header.
+The window must exceed the C-Q rise of every stage on its CLKB net at that stage's largest load (architecture, section 1.3). max_capacitance of an EE-FTL stage output is therefore at most the largest load whose C-Q rise, at the benches' 30 ps CLK slew and in the slowest data state at that load, is at most the window divided by 1.30. The specification asks for a margin of 25%, and the further 5 points cover the difference between the characteriser's runs and the window bench. The windows are those of the window bench (1968 ps at tt, 3320 ps at ss, doc/window_driver.md, section 2). The corners of `make corners` have no window bench, so they take tt's window and say so in their Liberty header.
 
 Every output also keeps each of its arcs (C-Q, reset, D-Q and window, every state and phase) within the library's max_transition of 1.5 ns at every input slew of the grid, up to max_transition, as the kit's cells do at their max_capacitance. A first guess is the largest load whose C-Q slews at the 10 ps input slew stay within 1.5 ns (for an output behind an inverter or a static output, alone; for a stage output, the smaller of that and the window's load). At that load, which is the grid's largest, every run of every timing group is made at each of the 7 input slews. Where some runs exceed 1.5 ns, the largest load at which the run furthest over stays within it is searched, and every run is made again there, at most four times. The runs of the load that passes are the last column of the grid. The result is rounded down to 0.5 fF. Before commit a666ece only the C-Q slews at the 10 ps input slew were checked, and 202 entries of the two Liberty files went past 1.5 ns within max_capacitance (the D-Q rise of COUT and SUM of ocftl_fa_1 reached 1.82 ns at tt and 1.97 ns at ss).
 
-The window bench loads the C-Q stage of each EE-FTL cell with its max_capacitance at the corner, and a test keeps the two equal. The values of the characterisation of 2026-12-20 by `make library` at commit a666ece (the Liberty of commit 0470dc6) are listed below, with those of commit 4283969 before it. ocftl_sumb_1 and ocftl_fa_1 were drawn again on the compact stage core (README, section 2), and their rows give the characterisation of 2026-12-21 by `make lib` on those layouts, with the values of commit a666ece as before. At ss every stage output is now set by a C-Q rise or a window arc at an input slew above 10 ps, the outputs of ocftl_fa_1 by the D-Q rise (a rising input pulling a stage low) at the 1.5 ns input slew, and ocftl_clkinv_2 by its rise at the 1.5 ns input slew. The rows of ocftl_fa_2 and ocftl_ha_1 give their first characterisation, by `make lib` on 2026-12-21. Each output of ocftl_fa_2, behind an inverter of twice the drive, takes twice the load of ocftl_fa_1's, and every output of both cells is set by max_transition, as those of ocftl_fa_1 are.
+The window bench loads the C-Q stage of each EE-FTL cell with its max_capacitance at the corner, and a test keeps the two equal. The values of the characterisation of 2026-12-21 by `make lib` with the four-stage window driver are listed below, with those of the Liberty of commit 3a368cc before it, whose windows were 971 ps at tt and 1611 ps at ss. Every output is set by max_transition: the window now allows 69 to 72 fF for ocftl_inv_1 and ocftl_carryb_1 and 43.5 fF for ocftl_sumb_1 at tt, and more at ss. At ss every stage output is set by a C-Q rise or a window arc at an input slew above 10 ps, the outputs of ocftl_fa_1 by the D-Q rise (a rising input pulling a stage low) at the 1.5 ns input slew, and ocftl_clkinv_2 by its rise at the 1.5 ns input slew. Each output of ocftl_fa_2, behind an inverter of twice the drive, takes twice the load of ocftl_fa_1's.
 
 | Output | tt_025C_1v80 | ss_100C_1v60 | Set by | Before (tt, ss) |
 |---|---|---|---|---|
-| ocftl_inv_1 Y | 33.5 fF | 34 fF | window at tt, transition at ss | 33.5, 38.5 fF |
-| ocftl_carryb_1 COUT_N | 30 fF | 31.5 fF | window at tt, transition at ss | 30, 36 fF |
-| ocftl_sumb_1 SUM_N | 17.5 fF | 18 fF | window at tt, transition at ss | 18.5, 19 fF |
-| ocftl_fa_1 COUT | 99.5 fF | 68.5 fF | transition | 98, 67.5 fF |
-| ocftl_fa_1 SUM | 99.5 fF | 69.5 fF | transition | 98, 68 fF |
-| ocftl_clkinv_2 Y | 351 fF | 265 fF | transition | 361, 271.5 fF |
-| ocftl_fa_2 COUT | 200 fF | 139 fF | transition | new cell |
-| ocftl_fa_2 SUM | 199.5 fF | 139.5 fF | transition | new cell |
-| ocftl_ha_1 COUT | 106.5 fF | 77 fF | transition | new cell |
-| ocftl_ha_1 SUM | 107 fF | 77 fF | transition | new cell |
+| ocftl_inv_1 Y | 46.5 fF | 34 fF | transition | 33.5, 34 fF |
+| ocftl_carryb_1 COUT_N | 43 fF | 31.5 fF | transition | 30, 31.5 fF |
+| ocftl_sumb_1 SUM_N | 27 fF | 18 fF | transition | 17.5, 18 fF |
+| ocftl_fa_1 COUT | 99.5 fF | 68.5 fF | transition | 99.5, 68.5 fF |
+| ocftl_fa_1 SUM | 99.5 fF | 69.5 fF | transition | 99.5, 69.5 fF |
+| ocftl_clkinv_2 Y | 351 fF | 265 fF | transition | 351, 265 fF |
+| ocftl_fa_2 COUT | 200 fF | 139 fF | transition | 200, 139 fF |
+| ocftl_fa_2 SUM | 199.5 fF | 139.5 fF | transition | 199.5, 139.5 fF |
+| ocftl_ha_1 COUT | 106.5 fF | 77 fF | transition | 106.5, 77 fF |
+| ocftl_ha_1 SUM | 107 fF | 77 fF | transition | 107, 77 fF |
 
 ## 5 Checks of the characteriser
 

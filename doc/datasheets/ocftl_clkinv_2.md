@@ -55,8 +55,8 @@ The figures below come from the benches of the signoff run of 2026-12-21 (build/
 |---|---|---|---|
 | swing_clkinv_2 | 99.42 | 97.05 | % of vdd |
 | clock_overlap | 69.5 | 106.2 | ps |
-| window_margin | 30.92 | 59.21 | % |
-| window_after_short_reset | 100 | 99.98 | % of the window after a long reset |
+| window_margin | 93.95 | 228.1 | % |
+| window_after_short_reset | 100 | 99.99 | % of the window after a long reset |
 
 ## 7 Runs
 
@@ -64,5 +64,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13018 | 2 | 2026-12-21 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13900 | 3 | 2026-12-21 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13499 | 2 | 2026-12-21 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13900 | 2 | 2026-12-21 |

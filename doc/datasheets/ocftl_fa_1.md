@@ -133,10 +133,10 @@ The figures below come from the benches of the signoff run of 2026-12-21 (build/
 
 | Row | tt_025C_1v80 | ss_100C_1v60 | Unit |
 |---|---|---|---|
-| vol_fa_1_carry | 194 | 216.5 | mV |
+| vol_fa_1_carry | 193.9 | 216.4 | mV |
 | vol_fa_1_sum | 171.7 | 186.9 | mV |
-| swing_fa_1 | 99.95 | 99.94 | % of vdd |
-| late_current_fa_1 | 0.005693 | 0.02284 | uA |
+| swing_fa_1 | 99.98 | 99.97 | % of vdd |
+| late_current_fa_1 | 0.001327 | 0.04681 | uA |
 
 ## 7 Runs
 
@@ -144,5 +144,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13018 | 248 | 2026-12-21 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13900 | 265 | 2026-12-21 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13499 | 154 | 2026-12-21 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13900 | 164 | 2026-12-21 |

@@ -133,9 +133,9 @@ The figures below come from the benches of the signoff run of 2026-12-21 (build/
 
 | Row | tt_025C_1v80 | ss_100C_1v60 | Unit |
 |---|---|---|---|
-| vol_fa_2 | 194.9 | 216.9 | mV |
-| swing_fa_2 | 99.95 | 99.94 | % of vdd |
-| late_current_fa_2 | 0.001153 | 0.002656 | uA |
+| vol_fa_2 | 194.6 | 216.8 | mV |
+| swing_fa_2 | 99.98 | 99.97 | % of vdd |
+| late_current_fa_2 | 0.00205 | 0.004696 | uA |
 
 ## 7 Runs
 
@@ -143,5 +143,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13018 | 279 | 2026-12-21 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13900 | 339 | 2026-12-21 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13499 | 181 | 2026-12-21 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13900 | 219 | 2026-12-21 |

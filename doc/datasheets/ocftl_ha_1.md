@@ -111,8 +111,8 @@ The figures below come from the benches of the signoff run of 2026-12-21 (build/
 | Row | tt_025C_1v80 | ss_100C_1v60 | Unit |
 |---|---|---|---|
 | vol_ha_1 | 114.6 | 128.6 | mV |
-| swing_ha_1 | 99.98 | 99.98 | % of vdd |
-| late_current_ha_1 | 0.0183 | 0.0532 | uA |
+| swing_ha_1 | 99.99 | 99.99 | % of vdd |
+| late_current_ha_1 | 0.02118 | 0.07004 | uA |
 
 ## 7 Runs
 
@@ -120,5 +120,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13018 | 56 | 2026-12-21 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13900 | 68 | 2026-12-21 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13499 | 39 | 2026-12-21 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13900 | 49 | 2026-12-21 |

@@ -37,32 +37,32 @@ The pins are listed below with their capacitance, the larger of the rise and fal
 
 ## 3 Timing
 
-The arcs below are read from the Liberty at an input slew of 53 ps and a load of 2.96 fF (the third slew and fourth load of the tables). Delays are 50% to 50%, slews 20% to 80%, and energies are internal energies as defined in doc/characterisation.md.
+The arcs below are read from the Liberty at an input slew of 53 ps and a load of 3.67 fF (the third slew and fourth load of the tables). Delays are 50% to 50%, slews 20% to 80%, and energies are internal energies as defined in doc/characterisation.md.
 
 | Arc | Edge | Condition | Delay tt_025C_1v80 (ps) | Slew tt_025C_1v80 (ps) | Energy tt_025C_1v80 (fJ) | Delay ss_100C_1v60 (ps) | Slew ss_100C_1v60 (ps) | Energy ss_100C_1v60 (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| C-Q | CLK falls, SUM_N rises | any | 314.2 | 351.7 | 20.1 | 429.8 | 480.2 | 16.2 |
-| Reset | CLK rises, SUM_N falls | any | 56.1 | 56.7 | -2.21 | 99.1 | 111.0 | -1.72 |
-| A to SUM_N, D-Q | SUM_N falls | !CLK | 76.5 | 89.5 | -0.748 | 126.0 | 171.4 | 0.037 |
-| A to SUM_N, window | SUM_N rises | !CLK&!CLKB | 255.2 | 331.9 | 20.4 | 349.0 | 456.0 | 15.6 |
-| B to SUM_N, D-Q | SUM_N falls | !CLK | 82.5 | 91.0 | -0.986 | 138.1 | 174.0 | -0.0996 |
-| B to SUM_N, window | SUM_N rises | !CLK&!CLKB | 243.6 | 346.4 | 19.7 | 326.4 | 472.1 | 14.9 |
-| C to SUM_N, D-Q | SUM_N falls | !CLK | 84.1 | 91.1 | -0.224 | 142.6 | 174.7 | 0.53 |
-| C to SUM_N, window | SUM_N rises | !CLK&!CLKB | 238.3 | 350.9 | 18.4 | 324.1 | 478.6 | 14 |
-| K_N to SUM_N, D-Q | SUM_N falls | !CLK | 59.3 | 66.1 | -0.906 | 89.7 | 115.0 | -0.377 |
-| K_N to SUM_N, window | SUM_N rises | !CLK&!CLKB | 250.4 | 344.5 | 19.7 | 339.8 | 470.3 | 15 |
+| C-Q | CLK falls, SUM_N rises | any | 336.3 | 385.0 | 21.3 | 429.8 | 480.2 | 16.2 |
+| Reset | CLK rises, SUM_N falls | any | 59.9 | 61.3 | -3.36 | 99.1 | 111.0 | -1.72 |
+| A to SUM_N, D-Q | SUM_N falls | !CLK | 82.8 | 99.1 | -1.69 | 126.0 | 171.4 | 0.037 |
+| A to SUM_N, window | SUM_N rises | !CLK&!CLKB | 274.9 | 364.2 | 21.5 | 349.0 | 456.0 | 15.6 |
+| B to SUM_N, D-Q | SUM_N falls | !CLK | 88.8 | 100.5 | -1.93 | 138.1 | 174.0 | -0.0996 |
+| B to SUM_N, window | SUM_N rises | !CLK&!CLKB | 263.5 | 379.4 | 20.8 | 326.4 | 472.1 | 14.9 |
+| C to SUM_N, D-Q | SUM_N falls | !CLK | 90.4 | 100.7 | -1.16 | 142.6 | 174.7 | 0.53 |
+| C to SUM_N, window | SUM_N rises | !CLK&!CLKB | 258.1 | 384.1 | 19.5 | 324.1 | 478.6 | 14 |
+| K_N to SUM_N, D-Q | SUM_N falls | !CLK | 63.5 | 71.5 | -1.91 | 89.7 | 115.0 | -0.377 |
+| K_N to SUM_N, window | SUM_N rises | !CLK&!CLKB | 270.5 | 377.1 | 20.7 | 339.8 | 470.3 | 15 |
 
 The window setup of each data input is listed below: the least time from the input's edge to the rise of CLKB, at max_capacitance, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input slew of 122 ps. An edge that the hold phase can still take has no setup.
 
 | Input | Edge | Corner | CLKB 10 ps (ps) | CLKB 122 ps (ps) | CLKB 1.5 ns (ps) |
 |---|---|---|---|---|---|
-| A | fall | tt_025C_1v80 | 584 | 504 | -106 |
+| A | fall | tt_025C_1v80 | 873 | 791 | 7 |
 | A | fall | ss_100C_1v60 | 800 | 720 | -32 |
-| B | fall | tt_025C_1v80 | 588 | 506 | -124 |
+| B | fall | tt_025C_1v80 | 885 | 803 | -3 |
 | B | fall | ss_100C_1v60 | 798 | 716 | -52 |
-| C | fall | tt_025C_1v80 | 582 | 502 | -126 |
+| C | fall | tt_025C_1v80 | 883 | 801 | -7 |
 | C | fall | ss_100C_1v60 | 796 | 716 | -54 |
-| K_N | fall | tt_025C_1v80 | 592 | 510 | -100 |
+| K_N | fall | tt_025C_1v80 | 889 | 807 | 17 |
 | K_N | fall | ss_100C_1v60 | 812 | 732 | -24 |
 
 ## 4 Load limit
@@ -71,8 +71,8 @@ max_capacitance of a stage output keeps the window 1.3 times the C-Q rise at the
 
 | Output | Corner | Window (ps) | Load by window (fF) | Load by C-Q slew (fF) | max_capacitance (fF) | C-Q rise at max_capacitance (ps) | Margin (%) |
 |---|---|---|---|---|---|---|---|
-| SUM_N | tt_025C_1v80 | 971 | 17.5 | 30.5 | 17.5 | 730 | 33.0 |
-| SUM_N | ss_100C_1v60 | 1611 | 23.5 | 21.0 | 18 | 1008 | 59.9 |
+| SUM_N | tt_025C_1v80 | 1968 | 43.5 | 30.5 | 27 | 1010 | 94.9 |
+| SUM_N | ss_100C_1v60 | 3320 | 56.5 | 21.0 | 18 | 1008 | 229.5 |
 
 ## 5 Leakage and contention
 
@@ -133,8 +133,8 @@ The figures below come from the benches of the signoff run of 2026-12-21 (build/
 | Row | tt_025C_1v80 | ss_100C_1v60 | Unit |
 |---|---|---|---|
 | vol_sumb_1 | 160.2 | 185.6 | mV |
-| swing_sumb_1 | 99.95 | 99.94 | % of vdd |
-| late_current_sumb_1 | 0.001053 | 0.006265 | uA |
+| swing_sumb_1 | 99.97 | 99.97 | % of vdd |
+| late_current_sumb_1 | 0.003553 | 0.01017 | uA |
 | rca16_function | 0 | 0 | bits |
 
 ## 7 Runs
@@ -143,5 +143,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13018 | 94 | 2026-12-21 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13900 | 107 | 2026-12-21 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13499 | 77 | 2026-12-21 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13900 | 75 | 2026-12-21 |
