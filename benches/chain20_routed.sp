@@ -53,37 +53,37 @@ XFLOP CLK N20 VGND VGND VPWR VPWR Q sky130_fd_sc_hd__dfxtp_1
 * Wiring of the routed ocftl_rows, from the SPEF of make blocks
 * ===========================================================================
 * bench node, block net
-CW0   N0                 0  2.1649f  $ chain0
-CW1   N1                 0  1.4262f  $ chain1
-CW2   N2                 0  1.3496f  $ chain2
-CW3   N3                 0  2.0606f  $ chain3
-CW4   N4                 0  0.4118f  $ chain4
-CW5   N5                 0  2.5218f  $ chain5
-CW6   N6                 0  1.1129f  $ chain6
-CW7   N7                 0  0.9505f  $ chain7
-CW8   N8                 0  0.4564f  $ chain8
-CW9   N9                 0  0.2443f  $ chain9
-CW10  N10                0  0.2540f  $ chain10
-CW11  N11                0  0.9808f  $ chain11
-CW12  N12                0  0.9044f  $ chain12
-CW13  N13                0  1.9218f  $ chain13
-CW14  N14                0  1.8121f  $ chain14
-CW15  N15                0  0.9129f  $ chain15
-CW16  N16                0  0.6530f  $ chain16
-CW17  N17                0  2.8753f  $ chain17
-CW18  N18                0  1.4548f  $ chain18
-CW19  N19                0  0.5613f  $ chain19
-CW20  N20                0  2.0856f  $ chain20
-CW21  CLKB               0  18.7101f  $ chain_clkb
-CW22  xdriver.delayed1   0  0.6555f  $ chain_win_delayed1
-CW23  xdriver.stage1     0  0.8813f  $ chain_win_stage1
-CW24  xdriver.delayed2   0  0.3305f  $ chain_win_delayed2
-CW25  xdriver.stage2     0  1.9692f  $ chain_win_stage2
-CW26  xdriver.delayed3   0  0.4986f  $ chain_win_delayed3
-CW27  xdriver.stage3     0  0.5227f  $ chain_win_stage3
-CW28  xdriver.delayed4   0  0.5304f  $ chain_win_delayed4
-CW29  xdriver.either4    0  0.9700f  $ chain_win_either4
-CW30  xdriver.stage4     0  0.3524f  $ chain_win_stage4
+CW0   N0                 0  1.0100f  $ chain0
+CW1   N1                 0  0.4803f  $ chain1
+CW2   N2                 0  1.1159f  $ chain2
+CW3   N3                 0  0.9944f  $ chain3
+CW4   N4                 0  1.1005f  $ chain4
+CW5   N5                 0  0.4934f  $ chain5
+CW6   N6                 0  1.6967f  $ chain6
+CW7   N7                 0  0.8376f  $ chain7
+CW8   N8                 0  0.4945f  $ chain8
+CW9   N9                 0  0.2404f  $ chain9
+CW10  N10                0  0.4854f  $ chain10
+CW11  N11                0  0.8767f  $ chain11
+CW12  N12                0  0.5667f  $ chain12
+CW13  N13                0  1.8127f  $ chain13
+CW14  N14                0  0.2349f  $ chain14
+CW15  N15                0  0.6045f  $ chain15
+CW16  N16                0  0.7269f  $ chain16
+CW17  N17                0  0.5519f  $ chain17
+CW18  N18                0  0.4261f  $ chain18
+CW19  N19                0  0.6963f  $ chain19
+CW20  N20                0  0.7227f  $ chain20
+CW21  CLKB               0  16.6319f  $ chain_clkb
+CW22  xdriver.delayed1   0  0.2828f  $ chain_win_delayed1
+CW23  xdriver.stage1     0  1.2397f  $ chain_win_stage1
+CW24  xdriver.delayed2   0  0.5056f  $ chain_win_delayed2
+CW25  xdriver.stage2     0  0.6733f  $ chain_win_stage2
+CW26  xdriver.delayed3   0  1.5517f  $ chain_win_delayed3
+CW27  xdriver.stage3     0  1.5334f  $ chain_win_stage3
+CW28  xdriver.delayed4   0  0.4260f  $ chain_win_delayed4
+CW29  xdriver.either4    0  0.2067f  $ chain_win_either4
+CW30  xdriver.stage4     0  1.1282f  $ chain_win_stage4
 
 * ===========================================================================
 * Transient

@@ -33,8 +33,8 @@ Xload_short  CLK_SHORT  CLKB_SHORT  VGND VLOAD clkb_load
 * ===========================================================================
 * CLKB is tied low so that the hold phase never cuts the rise short. The
 * load is ocftl_inv_1's max_capacitance in the Liberty of the corner, picked
-* by the supply: 46.5 fF at tt_025C_1v80, 34 fF at ss_100C_1v60.
-.param cmax = {vdd > 1.7 ? 46.5e-15 : 34e-15}
+* by the supply: 45.5 fF at tt_025C_1v80, 34 fF at ss_100C_1v60.
+.param cmax = {vdd > 1.7 ? 45.5e-15 : 34e-15}
 Xcq    VGND CLK VGND VGND VGND VDUT VDUT Ycq ocftl_inv_1
 Ccq    Ycq  0   {cmax}
 
@@ -44,7 +44,7 @@ Ccq    Ycq  0   {cmax}
 * max_capacitance. ocftl_fa_1, ocftl_fa_2 and ocftl_ha_1 with every input
 * low raise both inner nodes, whose loads are inside the cell, and their
 * outputs carry max_capacitance of COUT and SUM.
-.param cmax_carryb = {vdd > 1.7 ? 43e-15 : 31.5e-15}
+.param cmax_carryb = {vdd > 1.7 ? 42.5e-15 : 31e-15}
 .param cmax_sumb = {vdd > 1.7 ? 27e-15 : 18e-15}
 .param cmax_fa_cout = {vdd > 1.7 ? 99.5e-15 : 68.5e-15}
 .param cmax_fa_sum  = {vdd > 1.7 ? 99.5e-15 : 69.5e-15}

@@ -24,7 +24,7 @@ The plan of the library was reviewed once before any design work (Design review 
      - The 16-bit alternating adder ripples through "input falls, output rises" edges inside the window, which a Liberty with only the rising-input D-Q arc does not time.
      - high
      - An A-fall to Y-rise arc with when "!CLK & !CLKB" on every EE-FTL data pin.
-     - The window arc (when "!CLK&!CLKB") on every data pin of ocftl_inv_1, ocftl_carryb_1, ocftl_sumb_1 (K_N included) and ocftl_fa_1 in the Liberty at tt and ss, compared with ngspice by signoff's arcs check, and tests/test_sta.py (a three-stage chain in OpenSTA times C-Q, D-Q and the window arc on one path). The block part (doc/blocks.md): OpenSTA on the routed rca16_ocftl (make blocks, block/sta.tcl) gives 3.345 ns from the CLK fall to the last sum at tt and 4.582 ns at ss, 1.54 and 1.55 times the settle time that the rca16 bench measures on the extracted cells (2.168 and 2.959 ns, reports/rca16_compare.md), outside the 20%; ocftl-project:block:rca16_sta_delay holds the miss. The copy with a two-stage driver (a 1.073 ns window by STA at tt) reports -1.857 ns of window slack at tt and -1.492 ns at ss, which tests/test_blocks.py checks (make blocks of 2026-12-21).
+     - The window arc (when "!CLK&!CLKB") on every data pin of ocftl_inv_1, ocftl_carryb_1, ocftl_sumb_1 (K_N included) and ocftl_fa_1 in the Liberty at tt and ss, compared with ngspice by signoff's arcs check, and tests/test_sta.py (a three-stage chain in OpenSTA times C-Q, D-Q and the window arc on one path). The block part (doc/blocks.md): OpenSTA on the routed rca16_ocftl (make blocks, block/sta.tcl) gives 3.439 ns from the CLK fall to the last sum at tt and 4.703 ns at ss, 1.59 times the settle time that the rca16 bench measures on the extracted cells (2.168 and 2.959 ns, reports/rca16_compare.md), outside the 20%; ocftl-project:block:rca16_sta_delay holds the miss. The copy with a two-stage driver (a 1.073 ns window by STA at tt) reports -1.920 ns of window slack at tt and -1.575 ns at ss, which tests/test_blocks.py checks (make blocks of 2026-12-21).
    * - 2
      - A delay line ahead of an inverter keeps CLKB high for the whole window at the start of reset, so CLKB fights T4 through T2 (74 uA per stage at tt).
      - high
@@ -169,3 +169,8 @@ The plan's section 11 was reviewed once (Design review of the architecture, find
      - high
      - ocftl_window_driver of four stages.
      - The chain20_routed bench and its three rows in signoff/ocftl.toml.
+   * - 19
+     - Window arcs of a stage that rose in its C-Q and was pulled low before its release ran up to 5.9% slower than the Liberty.
+     - low
+     - The characteriser takes that history among each entry's phases.
+     - tests/test_cq_history.py.

@@ -319,7 +319,60 @@ def test_setup_plans_of_the_stages():
 def test_arc_plans_of_a_stage():
     plans = char.data_arc_plans(cells.cell("ocftl_carryb_1"), "COUT_N", "A")
     assert [(sense, when, edge, before, len(found)) for sense, when, edge, before, found in plans] == [
-        ("negative_unate", "!CLK", "fall", 0, 4), ("negative_unate", "!CLK&!CLKB", "rise", 1, 2)]
+        ("negative_unate", "!CLK", "fall", 0, 6), ("negative_unate", "!CLK&!CLKB", "rise", 1, 4)]
+    # two sides, each in the window and hold, and in the window after a C-Q rise
+    for *_, found in plans:
+        assert sum(candidate.after_cq for candidate in found) == 2
+        assert all(candidate.clkb == 0 for candidate in found if candidate.after_cq)
+
+
+@pytest.mark.parametrize("cell, output, side, high", [
+    ("ocftl_carryb_1", "COUT_N", {"B": 0, "C": 1}, 0),     # COUT_N = !A
+    ("ocftl_carryb_1", "COUT_N", {"B": 1, "C": 0}, 0),
+    ("ocftl_inv_1", "Y", {}, 0),
+    ("ocftl_fa_1", "COUT", {"B": 1, "CIN": 0}, 0),        # COUT = A, behind an inverter: its stage is high at A = 0
+    ("ocftl_fa_1", "SUM", {"B": 1, "CIN": 0}, 1),         # SUM = !A: its stage is high at A = 1
+])
+def test_stage_high(cell, output, side, high):
+    assert char.stage_high(cells.cell(cell), output, "A", side) == high
+
+
+def test_stage_high_refuses_a_side_that_holds_the_output():
+    with pytest.raises(CharError):
+        char.stage_high(cells.cell("ocftl_carryb_1"), "COUT_N", "A", {"B": 1, "C": 1})
+
+
+class History:
+    """A corner whose runs are counted: the window history and single edges."""
+
+    def __init__(self):
+        self.runs, self.histories, self.edges = {}, [], []
+
+    def window_history(self, cell, output, pin, side, high, slew_ns, load_pf):
+        self.histories.append((pin, high))
+        return [{"fall": {"move": 1}}, {"rise": {"move": 2}}, {"fall": {"move": 3}}]
+
+    def data_edge(self, cell, output, pin, side, before, clkb, slew_ns, load_pf):
+        self.edges.append((before, clkb))
+        return {"edge": {"before": before, "clkb": clkb}}
+
+
+def test_the_window_history_serves_three_candidates_from_one_run():
+    work, side = History(), {"B": 0, "C": 1}           # COUT_N = !A: high at A = 0
+    Candidate = char.Candidate
+    direct_fall = Candidate("COUT_N", side, "A", 0, 0)
+    release_after_cq = Candidate("COUT_N", side, "A", 1, 0, after_cq=True)
+    fall_after_cq = Candidate("COUT_N", side, "A", 0, 0, after_cq=True)
+    assert direct_fall.run(work, "ocftl_carryb_1", 0.1, 0.01) == {"fall": {"move": 1}}
+    assert release_after_cq.run(work, "ocftl_carryb_1", 0.1, 0.01) == {"rise": {"move": 2}}
+    assert fall_after_cq.run(work, "ocftl_carryb_1", 0.1, 0.01) == {"fall": {"move": 3}}
+    assert work.histories == [("A", 0)] and work.edges == []
+    # the release contended since reset and the fall in hold are runs of their own
+    Candidate("COUT_N", side, "A", 1, 0).run(work, "ocftl_carryb_1", 0.1, 0.01)
+    Candidate("COUT_N", side, "A", 0, 1).run(work, "ocftl_carryb_1", 0.1, 0.01)
+    assert work.edges == [(1, 0), (0, 1)] and len(work.histories) == 1
+    with pytest.raises(CharError):
+        Candidate("COUT_N", side, "A", 0, 1, after_cq=True).run(work, "ocftl_carryb_1", 0.1, 0.01)
 
 
 # ===========================================================================
@@ -377,3 +430,72 @@ def test_ramp_and_settle_scale():
     assert char.ramp(0.06) == pytest.approx(0.1e-9)
     assert char.settle(0.01) > char.settle(0.001)
     assert math.isclose(char.settle(0), 2e-9)
+
+
+class Lagging:
+    """Made-up waves of a trial: every pin as its PWL events give it, and
+    the output following the stage function 50 ps behind each pin move,
+    or stuck high if stuck."""
+
+    def __init__(self, start, events, stop, vdd, stuck=False):
+        self.vdd = vdd
+        self.time = [index * 1e-12 for index in range(int(stop / 1e-12) + 1)]
+        self.levels = {pin: self.pwl(level, [event for event in events if event[1] == pin])
+                       for pin, level in start.items()}
+        spec = cells.cell("ocftl_carryb_1")
+        output = []
+        for index, _ in enumerate(self.time):
+            past = max(0, index - 50)
+            state = {pin: int(values[past] > vdd / 2) for pin, values in self.levels.items()}
+            evaluated = library_evaluate(spec, state)
+            output.append(vdd if stuck else vdd * evaluated)
+        self.levels["COUT_N"] = output
+
+    def pwl(self, level, events):
+        values, value = [], level * self.vdd
+        for moment in self.time:
+            for at, _, new, slew_ns in events:
+                length = char.ramp(slew_ns)
+                if at <= moment <= at + length:
+                    value = (1 - new) * self.vdd + (2 * new - 1) * self.vdd * (moment - at) / length
+                elif moment > at + length:
+                    value = new * self.vdd
+            values.append(value)
+        return values
+
+    def volts(self, pin):
+        return self.levels[pin]
+
+    def supply_energy(self, start, end):
+        return 0.0
+
+
+def library_evaluate(spec, state):
+    """COUT_N of ocftl_carryb_1 with CLK low, and 0 in reset."""
+    if state["CLK"]:
+        return 0
+    return int(char.library.evaluate(spec.output("COUT_N").evaluate, state))
+
+
+class LaggingBench:
+    def __init__(self, stuck=False):
+        self.vdd, self.stuck = 1.8, stuck
+
+    def trial(self, cell, start, events, load_pf, stop, output=None):
+        return Lagging(start, events, stop, self.vdd, self.stuck)
+
+
+def test_window_history_measures_three_edges_of_one_run():
+    work = char.Corner(LaggingBench())
+    found = work.window_history("ocftl_carryb_1", "COUT_N", "A", {"B": 0, "C": 1}, 0, 0.03, 0.0005)
+    assert [list(edges) for edges in found] == [["fall"], ["rise"], ["fall"]]
+    for edges in found:
+        (figures,) = edges.values()
+        assert figures["delay"] == pytest.approx(0.05, abs=0.002)
+
+
+def test_window_history_refuses_an_output_that_stands_at_the_wrong_level():
+    # the output never falls, so it stands high when the pin moves to release it
+    with pytest.raises(CharError, match="move 2"):
+        char.Corner(LaggingBench(stuck=True)).window_history("ocftl_carryb_1", "COUT_N", "A", {"B": 0, "C": 1}, 0,
+                                                              0.03, 0.0005)

@@ -1,15 +1,20 @@
 # ---------------------------------------------------------------------------
-# test_cq_history.py  a window arc after a C-Q rise, against the Liberty
+# test_cq_history.py  window arcs after a C-Q rise, against the Liberty
 # ---------------------------------------------------------------------------
-"""ocftl_sumb_1, A to SUM_N rise in the window with B = C = 0 and K_N = 1, at
-ss_100C_1v60, the largest slew (1.5 ns) and load (max_capacitance) of the
-table: a second simulation in two histories of the same window, SUM_N
-contended since reset and SUM_N risen in its C-Q, pulled low by A and then
-released. The Liberty states each delay entry as the slowest of the states
-and phases of its group, so it must be at least the delay of each history,
-within 1% for the difference of the two simulations. The A fall, the load
-and the time from the CLK fall are the characteriser's (python/ocftl/char.py:
-ramp, settle, LEAD and PATH_SLEW_NS)."""
+"""A second simulation of window arcs in two histories of the same window:
+the stage contended since reset, and the stage risen in its C-Q, pulled low
+by the pin and then released. The Liberty states each delay entry as the
+slowest of the states and phases of its group, so it must be at least the
+delay of each history, within 1% for the difference of the two simulations.
+The pin's move, the load and the time from the CLK fall are the
+characteriser's (python/ocftl/char.py: ramp, settle, LEAD, PATH_SLEW_NS).
+
+The cases: ocftl_sumb_1 A to SUM_N rise with B = C = 0 and K_N = 1 at
+ss_100C_1v60, the table's largest slew and load, where the Liberty fell 5%
+short of the history after a C-Q rise before the characteriser took it; and
+ocftl_ha_1 B to SUM fall with A = 0 at tt_025C_1v80, 53 ps and 0.5 fF, the
+entry that signoff's arcs check simulates only contended since reset
+(signoff/pending, ocftl:arcs:ocftl_ha_1/tt_025C_1v80/delay/B-SUM@!CLK&!CLKB&!A/fall)."""
 import pathlib
 import re
 import subprocess
@@ -20,34 +25,45 @@ import pytest
 from ocftl import cells, char, tables
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CORNER = cells.corner("ss_100C_1v60")
-LIBERTY = ROOT / "lib" / f"ocftl__{CORNER.name}.lib"
-KEY = ("SUM_N", "A", "!CLK&!CLKB", "cell_rise")
 SHORT = 0.01          # the share by which the Liberty may lie under a second simulation
 
+# name: cell, corner, table key, slew and load index, the pin, its level that
+# holds the stage contended, the pin and output edges, the stage node, and
+# the instance ports with P for the pin and OUT for the output
+CASES = {
+    "sumb_1_ss": ("ocftl_sumb_1", "ss_100C_1v60", ("SUM_N", "A", "!CLK&!CLKB", "cell_rise"), -1, -1, 1,
+                  "fall", "rise", "v(out{n})", "p{n} 0 0 high clk clkb 0 0 pwr{n} pwr{n} out{n}"),
+    "ha_1_tt": ("ocftl_ha_1", "tt_025C_1v80", ("SUM", "B", "!CLK&!CLKB&!A", "cell_fall"), 2, 0, 1,
+                "fall", "fall", "v(x{n}.sum_n)", "0 p{n} clk clkb 0 0 pwr{n} pwr{n} cout{n} out{n}"),
+}
 
-@pytest.fixture(scope="module")
-def entry():
-    """The Liberty's largest slew and load of the window arc and its delay in ns."""
-    table = tables.table(tables.find_cell(tables.read(LIBERTY), "ocftl_sumb_1"), KEY)
-    return {"slew": table.index_1[-1], "load": table.index_2[-1], "delay": table.values[-1][-1]}
+
+def entry(case):
+    cell, corner, key, slew, load = CASES[case][:5]
+    table = tables.table(tables.find_cell(tables.read(ROOT / "lib" / f"ocftl__{corner}.lib"), cell), key)
+    return {"slew": table.index_1[slew], "load": table.index_2[load], "delay": table.values[slew][load]}
 
 
-@pytest.fixture(scope="module")
-def measured(entry, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("cq_history")
-    settle_ns = char.settle(entry["load"]) * 1e9
+@pytest.fixture(scope="module", params=sorted(CASES))
+def case(request, tmp_path_factory):
+    name = request.param
+    cell, corner_name, _, _, _, contended, pin_edge, out_edge, node, ports = CASES[name]
+    corner, found = cells.corner(corner_name), entry(name)
+    folder = tmp_path_factory.mktemp(f"cq_history_{name}")
+    settle_ns = char.settle(found["load"]) * 1e9
     path_ramp = char.ramp(char.PATH_SLEW_NS) * 1e9
-    lead = char.LEAD * 1e9
-    pull = lead + settle_ns + path_ramp                  # the characteriser's ready
+    pull = char.LEAD * 1e9 + settle_ns + path_ramp       # the characteriser's ready
     release = pull + settle_ns + path_ramp
-    ramp = char.ramp(entry["slew"]) * 1e9
+    ramp = char.ramp(found["slew"]) * 1e9
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "tests" / "cases"),
                                      undefined=jinja2.StrictUndefined)
     deck = environment.get_template("cq_history.sp.j2").render(
-        models=char.models_file(), process=CORNER.process, temp=CORNER.temp, vdd=CORNER.vdd, half=CORNER.vdd / 2,
+        cell=cell, pin=CASES[name][2][1], output=CASES[name][2][0], side=CASES[name][2][2],
+        models=char.models_file(), process=corner.process, temp=corner.temp, vdd=corner.vdd, half=corner.vdd / 2,
         netlists=ROOT / "build" / "extracted", chgtol=char.CHGTOL, path_ramp=path_ramp, ramp=ramp,
-        pull=pull, release=release, load=entry["load"], stop=release + ramp + settle_ns)
+        pull=pull, release=release, load=found["load"], stop=release + ramp + settle_ns, contended=contended,
+        pin_edge=pin_edge, out_edge=out_edge, node=node.format(n=2),
+        ports_1=ports.format(n=1), ports_2=ports.format(n=2))
     (folder / "cq_history.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     run = subprocess.run(["ngspice", "-b", "cq_history.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
@@ -55,27 +71,23 @@ def measured(entry, tmp_path_factory):
     (folder / "cq_history.log").write_text(output)
     assert run.returncode == 0, output[-2000:]
     assert not re.search(r"^\s*error", output, re.M | re.I), output[-2000:]
-    found = {name.lower(): float(value) for name, value in re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", output, re.M)}
-    for name in ("s2_after_cq", "s2_pulled", "d_contended", "d_after_cq"):
-        assert name in found, f"ngspice printed no {name}"
-    return found
+    measured = {key.lower(): float(value) for key, value in re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", output, re.M)}
+    for key in ("before_pull", "before_move", "d_contended", "d_after_cq"):
+        assert key in measured, f"ngspice printed no {key}"
+    return {"name": name, "vdd": corner.vdd, "entry": found, **measured}
 
 
-def test_the_second_history_is_what_it_says(measured):
-    """SUM_N of x2 was high after its C-Q rise and low once A had pulled it."""
-    assert measured["s2_after_cq"] > 0.9 * CORNER.vdd
-    assert measured["s2_pulled"] < 0.3
+def test_the_second_history_is_what_it_says(case):
+    """The stage of x2 was high after its C-Q rise and low once the pin had pulled it."""
+    assert case["before_pull"] > 0.9 * case["vdd"]
+    assert case["before_move"] < 0.3
 
 
-def test_liberty_covers_contention_since_reset(entry, measured):
-    """The characteriser's own history, which it simulates for this entry."""
-    assert entry["delay"] >= (1 - SHORT) * measured["d_contended"] * 1e9
+def test_liberty_covers_contention_since_reset(case):
+    """The characteriser's first history, and signoff's."""
+    assert case["entry"]["delay"] >= (1 - SHORT) * case["d_contended"] * 1e9
 
 
-# A listed miss (signoff/pending, ocftl-project:char:window_history): the
-# characteriser reaches the window only through contention since reset, and
-# after a C-Q rise this entry took 5.0% longer than the Liberty in the run
-# that first ran this test (714.0 against 680.0 ps).
-@pytest.mark.xfail(strict=True, reason="the Liberty's window arc leaves out the history after a C-Q rise")
-def test_liberty_covers_the_history_after_a_cq_rise(entry, measured):
-    assert entry["delay"] >= (1 - SHORT) * measured["d_after_cq"] * 1e9
+def test_liberty_covers_the_history_after_a_cq_rise(case):
+    """The history that every stage of a ripple goes through."""
+    assert case["entry"]["delay"] >= (1 - SHORT) * case["d_after_cq"] * 1e9

@@ -16,13 +16,13 @@ module ocftl_carryb_1 (A, B, C, CLK, CLKB, COUT_N);
   assign COUT_N = CLK ? 1'b0 : ~(A & B | C & (A | B));
 
   specify
-    (CLK => COUT_N) = (0.3688, 0.1184);
-    (A => COUT_N) = (0.2650, 0.1318);
-    (B => COUT_N) = (0.2529, 0.1321);
-    (C => COUT_N) = (0.2273, 0.1308);
-    $setup(negedge A, posedge CLKB, 0.7304);
-    $setup(negedge B, posedge CLKB, 0.7264);
-    $setup(negedge C, posedge CLKB, 0.6624);
+    (CLK => COUT_N) = (0.3673, 0.1180);
+    (A => COUT_N) = (0.2686, 0.1314);
+    (B => COUT_N) = (0.2518, 0.1316);
+    (C => COUT_N) = (0.2400, 0.1303);
+    $setup(negedge A, posedge CLKB, 0.7194);
+    $setup(negedge B, posedge CLKB, 0.7154);
+    $setup(negedge C, posedge CLKB, 0.6534);
   endspecify
 endmodule
 `endcelldefine

@@ -20,13 +20,13 @@ module ocftl_fa_1 (A, B, CIN, CLK, CLKB, COUT, SUM);
 
   specify
     (CLK => COUT) = (0.2898, 0.4915);
-    (A => COUT) = (0.3338, 0.3970);
-    (B => COUT) = (0.3281, 0.3839);
-    (CIN => COUT) = (0.3325, 0.3546);
+    (A => COUT) = (0.3338, 0.3986);
+    (B => COUT) = (0.3281, 0.3853);
+    (CIN => COUT) = (0.3325, 0.3711);
     (CLK => SUM) = (0.2710, 0.5608);
     (A => SUM) = (0.5354, 0.5597);
     (B => SUM) = (0.5213, 0.5466);
-    (CIN => SUM) = (0.5028, 0.5272);
+    (CIN => SUM) = (0.5028, 0.5278);
     $setup(posedge A, posedge CLKB, 0.1874);
     $setup(negedge A, posedge CLKB, 0.0156);
     $setup(posedge B, posedge CLKB, 0.1754);

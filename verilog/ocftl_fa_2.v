@@ -20,13 +20,13 @@ module ocftl_fa_2 (A, B, CIN, CLK, CLKB, COUT, SUM);
 
   specify
     (CLK => COUT) = (0.2727, 0.5193);
-    (A => COUT) = (0.3108, 0.4167);
-    (B => COUT) = (0.3051, 0.4030);
-    (CIN => COUT) = (0.3096, 0.3714);
+    (A => COUT) = (0.3108, 0.4184);
+    (B => COUT) = (0.3051, 0.4045);
+    (CIN => COUT) = (0.3096, 0.3899);
     (CLK => SUM) = (0.2513, 0.5947);
     (A => SUM) = (0.5759, 0.6006);
     (B => SUM) = (0.5612, 0.5865);
-    (CIN => SUM) = (0.5380, 0.5667);
+    (CIN => SUM) = (0.5380, 0.5673);
     $setup(posedge A, posedge CLKB, 0.2417);
     $setup(negedge A, posedge CLKB, 0.0377);
     $setup(posedge B, posedge CLKB, 0.2277);

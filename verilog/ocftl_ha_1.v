@@ -19,10 +19,10 @@ module ocftl_ha_1 (A, B, CLK, CLKB, COUT, SUM);
 
   specify
     (CLK => COUT) = (0.2672, 0.4922);
-    (A => COUT) = (0.2906, 0.3468);
-    (B => COUT) = (0.2902, 0.4017);
+    (A => COUT) = (0.2906, 0.3662);
+    (B => COUT) = (0.2902, 0.4108);
     (CLK => SUM) = (0.2429, 0.3771);
-    (A => SUM) = (0.4543, 0.3779);
+    (A => SUM) = (0.4543, 0.3784);
     (B => SUM) = (0.5119, 0.3864);
     $setup(posedge A, posedge CLKB, 0.0722);
     $setup(negedge A, posedge CLKB, -0.0097);

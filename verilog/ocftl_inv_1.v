@@ -14,9 +14,9 @@ module ocftl_inv_1 (A, CLK, CLKB, Y);
   assign Y = CLK ? 1'b0 : ~A;
 
   specify
-    (CLK => Y) = (0.3125, 0.1155);
-    (A => Y) = (0.2115, 0.0953);
-    $setup(negedge A, posedge CLKB, 0.7482);
+    (CLK => Y) = (0.3096, 0.1147);
+    (A => Y) = (0.2206, 0.0948);
+    $setup(negedge A, posedge CLKB, 0.7279);
   endspecify
 endmodule
 `endcelldefine

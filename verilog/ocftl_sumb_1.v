@@ -18,10 +18,10 @@ module ocftl_sumb_1 (A, B, C, K_N, CLK, CLKB, SUM_N);
 
   specify
     (CLK => SUM_N) = (0.4694, 0.1034);
-    (A => SUM_N) = (0.3565, 0.1380);
+    (A => SUM_N) = (0.3703, 0.1380);
     (B => SUM_N) = (0.3497, 0.1414);
-    (C => SUM_N) = (0.3443, 0.1383);
-    (K_N => SUM_N) = (0.3556, 0.1104);
+    (C => SUM_N) = (0.3447, 0.1383);
+    (K_N => SUM_N) = (0.3639, 0.1104);
     $setup(negedge A, posedge CLKB, 0.7909);
     $setup(negedge B, posedge CLKB, 0.8029);
     $setup(negedge C, posedge CLKB, 0.8009);

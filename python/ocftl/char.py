@@ -270,6 +270,10 @@ PATH_SLEW_NS = 0.05
 # The data edge of a window setup is ranked by one run of each side state
 # at this slew and grid load, and the slowest is searched.
 PROBE_SLEW_NS = library.SLEWS_NS[3]
+
+# The output of a window history must stand within this share of the supply
+# of its rail when the pin moves.
+HISTORY_BAND = 0.2
 PROBE_LOAD = 3
 LIMIT_ROUNDS = 4        # checks of max_capacitance against every arc and slew
 
@@ -349,6 +353,33 @@ class Corner:
         events.append((ready, pin, 1 - before, slew_ns))
         waves = self.bench.trial(cell, start, events, load_pf, ready + settle(load_pf) + ramp(slew_ns), output)
         return {edge: edge_figures(waves, pin, EDGE[1 - before], output, edge, ready, load_pf)}
+
+    def window_history(self, cell, output, pin, side, high, slew_ns, load_pf):
+        """Three data edges in one window. The pin stands at high, the level
+        at which the output's stage evaluates high, from reset, so the stage
+        rises in its C-Q; it then moves three times at the table's slew, a
+        step apart: the stage is pulled low (the D-Q edge after a C-Q rise),
+        released, and pulled low again. The last two are the edges of a
+        stage that rose in its C-Q and was pulled low by the pin, as every
+        stage of a ripple is. One figure set for each move, in order."""
+        spec = library.cell(cell)
+        out = spec.output(output)
+        step = settle(load_pf) + ramp(slew_ns)
+        start, events, ready = self.eeftl_path(cell, side | {pin: high}, False, load_pf)
+        moves = [(ready + index * step, level) for index, level in enumerate((1 - high, high, 1 - high))]
+        events += [(at, pin, level, slew_ns) for at, level in moves]
+        waves = self.bench.trial(cell, start, events, load_pf, moves[-1][0] + step, output)
+        edges = [RISE if library.evaluate(out.evaluate, side | {pin: level}) else FALL for _, level in moves]
+        for index, ((at, level), edge) in enumerate(zip(moves, edges)):
+            standing = measure.value_at(waves.time, waves.volts(output), at)
+            if (standing > HISTORY_BAND * self.vdd) if edge == RISE else (standing < (1 - HISTORY_BAND) * self.vdd):
+                raise CharError(f"{cell}: {output} at {standing:.3f} V when {pin} moves to {level} "
+                                f"(move {index + 1} of the window history, side {side})")
+        found = []
+        for index, ((at, level), edge) in enumerate(zip(moves, edges)):
+            end = moves[index + 1][0] - 1e-12 if index + 1 < len(moves) else None
+            found.append({edge: edge_figures(waves, pin, EDGE[level], output, edge, at, load_pf, end=end)})
+        return found
 
     def static_arcs(self, cell, slews, loads):
         spec = library.cell(cell)
@@ -469,10 +500,24 @@ class Candidate:
     pin: str = "CLK"
     before: int = None
     clkb: int = 0
+    after_cq: bool = False   # the stage rose in its C-Q and was pulled low by the pin first
 
     def run(self, work, cell, slew_ns, load_pf):
         """Figures of the candidate's edges at a grid point, simulated once
-        for the probe, the grid and the load search alike."""
+        for the probe, the grid and the load search alike. In the window the
+        D-Q edge after a C-Q rise and both edges after a C-Q rise and a
+        pull-down come from one run (Corner.window_history)."""
+        if self.pin != "CLK" and self.clkb == 0:
+            spec = library.cell(cell)
+            high = stage_high(spec, self.output, self.pin, self.side)
+            if self.after_cq or self.before == high:
+                key = (cell, self.output, self.pin, "history", tuple(sorted(self.side.items())), slew_ns, load_pf)
+                if key not in work.runs:
+                    work.runs[key] = work.window_history(cell, self.output, self.pin, self.side, high, slew_ns,
+                                                         load_pf)
+                return work.runs[key][(2 if self.before == high else 1) if self.after_cq else 0]
+        if self.after_cq:
+            raise CharError(f"{cell}: a history after a C-Q rise needs the window")
         key = (cell, self.output, self.pin, self.before, self.clkb, tuple(sorted(self.side.items())), slew_ns, load_pf)
         if key not in work.runs:
             if self.pin == "CLK":
@@ -486,7 +531,20 @@ class Candidate:
         found = dict(self.side)
         if self.pin != "CLK":
             found |= {self.pin: self.before, "CLKB": self.clkb}
+        if self.after_cq:
+            found["history"] = "after a C-Q rise and a pull-down"
         return found
+
+
+def stage_high(spec, output, pin, side):
+    """The level of a data pin at which the output's stage evaluates high
+    (the output leaves its reset level), with the other pins at side."""
+    out = spec.output(output)
+    levels = [level for level in (0, 1)
+              if int(library.evaluate(out.evaluate, side | {pin: level})) != out.reset]
+    if len(levels) != 1:
+        raise CharError(f"{spec.name}: {pin} does not set {output} with {side}")
+    return levels[0]
 
 
 def worst_of(work, cell, choices, slew_ns, load_pf):
@@ -556,8 +614,11 @@ def data_arc_plans(spec, output, pin):
             when = "!CLK" if in_hold else "!CLK&!CLKB"
             if len(by_sense) > 1:
                 when += "&" + side_condition(group)
+            # each side in each phase, and in the window also after the
+            # stage rose in its C-Q and was pulled low by the pin
             candidates = [Candidate(output, side, pin, before, clkb)
                           for side in group for clkb in ((0, 1) if in_hold else (0,))]
+            candidates += [Candidate(output, side, pin, before, 0, after_cq=True) for side in group]
             plans.append(("positive_unate" if sense > 0 else "negative_unate", when, edge, before, candidates))
     return plans
 

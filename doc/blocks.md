@@ -45,7 +45,7 @@ The clock is high for the 1 ns reset and low for the evaluate. The input flops l
 
 block/sta.tcl runs OpenSTA on the routed netlist with its SPEF, the block's own SDC and the Liberty of the kit and of the library at each corner, and python/ocftl/blocksta.py reads its report. The delay of rca16_ocftl runs from the CLK fall at its first EE-FTL stage to the last sum or carry at an output flop. The window is the CLK fall at that stage to the CLKB rise at the stage whose setup check is the worst. A copy of rca16_ocftl with a driver of two stages is timed before placement and must show negative window slack at both corners.
 
-The adder keeps the six-stage ocftl_adder_window_driver of the rca16 bench. In the bench of the .ci/run of commit fce0f74 it gives a window of 2.979 ns at tt and 5.046 ns at ss, against a last sum or carry edge 2.166 and 2.958 ns after the CLK fall (settle_ps) and least passing windows of 2.05 and 2.80 ns (Window driver and benches, section 2). That is 1.45 and 1.80 times the least passing window on the extracted cells without routing, above the 1.25 of the window bench, so the driver was not lengthened. OpenSTA on the routed block of make blocks of 2026-12-21 gives a window of 3.054 ns at tt and 6.399 ns at ss, but it also times the carry 1.54 times slower than the bench, and its window setup slack is -0.660 ns at tt and +1.683 ns at ss (signoff/pending, ocftl-project:block:rca16_window_slack_tt and rca16_sta_delay); the setup of bit15_sum/K_N at tt, 0.603 ns, is taken at ocftl_sumb_1's max_capacitance of 27 fF. The hold of the output flops against the reset arc has 0.107 ns of slack at tt and 0.217 ns at ss.
+The adder keeps the six-stage ocftl_adder_window_driver of the rca16 bench. In the bench of the .ci/run of commit fce0f74 it gives a window of 2.979 ns at tt and 5.046 ns at ss, against a last sum or carry edge 2.166 and 2.958 ns after the CLK fall (settle_ps) and least passing windows of 2.05 and 2.80 ns (Window driver and benches, section 2). That is 1.45 and 1.80 times the least passing window on the extracted cells without routing, above the 1.25 of the window bench, so the driver was not lengthened. OpenSTA on the routed block of make blocks of 2026-12-21 gives a window of 3.054 ns at tt and 6.399 ns at ss, but it also times the carry 1.59 times slower than the bench, and its window setup slack is -0.748 ns at tt and +1.569 ns at ss (signoff/pending, ocftl-project:block:rca16_window_slack_tt and rca16_sta_delay); the setup of bit15_sum/K_N at tt, 0.603 ns, is taken at ocftl_sumb_1's max_capacitance of 27 fF. The hold of the output flops against the reset arc has 0.107 ns of slack at tt and 0.217 ns at ss.
 
 ## 4 Checks
 

@@ -16,8 +16,8 @@ Every EE-FTL output carries the arcs below. A data pin's timing groups follow fr
 |---|---|---|---|---|
 | C-Q | CLK | CLK falls, stage output rises | none | reset, CLKB low, every data state that evaluates the stage high, the worst at each entry |
 | Reset | CLK | CLK rises, stage output falls | none | the window, in the same states, the worst at each entry |
-| D-Q | data pin | the stage output falls | !CLK | every side state of the group in the window and in the hold phase, the worst at each entry |
-| Window | data pin | the stage output rises | !CLK&!CLKB | every side state of the group in the window, the stage at its ratioed low, the worst at each entry |
+| D-Q | data pin | the stage output falls | !CLK | every side state of the group in the window and in the hold phase, and in the window also after a C-Q rise, a pull-down and a release (section 3), the worst at each entry |
+| Window | data pin | the stage output rises | !CLK&!CLKB | every side state of the group in the window, the stage at its ratioed low since reset and after a C-Q rise and a pull-down (section 3), the worst at each entry |
 | Window setup | CLKB | setup_rising, a constraint for each data edge that needs a stage to rise | !CLK | the window, at max_capacitance |
 
 Behind an inverter the output edge is the opposite of the stage edge, so the C-Q arc of ocftl_fa_1 is a falling COUT or SUM. SUM is positive unate in A where B and CIN are equal and negative where they differ, so each of its data pins has two pairs of timing groups, each with a condition on the other two inputs (when "!CLK&(!B&!CIN|B&CIN)" and the like). A rising A of ocftl_fa_1 can pull the carry stage low, which must then raise the sum stage, so A, B and CIN carry both a rise_constraint and a fall_constraint to CLKB (second review of the plan, case 2). The other cells have only the fall_constraint.
@@ -57,7 +57,7 @@ The internal energy of CLK is measured where every stage node stays low through 
 
 CLKB falls only after CLK has risen, from the state that legal leaves out, so a CLKB fall with CLK low cannot happen in use. Its fall_power is therefore a table of zeros, the Liberty's way of stating such an edge. Measured, that fall restarts the contention of a stage whose pull-down is on, and the current then creeps up as X drifts, so it has no settled figure.
 
-Every state is reached by a path from reset, as signoff's own trials are. The edges of that path have a slew of 50 ps, because the CLK fall that opens the window leaves a charge on the inner node X that depends on its slew. At tt with 10 fF the A-fall delay is 216 ps after a 20 ps CLK edge and 225 ps after a 50 ps one, and signoff's trials use 50 ps. The hold states leave X and Y floating, and their DC operating point is the one signoff's leakage check also takes. That operating point is not always the one that a hold reached through the window keeps. In the Liberty of 2026-12-21 (the compact stage core), ocftl_fa_1 reads 14.6, 13.0 and 14.9 uW at tt in the hold states !A&!B&!CIN, A&!B&CIN and A&B&!CIN (as in the Liberty before), and 127 uW at ss in A&B&CIN, which read 1.68 nW before. An operating point of the extracted cell alone at ss, with A, B and CIN high, CLK low and CLKB high, puts COUT at 0 and draws 79.5 uA: the carry stage sits contended, a state that the window cannot leave behind, since signoff's contention bench, which holds A, B and CIN of ocftl_fa_1 high through the window, reads 0.023 uA 0.5 ns after CLKB at ss. ocftl_fa_2 and ocftl_ha_1 show the same in their first Liberty: 29.7 uW at tt in A&B&!CIN for ocftl_fa_2, and 12.9 uW at tt in !A&!B for ocftl_ha_1, a state in which no pull-down is on in evaluate. These entries overstate a block's report_power, and they stay open in signoff/pending.
+Every state is reached by a path from reset, as signoff's own trials are. The edges of that path have a slew of 50 ps, because the CLK fall that opens the window leaves a charge on the inner node X that depends on its slew. At tt with 10 fF the A-fall delay is 216 ps after a 20 ps CLK edge and 225 ps after a 50 ps one, and signoff's trials use 50 ps. A window arc and a D-Q edge in the window are also run in a second history, the one that every stage of a ripple goes through: the pin stands at the level that lets the stage rise in its C-Q, and then moves three times in one run, a step apart, at the table's slew, pulling the stage low, releasing it and pulling it low again. The first move is the D-Q edge after a C-Q rise, the second the window arc and the third the D-Q edge of a stage that rose in its C-Q and was pulled low. The C-Q rise couples charge onto X that stays after the pull-down, so T3 drives less in the release that follows: for ocftl_sumb_1, A to SUM_N at ss with B = C = 0, K_N = 1, a 1.5 ns slew and 18 fF, the release takes 714 ps after a C-Q rise and 679 ps contended since reset (tests/test_cq_history.py). Each entry is the worst of both histories, as of every side state and phase; in the tables whose loads stayed the same the window arcs came out up to 46 ps slower than with contention since reset alone (up to 11% where the delay is over 0.3 ns), and the D-Q edges within 0.1%, and the maximum load of ocftl_inv_1 and ocftl_carryb_1 at tt and of ocftl_carryb_1 at ss fell by 0.5 to 1 fF, where the release after a C-Q rise went past max_transition. The run takes no more transients than before, since its first move is the D-Q run of the window that it replaces, but about 30% more ngspice time. The output must stand within 20% of vdd of its rail before each move, or the characterisation stops. signoff's trials reach a window state only through contention since reset, so its arcs check sees only the first history; where the two differ by over 5% its item stays open in signoff/pending. The hold states leave X and Y floating, and their DC operating point is the one signoff's leakage check also takes. That operating point is not always the one that a hold reached through the window keeps. In the Liberty of 2026-12-21 (the compact stage core), ocftl_fa_1 reads 14.6, 13.0 and 14.9 uW at tt in the hold states !A&!B&!CIN, A&!B&CIN and A&B&!CIN (as in the Liberty before), and 127 uW at ss in A&B&CIN, which read 1.68 nW before. An operating point of the extracted cell alone at ss, with A, B and CIN high, CLK low and CLKB high, puts COUT at 0 and draws 79.5 uA: the carry stage sits contended, a state that the window cannot leave behind, since signoff's contention bench, which holds A, B and CIN of ocftl_fa_1 high through the window, reads 0.023 uA 0.5 ns after CLKB at ss. ocftl_fa_2 and ocftl_ha_1 show the same in their first Liberty: 29.7 uW at tt in A&B&!CIN for ocftl_fa_2, and 12.9 uW at tt in !A&!B for ocftl_ha_1, a state in which no pull-down is on in evaluate. These entries overstate a block's report_power, and they stay open in signoff/pending.
 
 CLKB freezes a stage node, not the inverter behind it, and the output's load cannot move that node. The window setup of ocftl_fa_1 and ocftl_fa_2 is therefore judged at COUT_N or SUM_N, and that of ocftl_ha_1 at K_N or SUM_N, the labelled inner nets, with the output at the lightest load of the grid.
 
@@ -81,12 +81,12 @@ The window must exceed the C-Q rise of every stage on its CLKB net at that stage
 
 Every output also keeps each of its arcs (C-Q, reset, D-Q and window, every state and phase) within the library's max_transition of 1.5 ns at every input slew of the grid, up to max_transition, as the kit's cells do at their max_capacitance. A first guess is the largest load whose C-Q slews at the 10 ps input slew stay within 1.5 ns (for an output behind an inverter or a static output, alone; for a stage output, the smaller of that and the window's load). At that load, which is the grid's largest, every run of every timing group is made at each of the 7 input slews. Where some runs exceed 1.5 ns, the largest load at which the run furthest over stays within it is searched, and every run is made again there, at most four times. The runs of the load that passes are the last column of the grid. The result is rounded down to 0.5 fF. Before commit a666ece only the C-Q slews at the 10 ps input slew were checked, and 202 entries of the two Liberty files went past 1.5 ns within max_capacitance (the D-Q rise of COUT and SUM of ocftl_fa_1 reached 1.82 ns at tt and 1.97 ns at ss).
 
-The window bench loads the C-Q stage of each EE-FTL cell with its max_capacitance at the corner, and a test keeps the two equal. The values of the characterisation of 2026-12-21 by `make lib` with the four-stage window driver are listed below, with those of the Liberty of commit 3a368cc before it, whose windows were 971 ps at tt and 1611 ps at ss. Every output is set by max_transition: the window now allows 69 to 72 fF for ocftl_inv_1 and ocftl_carryb_1 and 43.5 fF for ocftl_sumb_1 at tt, and more at ss. At ss every stage output is set by a C-Q rise or a window arc at an input slew above 10 ps, the outputs of ocftl_fa_1 by the D-Q rise (a rising input pulling a stage low) at the 1.5 ns input slew, and ocftl_clkinv_2 by its rise at the 1.5 ns input slew. Each output of ocftl_fa_2, behind an inverter of twice the drive, takes twice the load of ocftl_fa_1's.
+The window bench loads the C-Q stage of each EE-FTL cell with its max_capacitance at the corner, and a test keeps the two equal. The values of the characterisation of 2026-12-21 by `make lib` with the four-stage window driver and the history after a C-Q rise (section 3) are listed below, with those of the Liberty of commit 3a368cc before both, whose windows were 971 ps at tt and 1611 ps at ss. Every output is set by max_transition: the window now allows 69 to 72 fF for ocftl_inv_1 and ocftl_carryb_1 and 43.5 fF for ocftl_sumb_1 at tt, and more at ss. At ss every stage output is set by a C-Q rise or a window arc at an input slew above 10 ps, the outputs of ocftl_fa_1 by the D-Q rise (a rising input pulling a stage low) at the 1.5 ns input slew, and ocftl_clkinv_2 by its rise at the 1.5 ns input slew. Each output of ocftl_fa_2, behind an inverter of twice the drive, takes twice the load of ocftl_fa_1's.
 
 | Output | tt_025C_1v80 | ss_100C_1v60 | Set by | Before (tt, ss) |
 |---|---|---|---|---|
-| ocftl_inv_1 Y | 46.5 fF | 34 fF | transition | 33.5, 34 fF |
-| ocftl_carryb_1 COUT_N | 43 fF | 31.5 fF | transition | 30, 31.5 fF |
+| ocftl_inv_1 Y | 45.5 fF | 34 fF | transition | 33.5, 34 fF |
+| ocftl_carryb_1 COUT_N | 42.5 fF | 31 fF | transition | 30, 31.5 fF |
 | ocftl_sumb_1 SUM_N | 27 fF | 18 fF | transition | 17.5, 18 fF |
 | ocftl_fa_1 COUT | 99.5 fF | 68.5 fF | transition | 99.5, 68.5 fF |
 | ocftl_fa_1 SUM | 99.5 fF | 69.5 fF | transition | 99.5, 69.5 fF |
@@ -108,5 +108,6 @@ The figures that signoff compares with its own ngspice runs are the delays, slew
 | Leakage | mean supply power at the end of a 20 ns transient in the state |
 | Pin capacitance | the imaginary part of the pin's admittance in an AC analysis at 10 MHz |
 | Window margin | the C-Q rise of a deck with the window bench's CLK edge at max_capacitance, against the Liberty's |
+| Window arc after a C-Q rise | tests/test_cq_history.py: .meas trig/targ of the same release contended since reset and after a C-Q rise and a pull-down, the Liberty at least each less 1% (ocftl_sumb_1 A to SUM_N at ss, ocftl_ha_1 B to SUM at tt) |
 
 signoff judged the CLK energy of ocftl_inv_1 at ss 2.97 fJ against the Liberty's 0.34 fJ. With A high the contention current of the window flows until CLK rises, and the CLK energy is the few fJ left once that standing current is taken out, so it moves with how long a run lasts before the edge. The item is listed in signoff/pending with a 'tool:' reason, and the second simulation above stands in for it.

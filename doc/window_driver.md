@@ -58,13 +58,13 @@ The figures below come from `signoff run signoff/ocftl.toml` on the extracted ce
 | Window margin over the C-Q rise | 94.0% | 228.1% | at least 25% |
 | CLK and CLKB both high at the start of reset | 70 ps | 106 ps | at most 150 ps |
 | Window after a 0.35 ns reset, against a long reset | 100.0% | 100.0% | at least 95% |
-| Routed chain: window, CLK fall to CLKB rise at the cells | 2125 ps | 3577 ps | |
-| Routed chain: last stage edge after the CLK fall | 1404 ps | 2073 ps | |
-| Routed chain: window margin over the last stage edge | 51.4% | 72.7% | at least 25% |
+| Routed chain: window, CLK fall to CLKB rise at the cells | 2124 ps | 3577 ps | |
+| Routed chain: last stage edge after the CLK fall | 1102 ps | 1615 ps | |
+| Routed chain: window margin over the last stage edge | 92.7% | 121.5% | at least 25% |
 
-The figures are from the signoff run of `--only spec` on 2026-12-21 on the four-stage driver, with the Liberty that the characteriser made from its windows. The window bench raises ocftl_inv_1, ocftl_carryb_1 and ocftl_sumb_1 from reset, each in the data state whose C-Q rise is the slowest at max_capacitance in the characterisation and loaded with its max_capacitance in the Liberty of the corner (doc/characterisation.md, section 4), and both inner nodes of ocftl_fa_1, ocftl_fa_2 and ocftl_ha_1 with every input low and COUT and SUM at their max_capacitance. The C-Q rise of the table is the slowest of these, at vdd/2 from window.dat of the run: ocftl_sumb_1 at 27 fF sets it at both corners (1015 ps at tt, 1012 ps at ss, at 18 fF), with ocftl_inv_1 at 1000 and 967 ps and ocftl_carryb_1 at 997 and 992 ps; the inner nodes of the adders rise within 183 to 277 ps at tt and 240 to 374 ps at ss. Every EE-FTL max_capacitance is now set by max_transition, so the window margin over the C-Q rise is well above the 1.30 that the characteriser keeps.
+The figures are from the signoff run of `make check` on 2026-12-21 on the four-stage driver, with the Liberty that the characteriser made from its windows. The window bench raises ocftl_inv_1, ocftl_carryb_1 and ocftl_sumb_1 from reset, each in the data state whose C-Q rise is the slowest at max_capacitance in the characterisation and loaded with its max_capacitance in the Liberty of the corner (doc/characterisation.md, section 4), and both inner nodes of ocftl_fa_1, ocftl_fa_2 and ocftl_ha_1 with every input low and COUT and SUM at their max_capacitance. The C-Q rise of the table is the slowest of these, at vdd/2 from window.dat of the run: ocftl_sumb_1 at 27 fF sets it at both corners (1015 ps at tt, 1012 ps at ss, at 18 fF), with ocftl_inv_1 at 980 and 967 ps and ocftl_carryb_1 at 987 and 979 ps; the inner nodes of the adders rise within 183 to 277 ps at tt and 240 to 374 ps at ss. Every EE-FTL max_capacitance is now set by max_transition, so the window margin over the C-Q rise is well above the 1.30 that the characteriser keeps.
 
-The routed chain is the chain20_routed bench: the 20 ocftl_inv_1 of chain20 on ocftl_window_driver, with each stage output, the chain's CLKB and the driver's inner nets loaded by their total capacitance in the SPEF of the routed ocftl_rows (wire and coupling, lumped to ground; 0.24 to 2.88 fF on a stage output and 18.7 fF on CLKB in the block of 2026-12-21), CLK from a sky130_fd_sc_hd__clkbuf_4 on the block's 8 ns clock with 1 ns resets, the input from a kit inverter, stage 20 into a sky130_fd_sc_hd__dfxtp_1, and the input 0, 1 and 0 in three evaluates. python/ocftl/chainwiring.py writes it from the SPEF (`make chain-bench`), and a test keeps the committed deck equal to the block of make blocks. The margin is that of each evaluate's window over its own last stage edge, the least of the three. In its 30 mismatch samples at tt every stage was right, with margins of 45.0 to 57.3% (windows of 2085 to 2166 ps, last edges 1346 to 1466 ps); and `signoff sim signoff/ocftl.toml chain20_routed --corner ss_100C_1v60 --samples 30` of the same day found every stage right in its 30 samples at ss, with margins of 64.8 to 80.6% (windows of 3497 to 3660 ps, last edges 1981 to 2171 ps).
+The routed chain is the chain20_routed bench: the 20 ocftl_inv_1 of chain20 on ocftl_window_driver, with each stage output, the chain's CLKB and the driver's inner nets loaded by their total capacitance in the SPEF of the routed ocftl_rows (wire and coupling, lumped to ground; 0.23 to 1.81 fF on a stage output and 16.6 fF on CLKB in the block of make blocks of 2026-12-21), CLK from a sky130_fd_sc_hd__clkbuf_4 on the block's 8 ns clock with 1 ns resets, the input from a kit inverter, stage 20 into a sky130_fd_sc_hd__dfxtp_1, and the input 0, 1 and 0 in three evaluates. python/ocftl/chainwiring.py writes it from the SPEF (`make chain-bench`), and a test keeps the committed deck equal to the block of make blocks. The margin is that of each evaluate's window over its own last stage edge, the least of the three. In its 30 mismatch samples at tt every stage was right, with margins of 74.6 to 134.9% (windows of 2084 to 2164 ps, last edges 904 to 1209 ps); and `signoff sim signoff/ocftl.toml chain20_routed --corner ss_100C_1v60 --samples 30` of the same day found every stage right in its 30 samples at ss, with margins of 98.9 to 188.2% (windows of 3497 to 3660 ps, last edges 1240 to 1789 ps). The route decides the margin: an earlier route of the same netlist, before the Liberty took the history after a C-Q rise (doc/characterisation.md, section 3), had 0.24 to 2.88 fF on a stage output and 18.7 fF on CLKB, and its last stage edge came 1404 ps after the CLK fall at tt and 2073 ps at ss, margins of 51.4% and 72.7%, and 45.0 to 57.3% over the 30 samples at tt.
 
 The 16-bit adder of the rca16 bench needs a longer window than ocftl_window_driver gives. Its least passing window was found by sweeping the window of the rca16 deck on the extracted ocftl_carryb_1 and ocftl_sumb_1, first with an ideal CLKB with 50 ps edges and then with CLKB made by the last stage of the driver (nor2_4, inv_4 and ocftl_clkinv_2) from an ideal CLKD. The window is CLK falling to CLKB rising, both through vdd/2, and the sweep steps were 0.05 to 0.25 ns. The results are listed below.
 
@@ -92,7 +92,7 @@ Every bench includes the driver and puts the cells under test on their own suppl
 | chain20 | stage_errors | All stages, counted as above | 0 | 0 |
 | chain20 | level_margin_mv | Least distance of any stage inside its band | 352 mV | 313 mV |
 | chain20_routed | stage_errors | All stages of the chain with the routed wiring, counted as in chain20, input 0, 1 and 0 | 0 | 0 |
-| chain20_routed | margin_pct | Least margin of an evaluate's window over its last stage edge | 51.4% | 72.7% |
+| chain20_routed | margin_pct | Least margin of an evaluate's window over its last stage edge | 92.7% | 121.5% |
 | levels | vol_mv_inv_1 | Highest Y of a stage with A = 1, from the settling of its last input until CLKB rises | 82 mV | 92 mV |
 | levels | swing_pct_inv_1 | Lowest Y of a stage with A = 0 from 0.5 ns after CLKB rises until reset | 100% | 100% |
 | levels | swing_pct_clkinv_2 | Lowest CLKB over the same interval | 99.4% | 97.1% |

@@ -4,7 +4,7 @@ Written by python/ocftl/blockcompare.py (make compare); do not edit.
 
 # rca16_ocftl against rca16_hd
 
-Both blocks were placed and routed by ORFS on sky130hd in make blocks and make check of 2026-12-21 on the working tree of the four-stage ocftl_window_driver, not in a .ci/run. Each has 33 input and 17 output sky130_fd_sc_hd__dfxtp_1 flops, an 8 ns clock high for 1 ns, 40% core utilisation and a placement density of 0.50. The areas are the flow's own (6_report.json), and the adder's area is that of its cells in 6_final.v by their Liberty areas.
+Both blocks were placed and routed by ORFS on sky130hd in make blocks and make check of 2026-12-21 on the working tree of the four-stage ocftl_window_driver and the window arcs after a C-Q rise, not in a .ci/run. Each has 33 input and 17 output sky130_fd_sc_hd__dfxtp_1 flops, an 8 ns clock high for 1 ns, 40% core utilisation and a placement density of 0.50. The areas are the flow's own (6_report.json), and the adder's area is that of its cells in 6_final.v by their Liberty areas.
 
 ## 1 Area
 
@@ -25,13 +25,13 @@ The delays below come from OpenSTA (block/sta.tcl) on each routed netlist with i
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| rca16_ocftl, STA delay to the last sum | 3.345 ns | 4.582 ns |
+| rca16_ocftl, STA delay to the last sum | 3.439 ns | 4.703 ns |
 | rca16_ocftl, rca16 bench settle time | 2.168 ns | 2.959 ns |
-| STA delay over the bench settle time | 1.54 | 1.55 |
+| STA delay over the bench settle time | 1.59 | 1.59 |
 | rca16_ocftl, STA window (CLK fall to CLKB rise at the stages) | 3.054 ns | 6.399 ns |
 | rca16_ocftl, rca16 bench window | 2.979 ns | 5.046 ns |
-| rca16_ocftl, window setup slack | -0.660 ns | 1.683 ns |
-| rca16_ocftl, worst setup and hold slack | -0.660 and 0.107 ns | 1.683 and 0.217 ns |
+| rca16_ocftl, window setup slack | -0.748 ns | 1.569 ns |
+| rca16_ocftl, worst setup and hold slack | -0.748 and 0.107 ns | 1.569 and 0.217 ns |
 | rca16_hd, STA delay to the last sum | 6.743 ns | 15.025 ns |
 | rca16_hd, worst setup and hold slack | 1.149 and 0.513 ns | -7.297 and 1.058 ns |
 
@@ -41,7 +41,7 @@ The flow's report_power of each block at tt, taken over one 8 ns cycle, is liste
 
 | Figure | fJ per cycle |
 |---|---|
-| rca16_ocftl, flow report_power times 8 ns | 10282 |
+| rca16_ocftl, flow report_power times 8 ns | 10280 |
 | rca16_ocftl, rca16 bench energy per add at tt | 5288 |
 | rca16_ocftl, rca16 bench, adder cells only | 4144 |
 | rca16_hd, flow report_power times 8 ns | 3668 |

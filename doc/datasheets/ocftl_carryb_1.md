@@ -36,29 +36,29 @@ The pins are listed below with their capacitance, the larger of the rise and fal
 
 ## 3 Timing
 
-The arcs below are read from the Liberty at an input slew of 53 ps and a load of 4.64 fF (the third slew and fourth load of the tables). Delays are 50% to 50%, slews 20% to 80%, and energies are internal energies as defined in doc/characterisation.md.
+The arcs below are read from the Liberty at an input slew of 53 ps and a load of 4.61 fF (the third slew and fourth load of the tables). Delays are 50% to 50%, slews 20% to 80%, and energies are internal energies as defined in doc/characterisation.md.
 
 | Arc | Edge | Condition | Delay tt_025C_1v80 (ps) | Slew tt_025C_1v80 (ps) | Energy tt_025C_1v80 (fJ) | Delay ss_100C_1v60 (ps) | Slew ss_100C_1v60 (ps) | Energy ss_100C_1v60 (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| C-Q | CLK falls, COUT_N rises | any | 243.5 | 277.2 | 22 | 301.5 | 337.0 | 17 |
-| Reset | CLK rises, COUT_N falls | any | 66.4 | 67.6 | -4.36 | 112.8 | 126.6 | -2.46 |
-| A to COUT_N, D-Q | COUT_N falls | !CLK | 77.6 | 87.2 | -1.46 | 117.4 | 154.0 | 0.7 |
-| A to COUT_N, window | COUT_N rises | !CLK&!CLKB | 188.8 | 273.1 | 22.4 | 223.8 | 331.9 | 16.1 |
-| B to COUT_N, D-Q | COUT_N falls | !CLK | 77.8 | 79.7 | -0.719 | 118.5 | 139.7 | 1.29 |
-| B to COUT_N, window | COUT_N rises | !CLK&!CLKB | 175.0 | 276.8 | 20.2 | 205.5 | 336.1 | 14.4 |
-| C to COUT_N, D-Q | COUT_N falls | !CLK | 72.4 | 88.3 | -0.824 | 107.2 | 155.1 | 1.13 |
-| C to COUT_N, window | COUT_N rises | !CLK&!CLKB | 155.0 | 253.5 | 19 | 179.5 | 307.7 | 13.3 |
+| C-Q | CLK falls, COUT_N rises | any | 243.0 | 276.5 | 22 | 300.6 | 335.7 | 17 |
+| Reset | CLK rises, COUT_N falls | any | 66.3 | 67.4 | -4.32 | 112.5 | 126.1 | -2.42 |
+| A to COUT_N, D-Q | COUT_N falls | !CLK | 77.4 | 87.0 | -1.43 | 117.1 | 153.5 | 0.729 |
+| A to COUT_N, window | COUT_N rises | !CLK&!CLKB | 191.7 | 276.1 | 22.4 | 227.2 | 334.8 | 16 |
+| B to COUT_N, D-Q | COUT_N falls | !CLK | 77.6 | 79.4 | -0.686 | 118.2 | 139.2 | 1.32 |
+| B to COUT_N, window | COUT_N rises | !CLK&!CLKB | 174.7 | 276.2 | 20.2 | 204.9 | 335.0 | 14.4 |
+| C to COUT_N, D-Q | COUT_N falls | !CLK | 72.3 | 88.0 | -0.79 | 106.8 | 154.7 | 1.16 |
+| C to COUT_N, window | COUT_N rises | !CLK&!CLKB | 163.7 | 263.4 | 19 | 189.6 | 318.4 | 13.3 |
 
 The window setup of each data input is listed below: the least time from the input's edge to the rise of CLKB, at max_capacitance, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input slew of 122 ps. An edge that the hold phase can still take has no setup.
 
 | Input | Edge | Corner | CLKB 10 ps (ps) | CLKB 122 ps (ps) | CLKB 1.5 ns (ps) |
 |---|---|---|---|---|---|
-| A | fall | tt_025C_1v80 | 810 | 730 | -70 |
-| A | fall | ss_100C_1v60 | 709 | 631 | -143 |
-| B | fall | tt_025C_1v80 | 806 | 726 | -82 |
-| B | fall | ss_100C_1v60 | 699 | 621 | -159 |
-| C | fall | tt_025C_1v80 | 742 | 662 | -114 |
-| C | fall | ss_100C_1v60 | 635 | 555 | -197 |
+| A | fall | tt_025C_1v80 | 801 | 719 | -75 |
+| A | fall | ss_100C_1v60 | 699 | 619 | -149 |
+| B | fall | tt_025C_1v80 | 797 | 715 | -89 |
+| B | fall | ss_100C_1v60 | 689 | 609 | -165 |
+| C | fall | tt_025C_1v80 | 733 | 653 | -119 |
+| C | fall | ss_100C_1v60 | 623 | 545 | -203 |
 
 ## 4 Load limit
 
@@ -66,8 +66,8 @@ max_capacitance of a stage output keeps the window 1.3 times the C-Q rise at the
 
 | Output | Corner | Window (ps) | Load by window (fF) | Load by C-Q slew (fF) | max_capacitance (fF) | C-Q rise at max_capacitance (ps) | Margin (%) |
 |---|---|---|---|---|---|---|---|
-| COUT_N | tt_025C_1v80 | 1968 | 69.0 | 48.5 | 43 | 992 | 98.4 |
-| COUT_N | ss_100C_1v60 | 3320 | 92.5 | 36.0 | 31.5 | 988 | 236.0 |
+| COUT_N | tt_025C_1v80 | 1968 | 69.0 | 48.5 | 42.5 | 982 | 100.4 |
+| COUT_N | ss_100C_1v60 | 3320 | 92.5 | 36.0 | 31 | 975 | 240.4 |
 
 ## 5 Leakage and contention
 
@@ -118,5 +118,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13499 | 36 | 2026-12-21 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13900 | 34 | 2026-12-21 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13502 | 48 | 2026-12-21 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13902 | 44 | 2026-12-21 |

@@ -44,25 +44,25 @@ The arcs below are read from the Liberty at an input slew of 53 ps and a load of
 | Reset | CLK rises, COUT rises | any | 181.1 | 106.9 | 20.9 | 287.3 | 139.7 | 14.9 |
 | C-Q | CLK falls, COUT falls | any | 395.1 | 107.9 | 20.4 | 555.7 | 149.0 | 17.2 |
 | A to COUT, D-Q | COUT rises | !CLK | 207.3 | 128.4 | 33.8 | 306.5 | 168.7 | 24.9 |
-| A to COUT, window | COUT falls | !CLK&!CLKB | 329.9 | 109.0 | 13.9 | 458.1 | 150.2 | 11.5 |
-| B to COUT, D-Q | COUT rises | !CLK | 201.8 | 126.3 | 31.7 | 298.7 | 163.8 | 23.4 |
-| B to COUT, window | COUT falls | !CLK&!CLKB | 314.5 | 109.0 | 13.5 | 438.3 | 150.3 | 11.2 |
+| A to COUT, window | COUT falls | !CLK&!CLKB | 331.3 | 109.2 | 14.4 | 459.4 | 150.4 | 11.9 |
+| B to COUT, D-Q | COUT rises | !CLK | 201.8 | 126.3 | 31.7 | 298.8 | 163.9 | 23.4 |
+| B to COUT, window | COUT falls | !CLK&!CLKB | 315.8 | 109.2 | 13.6 | 439.3 | 150.5 | 11.2 |
 | CIN to COUT, D-Q | COUT rises | !CLK | 203.0 | 127.2 | 35.2 | 298.5 | 166.5 | 26 |
-| CIN to COUT, window | COUT falls | !CLK&!CLKB | 289.5 | 104.0 | 12.4 | 407.1 | 144.5 | 10.4 |
+| CIN to COUT, window | COUT falls | !CLK&!CLKB | 304.5 | 106.4 | 11.6 | 426.9 | 147.3 | 9.85 |
 | Reset | CLK rises, SUM rises | any | 162.9 | 104.8 | 22.7 | 252.8 | 133.3 | 16.3 |
 | C-Q | CLK falls, SUM falls | any | 455.4 | 122.4 | 8 | 664.4 | 174.7 | 9.07 |
 | A to SUM, D-Q | SUM rises | !CLK&(!B&!CIN\|B&CIN) | 203.5 | 128.3 | 14.1 | 304.2 | 167.7 | 9.97 |
-| A to SUM, window | SUM falls | !CLK&!CLKB&(!B&!CIN\|B&CIN) | 421.0 | 117.6 | 11.4 | 612.9 | 164.6 | 10.2 |
+| A to SUM, window | SUM falls | !CLK&!CLKB&(!B&!CIN\|B&CIN) | 432.5 | 119.3 | 11.4 | 629.0 | 166.5 | 10.2 |
 | A to SUM, window | SUM falls | !CLK&!CLKB&(!B&CIN\|B&!CIN) | 456.4 | 115.1 | 14.7 | 662.7 | 162.1 | 12.9 |
 | A to SUM, window | SUM rises | !CLK&!CLKB&(!B&CIN\|B&!CIN) | 452.4 | 119.8 | 35 | 630.5 | 150.3 | 25.1 |
 | B to SUM, D-Q | SUM rises | !CLK&(!A&!CIN\|A&CIN) | 210.9 | 128.9 | 13.4 | 318.6 | 168.8 | 9.3 |
 | B to SUM, window | SUM falls | !CLK&!CLKB&(!A&!CIN\|A&CIN) | 415.5 | 119.9 | 10.2 | 599.4 | 167.1 | 8.97 |
 | B to SUM, window | SUM falls | !CLK&!CLKB&(!A&CIN\|A&!CIN) | 448.9 | 113.9 | 14.4 | 653.8 | 160.8 | 12.6 |
 | B to SUM, window | SUM rises | !CLK&!CLKB&(!A&CIN\|A&!CIN) | 436.3 | 122.1 | 34.7 | 609.4 | 155.2 | 24.8 |
-| CIN to SUM, D-Q | SUM rises | !CLK&(!A&!B\|A&B) | 210.9 | 129.0 | 14.2 | 320.5 | 169.0 | 9.83 |
+| CIN to SUM, D-Q | SUM rises | !CLK&(!A&!B\|A&B) | 211.0 | 129.0 | 14.2 | 320.5 | 169.0 | 9.83 |
 | CIN to SUM, window | SUM falls | !CLK&!CLKB&(!A&!B\|A&B) | 400.3 | 119.1 | 10.7 | 583.4 | 166.4 | 9.56 |
-| CIN to SUM, window | SUM falls | !CLK&!CLKB&(!A&B\|A&!B) | 422.8 | 111.0 | 13.5 | 618.5 | 157.7 | 12 |
-| CIN to SUM, window | SUM rises | !CLK&!CLKB&(!A&B\|A&!B) | 418.8 | 121.7 | 33.5 | 589.6 | 154.8 | 24 |
+| CIN to SUM, window | SUM falls | !CLK&!CLKB&(!A&B\|A&!B) | 423.1 | 111.0 | 13 | 619.3 | 157.7 | 11.6 |
+| CIN to SUM, window | SUM rises | !CLK&!CLKB&(!A&B\|A&!B) | 418.8 | 121.7 | 33.5 | 589.6 | 154.9 | 24 |
 
 The window setup of each data input is listed below: the least time from the input's edge to the rise of CLKB, with the outputs at their lightest load, since CLKB freezes the stage nodes inside the cell, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input slew of 122 ps. An edge that the hold phase can still take has no setup.
 
@@ -144,5 +144,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13499 | 154 | 2026-12-21 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13900 | 164 | 2026-12-21 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13502 | 235 | 2026-12-21 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13902 | 242 | 2026-12-21 |

@@ -44,24 +44,24 @@ The arcs below are read from the Liberty at an input slew of 53 ps and a load of
 | Reset | CLK rises, COUT rises | any | 173.4 | 82.9 | 29.3 | 282.6 | 118.6 | 21 |
 | C-Q | CLK falls, COUT falls | any | 421.4 | 99.5 | 23.3 | 592.9 | 135.7 | 18.9 |
 | A to COUT, D-Q | COUT rises | !CLK | 196.5 | 98.1 | 46.1 | 296.2 | 134.1 | 33.2 |
-| A to COUT, window | COUT falls | !CLK&!CLKB | 347.9 | 100.5 | 14.3 | 481.9 | 136.9 | 12 |
-| B to COUT, D-Q | COUT rises | !CLK | 191.7 | 95.3 | 43.7 | 290.1 | 128.8 | 31.6 |
-| B to COUT, window | COUT falls | !CLK&!CLKB | 331.9 | 100.5 | 14.1 | 461.6 | 137.0 | 11.7 |
+| A to COUT, window | COUT falls | !CLK&!CLKB | 349.5 | 100.8 | 14.9 | 483.3 | 137.1 | 12.4 |
+| B to COUT, D-Q | COUT rises | !CLK | 191.7 | 95.3 | 43.7 | 290.2 | 128.8 | 31.6 |
+| B to COUT, window | COUT falls | !CLK&!CLKB | 333.3 | 100.8 | 14.1 | 462.6 | 137.1 | 11.8 |
 | CIN to COUT, D-Q | COUT rises | !CLK | 192.2 | 97.2 | 47.5 | 288.6 | 132.7 | 34.3 |
-| CIN to COUT, window | COUT falls | !CLK&!CLKB | 305.1 | 94.9 | 12.9 | 428.2 | 130.8 | 11 |
+| CIN to COUT, window | COUT falls | !CLK&!CLKB | 321.8 | 97.8 | 12.1 | 450.4 | 134.1 | 10.4 |
 | Reset | CLK rises, SUM rises | any | 153.3 | 78.8 | 31.3 | 245.9 | 107.1 | 22.6 |
 | C-Q | CLK falls, SUM falls | any | 485.4 | 115.7 | 6.88 | 708.9 | 165.5 | 8.49 |
-| A to SUM, D-Q | SUM rises | !CLK&(!B&!CIN\|B&CIN) | 196.4 | 99.6 | 21.8 | 301.2 | 135.9 | 15.3 |
-| A to SUM, window | SUM falls | !CLK&!CLKB&(!B&!CIN\|B&CIN) | 450.5 | 112.6 | 10.4 | 655.5 | 156.1 | 9.69 |
+| A to SUM, D-Q | SUM rises | !CLK&(!B&!CIN\|B&CIN) | 196.4 | 99.6 | 21.8 | 301.2 | 136.0 | 15.3 |
+| A to SUM, window | SUM falls | !CLK&!CLKB&(!B&!CIN\|B&CIN) | 463.3 | 114.5 | 10.4 | 673.3 | 158.4 | 9.69 |
 | A to SUM, window | SUM falls | !CLK&!CLKB&(!B&CIN\|B&!CIN) | 492.7 | 109.3 | 16.7 | 716.2 | 152.7 | 14.6 |
 | A to SUM, window | SUM rises | !CLK&!CLKB&(!B&CIN\|B&!CIN) | 504.6 | 93.6 | 45.5 | 703.9 | 122.0 | 32 |
-| B to SUM, D-Q | SUM rises | !CLK&(!A&!CIN\|A&CIN) | 203.8 | 100.1 | 21 | 315.5 | 136.9 | 14.6 |
+| B to SUM, D-Q | SUM rises | !CLK&(!A&!CIN\|A&CIN) | 203.8 | 100.1 | 21 | 315.6 | 136.9 | 14.6 |
 | B to SUM, window | SUM falls | !CLK&!CLKB&(!A&!CIN\|A&CIN) | 445.0 | 115.0 | 9.21 | 642.5 | 158.9 | 8.48 |
 | B to SUM, window | SUM falls | !CLK&!CLKB&(!A&CIN\|A&!CIN) | 484.4 | 108.1 | 16.4 | 706.3 | 151.2 | 14.4 |
 | B to SUM, window | SUM rises | !CLK&!CLKB&(!A&CIN\|A&!CIN) | 487.9 | 96.8 | 45.2 | 682.4 | 127.9 | 31.8 |
-| CIN to SUM, D-Q | SUM rises | !CLK&(!A&!B\|A&B) | 203.8 | 100.1 | 21.8 | 317.4 | 137.1 | 15.2 |
+| CIN to SUM, D-Q | SUM rises | !CLK&(!A&!B\|A&B) | 203.9 | 100.2 | 21.8 | 317.5 | 137.1 | 15.2 |
 | CIN to SUM, window | SUM falls | !CLK&!CLKB&(!A&!B\|A&B) | 430.0 | 114.3 | 10 | 626.6 | 158.3 | 9.33 |
-| CIN to SUM, window | SUM falls | !CLK&!CLKB&(!A&B\|A&!B) | 458.5 | 105.1 | 15.3 | 671.6 | 148.2 | 13.7 |
+| CIN to SUM, window | SUM falls | !CLK&!CLKB&(!A&B\|A&!B) | 459.0 | 105.1 | 14.8 | 672.6 | 148.2 | 13.3 |
 | CIN to SUM, window | SUM rises | !CLK&!CLKB&(!A&B\|A&!B) | 465.0 | 96.2 | 43.9 | 655.4 | 127.3 | 30.9 |
 
 The window setup of each data input is listed below: the least time from the input's edge to the rise of CLKB, with the outputs at their lightest load, since CLKB freezes the stage nodes inside the cell, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input slew of 122 ps. An edge that the hold phase can still take has no setup.
@@ -143,5 +143,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13499 | 181 | 2026-12-21 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13900 | 219 | 2026-12-21 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13502 | 263 | 2026-12-21 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13902 | 330 | 2026-12-21 |

@@ -43,19 +43,19 @@ The arcs below are read from the Liberty at an input slew of 53 ps and a load of
 | Reset | CLK rises, COUT rises | any | 154.8 | 104.6 | 21.2 | 236.9 | 128.7 | 15.3 |
 | C-Q | CLK falls, COUT falls | any | 382.4 | 113.0 | 7.83 | 558.9 | 160.5 | 7.83 |
 | A to COUT, D-Q | COUT rises | !CLK | 164.4 | 116.8 | 30.5 | 229.5 | 144.9 | 22.7 |
-| A to COUT, window | COUT falls | !CLK&!CLKB | 271.3 | 108.1 | 1.53 | 401.9 | 154.8 | 1.65 |
+| A to COUT, window | COUT falls | !CLK&!CLKB | 288.7 | 111.2 | 0.574 | 426.1 | 158.6 | 0.927 |
 | B to COUT, D-Q | COUT rises | !CLK | 168.2 | 117.5 | 30.1 | 238.0 | 146.1 | 22.4 |
-| B to COUT, window | COUT falls | !CLK&!CLKB | 323.6 | 112.7 | 0.707 | 473.3 | 160.0 | 0.89 |
+| B to COUT, window | COUT falls | !CLK&!CLKB | 331.9 | 114.1 | 1.18 | 484.4 | 161.7 | 1.28 |
 | Reset | CLK rises, SUM rises | any | 132.7 | 103.3 | 20.7 | 193.4 | 122.1 | 14.8 |
 | C-Q | CLK falls, SUM falls | any | 274.5 | 99.7 | 17.1 | 403.6 | 145.9 | 15.6 |
 | A to SUM, D-Q | SUM rises | !CLK&!B | 155.2 | 116.3 | 16.9 | 217.3 | 143.3 | 12.3 |
-| A to SUM, window | SUM falls | !CLK&!CLKB&!B | 305.9 | 99.9 | 3.22 | 442.6 | 141.1 | 3.5 |
-| A to SUM, window | SUM falls | !CLK&!CLKB&B | 284.3 | 91.7 | 8.24 | 414.9 | 132.1 | 7.94 |
-| A to SUM, window | SUM rises | !CLK&!CLKB&B | 360.8 | 119.9 | 23.6 | 523.1 | 149.5 | 16.2 |
-| B to SUM, D-Q | SUM rises | !CLK&!A | 153.4 | 115.4 | 16.3 | 212.6 | 141.4 | 11.8 |
-| B to SUM, window | SUM falls | !CLK&!CLKB&!A | 297.1 | 98.0 | 3.19 | 431.1 | 138.9 | 3.5 |
+| A to SUM, window | SUM falls | !CLK&!CLKB&!B | 306.1 | 99.9 | 3.22 | 442.9 | 141.1 | 3.51 |
+| A to SUM, window | SUM falls | !CLK&!CLKB&B | 284.5 | 91.7 | 7.82 | 415.1 | 132.1 | 7.65 |
+| A to SUM, window | SUM rises | !CLK&!CLKB&B | 360.8 | 119.9 | 23.6 | 523.1 | 149.6 | 16.2 |
+| B to SUM, D-Q | SUM rises | !CLK&!A | 153.4 | 115.4 | 16.3 | 212.8 | 141.4 | 11.8 |
+| B to SUM, window | SUM falls | !CLK&!CLKB&!A | 310.9 | 99.9 | 3.09 | 450.0 | 141.2 | 3.45 |
 | B to SUM, window | SUM falls | !CLK&!CLKB&A | 296.3 | 93.2 | 7.77 | 434.5 | 133.9 | 7.64 |
-| B to SUM, window | SUM rises | !CLK&!CLKB&A | 417.1 | 121.1 | 22.9 | 600.2 | 151.5 | 15.5 |
+| B to SUM, window | SUM rises | !CLK&!CLKB&A | 417.1 | 121.2 | 22.9 | 600.2 | 151.5 | 15.5 |
 
 The window setup of each data input is listed below: the least time from the input's edge to the rise of CLKB, with the outputs at their lightest load, since CLKB freezes the stage nodes inside the cell, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input slew of 122 ps. An edge that the hold phase can still take has no setup.
 
@@ -120,5 +120,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13499 | 39 | 2026-12-21 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13900 | 49 | 2026-12-21 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13502 | 57 | 2026-12-21 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13902 | 70 | 2026-12-21 |

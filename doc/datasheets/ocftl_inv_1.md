@@ -34,20 +34,20 @@ The pins are listed below with their capacitance, the larger of the rise and fal
 
 ## 3 Timing
 
-The arcs below are read from the Liberty at an input slew of 53 ps and a load of 4.82 fF (the third slew and fourth load of the tables). Delays are 50% to 50%, slews 20% to 80%, and energies are internal energies as defined in doc/characterisation.md.
+The arcs below are read from the Liberty at an input slew of 53 ps and a load of 4.77 fF (the third slew and fourth load of the tables). Delays are 50% to 50%, slews 20% to 80%, and energies are internal energies as defined in doc/characterisation.md.
 
 | Arc | Edge | Condition | Delay tt_025C_1v80 (ps) | Slew tt_025C_1v80 (ps) | Energy tt_025C_1v80 (fJ) | Delay ss_100C_1v60 (ps) | Slew ss_100C_1v60 (ps) | Energy ss_100C_1v60 (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| C-Q | CLK falls, Y rises | any | 180.6 | 215.4 | 15.7 | 217.1 | 255.6 | 11.9 |
-| Reset | CLK rises, Y falls | any | 61.7 | 52.3 | -5.83 | 103.0 | 94.0 | -3.57 |
-| A to Y, D-Q | Y falls | !CLK | 48.3 | 38.9 | -3.93 | 62.1 | 53.1 | -1.99 |
-| A to Y, window | Y rises | !CLK&!CLKB | 124.8 | 206.8 | 15.5 | 145.2 | 245.3 | 10.7 |
+| C-Q | CLK falls, Y rises | any | 179.6 | 213.8 | 15.6 | 217.1 | 255.6 | 11.9 |
+| Reset | CLK rises, Y falls | any | 61.4 | 52.0 | -5.75 | 103.0 | 94.0 | -3.57 |
+| A to Y, D-Q | Y falls | !CLK | 48.1 | 38.7 | -3.86 | 62.1 | 53.1 | -1.99 |
+| A to Y, window | Y rises | !CLK&!CLKB | 130.8 | 213.8 | 15.3 | 153.2 | 255.0 | 10.7 |
 
 The window setup of each data input is listed below: the least time from the input's edge to the rise of CLKB, at max_capacitance, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input slew of 122 ps. An edge that the hold phase can still take has no setup.
 
 | Input | Edge | Corner | CLKB 10 ps (ps) | CLKB 122 ps (ps) | CLKB 1.5 ns (ps) |
 |---|---|---|---|---|---|
-| A | fall | tt_025C_1v80 | 828 | 748 | -24 |
+| A | fall | tt_025C_1v80 | 808 | 728 | -32 |
 | A | fall | ss_100C_1v60 | 720 | 642 | -90 |
 
 ## 4 Load limit
@@ -56,7 +56,7 @@ max_capacitance of a stage output keeps the window 1.3 times the C-Q rise at the
 
 | Output | Corner | Window (ps) | Load by window (fF) | Load by C-Q slew (fF) | max_capacitance (fF) | C-Q rise at max_capacitance (ps) | Margin (%) |
 |---|---|---|---|---|---|---|---|
-| Y | tt_025C_1v80 | 1968 | 72.0 | 50.5 | 46.5 | 996 | 97.6 |
+| Y | tt_025C_1v80 | 1968 | 72.0 | 50.5 | 45.5 | 976 | 101.6 |
 | Y | ss_100C_1v60 | 3320 | 96.0 | 38.5 | 34 | 964 | 244.3 |
 
 ## 5 Leakage and contention
@@ -95,5 +95,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13499 | 5 | 2026-12-21 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13900 | 5 | 2026-12-21 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13502 | 7 | 2026-12-21 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13902 | 7 | 2026-12-21 |

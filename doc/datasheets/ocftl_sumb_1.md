@@ -43,14 +43,14 @@ The arcs below are read from the Liberty at an input slew of 53 ps and a load of
 |---|---|---|---|---|---|---|---|---|
 | C-Q | CLK falls, SUM_N rises | any | 336.3 | 385.0 | 21.3 | 429.8 | 480.2 | 16.2 |
 | Reset | CLK rises, SUM_N falls | any | 59.9 | 61.3 | -3.36 | 99.1 | 111.0 | -1.72 |
-| A to SUM_N, D-Q | SUM_N falls | !CLK | 82.8 | 99.1 | -1.69 | 126.0 | 171.4 | 0.037 |
-| A to SUM_N, window | SUM_N rises | !CLK&!CLKB | 274.9 | 364.2 | 21.5 | 349.0 | 456.0 | 15.6 |
+| A to SUM_N, D-Q | SUM_N falls | !CLK | 82.8 | 99.2 | -1.69 | 126.0 | 171.5 | 0.037 |
+| A to SUM_N, window | SUM_N rises | !CLK&!CLKB | 285.4 | 376.1 | 21.4 | 362.0 | 469.4 | 15.6 |
 | B to SUM_N, D-Q | SUM_N falls | !CLK | 88.8 | 100.5 | -1.93 | 138.1 | 174.0 | -0.0996 |
 | B to SUM_N, window | SUM_N rises | !CLK&!CLKB | 263.5 | 379.4 | 20.8 | 326.4 | 472.1 | 14.9 |
-| C to SUM_N, D-Q | SUM_N falls | !CLK | 90.4 | 100.7 | -1.16 | 142.6 | 174.7 | 0.53 |
-| C to SUM_N, window | SUM_N rises | !CLK&!CLKB | 258.1 | 384.1 | 19.5 | 324.1 | 478.6 | 14 |
+| C to SUM_N, D-Q | SUM_N falls | !CLK | 90.4 | 100.8 | -1.16 | 142.6 | 174.7 | 0.53 |
+| C to SUM_N, window | SUM_N rises | !CLK&!CLKB | 258.5 | 384.4 | 19.5 | 324.4 | 478.6 | 14 |
 | K_N to SUM_N, D-Q | SUM_N falls | !CLK | 63.5 | 71.5 | -1.91 | 89.7 | 115.0 | -0.377 |
-| K_N to SUM_N, window | SUM_N rises | !CLK&!CLKB | 270.5 | 377.1 | 20.7 | 339.8 | 470.3 | 15 |
+| K_N to SUM_N, window | SUM_N rises | !CLK&!CLKB | 276.8 | 384.4 | 20.7 | 347.4 | 478.8 | 15 |
 
 The window setup of each data input is listed below: the least time from the input's edge to the rise of CLKB, at max_capacitance, for CLKB slews of 10 ps, 122 ps and 1.5 ns and an input slew of 122 ps. An edge that the hold phase can still take has no setup.
 
@@ -143,5 +143,5 @@ The Liberty figures come from the characterisation runs below, each an ngspice s
 
 | Corner | Liberty | Transients (all cells) | Time of this cell (s) | Date |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13499 | 77 | 2026-12-21 |
-| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13900 | 75 | 2026-12-21 |
+| tt_025C_1v80 | lib/ocftl__tt_025C_1v80.lib | 13502 | 98 | 2026-12-21 |
+| ss_100C_1v60 | lib/ocftl__ss_100C_1v60.lib | 13902 | 96 | 2026-12-21 |
