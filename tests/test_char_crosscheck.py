@@ -4,10 +4,10 @@
 import math
 import pathlib
 import re
-import subprocess
 
 import jinja2
 import pytest
+from spice_deck import run_batch
 
 from ocftl import cells, char, tables
 
@@ -63,17 +63,7 @@ def measured(grid, tmp_path_factory):
         energy_ramp=ramp(grid["slew"]), inverter_load=grid["inverter_load"], stage_load=grid["stage_load"],
         input_load=grid["input_load"], max_capacitance=grid["max_capacitance"],
         levels=[vdd * step / (LEVELS - 1) for step in range(LEVELS)])
-    (folder / "crosscheck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    run = subprocess.run(["ngspice", "-b", "crosscheck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    output = run.stdout + run.stderr
-    (folder / "crosscheck.log").write_text(output)
-    assert run.returncode == 0, output[-2000:]
-    assert not re.search(r"^\s*error", output, re.M | re.I), output[-2000:]
-    found = {}
-    for name, value in re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", output, re.M):
-        found[name.lower()] = float(value)
-    return found
+    return run_batch(folder, "crosscheck.sp", deck)
 
 
 def figure(measured, name):

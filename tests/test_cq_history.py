@@ -16,11 +16,10 @@ ocftl_ha_1 B to SUM fall with A = 0 at tt_025C_1v80, 53 ps and 0.5 fF, the
 entry that signoff's arcs check simulates only contended since reset
 (signoff/pending, ocftl:arcs:ocftl_ha_1/tt_025C_1v80/delay/B-SUM@!CLK&!CLKB&!A/fall)."""
 import pathlib
-import re
-import subprocess
 
 import jinja2
 import pytest
+from spice_deck import run_batch
 
 from ocftl import cells, char, tables
 
@@ -64,14 +63,7 @@ def case(request, tmp_path_factory):
         pull=pull, release=release, load=found["load"], stop=release + ramp + settle_ns, contended=contended,
         pin_edge=pin_edge, out_edge=out_edge, node=node.format(n=2),
         ports_1=ports.format(n=1), ports_2=ports.format(n=2))
-    (folder / "cq_history.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    run = subprocess.run(["ngspice", "-b", "cq_history.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    output = run.stdout + run.stderr
-    (folder / "cq_history.log").write_text(output)
-    assert run.returncode == 0, output[-2000:]
-    assert not re.search(r"^\s*error", output, re.M | re.I), output[-2000:]
-    measured = {key.lower(): float(value) for key, value in re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", output, re.M)}
+    measured = run_batch(folder, "cq_history.sp", deck)
     for key in ("before_pull", "before_move", "d_contended", "d_after_cq"):
         assert key in measured, f"ngspice printed no {key}"
     return {"name": name, "vdd": corner.vdd, "entry": found, **measured}

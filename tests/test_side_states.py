@@ -15,10 +15,10 @@
 #   1.96 ns at ss).
 import pathlib
 import re
-import subprocess
 
 import jinja2
 import pytest
+from spice_deck import run_batch
 
 from ocftl import cells, char, tables
 
@@ -87,16 +87,7 @@ def measured(liberty, tmp_path_factory):
         netlists=ROOT / "build" / "extracted", path_ramp=PATH_RAMP_NS, runs=runs,
         stop=max(run["end"] for run in runs))
     folder = tmp_path_factory.mktemp("side_states")
-    (folder / "side_states.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    run = subprocess.run(["ngspice", "-b", "side_states.sp"], cwd=folder, capture_output=True, text=True,
-                         timeout=900)
-    output = run.stdout + run.stderr
-    (folder / "side_states.log").write_text(output)
-    assert run.returncode == 0, output[-2000:]
-    assert not re.search(r"^\s*error", output, re.M | re.I), output[-2000:]
-    found = {name.lower(): float(value) * 1e9
-             for name, value in re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", output, re.M)}
+    found = {name: value * 1e9 for name, value in run_batch(folder, "side_states.sp", deck, timeout=900).items()}
     for each in runs:
         for kind in ("d", "s"):
             assert f"{kind}_{each['name']}" in found, f"ngspice printed no {kind}_{each['name']}"

@@ -58,6 +58,23 @@ def reset_starts(time, clk, vdd, rise):
     return crossing(time, clk, SETTLED * vdd, "rise", after=rise - 1e-9)
 
 
+def last_edge(table, names, time, vdd, fall, end):
+    """Last vdd/2 crossing, in either sense, of any of the named waveforms
+    between a CLK fall and the start of the next reset; the fall itself if
+    none moves."""
+    last = fall
+    for name in names:
+        values = column(table, name)
+        for edge in ("rise", "fall"):
+            try:
+                at = last_crossing(time, values, vdd / 2, edge, end)
+            except MeasureError:
+                continue
+            if at > fall:
+                last = max(last, at)
+    return last
+
+
 def require_phases(phases, count, bench):
     if len(phases) < count:
         raise MeasureError(f"{bench}: {len(phases)} evaluate phases, need {count}")
@@ -99,22 +116,6 @@ def chain20(table, vdd):
     }
 
 
-def last_stage_edge(table, time, vdd, fall, end):
-    """Last vdd/2 crossing, in either sense, of any chain stage output
-    between a CLK fall and the start of the next reset; the fall if none."""
-    last = fall
-    for stage in range(1, STAGES + 1):
-        values = column(table, f"v(n{stage})")
-        for edge in ("rise", "fall"):
-            try:
-                at = last_crossing(time, values, vdd / 2, edge, end)
-            except MeasureError:
-                continue
-            if at > fall:
-                last = max(last, at)
-    return last
-
-
 def chain20_routed(table, vdd):
     """chain20's figures, and the window against the chain's last stage
     edge in each evaluate: the least window, the latest last edge and the
@@ -124,7 +125,8 @@ def chain20_routed(table, vdd):
     windows, settles, margins = [], [], []
     for fall, rise in evaluate_phases(time, clk, vdd):
         window = crossing(time, clkb, vdd / 2, "rise", after=fall) - fall
-        settle = last_stage_edge(table, time, vdd, fall, reset_starts(time, clk, vdd, rise)) - fall
+        stages = [f"v(n{stage})" for stage in range(1, STAGES + 1)]
+        settle = last_edge(table, stages, time, vdd, fall, reset_starts(time, clk, vdd, rise)) - fall
         windows.append(window)
         settles.append(settle)
         margins.append(waves.margin_pct(window, settle))
@@ -323,22 +325,6 @@ def adder_outputs():
     return names
 
 
-def last_output_edge(table, time, vdd, fall, end):
-    """Last vdd/2 crossing, in either sense, of any sum or carry between a
-    CLK fall and the start of the next reset; the fall itself if none moves."""
-    last = fall
-    for name in adder_outputs():
-        values = column(table, name)
-        for edge in ("rise", "fall"):
-            try:
-                at = last_crossing(time, values, vdd / 2, edge, end)
-            except MeasureError:
-                continue
-            if at > fall:
-                last = max(last, at)
-    return last
-
-
 def rca16(table, vdd, adds=ADDS):
     """Figures of the rca16 deck. Its first evaluate only sets the adder up;
     each add after it has the whole cycle from the CLK rise before its reset
@@ -355,7 +341,7 @@ def rca16(table, vdd, adds=ADDS):
     settle = 0.0
     for fall, rise in measured:
         at = reset_starts(time, clk, vdd, rise)
-        settle = max(settle, last_output_edge(table, time, vdd, fall, at) - fall)
+        settle = max(settle, last_edge(table, adder_outputs(), time, vdd, fall, at) - fall)
 
         # operands, odd bits inverted at their pins
         first = second = 0
