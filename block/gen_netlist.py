@@ -176,8 +176,8 @@ LONE_BITS = (("ocftl_fa_1", "fa", ("a", "b", "cin")),
 
 def ocftl_rows(stages):
     """rca16_ocftl, the 20-stage ocftl_inv_1 chain and one bit of each lone
-    adder cell, the chain and the bits on a second CLKB from the driver of
-    ocftl_window_driver's CHAIN_DRIVER_STAGES stages."""
+    adder cell, the chain and the bits on a second CLKB from a driver with
+    the stages of ocftl_window_driver (CHAIN_DRIVER_STAGES)."""
     netlist = rca16_ocftl(stages)
     netlist.name = "ocftl_rows"
     netlist.port("input", "chain_in")

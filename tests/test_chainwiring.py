@@ -1,11 +1,11 @@
 # ---------------------------------------------------------------------------
 # test_chainwiring.py  the chain20_routed bench from the SPEF of ocftl_rows
 # ---------------------------------------------------------------------------
-import importlib.util
 import pathlib
 import re
 
 import pytest
+from test_blockcheck import generator
 
 from ocftl import chainwiring
 from ocftl.chainwiring import WiringError
@@ -22,10 +22,7 @@ def small(text=None):
 
 
 def block_netlist():
-    spec = importlib.util.spec_from_file_location("gen_netlist", ROOT / "block" / "gen_netlist.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.build("ocftl_rows", 6)
+    return generator().build("ocftl_rows", 6)
 
 
 def block_capacitances(value=1e-15):

@@ -122,10 +122,10 @@ def chain20_routed(table, vdd):
     least margin of the window over the last edge of the same evaluate."""
     figures = chain20(table, vdd)
     time, clk, clkb = column(table, "time"), column(table, "v(clk)"), column(table, "v(clkb)")
+    stages = [f"v(n{stage})" for stage in range(1, STAGES + 1)]
     windows, settles, margins = [], [], []
     for fall, rise in evaluate_phases(time, clk, vdd):
         window = crossing(time, clkb, vdd / 2, "rise", after=fall) - fall
-        stages = [f"v(n{stage})" for stage in range(1, STAGES + 1)]
         settle = last_edge(table, stages, time, vdd, fall, reset_starts(time, clk, vdd, rise)) - fall
         windows.append(window)
         settles.append(settle)
@@ -391,8 +391,8 @@ def rca16(table, vdd, adds=ADDS):
     }
 
 
-BENCHES = {"chain20": chain20, "chain20_routed": chain20_routed, "levels": levels, "contention": contention, "window": window,
-           "rca16": rca16}
+BENCHES = {"chain20": chain20, "chain20_routed": chain20_routed, "levels": levels, "contention": contention,
+           "window": window, "rca16": rca16}
 
 
 # ===========================================================================

@@ -270,12 +270,12 @@ PATH_SLEW_NS = 0.05
 # The data edge of a window setup is ranked by one run of each side state
 # at this slew and grid load, and the slowest is searched.
 PROBE_SLEW_NS = library.SLEWS_NS[3]
+PROBE_LOAD = 3
+LIMIT_ROUNDS = 4        # checks of max_capacitance against every arc and slew
 
 # The output of a window history must stand within this share of the supply
 # of its rail when the pin moves.
 HISTORY_BAND = 0.2
-PROBE_LOAD = 3
-LIMIT_ROUNDS = 4        # checks of max_capacitance against every arc and slew
 
 
 def edge_figures(waves, pin, pin_edge, output, output_edge, at, load_pf, end=None):
@@ -515,7 +515,10 @@ class Candidate:
                 if key not in work.runs:
                     work.runs[key] = work.window_history(cell, self.output, self.pin, self.side, high, slew_ns,
                                                          load_pf)
-                return work.runs[key][(2 if self.before == high else 1) if self.after_cq else 0]
+                # move 1: the D-Q edge right after the C-Q rise; after the
+                # pull-down, move 2 releases the stage and move 3 pulls it low
+                move = 0 if not self.after_cq else 2 if self.before == high else 1
+                return work.runs[key][move]
         if self.after_cq:
             raise CharError(f"{cell}: a history after a C-Q rise needs the window")
         key = (cell, self.output, self.pin, self.before, self.clkb, tuple(sorted(self.side.items())), slew_ns, load_pf)
